@@ -1,0 +1,41 @@
+# Wisla: build, test and sign-off steps. `make check` is the test command that CI runs.
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+BENCHES := dc codes function kick rf iip3
+CORNER ?= typical
+
+.PHONY: all setup build test signoff check typical crossings clean
+
+all: check
+
+# Python packages that the code imports.
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+
+# Everything here is source: netlists, benches and Python. The build checks that the tools
+# that the benches call are present and that each configuration reads.
+build:
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+	@for c in $(CONFIGS); do signoff validate $$c || exit 1; done
+
+# The measurement and trim code's own tests.
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The sign-off command on every configuration; only SIGNOFF PASS is signed off.
+signoff: build
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# The test command: the code's tests, then signoff on every configuration.
+check: test signoff
+
+# The main job: every bench at one corner (default typical), printing its figures.
+typical: build
+	@for b in $(BENCHES); do echo "== $$b at $(CORNER)"; signoff sim signoff/wisla.toml $$b --corner $(CORNER) || exit 1; done
+
+clean:
+	rm -rf build/signoff .pytest_cache

@@ -1,0 +1,256 @@
+* bias_dac_tb: DC bench of bias_dac with the core it biases.
+* bias_dac drives M1 (through Rb) and the cascode M2 (Li and Ls by their DC resistance,
+* ind_q10), the core's load at vdd_rf (a separate source at vdd, so its current is Icore)
+* and the source follower's tail at vbsf with its drain held at 0.55 V.
+* For each trim code 0..15 it prints Icore, the tail current, the block's own supply
+* current (iref included), M1's Vds and the bias voltages.
+* Corner: change the first .include to another header in build/hdr (typical, slow_hot,
+* slow_cold, fast_cold). For mismatch, a copy of a header with mos_xx_mismatch,
+* res_xxx_mismatch, cap_xxx_mismatch and .option seed=N.
+.include ../../build/hdr/typical.spice
+.include ../../cells/ind_q10.spice
+.include ../../cells/bias_dac.spice
+Vdd vdd 0 {vdd}
+Vrf vdd_rf 0 {vdd}
+* SoC reference: 50 uA from vdd into iref, 1 Mohm in parallel
+Iref vdd iref 50u
+Rref vdd iref 1Meg
+* trim pins through 1 kohm
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Rt0 t0 tb0 1k
+Rt1 t1 tb1 1k
+Rt2 t2 tb2 1k
+Rt3 t3 tb3 1k
+XB iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd 0 bias_dac
+* LNA core: M1 fed from vb1 through Rb, cascode M2 at vcas, load at vdd_rf
+Rb vb1 g1 30k
+XM1 d1 g1 s1 0 sg13_lv_nmos w=64u l=0.13u ng=20
+XLs s1 0 ind_q10 l=0.1n
+XLi d1 s2 ind_q10 l=1.5n
+XM2 dl vcas s2 0 sg13_lv_nmos w=64u l=0.13u ng=20
+Vl vdd_rf dl 0
+* source-follower tail, drain held at 0.55 V
+XMT td vbsf 0 0 sg13_lv_nmos w=80u l=0.26u ng=16
+Vtd td 0 0.55
+.control
+set num_threads=1
+op
+let vv = v(vdd)
+set vvs = "$&vv"
+destroy all
+* columns: code, Icore (mA), tail (mA), block supply (uA), M1 Vds, vb1, vbsf, vcas,
+* Vsd of the replica feed, Vsd of the vbsf feed, PMOS diode gate
+echo "code icore_mA itail_mA iblock_uA vds1 vb1 vbsf vcas vsd_rep vsd_sf vpd"
+alter Vt0 dc = 0
+alter Vt1 dc = 0
+alter Vt2 dc = 0
+alter Vt3 dc = 0
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "0 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = $vvs
+alter Vt1 dc = 0
+alter Vt2 dc = 0
+alter Vt3 dc = 0
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "1 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = 0
+alter Vt1 dc = $vvs
+alter Vt2 dc = 0
+alter Vt3 dc = 0
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "2 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = $vvs
+alter Vt1 dc = $vvs
+alter Vt2 dc = 0
+alter Vt3 dc = 0
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "3 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = 0
+alter Vt1 dc = 0
+alter Vt2 dc = $vvs
+alter Vt3 dc = 0
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "4 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = $vvs
+alter Vt1 dc = 0
+alter Vt2 dc = $vvs
+alter Vt3 dc = 0
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "5 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = 0
+alter Vt1 dc = $vvs
+alter Vt2 dc = $vvs
+alter Vt3 dc = 0
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "6 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = $vvs
+alter Vt1 dc = $vvs
+alter Vt2 dc = $vvs
+alter Vt3 dc = 0
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "7 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = 0
+alter Vt1 dc = 0
+alter Vt2 dc = 0
+alter Vt3 dc = $vvs
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "8 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = $vvs
+alter Vt1 dc = 0
+alter Vt2 dc = 0
+alter Vt3 dc = $vvs
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "9 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = 0
+alter Vt1 dc = $vvs
+alter Vt2 dc = 0
+alter Vt3 dc = $vvs
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "10 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = $vvs
+alter Vt1 dc = $vvs
+alter Vt2 dc = 0
+alter Vt3 dc = $vvs
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "11 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = 0
+alter Vt1 dc = 0
+alter Vt2 dc = $vvs
+alter Vt3 dc = $vvs
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "12 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = $vvs
+alter Vt1 dc = 0
+alter Vt2 dc = $vvs
+alter Vt3 dc = $vvs
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "13 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = 0
+alter Vt1 dc = $vvs
+alter Vt2 dc = $vvs
+alter Vt3 dc = $vvs
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "14 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+alter Vt0 dc = $vvs
+alter Vt1 dc = $vvs
+alter Vt2 dc = $vvs
+alter Vt3 dc = $vvs
+op
+let ic = -i(Vrf)*1e3
+let it = -i(Vtd)*1e3
+let ib = -i(Vdd)*1e6
+let vds = v(d1)-v(s1)
+let vsr = v(vdd)-v(vb1)
+let vsf = v(vdd)-v(xb.nsf)
+echo "15 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+destroy all
+.endc
+.end

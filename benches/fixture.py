@@ -1,0 +1,243 @@
+"""The board around the Wisla top level, shared by the command benches.
+
+Each bench is a command that signoff runs once a corner (and sample). It reads the corner's
+header ($SIGNOFF_HEADER: models, seed, .temp, .param vdd) and the cells' netlist
+($SIGNOFF_NETLIST: wisla_core and the blocks under it, schematic or extracted), adds the
+levels above (cells/wisla.spice, cells/ind_q10.spice) and the board below, runs ngspice in
+$SIGNOFF_DIR and prints only figures.
+
+The board: vdd and vdd_rf from two sources at the corner's supply (the core current is
+vdd_rf's current), iref as 50 uA from vdd with a 1 Mohm output resistance, each trim pin
+driven from a CMOS level (0 or vdd) through 1 kohm, and 50 ohm ports at rfin and rfout.
+"""
+import math
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+import numpy as np  # noqa: E402
+
+from wisla import ngspice, peak, rawfile, trim  # noqa: E402
+
+DEFAULT_TB, DEFAULT_TF = 8, 4          # the untrimmed codes: the DAC's and the bank's middles
+ICORE_TARGET = 3.0e-3                  # the bias trim's aim, A
+EXTREME_PAIRS = [(0, 0), (0, 7), (15, 0), (15, 7)]
+F0 = 5.5e9
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot produce its figures: it exits non-zero, never prints a stand-in."""
+
+
+class Corner:
+    """The corner (and sample) that signoff asked for, read from its environment."""
+
+    def __init__(self):
+        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+        missing = [name for name in need if not os.environ.get(name)]
+        if missing:
+            raise BenchError("run this bench through signoff (signoff sim signoff/wisla.toml BENCH): "
+                             "missing " + ", ".join(missing))
+        self.header_path = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.header = self.header_path.read_text()
+        if not re.search(r"(?m)^\.temp\s", self.header) or not re.search(r"(?m)^\.param\s+vdd\s*=", self.header):
+            raise BenchError(f"{self.header_path} holds no .temp or .param vdd line")
+
+    def trim_header(self):
+        """The production test condition: this corner's process and passives at 27 C and 1.2 V."""
+        path = self.dir / "trim_header.spice"
+        path.write_text(trim.trim_header(self.header))
+        return path
+
+
+def top_value(instance, key):
+    """A value from the top level's netlist (an inductor's l, M1's gate resistance), read, not copied."""
+    text = (ROOT / "cells" / "wisla.spice").read_text()
+    line = re.search(rf"(?im)^{re.escape(instance)}\s.*$", text)
+    if not line:
+        raise BenchError(f"cells/wisla.spice has no element {instance}")
+    if key == "value":
+        word = line[0].split()[3]
+    else:
+        found = re.search(rf"\b{key}\s*=\s*(\S+)", line[0])
+        if not found:
+            raise BenchError(f"element {instance} in cells/wisla.spice has no {key}=")
+        word = found[1]
+    return spice_number(word)
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (5.5n, 0.82, 20f)."""
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", word.lower())
+    if not found:
+        raise BenchError(f"not a number: {word}")
+    return float(found[1]) * scale.get(found[2] or "", 1.0)
+
+
+def ind_q10_r(l):
+    """The series resistance of an ind_q10 of inductance l (Q of 10 at 5.5 GHz)."""
+    return 2 * math.pi * F0 * l / 10
+
+
+def deck(title, header_path, board, control, netlist=None):
+    """A whole deck: header, the cells' netlist, the levels above, the board and a control block."""
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([
+        f"* {title}",
+        f'.include "{header_path}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "cells" / "wisla.spice"}"',
+        f'.include "{ROOT / "cells" / "ind_q10.spice"}"',
+        board,
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def board(tb=DEFAULT_TB, tf=DEFAULT_TF, source=None):
+    """The board around Xdut. Trim codes are the parameters tb and tf (alterparam-able).
+
+    Port 1 is a source behind 50 ohm at rfin: by default dc 0 with an ac magnitude a1; `source`
+    gives other lines that drive the node p1 instead (transient tones or an edge). Port 2 is
+    50 ohm at rfout with an ac source of magnitude a2 behind it (0 unless a run drives port 2).
+    Both port resistors are noiseless: NF is referred to the 290 K source by formula.
+    """
+    bits = []
+    for k, name in enumerate(["tb0", "tb1", "tb2", "tb3"]):
+        bits.append(f"Vp{name} p{name} 0 {{vdd*(floor(tb/{2**k})-2*floor(tb/{2**(k+1)}))}}")
+        bits.append(f"Rp{name} p{name} {name} 1k")
+    for k, name in enumerate(["tf0", "tf1", "tf2"]):
+        bits.append(f"Vp{name} p{name} 0 {{vdd*(floor(tf/{2**k})-2*floor(tf/{2**(k+1)}))}}")
+        bits.append(f"Rp{name} p{name} {name} 1k")
+    source = source or "Vs1 p1 0 dc 0 ac {a1}"
+    lines = [
+        f".param tb={tb} tf={tf} a1=1 a2=0",
+        "Vdd vdd 0 {vdd}",
+        "Vdd_rf vdd_rf 0 {vdd}",
+        "Iref vdd iref 50u",
+        "Rref vdd iref 1meg",
+        *bits,
+        source,
+        "Rs1 p1 rfin 50 noisy=0",
+        "Vs2 p2 0 dc 0 ac {a2}",
+        "Rs2 p2 rfout 50 noisy=0",
+        "Xdut rfin rfout vdd_rf vdd 0 iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla",
+    ]
+    return "\n".join(lines)
+
+
+def run(deck_text, folder, name, timeout_s=900):
+    """ngspice in batch; its log is checked for errors and for an operating point that failed.
+
+    Returns what the control block echoed into NAME.values (see `record`), which ngspice's own
+    notes cannot interleave as they can its log.
+    """
+    values = pathlib.Path(folder) / f"{name}.values"
+    values.unlink(missing_ok=True)
+    log = ngspice.run(deck_text.replace(VALUES, str(values)), folder, name, timeout_s=timeout_s)
+    if re.search(r"(?i)transient op|gmin stepping failed|source stepping failed", log):
+        raise BenchError(f"{name}: an operating point did not converge by itself (see {folder}/{name}.log)")
+    return values.read_text() if values.exists() else ""
+
+
+VALUES = "@VALUES@"
+
+
+def record(prefix, k, vector):
+    """A control line that appends 'PREFIX k value' to the run's values file."""
+    return f"echo {prefix} {k} $&{vector} >> {VALUES}"
+
+
+def op_values(text, prefix):
+    """Lines 'PREFIX k value' that `record` wrote, as {k: value}; a missing value or a repeated k fails."""
+    values = {}
+    for line in re.findall(rf"(?m)^{prefix}\s.*$", text):
+        found = re.fullmatch(rf"{prefix}\s+(\d+)\s+(\S+)\s*", line)
+        if not found:
+            raise BenchError(f"unreadable or empty value: {line!r}")
+        k, value = found[1], found[2]
+        if int(k) in values:
+            raise BenchError(f"{prefix} {k} printed twice")
+        values[int(k)] = float(value)
+    return values
+
+
+def trim_bias(corner):
+    """Production step 1: at 27 C and 1.2 V, Icore for tb = 0..15 at tf = 4; the nearest to target."""
+    control = "\n".join([
+        "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
+        "  alterparam tb = $code",
+        "  reset",
+        "  op",
+        "  let icore = -i(vdd_rf)",
+        "  " + record("trim_icore", "$code", "icore"),
+        "end",
+    ])
+    text = deck("bias trim at the production condition", corner.trim_header(), board(tf=DEFAULT_TF), control)
+    currents = op_values(run(text, corner.dir, "trim_bias"), "trim_icore")
+    return trim.bias_code(currents, ICORE_TARGET), currents
+
+
+def trim_frequency(corner, tb):
+    """Production step 2: at that tb, S21 from 4.5 to 6.5 GHz for tf = 0..7; the peak nearest 5.5 GHz."""
+    lines = []
+    for code in range(8):
+        lines += [f"alterparam tf = {code}", "reset", "ac lin 201 4.5e9 6.5e9", f"write trim_tf{code}.raw v(rfout)"]
+    run(deck("frequency trim at the production condition", corner.trim_header(), board(tb=tb), "\n".join(lines)),
+        corner.dir, "trim_frequency")
+    peaks = {}
+    for code in range(8):
+        f, s21 = s21_of(corner.dir / f"trim_tf{code}.raw")
+        peaks[code] = peak.s21_peak(f, 20 * np.log10(np.abs(s21)))
+    return trim.freq_code(peaks, F0), peaks
+
+
+def s21_of(path):
+    """S21 of a forward .ac run: twice the output port's voltage over the source's EMF of 1 V."""
+    plots = rawfile.read_raw(path)
+    return rawfile.vector(plots, "frequency").real, 2 * rawfile.vector(plots, "v(rfout)")
+
+
+def trim_codes(corner):
+    """The whole production trim: bias, then frequency at that bias."""
+    tb, _ = trim_bias(corner)
+    tf, _ = trim_frequency(corner, tb)
+    return tb, tf
+
+
+def available_amplitude(p_dbm, rs=50.0):
+    """The EMF amplitude of a source behind rs whose available power is p_dbm."""
+    return math.sqrt(8 * rs * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def print_figures(figures):
+    """Only figures go to standard output, one 'name = value' a line."""
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise BenchError(f"figure {name} is {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(body):
+    """Run a bench body; any failure exits non-zero with its reason on standard error."""
+    try:
+        print_figures(body(Corner()))
+    except Exception as error:  # every failure, the package's own errors included, fails the bench
+        print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,109 @@
+"""rf bench: production trim, then S-parameters both ways, noise and stability at the corner.
+
+Trim (at 27 C and 1.2 V with the corner's process and passives): the bias code nearest the
+target core current, then the bank code whose S21 peak lies nearest 5.5 GHz. The codes are then
+held at the corner's own temperature and supply for every figure below.
+
+Figures (schematic or extracted as signoff's netlist is; MOS form rfmode=0 with M1's gate
+resistance as an explicit element, printed beside):
+  nf_db            NF at 5.5 GHz, trimmed codes, 290 K source (noiseless port resistors, by formula)
+  s21_db           S21 at 5.5 GHz, trimmed codes
+  s11_db           worst S11 from 5.25 to 5.75 GHz at the trimmed and the default codes
+  s11_wide_db      the same from 5.15 to 5.85 GHz (stretch row)
+  peak_offset_mhz  |S21 peak - 5.5 GHz|, trimmed codes
+  k_min, delta_max Rollett K and |delta| from 0.1 to 20 GHz, at the trimmed and four extreme code pairs
+  zd1_max_ohm      worst |Z_d1| (M1's drain load: v(d1) over Li's current) from 5.15 to 5.85 GHz
+  re_zin_core_min_ohm  least real part looking into the core at rfg, 0.1 to 20 GHz, all five pairs
+and the untrimmed figures (default codes tb = 8, tf = 4) under their own names.
+"""
+import numpy as np
+
+from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, board, deck, ind_q10_r, main, run, s21_of, top_value,
+                     trim_codes)
+from wisla import noise, peak, rawfile, sparams, trim
+
+WIDE = "ac lin 401 0.1e9 20.1e9"      # 50 MHz steps: 5.15, 5.25, 5.5, 5.75, 5.85 GHz are points
+BAND = "ac lin 201 4.5e9 6.5e9"       # 10 MHz steps for the S21 peak
+NOISE = "noise v(rfout) vs1 lin 3 5.45e9 5.55e9"
+
+
+def measure(corner, pairs, noisy):
+    """One session at the corner: both .ac runs for every pair; band sweep and .noise for the noisy ones."""
+    lines = []
+    for i, (tb, tf) in enumerate(pairs):
+        lines += [f"alterparam tb = {tb}", f"alterparam tf = {tf}", "alterparam a1 = 1", "alterparam a2 = 0", "reset",
+                  WIDE, f"write fwd{i}.raw v(rfin) v(rfout) v(xdut.d1) v(xdut.s2) v(xdut.rgm1) v(xdut.rfg)",
+                  "alterparam a1 = 0", "alterparam a2 = 1", "reset", WIDE, f"write rev{i}.raw v(rfin) v(rfout)"]
+        if i in noisy:
+            lines += ["alterparam a1 = 1", "alterparam a2 = 0", "reset", BAND, f"write band{i}.raw v(rfout)",
+                      NOISE, "setplot previous", f"write noise{i}.raw inoise_spectrum"]
+    run(deck("rf figures at the corner", corner.header_path, board(), "\n".join(lines)), corner.dir, "rf_figures")
+
+
+def body(corner):
+    tb, tf = trim_codes(corner)
+    pairs = [(tb, tf), (DEFAULT_TB, DEFAULT_TF), *EXTREME_PAIRS]
+    measure(corner, pairs, noisy=(0, 1))
+
+    li, rg = top_value("XLi", "l"), top_value("RgM1", "value")
+    k_all, delta_all, rez_all, result = [], [], [], {}
+    for i, pair in enumerate(pairs):
+        fwd, rev = rawfile.read_raw(corner.dir / f"fwd{i}.raw"), rawfile.read_raw(corner.dir / f"rev{i}.raw")
+        f = rawfile.vector(fwd, "frequency").real
+        v = lambda plots, name: rawfile.vector(plots, name)  # noqa: E731
+        s = sparams.from_two_runs(f, v(fwd, "v(rfin)"), v(fwd, "v(rfout)"), v(rev, "v(rfin)"), v(rev, "v(rfout)"))
+        sparams.check_direction(f, s, F0)
+        k, delta = sparams.rollett(s)
+        k_all.append(sparams.worst(k, "min"))
+        delta_all.append(sparams.worst(delta, "max"))
+        w = 2j * np.pi * f
+        i_core = (v(fwd, "v(xdut.rgm1)") - v(fwd, "v(xdut.rfg)")) / rg
+        rez_all.append(sparams.worst((v(fwd, "v(xdut.rfg)") / i_core).real, "min"))
+        if i > 1:
+            continue
+        name = "" if i == 0 else "_untrimmed"
+        s11 = 20 * np.log10(np.abs(s[:, 0, 0]))
+        i_li = (v(fwd, "v(xdut.d1)") - v(fwd, "v(xdut.s2)")) / (w * li + ind_q10_r(li))
+        zd1 = np.abs(v(fwd, "v(xdut.d1)") / i_li)
+        fb, s21b = s21_of(corner.dir / f"band{i}.raw")
+        nz = rawfile.read_raw(corner.dir / f"noise{i}.raw")
+        nf = noise.nf_db(rawfile.vector(nz, "frequency").real, rawfile.vector(nz, "inoise_spectrum", plot_name="Noise Spectral Density Curves").real)
+        result[i] = {
+            f"nf{name}_db": float(sparams.value_at(rawfile.vector(nz, "frequency").real, nf, F0)),
+            f"s21{name}_db": float(sparams.value_at(f, 20 * np.log10(np.abs(s[:, 1, 0])), F0)),
+            f"s11{name}_band_db": sparams.band_worst(f, s11, 5.25e9, 5.75e9, "max"),
+            f"s11{name}_wide_band_db": sparams.band_worst(f, s11, 5.15e9, 5.85e9, "max"),
+            f"peak_offset{name}_mhz": abs(peak.s21_peak(fb, 20 * np.log10(np.abs(s21b))) - F0) / 1e6,
+            f"zd1{name}_max_ohm": sparams.band_worst(f, zd1, 5.15e9, 5.85e9, "max"),
+        }
+        if i == 0:
+            sparams.write_touchstone(corner.dir / f"wisla_{corner.name}.s2p", f, s, comment_lines=[
+                f"Wisla LNA, corner {corner.name}, trimmed codes tb={tb} tf={tf}; signoff rf bench; MOS form rfmode=0"])
+    trimmed, untrimmed = result[0], result[1]
+    figures = {
+        "nf_db": trimmed["nf_db"],
+        "s21_db": trimmed["s21_db"],
+        "s11_db": sparams.worst([trimmed["s11_band_db"], untrimmed["s11_untrimmed_band_db"]], "max"),
+        "s11_wide_db": sparams.worst([trimmed["s11_wide_band_db"], untrimmed["s11_untrimmed_wide_band_db"]], "max"),
+        "peak_offset_mhz": trimmed["peak_offset_mhz"],
+        "k_min": sparams.worst(k_all, "min"),
+        "delta_max": sparams.worst(delta_all, "max"),
+        "zd1_max_ohm": trimmed["zd1_max_ohm"],
+        "re_zin_core_min_ohm": sparams.worst(rez_all, "min"),
+        "nf_untrimmed_db": untrimmed["nf_untrimmed_db"],
+        "s21_untrimmed_db": untrimmed["s21_untrimmed_db"],
+        "s11_untrimmed_db": untrimmed["s11_untrimmed_band_db"],
+        "peak_offset_untrimmed_mhz": untrimmed["peak_offset_untrimmed_mhz"],
+        "zd1_untrimmed_max_ohm": untrimmed["zd1_untrimmed_max_ohm"],
+        "tb_code": tb,
+        "tf_code": tf,
+        "trim_temp_c": float(trim.TRIM_TEMP),
+        "trim_vdd_v": float(trim.TRIM_VDD),
+        "mos_rfmode": 0,
+        "rg_m1_ohm": rg,
+    }
+    return {key: (float(value) if isinstance(value, (np.floating, float)) else value) for key, value in figures.items()}
+
+
+if __name__ == "__main__":
+    main(body)

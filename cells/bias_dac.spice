@@ -1,0 +1,182 @@
+* bias_dac: trimmed bias for the Wisla 5.5 GHz LNA core.
+*
+* iref (50 uA from the SoC, flowing in) sets a binary-weighted current DAC:
+*   I_dac = (30 + code) * iref/25, code = tb3..tb0 (tb0 the LSB), 0..15.
+* Nominal is 37.5 units (between codes 7 and 8); code 0 is 0.8x, code 15 is 1.2x,
+* steps of 1/37.5 = 2.67 %. A PMOS mirror copies I_dac 8x into a cascoded replica of
+* the LNA input pair (M1 under M2) at 1:5 and 5/3 x into the diode that sets vbsf.
+*   vb1  : gate voltage of M1 (through the core's Rb), from the replica; 600 uA nominal
+*          in the replica, so 3.0 mA in M1.
+*   vbsf : gate of the source follower's tail (80u/0.26u ng=16); 5.0 mA nominal.
+*   vcas : gate of the cascode M2, vdd through an RC (no DC load, so vcas = vdd at DC).
+* Supply current at typical, nominal code: 0.86 mA with iref included.
+* Trim pins are static CMOS levels, 0 or vdd; a pin at vdd turns its bit on.
+*
+* Replica ratio, against the core sizes M1 = sg13_lv_nmos w=100u l=0.13u ng=25 and
+* M2 = w=120u ng=30 (fingers of 4 um): the replica is 5 fingers of 4 um for M1 and 6 for M2,
+* i.e. 1:5 for both. If M1 or M2 is resized, keep the same finger width, length and ratio here.
+*
+* Matching: the DAC and reference are repeated unit instances (one mismatch draw each);
+* the PMOS mirror and the replica are repeated kit instances. Finger widths are kept at or
+* below 5 um: the kit's PSP cards give less current per micron on single fingers much wider
+* than that (40 um as one finger gives 12 % less per um than 5 um fingers).
+*
+.subckt bias_dac iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd vss
+*
+* ---- reference: iref -> Rr -> ng, low-voltage cascode mirror ----
+* The cascode gates sit at iref = Vgs(unit) + iref*Rr and the unit gates at ng, so every
+* unit (reference and DAC) has Vds = iref*Rr + Vgs(unit) - Vgs(cascode), about 0.2 V, the
+* same on both sides at all corners (the cascodes run at the same density at the nominal
+* code). Without it the DAC units' Vds follows vdd (through the PMOS diode) and, in a
+* simulated cut with plain units, the DAC gain moved -2 %..+12 % over the corners;
+* with it the DAC gain is +0.3 %..+1.2 % over the four corners.
+XRR iref ng vss rppd w=1u l=19u  ; 5.0 kohm: iref*Rr = 0.25 V, keeps the reference cascode saturated (Vds = Vgs(c) - 0.25 V)
+XCR1 ng iref xr vss sg13_lv_nmos w=10u l=0.5u ng=2  ; reference cascode: 2 of 25 uA each, same unit as the DAC's 3
+XCR2 ng iref xr vss sg13_lv_nmos w=10u l=0.5u ng=2
+XSR xr vdd yr vss sg13_lv_nmos w=12.5u l=0.13u ng=3  ; always-on dummy switch: 0.5 um a unit like the trim switches, same drop
+XNR1 yr ng vss vss sg13_lv_nmos w=2u l=2u  ; reference units: 25 x 2 uA = iref. 2u/2u: moderate inversion, Vdsat ~0.1 V, sigma(Vt) 2 mV
+XNR2 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR3 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR4 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR5 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR6 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR7 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR8 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR9 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR10 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR11 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR12 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR13 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR14 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR15 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR16 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR17 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR18 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR19 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR20 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR21 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR22 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR23 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR24 yr ng vss vss sg13_lv_nmos w=2u l=2u
+XNR25 yr ng vss vss sg13_lv_nmos w=2u l=2u
+*
+* ---- DAC: fixed share of 30 units plus binary bits of 1, 2, 4, 8 units ----
+XNF1 nf ng vss vss sg13_lv_nmos w=2u l=2u  ; fixed share, 30 units (0.8x of nominal)
+XNF2 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF3 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF4 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF5 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF6 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF7 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF8 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF9 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF10 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF11 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF12 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF13 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF14 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF15 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF16 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF17 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF18 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF19 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF20 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF21 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF22 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF23 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF24 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF25 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF26 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF27 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF28 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF29 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XNF30 nf ng vss vss sg13_lv_nmos w=2u l=2u
+XSF y vdd nf vss sg13_lv_nmos w=15u l=0.13u ng=3  ; always-on switch of the fixed share, 0.5 um a unit
+XNB0_1 nb0 ng vss vss sg13_lv_nmos w=2u l=2u  ; bit 0: 1 unit
+XS0 y tb0 nb0 vss sg13_lv_nmos w=0.5u l=0.13u  ; switches scaled 0.5 um a unit: equal drop (few mV) on every bit
+XNB1_1 nb1 ng vss vss sg13_lv_nmos w=2u l=2u  ; bit 1: 2 units
+XNB1_2 nb1 ng vss vss sg13_lv_nmos w=2u l=2u
+XS1 y tb1 nb1 vss sg13_lv_nmos w=1u l=0.13u
+XNB2_1 nb2 ng vss vss sg13_lv_nmos w=2u l=2u  ; bit 2: 4 units
+XNB2_2 nb2 ng vss vss sg13_lv_nmos w=2u l=2u
+XNB2_3 nb2 ng vss vss sg13_lv_nmos w=2u l=2u
+XNB2_4 nb2 ng vss vss sg13_lv_nmos w=2u l=2u
+XS2 y tb2 nb2 vss sg13_lv_nmos w=2u l=0.13u
+XNB3_1 nb3 ng vss vss sg13_lv_nmos w=2u l=2u  ; bit 3: 8 units
+XNB3_2 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
+XNB3_3 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
+XNB3_4 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
+XNB3_5 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
+XNB3_6 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
+XNB3_7 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
+XNB3_8 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
+XS3 y tb3 nb3 vss sg13_lv_nmos w=4u l=0.13u
+XCD1 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2  ; DAC cascode: 3 units for 37.5 units of current, density of the reference's 2
+XCD2 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
+XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
+*
+* ---- PMOS mirror: diode 3 units, replica 24 units (8x), vbsf 5 units (5/3 x) ----
+* 40u/2u in 5 um fingers: weak-to-moderate inversion, Vsg 0.59 V at slow_cold, so the
+* replica branch (Vsd = vdd - vb1, 0.28 V at slow_cold) stays saturated; L = 2 um keeps
+* the ratio error from the diode/replica Vsd difference within -2.1 %..+1.2 % over corners.
+XPD1 pd pd vdd vdd sg13_lv_pmos w=41u l=2u ng=8  ; diode units 41 um (2.5 % wider than the outputs): centres the untrimmed Icore between slow_cold and fast_cold
+XPD2 pd pd vdd vdd sg13_lv_pmos w=41u l=2u ng=8
+XPD3 pd pd vdd vdd sg13_lv_pmos w=41u l=2u ng=8
+XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8  ; replica feed: 8 x 75 uA = 600 uA nominal
+XPR2 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR3 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR4 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR5 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR6 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR7 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR8 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR9 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR10 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR11 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR12 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR13 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR14 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR15 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR16 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR17 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR18 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR19 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR20 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR21 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR22 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR23 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPR24 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPS1 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8  ; vbsf feed: 5/3 x 75 uA = 125 uA nominal
+XPS2 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPS3 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPS4 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+*
+* ---- replica of the core, 1:5: M2 copy over Li's DC drop over M1 copy ----
+* Diode connection from the top of the replica cascode: vb1 = Vgs(M1 copy). The copy of M2
+* has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, but M1's
+* copy sees a Vds within 60 mV of M1's (0.28 V against 0.28 V at slow_cold, 0.54 V against
+* 0.59 V at fast_cold), and Icore/(5*I_replica) is +0.1 %..+1.7 % over the corners.
+XM2R1 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u  ; M2 copy: 6 fingers of 4 um against M2's 30 (1:5)
+XM2R2 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XRLI s2r d1r vss rppd w=10u l=0.5u  ; 19 ohm, about 5 x Li's 3.5 ohm DC: the core's 10 mV drop at 1:5 current
+XM1R1 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5); Ls's DC drop (under 1 mV) is left out
+XM1R2 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u
+XM1R3 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u
+XM1R4 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u
+XM1R5 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u
+XCB1 vb1 vss cap_cmim w=52u l=52u  ; 4 pF: with the replica's 1/gm (~100 ohm) a pole near 400 MHz; the core's Rb filters further
+*
+* ---- vbsf: diode of the tail's length, RC-filtered ----
+XNSF nsf nsf vss vss sg13_lv_nmos w=2.15u l=0.26u  ; tail 80u/0.26u ng=16 is 37x this diode by width, 39-41x simulated (narrow-width effect): 5.0 mA at 125 uA
+XRSF nsf vbsf vss rppd w=0.5u l=38u  ; 19 kohm, no DC current (tail gate): keeps the diode's noise off the tail
+XCSF vbsf vss cap_cmim w=52u l=52u  ; 4 pF: 19 kohm x 4 pF, pole at 2 MHz
+*
+* ---- vcas: vdd through an RC ----
+XRC vdd vcas vss rppd w=0.5u l=38u  ; 19 kohm, no DC load: vcas = vdd at DC
+XCC vcas vss cap_cmim w=52u l=52u  ; 4 pF: supply noise above 2 MHz is filtered off M2's gate
+.ends bias_dac

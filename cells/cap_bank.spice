@@ -1,0 +1,79 @@
+* cap_bank: 3-bit binary trim of the drain tank at dl (tf0 the LSB, 1:2:4 units).
+* Code k = 4*tf2 + 2*tf1 + tf0 adds k units of capacitance from dl to vss, so the tank
+* frequency falls with rising code by about 1.5% a code; code 4 is the centre (5.5 GHz).
+*
+* One unit is a MIM cap Cu from dl to a switch drain and an NMOS switch from that drain to
+* vss. Bit k repeats the unit 2^k times (no m=, so every unit keeps its own mismatch draw and
+* the on and off capacitances scale exactly 1:2:4). The drains of one bit are tied together
+* and held at vdd through one rhigh pull-up while the switch is off, so the drain junction
+* is reverse biased by vdd and the off residue Cu*Cd/(Cu+Cd) is as small as the kit allows.
+* The gates of one bit are fed through an rhigh resistor so that the gates float at RF:
+* the register-file line and its driver are isolated from dl.
+*
+* Sizing (IHP SG13G2; sg13_lv_nmos at l=0.13u, 2.5 um fingers: 10 um of width gives Ron
+* about 65 ohm at typical and 90 ohm at slow_hot, Cd off about 5.7 fF with Vds=vdd):
+* - Cu = 4.55 x 4.55 um cap_cmim, about 32 fF. The on-minus-off step Cu^2/(Cu+Cd) is
+*   about 25 fF, 2.9% of the 860 fF tank capacitance: 1.35% (code 7) to 1.6% (code 0) a code
+*   at typical, mean 1.5%. A little above 1.4% so that fast_cold (cap -10%) still reaches
+*   5.5 GHz within half a step at code 7.
+* - W = 22 um (ng=8, 2.75 um fingers) a unit: Ron about 41 ohm at slow_hot against the
+*   unit's 910 ohm reactance at 5.5 GHz, an on-branch Q near 22; the bank then stays above
+*   2.2 kohm parallel at dl at every code and corner. Effective off Cd about 9 fF
+*   (Cd/Cu near 0.28, gate floating): off residue about 7 fF a unit.
+* - Pull-up 200 kohm a bit, drawn as four rhigh 0.5 x 17 um segments in series: one long
+*   resistor would put half its substrate capacitance (about 3 fF) on the drain, which
+*   does not scale 1:2:4 and spoils the binary steps; segments leave about 1 fF there.
+*   Current from vdd: 3.4 to 6.8 uA per bit that is on. Seen from dl through the unit caps
+*   it is above 20 kohm parallel; its noise at dl is 0.2% of the tank's at 5.5 GHz.
+* - Gate feed 20 kohm (rhigh 0.5 x 6.8 um) a bit: far above the gate's reactance at
+*   5.5 GHz, so the gate floats at RF; charging time about 3 ns, irrelevant for static trim.
+* - Cfix = 20.2 x 20.2 um, about 615 fF: fixed MIM from dl to vss that sets the centre.
+*   PROVISIONAL: sized on the block bench (1 nH with Q 10, 100 ohm and 100 fF at dl) for
+*   code 4 at 5.50 GHz at typical; it is to be re-centred on the whole circuit.
+* MIM orientation: the bottom plate (MINUS) of each unit is at dl, where its parasitic to
+* substrate is a fixed capacitance, not at the switch drain, where it would add to the off
+* residue; the fixed cap has its bottom plate at vss.
+* MIM total about 550 um^2 (units 145, fixed 408).
+
+.subckt cap_bank dl tf0 tf1 tf2 vdd vss
+
+* ---- bit 0: one unit ----
+XC0a  d0 dl  cap_cmim w=4.55u l=4.55u
+XM0a  d0 g0 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
+* pull-up: four segments in series (see above)
+XRd0a d0 p0a vss rhigh w=0.5u l=17u
+XRd0b p0a p0b vss rhigh w=0.5u l=17u
+XRd0c p0b p0c vss rhigh w=0.5u l=17u
+XRd0d p0c vdd vss rhigh w=0.5u l=17u
+XRg0  tf0 g0 vss rhigh w=0.5u l=6.8u
+
+* ---- bit 1: two units ----
+XC1a  d1 dl  cap_cmim w=4.55u l=4.55u
+XC1b  d1 dl  cap_cmim w=4.55u l=4.55u
+XM1a  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
+XM1b  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
+XRd1a d1 p1a vss rhigh w=0.5u l=17u
+XRd1b p1a p1b vss rhigh w=0.5u l=17u
+XRd1c p1b p1c vss rhigh w=0.5u l=17u
+XRd1d p1c vdd vss rhigh w=0.5u l=17u
+XRg1  tf1 g1 vss rhigh w=0.5u l=6.8u
+
+* ---- bit 2: four units ----
+XC2a  d2 dl  cap_cmim w=4.55u l=4.55u
+XC2b  d2 dl  cap_cmim w=4.55u l=4.55u
+XC2c  d2 dl  cap_cmim w=4.55u l=4.55u
+XC2d  d2 dl  cap_cmim w=4.55u l=4.55u
+XM2a  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
+XM2b  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
+XM2c  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
+XM2d  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
+XRd2a d2 p2a vss rhigh w=0.5u l=17u
+XRd2b p2a p2b vss rhigh w=0.5u l=17u
+XRd2c p2b p2c vss rhigh w=0.5u l=17u
+XRd2d p2c vdd vss rhigh w=0.5u l=17u
+XRg2  tf2 g2 vss rhigh w=0.5u l=6.8u
+
+* ---- fixed centring cap (PROVISIONAL, see above) ----
+XCfix dl vss cap_cmim w=18.2u l=18.2u
+
+.ends cap_bank

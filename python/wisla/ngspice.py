@@ -1,0 +1,101 @@
+"""Running ngspice in batch mode and reading the values its deck printed."""
+
+import os
+import re
+import signal
+import subprocess
+from pathlib import Path
+
+from .errors import SimulationError
+
+# Lines by which ngspice reports a failure, often while still exiting with
+# status 0; a vector that "is not available" is a print or let of a name the
+# simulation does not have, which ngspice reports only as a warning.
+ERROR_PATTERNS = re.compile(
+    r"\bError\b|\bERROR\b|error:|Timestep too small|simulation\(s\) aborted"
+    r"|no such vector|Unable to open|failed!|=\s*failed\b|is not available")
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
+_MEASURE = re.compile(
+    rf"^\s*([A-Za-z_][\w.#()\[\]]*)\s*=\s*({_NUMBER})(?:\s*,\s*({_NUMBER}))?(?=\s|$)",
+    re.IGNORECASE)
+
+# Two printings of one name (a .meas line, then `print` of it) agree to this.
+_REPEAT_RTOL = 1e-5
+
+
+def run(deck_text, folder, name, timeout_s=600):
+    """Write folder/name.sp, run `ngspice -b` on it in folder, return its log.
+
+    The environment passes through (SPICE_USERINIT_DIR, ...). The log is also
+    kept as folder/name.log. Raises SimulationError on a non-zero exit, on a
+    log line matching ERROR_PATTERNS, or when timeout_s passes.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, start_new_session=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    try:
+        out, _ = proc.communicate(timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)
+        out, _ = proc.communicate()
+        log_path.write_bytes(out)
+        raise SimulationError(f"{deck}: ngspice still running after {timeout_s} s; "
+                              f"stopped (log {log_path})") from None
+    log = out.decode("utf-8", errors="replace")
+    log_path.write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with status {proc.returncode}"
+                              f"{_excerpt(log)} (log {log_path})")
+    bad = [line.strip() for line in log.splitlines() if ERROR_PATTERNS.search(line)]
+    if bad:
+        raise SimulationError(f"{deck}: ngspice reported {len(bad)} error line(s): "
+                              + " | ".join(bad[:5]) + f" (log {log_path})")
+    return log
+
+
+def measures(log):
+    """Return {name: value} of the `name = value` lines that print, echo or
+    .meas wrote in an ngspice log; `re,im` values come back complex.
+
+    A name printed twice must carry the same value both times (a .meas line and
+    a later `print` of it); two different values, or a NaN, raise SimulationError.
+    """
+    found = {}
+    for line in log.splitlines():
+        match = _MEASURE.match(line)
+        if not match:
+            continue
+        name, re_part, im_part = match.group(1).lower(), match.group(2), match.group(3)
+        value = float(re_part) if im_part is None else complex(float(re_part), float(im_part))
+        if value != value or abs(value) == float("inf"):
+            raise SimulationError(f"ngspice printed a non-finite value: {line.strip()!r}")
+        if name in found and abs(value - found[name]) > _REPEAT_RTOL * max(abs(value), abs(found[name])):
+            raise SimulationError(f"'{name}' printed twice with different values "
+                                  f"({found[name]!r} and {value!r}); give each a name")
+        found[name] = value
+    return found
+
+
+def measure(log, name):
+    """Return the one value called `name` in an ngspice log, or raise SimulationError."""
+    values = measures(log)
+    try:
+        return values[name.lower()]
+    except KeyError:
+        raise SimulationError(f"ngspice log has no value '{name}' "
+                              f"(it printed {sorted(values)})") from None
+
+
+def _excerpt(log, lines=5):
+    """The last few lines of a log, for an error message."""
+    tail = [line.strip() for line in log.strip().splitlines()[-lines:]]
+    return (": " + " | ".join(tail)) if tail else ""

@@ -1,0 +1,36 @@
+"""Noise figure of a matched 6 dB resistive pad from ngspice's .noise."""
+
+import re
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from wisla import ngspice
+from wisla.errors import NoiseError
+from wisla.noise import nf_db
+from wisla.rawfile import read_raw, vector
+
+
+@pytest.mark.parametrize("temp_c", [27, 85])
+def test_matched_pad_noise_figure(tmp_path, temp_c):
+    deck = re.sub(r"(?m)^\.temp .*$", f".temp {temp_c}", (CASES / "pad_noise.sp").read_text())
+    ngspice.run(deck, tmp_path, "pad_noise")
+    plots = read_raw(tmp_path / "pad_noise.raw")
+    f = vector(plots, "frequency")
+    nf = nf_db(f, vector(plots, "inoise_spectrum"))
+    loss, kelvin = 10 ** 0.6, temp_c + 273.15
+    expected = 10 * np.log10(1 + (loss - 1) * kelvin / 290)
+    assert np.abs(nf - expected).max() < 0.05
+
+
+def test_nf_formula_and_bad_densities():
+    f = np.array([5e9, 6e9])
+    source = np.sqrt(4 * 1.380649e-23 * 290 * 50)      # as much noise as the source: 3.01 dB
+    assert nf_db(f, [source, 0.0]) == pytest.approx([10 * np.log10(2), 0.0])
+    with pytest.raises(NoiseError, match="negative"):
+        nf_db(f, [source, -1e-10])
+    with pytest.raises(NoiseError, match="NaN"):
+        nf_db(f, [source, np.nan])
+    with pytest.raises(NoiseError, match="lengths differ"):
+        nf_db(f, [source])
