@@ -116,41 +116,43 @@ XCD2 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 *
 * ---- PMOS mirror: diode 3 units, replica 24 units (8x), vbsf 5 units (5/3 x) ----
-* 40u/2u in 5 um fingers: weak-to-moderate inversion, Vsg 0.59 V at slow_cold, so the
-* replica branch (Vsd = vdd - vb1, 0.28 V at slow_cold) stays saturated; L = 2 um keeps
-* the ratio error from the diode/replica Vsd difference within -2.1 %..+1.2 % over corners.
-XPD1 pd pd vdd vdd sg13_lv_pmos w=41u l=2u ng=8  ; diode units 41 um (2.5 % wider than the outputs): centres the untrimmed Icore between slow_cold and fast_cold
-XPD2 pd pd vdd vdd sg13_lv_pmos w=41u l=2u ng=8
-XPD3 pd pd vdd vdd sg13_lv_pmos w=41u l=2u ng=8
-XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8  ; replica feed: 8 x 75 uA = 600 uA nominal
-XPR2 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR3 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR4 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR5 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR6 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR7 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR8 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR9 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR10 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR11 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR12 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR13 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR14 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR15 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR16 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR17 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR18 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR19 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR20 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR21 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR22 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR23 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPR24 vb1 pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPS1 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8  ; vbsf feed: 5/3 x 75 uA = 125 uA nominal
-XPS2 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPS3 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPS4 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+* 40u/4u in 5 um fingers: weak-to-moderate inversion, so the replica branch (Vsd = vdd - vb1,
+* 0.36 V at slow_cold) stays saturated. L = 4 um for output resistance: the replica branch's
+* Vsd moves from 0.51 V at the trim condition (27 C, 1.2 V) to 0.36 V at -40 C and 1.08 V
+* against the diode's fixed 0.56 V; at L = 2 um that cost -1.3% of Icore after trim (the
+* slow_cold core_current row missed at -4.2%), at 4 um -0.8%.
+XPD1 pd pd vdd vdd sg13_lv_pmos w=41u l=4u ng=8  ; diode units 41 um (2.5 % wider than the outputs): centres the untrimmed Icore between slow_cold and fast_cold
+XPD2 pd pd vdd vdd sg13_lv_pmos w=41u l=4u ng=8
+XPD3 pd pd vdd vdd sg13_lv_pmos w=41u l=4u ng=8
+XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed: 8 x 75 uA = 600 uA nominal
+XPR2 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR3 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR4 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR5 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR6 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR7 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR8 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR9 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR10 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR11 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR12 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR13 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR14 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR15 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR16 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR17 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR18 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR19 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR20 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR21 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR22 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR23 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR24 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPS1 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; vbsf feed: 5/3 x 75 uA = 125 uA nominal
+XPS2 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPS3 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPS4 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 *
 * ---- replica of the core, 1:5: M2 copy over Li's DC drop over M1 copy ----
 * Diode connection from the top of the replica cascode: vb1 = Vgs(M1 copy). The copy of M2

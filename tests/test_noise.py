@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from wisla import ngspice
+from wisla import ngspice, noise
 from wisla.errors import NoiseError
 from wisla.noise import nf_db
 from wisla.rawfile import read_raw, vector
@@ -34,3 +34,22 @@ def test_nf_formula_and_bad_densities():
         nf_db(f, [source, np.nan])
     with pytest.raises(NoiseError, match="lengths differ"):
         nf_db(f, [source])
+
+
+def test_device_totals_keep_totals_not_parts():
+    summary = {"n.x.m1.nsg13_lv_nmos": 1.0, "n.x.m1.nsg13_lv_nmos_idid": 3.0, "n.x.m1.nsg13_lv_nmos_igig": 0.5,
+               "r.x.lg.r1": 0.2, "r.x.lg.r1_thermal": 0.2, "n.x.rb.nr1": 0.4, "n.x.rb.nr1_body thermal noise": 0.9}
+    assert noise.device_totals(summary) == {"n.x.m1.nsg13_lv_nmos": 1.0, "r.x.lg.r1": 0.2, "n.x.rb.nr1": 0.4}
+
+
+def test_f_shares_of_a_source_equal_noise_is_one():
+    bandwidth = 20e6
+    rms = (4 * noise.BOLTZMANN * 290 * 50 * bandwidth) ** 0.5
+    assert noise.f_shares({"r": rms, "half": rms / 2 ** 0.5}, bandwidth) == pytest.approx({"r": 1.0, "half": 0.5})
+
+
+def test_device_totals_refuse_nan_and_empty():
+    with pytest.raises(NoiseError):
+        noise.device_totals({"r1": float("nan")})
+    with pytest.raises(NoiseError):
+        noise.device_totals({})

@@ -1,5 +1,7 @@
 """Noise figure from an ngspice .noise analysis."""
 
+import math
+
 import numpy as np
 
 from ._check import finite, same_length
@@ -26,3 +28,26 @@ def nf_db(f, inoise_density, rs=50.0, t0=290.0):
         raise NoiseError(f"rs and t0 must be positive (rs={rs}, t0={t0})")
     factor = 1 + density ** 2 / (4 * BOLTZMANN * t0 * rs)
     return 10 * np.log10(factor)
+
+
+def device_totals(summary):
+    """The per-device totals of an ngspice .noise summary, {name: rms}, without their parts.
+
+    ngspice prints a device's correlated total (inoise_total_DEV) and then each of its noise
+    sources (inoise_total_DEV_thermal, ..._idid, '..._body thermal noise'); the parts of a
+    correlated device need not add up to its total, so only the totals are kept.
+    """
+    if not summary:
+        raise NoiseError("the noise summary holds no device")
+    for name, rms in summary.items():
+        if not (math.isfinite(rms) and rms >= 0):
+            raise NoiseError(f"noise of {name} is {rms!r}")
+    return {name: rms for name, rms in summary.items()
+            if not any(name.startswith(whole + "_") for whole in summary if whole != name)}
+
+
+def f_shares(totals, bandwidth, rs=50.0, t0=290.0):
+    """Each device's share of F - 1: its input-referred noise power over the band against the
+    t0 source's 4 k t0 rs over the same band."""
+    source = 4 * BOLTZMANN * t0 * rs * bandwidth
+    return {name: rms ** 2 / source for name, rms in totals.items()}

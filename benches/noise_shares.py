@@ -1,0 +1,49 @@
+"""noise_shares bench: each device's share of F - 1 at 5.5 GHz, trimmed codes.
+
+A .noise run over 5.49 to 5.51 GHz with a per-device summary; each device's input-referred
+noise power over the band, divided by the 290 K source's 4kT0Rs over the same band, is its
+share of F - 1. Devices are grouped by where they sit: the four inductors, M1's gate resistance,
+Rb, M1, M2, Rsh, the bank, the buffer and the bias (and the board's trim-pin drivers and reference). The shares add up to F - 1 (printed as
+f_minus_1 beside their sum, shares_sum). A kit resistor that makes no noise would make NF look
+better than it is: the bench fails if Rb or Rsh shows no share at all.
+"""
+import re
+
+import numpy as np
+
+from fixture import BenchError, board, deck, main, run, trim_codes
+from wisla import noise
+
+F_LO, F_HI = 5.49e9, 5.51e9
+
+GROUPS = [  # first match wins; names are lower-case device paths under xdut
+    ("lg", r"\.xlg\."), ("ls", r"\.xls\."), ("li", r"\.xli\."), ("ld", r"\.xld\."), ("rg_m1", r"\.rgm1$"),
+    ("rb", r"\.xrb\."), ("m1", r"\.xstage\.xm1\."), ("m2", r"\.xstage\.xm2\."), ("rsh", r"\.xrsh\."),
+    ("bank", r"\.xbank\."), ("buffer", r"\.xbuf\."), ("bias", r"\.xbias\."), ("board", r""),
+]
+
+
+def body(corner):
+    tb, tf = trim_codes(corner)
+    control = "\n".join([f"noise v(rfout) vs1 lin 3 {F_LO:g} {F_HI:g} 1", "print all > @VALUES@"])
+    text = run(deck("noise shares at 5.5 GHz", corner.header_path, board(tb=tb, tf=tf), control), corner.dir,
+               "noise_shares")
+    summary = {name.lower(): float(value) for name, value in re.findall(r"(?m)^inoise_total_(.+?) = (\S+)$", text)}
+    total = re.search(r"(?m)^inoise_total = (\S+)$", text)
+    if not total:
+        raise BenchError("the noise summary holds no total")
+    shares = {name: 0.0 for name, _ in GROUPS}
+    for device, share in noise.f_shares(noise.device_totals(summary), F_HI - F_LO).items():
+        shares[next(name for name, pattern in GROUPS if re.search(pattern, "." + device))] += share
+    for name in ("rb", "rsh"):
+        if shares[name] <= 0:
+            raise BenchError(f"{name} makes no noise in .noise: a silent kit resistor")
+    figures = {f"share_{name}": value for name, value in shares.items()}
+    figures["shares_sum"] = sum(shares.values())
+    figures["f_minus_1"] = noise.f_shares({"all": float(total[1])}, F_HI - F_LO)["all"]
+    figures["nf_band_db"] = float(10 * np.log10(1 + figures["f_minus_1"]))
+    return figures
+
+
+if __name__ == "__main__":
+    main(body)
