@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 BENCHES := dc codes function kick rf iip3
 CORNER ?= typical
 
-.PHONY: all setup build test signoff check typical crossings clean
+.PHONY: all setup build test signoff check typical headers blocks clean
 
 all: check
 
@@ -36,6 +36,14 @@ check: test signoff
 # The main job: every bench at one corner (default typical), printing its figures.
 typical: build
 	@for b in $(BENCHES); do echo "== $$b at $(CORNER)"; signoff sim signoff/wisla.toml $$b --corner $(CORNER) || exit 1; done
+
+# Corner headers for the block benches, and the two block benches at typical (outside CI).
+headers:
+	$(PYTHON) benches/blocks/headers.py
+
+blocks: headers
+	cd benches/blocks && SPICE_USERINIT_DIR=$(CURDIR)/build/hdr ngspice -b bias_dac_tb.sp
+	cd benches/blocks && SPICE_USERINIT_DIR=$(CURDIR)/build/hdr ngspice -b cap_bank_tb.sp
 
 clean:
 	rm -rf build/signoff .pytest_cache

@@ -1,4 +1,6 @@
 * bias_dac: trimmed bias for the Wisla 5.5 GHz LNA core.
+* Maintained by hand; its repeated unit lines were first typed out by a throwaway script that
+* is not kept; the file is edited here, never regenerated.
 *
 * iref (50 uA from the SoC, flowing in) sets a binary-weighted current DAC:
 *   I_dac = (30 + code) * iref/25, code = tb3..tb0 (tb0 the LSB), 0..15.
@@ -156,9 +158,10 @@ XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 *
 * ---- replica of the core, 1:5: M2 copy over Li's DC drop over M1 copy ----
 * Diode connection from the top of the replica cascode: vb1 = Vgs(M1 copy). The copy of M2
-* has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, but M1's
-* copy sees a Vds within 60 mV of M1's (0.28 V against 0.28 V at slow_cold, 0.54 V against
-* 0.59 V at fast_cold), and Icore/(5*I_replica) is +0.1 %..+1.7 % over the corners.
+* has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, and M1's copy
+* sees a Vds about 20 mV below M1's (0.33 V against 0.35 V at -40 C, 1.08 V, ss, in a diagnostic
+* deck of the whole circuit); the ratio Icore/(5*I_replica) moved -0.85% from the trim condition
+* to that point.
 XM2R1 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u  ; M2 copy: 6 fingers of 4 um against M2's 30 (1:5)
 XM2R2 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u

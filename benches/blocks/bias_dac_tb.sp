@@ -1,15 +1,17 @@
 * bias_dac_tb: DC bench of bias_dac with the core it biases.
-* bias_dac drives M1 (through Rb) and the cascode M2 (Li and Ls by their DC resistance,
+* bias_dac drives lna_stage's M1 (through Rb) and cascode M2 (Li and Ls by their DC resistance,
 * ind_q10), the core's load at vdd_rf (a separate source at vdd, so its current is Icore)
 * and the source follower's tail at vbsf with its drain held at 0.55 V.
 * For each trim code 0..15 it prints Icore, the tail current, the block's own supply
 * current (iref included), M1's Vds and the bias voltages.
-* Corner: change the first .include to another header in build/hdr (typical, slow_hot,
+* Corner: change the first .include to another header in build/hdr (`make headers` writes
+* them from the limits' corners: typical, slow_hot,
 * slow_cold, fast_cold). For mismatch, a copy of a header with mos_xx_mismatch,
 * res_xxx_mismatch, cap_xxx_mismatch and .option seed=N.
 .include ../../build/hdr/typical.spice
 .include ../../cells/ind_q10.spice
 .include ../../cells/bias_dac.spice
+.include ../../cells/lna_stage.spice
 Vdd vdd 0 {vdd}
 Vrf vdd_rf 0 {vdd}
 * SoC reference: 50 uA from vdd into iref, 1 Mohm in parallel
@@ -26,11 +28,10 @@ Rt2 t2 tb2 1k
 Rt3 t3 tb3 1k
 XB iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd 0 bias_dac
 * LNA core: M1 fed from vb1 through Rb, cascode M2 at vcas, load at vdd_rf
-Rb vb1 g1 30k
-XM1 d1 g1 s1 0 sg13_lv_nmos w=64u l=0.13u ng=20
-XLs s1 0 ind_q10 l=0.1n
-XLi d1 s2 ind_q10 l=1.5n
-XM2 dl vcas s2 0 sg13_lv_nmos w=64u l=0.13u ng=20
+Rb vb1 g1 46k
+XST g1 s1 d1 s2 dl vcas 0 lna_stage
+XLs s1 0 ind_q10 l=0.5n
+XLi d1 s2 ind_q10 l=1.0n
 Vl vdd_rf dl 0
 * source-follower tail, drain held at 0.55 V
 XMT td vbsf 0 0 sg13_lv_nmos w=80u l=0.26u ng=16

@@ -6,10 +6,10 @@
 * admittance at 5.5 GHz: parallel resistance 1/Re(Y) and capacitance Im(Y)/w.
 * Trim pins are driven at 0 or vdd through 1 kohm; both banks share them (gates only, static).
 * One line a code: RES code fpk_GHz zpk_ohm z55_ohm rp55_ohm cb55_fF ibank_uA.
-* Corner: change the first .include line to another header in build/hdr.
-.include /work/main/build/hdr/typical.spice
-.include /work/main/cells/ind_q10.spice
-.include /work/main/cells/cap_bank.spice
+* Corner: change the first .include line to another header in build/hdr (`make headers`).
+.include ../../build/hdr/typical.spice
+.include ../../cells/ind_q10.spice
+.include ../../cells/cap_bank.spice
 .param c0=0 c1=0 c2=0
 
 Vdd   vdd   0 {vdd}

@@ -34,8 +34,8 @@ NF and S figure uses the MOS form rfmode=0. Everything else is `wisla_core`.
 
 | path | what |
 |---|---|
-| `cells/` | hand-written SPICE, one block a file: `lna_stage`, `bias_dac`, `cap_bank`, `sf_buffer`, the core `wisla_core`, `ind_q10` and the top `wisla` (pins: rfin rfout vdd_rf vdd vss iref tb0..tb3 tf0..tf2) |
-| `benches/` | the command benches that signoff runs (rf, dc, iip3, function, kick, codes, noise_shares), their shared board (`fixture.py`), and block benches (`blocks/`) |
+| `cells/` | SPICE written by hand, one block a file (bias_dac's repeated unit lines were first typed out by a throwaway script): `lna_stage`, `bias_dac`, `cap_bank`, `sf_buffer`, the core `wisla_core`, `ind_q10` and the top `wisla` (pins: rfin rfout vdd_rf vdd vss iref tb0..tb3 tf0..tf2) |
+| `benches/` | the command benches that signoff runs (rf, dc, iip3, function, kick, codes, noise_shares), their shared board (`fixture.py`), and the block benches of bias_dac and cap_bank (`blocks/`, run by `make blocks`, outside CI) |
 | `python/wisla/` | measurement and trim code: ngspice raw files, S-parameters from two .ac runs, Touchstone, NF at 290 K, Rollett K and delta, the S21 peak fit, the production trim, IIP3 |
 | `tests/` | the measurement code's tests (pytest), their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `wisla.toml` (the sign-off configuration), the locked limits `wisla.limits.toml`, and `pending` |
