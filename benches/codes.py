@@ -12,7 +12,7 @@ do not:
 """
 import numpy as np
 
-from fixture import board, deck, ind_q10_r, main, op_values, record, run, top_value
+from fixture import BenchError, board, deck, ind_q10_r, main, op_values, record, run, top_value
 from wisla import peak, rawfile, sparams
 
 

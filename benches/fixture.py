@@ -119,12 +119,11 @@ def board(tb=DEFAULT_TB, tf=DEFAULT_TF, source=None):
     Both port resistors are noiseless: NF is referred to the 290 K source by formula.
     """
     bits = []
-    for k, name in enumerate(["tb0", "tb1", "tb2", "tb3"]):
-        bits.append(f"Vp{name} p{name} 0 {{vdd*(floor(tb/{2**k})-2*floor(tb/{2**(k+1)}))}}")
-        bits.append(f"Rp{name} p{name} {name} 1k")
-    for k, name in enumerate(["tf0", "tf1", "tf2"]):
-        bits.append(f"Vp{name} p{name} 0 {{vdd*(floor(tf/{2**k})-2*floor(tf/{2**(k+1)}))}}")
-        bits.append(f"Rp{name} p{name} {name} 1k")
+    for code, width in (("tb", 4), ("tf", 3)):
+        for k in range(width):
+            pin = f"{code}{k}"
+            bits.append(f"Vp{pin} p{pin} 0 {{vdd*(floor({code}/{2**k})-2*floor({code}/{2**(k+1)}))}}")
+            bits.append(f"Rp{pin} p{pin} {pin} 1k")
     source = source or "Vs1 p1 0 dc 0 ac {a1}"
     lines = [
         f".param tb={tb} tf={tf} a1=1 a2=0",

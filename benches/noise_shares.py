@@ -11,7 +11,7 @@ import re
 
 import numpy as np
 
-from fixture import BenchError, board, deck, main, run, trim_codes
+from fixture import VALUES, BenchError, board, deck, main, run, trim_codes
 from wisla import noise
 
 F_LO, F_HI = 5.49e9, 5.51e9
@@ -25,7 +25,7 @@ GROUPS = [  # first match wins; names are lower-case device paths under xdut
 
 def body(corner):
     tb, tf = trim_codes(corner)
-    control = "\n".join([f"noise v(rfout) vs1 lin 3 {F_LO:g} {F_HI:g} 1", "print all > @VALUES@"])
+    control = "\n".join([f"noise v(rfout) vs1 lin 3 {F_LO:g} {F_HI:g} 1", f"print all > {VALUES}"])
     text = run(deck("noise shares at 5.5 GHz", corner.header_path, board(tb=tb, tf=tf), control), corner.dir,
                "noise_shares")
     summary = {name.lower(): float(value) for name, value in re.findall(r"(?m)^inoise_total_(.+?) = (\S+)$", text)}

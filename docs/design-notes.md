@@ -91,4 +91,7 @@ GHz with the per-device summary, trimmed codes). Shares of F - 1 = 0.729 (NF 2.3
 M1 0.114, Rsh 0.075, M2 0.062, buffer 0.054, Ld 0.032, Ls 0.017, M1's gate resistance 0.017,
 Rb 0.012, Li 0.006, bank 0.002, bias (vb1, vbsf, vcas) 0.0001, the board's trim-pin drivers 0.001.
 The kit's rhigh (Rb) and rppd (Rsh) make thermal noise in .noise: the bench fails if either shows
-none. The other corners' shares are printed by the same bench in CI.
+none. The same bench at the other corners (`--corner slow_hot`, `slow_cold`, `fast_cold`) gives
+F - 1 of 0.92 at slow_hot (Lg 0.401, M1 0.151, Rsh 0.093, M2 0.083, buffer 0.077, Rb 0.014) and
+about 0.60 at the cold corners. CI runs it at every corner through the project's row rb_noise
+(Rb's share at most 0.03, the plan's budget).

@@ -11,7 +11,7 @@ committed with this table. A finding whose run needs the drawn and extracted cor
 | R1 Li makes M1's drain inductive: Miller capacitance, negative input resistance | rf bench, four corners: worst \|Z_d1\| in band (row zd1), least Re(Zin) into the core 0.1 to 20 GHz at five code pairs (row rezin), Rollett rows at five code pairs; kick bench, four corners (row kick_ring); the with-and-without-Li run in docs/design-notes.md | \|Z_d1\| at most 52.0 ohm (slow_hot, limit 80); Re(Zin) at least 16.9 ohm (fast_cold); K at least 57; \|delta\| at most 0.9955 (fast_cold, at 0.1 GHz where both ports are AC-coupled); ring ratio at most 5e-6; Li costs 0.03 dB of NF and 0.4 dB of S21 at typical | closed on the schematic; open on the extracted core (layout phase), and open on whether Li can be made to pay (docs/design-notes.md) |
 | R2 M1's drain swing and Li's DC drop set IIP3 | iip3 bench at typical; M1's Vds from the dc bench at four corners and 30 seeds (row m1_headroom) | IIP3 -7.1 dBm (limit -12); M1's Vds at least 0.345 V (slow_cold, worst seed; limit 0.3) | closed on the schematic |
 | R3 the gain numbers overshoot and cost IIP3 | rf bench (s21, peak rows) at four corners, trimmed and untrimmed peak beside; iip3 bench | S21 13.1 dB typical, 12.4 dB slow_hot, 13.8 dB slow_cold, 13.2 dB fast_cold (row 11 dB); peak within 37 MHz after trim; IIP3 -7.1 dBm | closed on the rows; open against the plan's 15 dB typical target (13.1 dB, not a limit) |
-| R4 Rb's noise share | Rb = rhigh 0.5 x 14 um (about 46 kohm); noise_shares bench at four corners (each device's share of F - 1); the bench fails if Rb or Rsh makes no noise | Rb's share 0.012 of F - 1 at typical, 0.014 at slow_hot; NF 2.38 dB typical, 2.82 dB slow_hot | closed for the circuit; Rb in the model is open (the model is not built) |
+| R4 Rb's noise share | Rb = rhigh 0.5 x 14 um (about 46 kohm); noise_shares bench at four corners (each device's share of F - 1; row rb_noise holds Rb's share to the plan's 0.03); the bench fails if Rb or Rsh makes no noise | Rb's share 0.012 of F - 1 at typical, 0.014 at slow_hot; NF 2.38 dB typical, 2.82 dB slow_hot | closed for the circuit; Rb in the model is open (the model is not built) |
 | R5 the MOS form differs between schematic and extraction | rf bench prints mos_rfmode = 0 and rg_m1_ohm = 0.81 beside every NF and S figure; M1's gate resistance is an explicit element in the top level | form rfmode=0 everywhere; Rg 0.81 ohm (0.31 ohm from 25 fingers of 4 um at 3 ohm/sq, 0.5 ohm contacts and vias) | open: the schematic-against-extracted NF run needs the layout |
 | R6 the bias replica must see M1's Vds | cascoded 1:5 replica in bias_dac; dc bench at four corners and 30 seeds (row core_current), codes chosen and untrimmed error beside | after trim -3.5% to +2.6% over the three mismatch corners and 30 seeds each (limit 4%); chosen tb 5 to 12 (never a rail); untrimmed -11.3% to +9.2% | closed on the schematic |
 | R7 trim at the production condition, then hold the codes | benches trim at 27 C and 1.2 V with the corner's process and passives (trim_temp_c, trim_vdd_v printed), then measure at the corner's temperature and supply; tests/test_trim.py | printed by rf: trim_temp_c = 27, trim_vdd_v = 1.2 | closed |
