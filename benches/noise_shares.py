@@ -3,8 +3,8 @@
 A .noise run over 5.49 to 5.51 GHz with a per-device summary; each device's input-referred
 noise power over the band, divided by the 290 K source's 4kT0Rs over the same band, is its
 share of F - 1. Devices are grouped by where they sit: the four inductors, M1's gate resistance,
-Rb, M1, M2, Rsh, the bank, the buffer and the bias (and the board's trim-pin drivers and reference). The shares add up to F - 1 (printed as
-f_minus_1 beside their sum, shares_sum). A kit resistor that makes no noise would make NF look
+Rb, M1, M2, Rsh, the bank, the buffer, the bias, and the board (trim-pin drivers, reference).
+The shares add up to F - 1 (printed as f_minus_1 beside their sum, shares_sum). A kit resistor that makes no noise would make NF look
 better than it is: the bench fails if Rb or Rsh shows no share at all.
 """
 import re

@@ -11,7 +11,6 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 MODELS = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-PASSIVES = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
 def header(corner):
@@ -19,8 +18,8 @@ def header(corner):
     return "\n".join([
         f"* {corner['name']}",
         f".lib {MODELS / 'models' / 'cornerMOSlv.lib'} mos_{corner['process']}",
-        f".lib {MODELS / 'models' / 'cornerRES.lib'} res_{PASSIVES[res]}",
-        f".lib {MODELS / 'models' / 'cornerCAP.lib'} cap_{PASSIVES[cap]}",
+        f".lib {MODELS / 'models' / 'cornerRES.lib'} res_{res}",
+        f".lib {MODELS / 'models' / 'cornerCAP.lib'} cap_{cap}",
         ".option seed=1",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
