@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 BENCHES := dc codes function kick noise_shares rf iip3
 CORNER ?= typical
 
-.PHONY: all setup build test signoff check typical headers blocks clean
+.PHONY: all setup build test signoff check typical headers blocks clean crossings
 
 all: check
 
@@ -47,3 +47,15 @@ blocks: headers
 
 clean:
 	rm -rf build/signoff .pytest_cache
+
+# The crossings (outside CI): each block's shortest bench once at each crossing corner of
+# benches/crossings/crossings.toml, three runs at a time, each in its own folder. Every bench's
+# figures, failures included, are collected in build/crossings/results.txt.
+CROSSINGS := x_ss_cold_typ x_ff_hot_lowv x_ss_bcs_hot x_ss_bcs_cold x_ff_wcs_hot x_ff_wcs_cold
+CROSSING_BENCHES := dc codes rf
+crossings: build
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done | \
+	  xargs -P 3 -L 1 sh -c 'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
+	    > build/crossings/$$0_$$1.txt 2>&1 || echo "exit $$?" >> build/crossings/$$0_$$1.txt'
+	@cat build/crossings/*.txt | grep -v '^row ' | tee build/crossings/results.txt

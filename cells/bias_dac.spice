@@ -90,10 +90,7 @@ XNF24 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF25 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF26 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF27 nf ng vss vss sg13_lv_nmos w=2u l=2u
-XNF28 nf ng vss vss sg13_lv_nmos w=2u l=2u
-XNF29 nf ng vss vss sg13_lv_nmos w=2u l=2u
-XNF30 nf ng vss vss sg13_lv_nmos w=2u l=2u
-XSF y vdd nf vss sg13_lv_nmos w=15u l=0.13u ng=3  ; always-on switch of the fixed share, 0.5 um a unit
+XSF y vdd nf vss sg13_lv_nmos w=13.5u l=0.13u ng=2  ; always-on switch of the fixed share, 0.5 um a unit
 XNB0_1 nb0 ng vss vss sg13_lv_nmos w=2u l=2u  ; bit 0: 1 unit
 XS0 y tb0 nb0 vss sg13_lv_nmos w=0.5u l=0.13u  ; switches scaled 0.5 um a unit: equal drop (few mV) on every bit
 XNB1_1 nb1 ng vss vss sg13_lv_nmos w=2u l=2u  ; bit 1: 2 units
@@ -123,9 +120,9 @@ XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 * Vsd moves from 0.51 V at the trim condition (27 C, 1.2 V) to 0.36 V at -40 C and 1.08 V
 * against the diode's fixed 0.56 V; at L = 2 um that cost -1.3% of Icore after trim (the
 * slow_cold core_current row missed at -4.2%), at 4 um -0.8%.
-XPD1 pd pd vdd vdd sg13_lv_pmos w=41u l=4u ng=8  ; diode units 41 um (2.5 % wider than the outputs): centres the untrimmed Icore between slow_cold and fast_cold
-XPD2 pd pd vdd vdd sg13_lv_pmos w=41u l=4u ng=8
-XPD3 pd pd vdd vdd sg13_lv_pmos w=41u l=4u ng=8
+XPD1 pd pd vdd vdd sg13_lv_pmos w=39.6u l=4u ng=8  ; diode units 41 um (2.5 % wider than the outputs): centres the untrimmed Icore between slow_cold and fast_cold
+XPD2 pd pd vdd vdd sg13_lv_pmos w=39.6u l=4u ng=8
+XPD3 pd pd vdd vdd sg13_lv_pmos w=39.6u l=4u ng=8
 XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed: 8 x 75 uA = 600 uA nominal
 XPR2 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR3 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
@@ -169,19 +166,24 @@ XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XRLI s2r d1r vss rppd w=10u l=0.5u  ; 19 ohm, about 5 x Li's 3.5 ohm DC: the core's 10 mV drop at 1:5 current
-XM1R1 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5); Ls's DC drop (under 1 mV) is left out
-XM1R2 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u
-XM1R3 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u
-XM1R4 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u
-XM1R5 d1r vb1 vss vss sg13_lv_nmos w=4u l=0.13u
-XCB1 vb1 vss cap_cmim w=52u l=52u  ; 4 pF: with the replica's 1/gm (~100 ohm) a pole near 400 MHz; the core's Rb filters further
+XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5); Ls's DC drop (under 1 mV) is left out
+XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
+XM1R3 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
+XM1R4 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
+XM1R5 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
+XRLS s1r vss vss rppd w=24u l=0.5u  ; 8.6 ohm, 5 x Ls's 1.73 ohm: the replica sees Ls's 5 mV DC drop
+XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 4 pF: with the replica's 1/gm (~100 ohm) a pole near 400 MHz; the core's Rb filters further
 *
 * ---- vbsf: diode of the tail's length, RC-filtered ----
 XNSF nsf nsf vss vss sg13_lv_nmos w=2.15u l=0.26u  ; tail 80u/0.26u ng=16 is 37x this diode by width, 39-41x simulated (narrow-width effect): 5.0 mA at 125 uA
 XRSF nsf vbsf vss rppd w=0.5u l=38u  ; 19 kohm, no DC current (tail gate): keeps the diode's noise off the tail
-XCSF vbsf vss cap_cmim w=52u l=52u  ; 4 pF: 19 kohm x 4 pF, pole at 2 MHz
+XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 4 pF: 19 kohm x 4 pF, pole at 2 MHz
 *
 * ---- vcas: vdd through an RC ----
-XRC vdd vcas vss rppd w=0.5u l=38u  ; 19 kohm, no DC load: vcas = vdd at DC
-XCC vcas vss cap_cmim w=52u l=52u  ; 4 pF: supply noise above 2 MHz is filtered off M2's gate
+XPC1 vcr pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; vcas feed: two mirror units, 50 uA nominal
+XPC2 vcr pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XM2C vcr vcr nc vss sg13_lv_nmos w=2u l=0.13u  ; M2 copy at M2's density (25 uA/um), its source raised like s2
+XRCS nc vss vss rppd w=1u l=52u  ; 13.7 kohm: see the vcas notes above
+XRC vcr vcas vss rppd w=0.5u l=38u  ; 19 kohm, no DC load
+XCC vcas vss cap_cmim w=36.3u l=36.3u  ; 4 pF: supply noise above 2 MHz is filtered off M2's gate
 .ends bias_dac

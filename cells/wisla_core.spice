@@ -3,7 +3,7 @@
 * Ports: rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
 .subckt wisla_core rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
 * Cin: 2.0 pF input coupling MIM (36.3 um square). 14.5 ohm of reactance at 5.5 GHz, taken into Lg.
-XCin rfg g1 cap_cmim w=36.3u l=36.3u
+XCin g1 rfg cap_cmim w=36.3u l=36.3u
 * Rb: rhigh, 0.5 x 14 um, about 46 kohm. Its noise share of F - 1 is |Zsrc|^2/(Rs*Rb), about 0.02
 * with |Zsrc| near 210 ohm; its body capacitance at g1 is under 1 fF.
 XRb g1 vb1 vss rhigh w=0.5u l=14u
@@ -13,7 +13,7 @@ Xbank dl tf0 tf1 tf2 vdd vss cap_bank
 Xbuf dl rfout vbsf vdd vss sf_buffer
 * Rsh: rppd, 4 x 2 um, about 150 ohm, across the load inductor: with Ld's own loss it sets the
 * tank's parallel resistance near 105 ohm and its loaded Q near 3 (gain 15 dB at typical).
-XRsh dl vdd_rf vss rppd w=4u l=2u
+XRsh dl vdd_rf vss rppd w=4u l=3.5u
 * Local supply decoupling: 3.8 pF on vdd_rf (the tank's AC ground), 2.0 pF on vdd.
 XCdrf vdd_rf vss cap_cmim w=50u l=50u
 XCdd vdd vss cap_cmim w=36.3u l=36.3u
