@@ -56,6 +56,6 @@ CROSSING_BENCHES := dc codes rf
 crossings: build
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done | \
-	  xargs -P 3 -L 1 sh -c 'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
+	  xargs -P 3 -L 1 sh -c 'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0_$$1 \
 	    > build/crossings/$$0_$$1.txt 2>&1 || echo "exit $$?" >> build/crossings/$$0_$$1.txt'
 	@cat build/crossings/*.txt | grep -v '^row ' | tee build/crossings/results.txt
