@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 BENCHES := dc codes function kick noise_shares rf iip3
 CORNER ?= typical
 
-.PHONY: all setup build test signoff check typical headers blocks clean crossings
+.PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study
 
 all: check
 
@@ -14,13 +14,24 @@ all: check
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
 
-# Everything here is source: netlists, benches and Python. The build checks that the tools
-# that the benches call are present and that each configuration reads.
-build:
+# Everything here is source: netlists, benches, Python and the layout script. The build draws the
+# core (build/gds/wisla_core.gds) and checks that the tools that the benches call are present and
+# that each configuration reads.
+build: layout
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	@for c in $(CONFIGS); do signoff validate $$c || exit 1; done
+
+# The drawn core: the kit's PCells placed by layout/wisla_core.py (KLayout, batch).
+layout:
+	@command -v klayout >/dev/null || { echo "klayout is not on PATH"; exit 1; }
+	mkdir -p build/gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/wisla_core.py
+
+# The layout's picture for the docs (committed; made from the GDS, which is not).
+doc/layout.png: layout layout/plot.py
+	$(PYTHON) layout/plot.py
 
 # The measurement and trim code's own tests.
 test:
@@ -59,3 +70,8 @@ crossings: build
 	  xargs -P 3 -L 1 sh -c 'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0_$$1 \
 	    > build/crossings/$$0_$$1.txt 2>&1 || echo "exit $$?" >> build/crossings/$$0_$$1.txt'
 	@cat build/crossings/*.txt | grep -v '^row ' | tee build/crossings/results.txt
+
+# The interstage inductor study (outside CI): NF, S21, S11, |Z_d1|, Re(Zin) and K against Li at
+# typical and slow_hot, each point re-matched and re-trimmed; build/li_study/*.csv, doc/li_study.png.
+li-study:
+	$(PYTHON) benches/li_study.py

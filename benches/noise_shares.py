@@ -3,7 +3,9 @@
 A .noise run over 5.49 to 5.51 GHz with a per-device summary; each device's input-referred
 noise power over the band, divided by the 290 K source's 4kT0Rs over the same band, is its
 share of F - 1. Devices are grouped by where they sit: the four inductors, M1's gate resistance,
-Rb, M1, M2, Rsh, the bank, the buffer, the bias, and the board (trim-pin drivers, reference).
+Rb, M1, M2, Rsh, the bank, the buffer, the bias, the rest of the core (Cin, decoupling, dummies)
+and the board (trim-pin drivers, reference). On an extracted core, whose devices are renumbered,
+each device's group is read from the nets it connects (wisla.noise.extracted_groups).
 The shares add up to F - 1 (printed as f_minus_1 beside their sum, shares_sum). A kit resistor that makes no noise would make NF look
 better than it is: the bench fails if Rb or Rsh shows no share at all.
 """
@@ -33,8 +35,18 @@ def body(corner):
     if not total:
         raise BenchError("the noise summary holds no total")
     shares = {name: 0.0 for name, _ in GROUPS}
+    shares["core"] = 0.0
+    extracted = None
     for device, share in noise.f_shares(noise.device_totals(summary), F_HI - F_LO).items():
-        shares[next(name for name, pattern in GROUPS if re.search(pattern, "." + device))] += share
+        flat = re.search(r"xdut\.xcore\.(x\d+)\.", "." + device)
+        if flat:  # an extracted core: devices are renumbered, so the block is read from their nets
+            if extracted is None:
+                extracted = noise.extracted_groups(corner.netlist.read_text())
+            if flat[1] not in extracted:
+                raise BenchError(f"{device} is not a device of {corner.netlist}")
+            shares[extracted[flat[1]]] += share
+        else:
+            shares[next(name for name, pattern in GROUPS if re.search(pattern, "." + device))] += share
     for name in ("rb", "rsh"):
         if shares[name] <= 0:
             raise BenchError(f"{name} makes no noise in .noise: a silent kit resistor")

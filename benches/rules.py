@@ -10,9 +10,14 @@ arguments) and prints, one `name = value` a line and nothing else:
   RULE_wide_space_um      that space; the search cap (required + 5 um) where no neighbour is nearer
   RULE_wide_edges         edges of wide parts checked (0: no wide metal; the margin is the cap's)
   RULE_pairs_in_cap       facing pairs found within the cap
-No corner bears on these figures. A missing or unreadable file or cell exits 1 with the reason on
-standard error.
+  gds_nmos_gates, netlist_nmos  NMOS gate fingers on the GDS and NMOS devices in the extracted
+                          netlist that signoff hands the bench ($SIGNOFF_NETLIST): they must be
+                          equal, or the GDS measured is not the one the other benches simulate
+No corner bears on these figures. A missing or unreadable file or cell, or a count that differs,
+exits 1 with the reason on standard error. Run by hand (no $SIGNOFF_NETLIST) the comparison is
+left out and says so on standard error.
 """
+import os
 import pathlib
 import sys
 
@@ -34,14 +39,26 @@ def main(argv):
     try:
         layout, cell = rules.load(gds, top)
         lub, wides = rules.measure(layout, cell)
-    except rules.LayoutError as exc:
+        gates = rules.nmos_gates(layout, cell)
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        devices = rules.netlist_nmos(pathlib.Path(netlist).read_text()) if netlist else None
+    except (rules.LayoutError, OSError) as exc:
         print(f"rules: {exc}", file=sys.stderr)
+        return 1
+    if devices is None:
+        print("rules: no $SIGNOFF_NETLIST: the GDS is not compared with an extracted netlist", file=sys.stderr)
+    elif devices != gates:
+        print(f"rules: {gds} holds {gates} NMOS gate fingers, {netlist} {devices} NMOS devices: "
+              "not the layout that was extracted", file=sys.stderr)
         return 1
     if lub.worst_um:
         print(f"rules: LU.b farthest N+ near x {lub.worst_um[0]:.3f} um, y {lub.worst_um[1]:.3f} um",
               file=sys.stderr)
     for name, value in rules.figures(lub, wides).items():
         print(f"{name} = {value}")
+    print(f"gds_nmos_gates = {gates}")
+    if devices is not None:
+        print(f"netlist_nmos = {devices}")
     return 0
 
 

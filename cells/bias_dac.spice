@@ -3,15 +3,17 @@
 * is not kept; the file is edited here, never regenerated.
 *
 * iref (50 uA from the SoC, flowing in) sets a binary-weighted current DAC:
-*   I_dac = (30 + code) * iref/25, code = tb3..tb0 (tb0 the LSB), 0..15.
-* Nominal is 37.5 units (between codes 7 and 8); code 0 is 0.8x, code 15 is 1.2x,
-* steps of 1/37.5 = 2.67 %. A PMOS mirror copies I_dac 8x into a cascoded replica of
-* the LNA input pair (M1 under M2) at 1:5 and 5/3 x into the diode that sets vbsf.
-*   vb1  : gate voltage of M1 (through the core's Rb), from the replica; 600 uA nominal
-*          in the replica, so 3.0 mA in M1.
+*   I_dac = (27 + code) * iref/25, code = tb3..tb0 (tb0 the LSB), 0..15.
+* Mid-scale is 34.5 units (between codes 7 and 8); code 0 is 0.783x and code 15 is 1.217x of
+* it, steps of 1/34.5 = 2.9 %. The span is wider than +-20 % because the core current follows
+* the DAC a little less than 1:1 (codes bench: +-20.5 % to +-21.2 % on the core current over
+* the four corners, schematic). A PMOS mirror copies I_dac about 8x into a cascoded replica
+* of the LNA input pair (M1 under M2) at 1:5 and 5/3 x into the diode that sets vbsf.
+*   vb1  : gate voltage of M1 (through the core's Rb), from the replica; about 600 uA in the
+*          replica, so 3.0 mA in M1.
 *   vbsf : gate of the source follower's tail (80u/0.26u ng=16); 5.0 mA nominal.
-*   vcas : gate of the cascode M2, vdd through an RC (no DC load, so vcas = vdd at DC).
-* Supply current at typical, nominal code: 0.86 mA with iref included.
+*   vcas : gate of the cascode M2, from a level-shifted shunt on a resistor feed (see below).
+* Supply current at typical, mid-scale: about 0.9 mA with iref included.
 * Trim pins are static CMOS levels, 0 or vdd; a pin at vdd turns its bit on.
 *
 * Replica ratio, against the core sizes M1 = sg13_lv_nmos w=100u l=0.13u ng=25 and
@@ -35,7 +37,7 @@
 XRR iref ng vss rppd w=1u l=19u  ; 5.0 kohm: iref*Rr = 0.25 V, keeps the reference cascode saturated (Vds = Vgs(c) - 0.25 V)
 XCR1 ng iref xr vss sg13_lv_nmos w=10u l=0.5u ng=2  ; reference cascode: 2 of 25 uA each, same unit as the DAC's 3
 XCR2 ng iref xr vss sg13_lv_nmos w=10u l=0.5u ng=2
-XSR xr vdd yr vss sg13_lv_nmos w=12.5u l=0.13u ng=3  ; always-on dummy switch: 0.5 um a unit like the trim switches, same drop
+XSR xr vdd yr vss sg13_lv_nmos w=12.5u l=0.13u ng=5  ; always-on dummy switch: 0.5 um a unit like the trim switches, same drop
 XNR1 yr ng vss vss sg13_lv_nmos w=2u l=2u  ; reference units: 25 x 2 uA = iref. 2u/2u: moderate inversion, Vdsat ~0.1 V, sigma(Vt) 2 mV
 XNR2 yr ng vss vss sg13_lv_nmos w=2u l=2u
 XNR3 yr ng vss vss sg13_lv_nmos w=2u l=2u
@@ -62,8 +64,8 @@ XNR23 yr ng vss vss sg13_lv_nmos w=2u l=2u
 XNR24 yr ng vss vss sg13_lv_nmos w=2u l=2u
 XNR25 yr ng vss vss sg13_lv_nmos w=2u l=2u
 *
-* ---- DAC: fixed share of 30 units plus binary bits of 1, 2, 4, 8 units ----
-XNF1 nf ng vss vss sg13_lv_nmos w=2u l=2u  ; fixed share, 30 units (0.8x of nominal)
+* ---- DAC: fixed share of 27 units plus binary bits of 1, 2, 4, 8 units ----
+XNF1 nf ng vss vss sg13_lv_nmos w=2u l=2u  ; fixed share, 27 units (0.78x of mid-scale)
 XNF2 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF3 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF4 nf ng vss vss sg13_lv_nmos w=2u l=2u
@@ -110,7 +112,7 @@ XNB3_6 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
 XNB3_7 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
 XNB3_8 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
 XS3 y tb3 nb3 vss sg13_lv_nmos w=4u l=0.13u
-XCD1 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2  ; DAC cascode: 3 units for 37.5 units of current, density of the reference's 2
+XCD1 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2  ; DAC cascode: 3 units for 34.5 units of current (mid-scale), near the density of the reference's 2 for 25
 XCD2 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 *
@@ -120,10 +122,10 @@ XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 * Vsd moves from 0.51 V at the trim condition (27 C, 1.2 V) to 0.36 V at -40 C and 1.08 V
 * against the diode's fixed 0.56 V; at L = 2 um that cost -1.3% of Icore after trim (the
 * slow_cold core_current row missed at -4.2%), at 4 um -0.8%.
-XPD1 pd pd vdd vdd sg13_lv_pmos w=39.6u l=4u ng=8  ; diode units 41 um (2.5 % wider than the outputs): centres the untrimmed Icore between slow_cold and fast_cold
-XPD2 pd pd vdd vdd sg13_lv_pmos w=39.6u l=4u ng=8
-XPD3 pd pd vdd vdd sg13_lv_pmos w=39.6u l=4u ng=8
-XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed: 8 x 75 uA = 600 uA nominal
+XPD1 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8  ; diode units 38.4 um against the outputs' 40: puts 3.0 mA near mid-scale at typical
+XPD2 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8
+XPD3 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8
+XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed: 24 units of 25 uA, 600 uA at mid-scale
 XPR2 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR3 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR4 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
@@ -147,7 +149,7 @@ XPR21 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR22 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR23 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR24 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPS1 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; vbsf feed: 5/3 x 75 uA = 125 uA nominal
+XPS1 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; vbsf feed: 5 units of 25 uA, 125 uA at mid-scale
 XPS2 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS3 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS4 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
@@ -156,9 +158,8 @@ XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 * ---- replica of the core, 1:5: M2 copy over Li's DC drop over M1 copy ----
 * Diode connection from the top of the replica cascode: vb1 = Vgs(M1 copy). The copy of M2
 * has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, and M1's copy
-* sees a Vds about 20 mV below M1's (0.33 V against 0.35 V at -40 C, 1.08 V, ss, in a diagnostic
-* deck of the whole circuit); the ratio Icore/(5*I_replica) moved -0.85% from the trim condition
-* to that point.
+* stays saturated only because vcas is held below vb1 + Vt (see vcas below):
+* then M1's copy sees vcas - Vgs(M2 copy) - the Li and Ls drops, as M1 does, at every supply.
 XM2R1 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u  ; M2 copy: 6 fingers of 4 um against M2's 30 (1:5)
 XM2R2 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
@@ -166,24 +167,35 @@ XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XRLI s2r d1r vss rppd w=10u l=0.5u  ; 19 ohm, about 5 x Li's 3.5 ohm DC: the core's 10 mV drop at 1:5 current
-XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5); Ls's DC drop (under 1 mV) is left out
+XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R3 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R4 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R5 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XRLS s1r vss vss rppd w=24u l=0.5u  ; 8.6 ohm, 5 x Ls's 1.73 ohm: the replica sees Ls's 5 mV DC drop
-XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 4 pF: with the replica's 1/gm (~100 ohm) a pole near 400 MHz; the core's Rb filters further
+XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 2 pF: with the replica's 1/gm (about 100 ohm) a pole near 800 MHz; Rb (46 kohm) and g1 filter further
 *
 * ---- vbsf: diode of the tail's length, RC-filtered ----
 XNSF nsf nsf vss vss sg13_lv_nmos w=2.15u l=0.26u  ; tail 80u/0.26u ng=16 is 37x this diode by width, 39-41x simulated (narrow-width effect): 5.0 mA at 125 uA
 XRSF nsf vbsf vss rppd w=0.5u l=38u  ; 19 kohm, no DC current (tail gate): keeps the diode's noise off the tail
-XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 4 pF: 19 kohm x 4 pF, pole at 2 MHz
+XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz
 *
-* ---- vcas: vdd through an RC ----
-XPC1 vcr pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; vcas feed: two mirror units, 50 uA nominal
-XPC2 vcr pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XM2C vcr vcr nc vss sg13_lv_nmos w=2u l=0.13u  ; M2 copy at M2's density (25 uA/um), its source raised like s2
-XRCS nc vss vss rppd w=1u l=52u  ; 13.7 kohm: see the vcas notes above
-XRC vcr vcas vss rppd w=0.5u l=38u  ; 19 kohm, no DC load
-XCC vcas vss cap_cmim w=36.3u l=36.3u  ; 4 pF: supply noise above 2 MHz is filtered off M2's gate
+* ---- vcas: a level-shifted shunt from a resistor feed, then an RC ----
+* The shunt XMSH holds vcr at Vgs(XMSH) + I*R1 (I = two DAC units through the rhigh R1): about
+* 1.06 V at typical and 27 C. Above that level the feed resistor's current goes to ground through
+* XMSH; below it (1.08 V supply with slow MOS when cold) XMSH turns off and vcr is vdd less the
+* 4 uA of the level shift in the feed, 20 mV. So M1's Vds stays at or above 0.33 V at slow MOS,
+* -40 C and 1.08 V, and at high supply vcas stays low enough that the replica's M2 copy (drain at
+* vb1) stays saturated and its M1 copy sees M1's Vds. R1 is rhigh for its negative temperature
+* coefficient: vcas falls at 85 C, where vb1 falls too (fast MOS at 85 C and 1.32 V is the
+* condition that needs it). The shunt and R1 form a local loop of gain gm*Rp, about 2 to 4.
+* Runs: a diagnostic deck of the whole circuit at tb = 8 and the dc and startup benches (design
+* notes, failure 9).
+XRP vdd vcr vss rppd w=1u l=19u  ; 5.0 kohm feed from vdd
+XMSH vcr gsh vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; shunt: sinks what the feed brings above the set level
+XR1 vcr gsh vss rhigh w=0.5u l=44u  ; about 140 kohm: 4 uA of level shift, 0.57 V at 27 C
+XNS1 gsh ng vss vss sg13_lv_nmos w=2u l=2u  ; level-shift current: two DAC units, 4 uA at mid-scale
+XNS2 gsh ng vss vss sg13_lv_nmos w=2u l=2u
+XRC vcr vcas vss rppd w=0.5u l=38u  ; 19 kohm, no DC load: filters the shunt's noise off M2's gate
+XCC vcas vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz
 .ends bias_dac

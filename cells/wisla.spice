@@ -1,6 +1,7 @@
 * wisla: the LNA's top level. The drawn core plus what stays outside it: the four lumped
-* inductors (each an ind_q10, Q of 10 at 5.5 GHz), M1's gate resistance, and the estimated
-* wire loads on the core's RF pins (to be dropped once the core is drawn and extracted).
+* inductors (each an ind_q10, Q of 10 at 5.5 GHz) and M1's gate resistance. The core's wiring
+* comes with its extracted netlist; the wires from the core's edge to the inductors and pads
+* are the integrator's and are not modelled here.
 * Includes neither wisla_core nor ind_q10: a deck includes the core's netlist first, then this.
 * Ports: rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
 .subckt wisla rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
@@ -18,12 +19,4 @@ XLi d1 s2 ind_q10 l=1.0n
 * Ld: the drain load, resonated by the drain capacitance and the bank at 5.5 GHz.
 XLd dl vdd_rf ind_q10 l=1.0n
 Xcore rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla_core
-* Estimated wire loads (plain capacitors, an estimate of routing not yet drawn): 20 fF on the
-* input and output pins, 10 fF on the inner RF pins.
-Cw_rfg rfg vss 20f
-Cw_rfout rfout vss 20f
-Cw_s1 s1 vss 10f
-Cw_d1 d1 vss 10f
-Cw_s2 s2 vss 10f
-Cw_dl dl vss 10f
 .ends wisla

@@ -53,3 +53,45 @@ def test_device_totals_refuse_nan_and_empty():
         noise.device_totals({"r1": float("nan")})
     with pytest.raises(NoiseError):
         noise.device_totals({})
+
+
+EXTRACTED = """.subckt wisla_core rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
+X0 d1 g1 s1 vss sg13_lv_nmos l=0.13u w=4u
+X1 dl vcas s2 vss sg13_lv_nmos l=0.13u w=4u
+X2 vb1 g1 vss rhigh l=14u w=0.5u b=0
+X3 vdd_rf dl vss rppd l=3.5u w=4u b=0
+X4 xbank_d0 dl cap_cmim l=4.55u w=4.55u
+X5 vdd dl xbuf_so vss sg13_lv_nmos l=0.13u w=4u
+X6 xbias_pd xbias_pd vdd vdd sg13_lv_pmos l=4u w=5u
+X7 g1 rfg cap_cmim l=36.3u w=36.3u
+Cw0 d1 s1 1f
+.ends
+"""
+
+
+def test_extracted_devices_are_grouped_by_their_nets():
+    from wisla.noise import extracted_groups
+    groups = extracted_groups(EXTRACTED)
+    assert groups == {"x0": "m1", "x1": "m2", "x2": "rb", "x3": "rsh", "x4": "bank", "x5": "buffer",
+                      "x6": "bias", "x7": "core"}
+
+
+def test_fingers_with_drain_and_source_swapped_stay_in_their_device():
+    from wisla.noise import extracted_groups
+    text = EXTRACTED.replace("X2 vb1 g1", "X2 g1 vb1").replace("X0 d1 g1 s1", "X0 s1 g1 d1")
+    text = text.replace("X1 dl vcas s2", "X1 s2 vcas dl")
+    groups = extracted_groups(text)
+    assert (groups["x0"], groups["x1"], groups["x2"]) == ("m1", "m2", "rb")
+
+
+def test_m1_and_m2_are_told_apart_by_their_gates():
+    from wisla.noise import extracted_groups
+    text = EXTRACTED.replace("X1 dl vcas s2", "X1 dl g1 s2")
+    assert extracted_groups(text)["x1"] != "m2"
+
+
+def test_extracted_netlist_without_m1_fails():
+    from wisla.errors import NoiseError
+    from wisla.noise import extracted_groups
+    with pytest.raises(NoiseError):
+        extracted_groups(EXTRACTED.replace("X0 d1 g1 s1", "X0 d1 g9 s1"))

@@ -310,7 +310,8 @@ def test_bench_prints_only_figures(tmp_path):
     assert figures["m2to5_wide_space_margin_um"] == pytest.approx(-0.04, abs=1e-6)
     assert figures["m2to5_wide_edges"] == 4
     assert (figures["tm2_wide_edges"], figures["tm2_wide_space_margin_um"]) == (0, 5.0)
-    assert len(figures) == 4 + 4 * len(rules.WIDE_RULES)
+    assert len(figures) == 4 + 4 * len(rules.WIDE_RULES) + 1  # and gds_nmos_gates; no netlist by hand
+    assert figures["gds_nmos_gates"] == 0
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "no_cell"])
@@ -327,3 +328,39 @@ def test_bench_fails_clearly(tmp_path, case):
     assert run.returncode != 0
     assert run.stdout == ""
     assert run.stderr.startswith("rules: ")
+
+
+# ---- the GDS against its extracted netlist ----
+
+def test_nmos_gates_count_fingers_in_the_substrate_only():
+    # two poly fingers across one N+ strip, one across a strip in NWell (a PMOS), one on field
+    shapes = [*nplus((0, 0, 3, 1)), ("gatpoly_drw", (0.5, -0.2, 0.63, 1.2)), ("gatpoly_drw", (1.5, -0.2, 1.63, 1.2)),
+              *nplus((10, 0, 13, 1)), ("nwell_drw", (9, -1, 14, 2)), ("gatpoly_drw", (11, -0.2, 11.13, 1.2)),
+              ("gatpoly_drw", (20, 0, 20.13, 1))]
+    assert rules.nmos_gates(*draw(*shapes)) == 2
+
+
+def test_netlist_nmos_counts_instances_of_the_kit_nmos():
+    text = ("X0 d g s vss sg13_lv_nmos l=0.13u w=4u\nX1 d g s vdd sg13_lv_pmos l=0.13u w=4u\n"
+            "X2 s g d vss sg13_lv_nmos l=0.13u w=4u\n* X3 d g s vss sg13_lv_nmos\nX4 a b vss rppd l=1u w=1u\n")
+    assert rules.netlist_nmos(text) == 2
+
+
+def test_netlist_without_nmos_fails():
+    with pytest.raises(LayoutError):
+        rules.netlist_nmos("X0 a b vss rppd l=1u w=1u\n")
+
+
+def test_bench_fails_when_the_gds_is_not_the_extracted_one(tmp_path):
+    layout, _ = draw(*tie((0, 0, 1, 1)), *nplus((3, 0, 6, 1)), ("gatpoly_drw", (4, -0.2, 4.13, 1.2)))
+    gds = tmp_path / "core.gds"
+    layout.write(str(gds))
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("X0 d g s vss sg13_lv_nmos l=0.13u w=1u\nX1 d g s vss sg13_lv_nmos l=0.13u w=1u\n")
+    env = {**__import__("os").environ, "SIGNOFF_NETLIST": str(netlist)}
+    bench = [sys.executable, str(ROOT / "benches" / "rules.py"), str(gds), TOP]
+    failed = subprocess.run(bench, capture_output=True, text=True, env=env)
+    assert failed.returncode == 1 and "not the layout that was extracted" in failed.stderr
+    netlist.write_text("X0 d g s vss sg13_lv_nmos l=0.13u w=1u\n")
+    passed = subprocess.run(bench, capture_output=True, text=True, env=env)
+    assert passed.returncode == 0 and "netlist_nmos = 1" in passed.stdout

@@ -51,3 +51,46 @@ def f_shares(totals, bandwidth, rs=50.0, t0=290.0):
     t0 source's 4 k t0 rs over the same band."""
     source = 4 * BOLTZMANN * t0 * rs * bandwidth
     return {name: rms ** 2 / source for name, rms in totals.items()}
+
+
+_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def extracted_groups(netlist_text):
+    """The block each device of an extracted (flat, renumbered) wisla_core belongs to, by its nets.
+
+    Extraction names devices X0, X1, ... and keeps the schematic's net names (xbias/pd becomes
+    xbias_pd), so a device's block is read from what it connects: {instance (lower case): group}
+    with groups rb, m1, m2, rsh, bank, buffer, bias and core (Cin, the decoupling, dummies).
+    A netlist with no devices, or none that is M1, is an error: the grouping would be empty.
+    """
+    groups = {}
+    for line in netlist_text.replace("\n+", " ").lower().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x") or words[0] in ("x",):
+            continue
+        model_at = next((i for i, w in enumerate(words) if w in _MOS + ("rhigh", "rppd", "cap_cmim")), None)
+        if model_at is None:
+            continue
+        name, nets, model = words[0], words[1:model_at], words[model_at]
+        inner = lambda prefix: any(n.startswith(prefix) for n in nets)  # noqa: E731
+        if model == "rhigh" and set(nets[:2]) == {"vb1", "g1"}:
+            group = "rb"
+        elif model in _MOS and nets[1] == "g1" and {nets[0], nets[2]} == {"d1", "s1"}:
+            group = "m1"  # a finger's drain and source alternate along the device
+        elif model in _MOS and nets[1] == "vcas" and {nets[0], nets[2]} == {"dl", "s2"}:
+            group = "m2"
+        elif model == "rppd" and set(nets[:2]) == {"dl", "vdd_rf"}:
+            group = "rsh"
+        elif inner("xbank_") or any(n in ("tf0", "tf1", "tf2") for n in nets):
+            group = "bank"
+        elif inner("xbuf_"):
+            group = "buffer"
+        elif inner("xbias_") or any(n in ("vb1", "vbsf", "vcas", "iref") for n in nets):
+            group = "bias"
+        else:
+            group = "core"
+        groups[name] = group
+    if "m1" not in groups.values():
+        raise NoiseError("the extracted netlist holds no device of M1 (gate g1 between d1 and s1)")
+    return groups

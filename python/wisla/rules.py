@@ -77,7 +77,7 @@ WIDE_RULES = (
 
 # The kit deck's layer variables that these rules read (drawing datatypes only, as in the deck:
 # fillers and pins are not metal for M1.e, Mn.e, Mn.f and TM2.bR).
-KIT_LAYERS = ("activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block", "digisub_drw") \
+KIT_LAYERS = ("activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block", "digisub_drw", "gatpoly_drw") \
     + METAL1_TO_5 + ("topmetal2_drw",)
 
 
@@ -177,6 +177,30 @@ def region(layout, cell, name):
     reg = db.Region(cell.begin_shapes_rec(index))
     reg.merge()
     return reg
+
+
+# ---- the GDS against its extracted netlist ----
+
+def nmos_gates(layout, cell):
+    """The NMOS gate fingers drawn under `cell`: GatPoly over N+ active in the substrate, one merged
+    polygon a finger. The rule bench compares this count with the extracted netlist's NMOS devices
+    (one a finger), so that the GDS measured is the one whose extraction the benches simulate."""
+    nplus, _ = substrate(layout, cell)
+    gates = nplus & region(layout, cell, "gatpoly_drw")
+    gates.merge()
+    return gates.count()
+
+
+def netlist_nmos(text):
+    """The NMOS devices (sg13_lv_nmos instances) of a SPICE netlist's text."""
+    count = 0
+    for line in text.replace("\n+", " ").lower().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and "sg13_lv_nmos" in words[1:]:
+            count += 1
+    if count == 0:
+        raise LayoutError("the netlist holds no sg13_lv_nmos device")
+    return count
 
 
 # ---- LU.b ----

@@ -1,0 +1,26 @@
+"""core_dc bench: the untrimmed core current of the drawn core, against its 3.0 mA target.
+
+One operating point at the corner's temperature and supply, with the trim pins at the untrimmed
+codes (tb = 8, tf = 4), on the netlist that signoff supplies (the extracted wisla_core in the
+analog configuration), inside the top level and the board of fixture.py. The DAC spans -20% to
++20% of its middle, so an untrimmed error inside that range is within the trim's reach.
+Figures: icore_untrimmed_error_pct and icore_untrimmed_ma.
+"""
+from fixture import DEFAULT_TB, DEFAULT_TF, ICORE_TARGET, BenchError, board, deck, main, op_values, record, run
+
+
+def body(corner):
+    control = "\n".join(["op", "let icore = -i(vdd_rf)", record("icore", DEFAULT_TB, "icore")])
+    text = deck("untrimmed core current, one operating point", corner.header_path,
+                board(tb=DEFAULT_TB, tf=DEFAULT_TF), control)
+    icore = op_values(run(text, corner.dir, "core_dc"), "icore").get(DEFAULT_TB)
+    if icore is None:
+        raise BenchError("the operating point printed no core current")
+    return {
+        "icore_untrimmed_error_pct": 100 * (icore - ICORE_TARGET) / ICORE_TARGET,
+        "icore_untrimmed_ma": icore * 1e3,
+    }
+
+
+if __name__ == "__main__":
+    main(body)
