@@ -38,7 +38,7 @@
 .subckt cap_bank dl tf0 tf1 tf2 vdd vss
 
 * ---- bit 0: one unit ----
-XC0a  d0 dl  cap_cmim w=4.55u l=4.55u
+XC0a  d0 dl  cap_cmim w=4.8u l=4.8u
 XM0a  d0 g0 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 * pull-up: four segments in series (see above)
 XRd0a d0 p0a vss rhigh w=0.5u l=17u
@@ -48,8 +48,8 @@ XRd0d p0c vdd vss rhigh w=0.5u l=17u
 XRg0  tf0 g0 vss rhigh w=0.5u l=6.8u
 
 * ---- bit 1: two units ----
-XC1a  d1 dl  cap_cmim w=4.55u l=4.55u
-XC1b  d1 dl  cap_cmim w=4.55u l=4.55u
+XC1a  d1 dl  cap_cmim w=4.8u l=4.8u
+XC1b  d1 dl  cap_cmim w=4.8u l=4.8u
 XM1a  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM1b  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XRd1a d1 p1a vss rhigh w=0.5u l=17u
@@ -59,10 +59,10 @@ XRd1d p1c vdd vss rhigh w=0.5u l=17u
 XRg1  tf1 g1 vss rhigh w=0.5u l=6.8u
 
 * ---- bit 2: four units ----
-XC2a  d2 dl  cap_cmim w=4.55u l=4.55u
-XC2b  d2 dl  cap_cmim w=4.55u l=4.55u
-XC2c  d2 dl  cap_cmim w=4.55u l=4.55u
-XC2d  d2 dl  cap_cmim w=4.55u l=4.55u
+XC2a  d2 dl  cap_cmim w=4.8u l=4.8u
+XC2b  d2 dl  cap_cmim w=4.8u l=4.8u
+XC2c  d2 dl  cap_cmim w=4.8u l=4.8u
+XC2d  d2 dl  cap_cmim w=4.8u l=4.8u
 XM2a  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM2b  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM2c  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
@@ -74,6 +74,6 @@ XRd2d p2c vdd vss rhigh w=0.5u l=17u
 XRg2  tf2 g2 vss rhigh w=0.5u l=6.8u
 
 * ---- fixed centring cap (PROVISIONAL, see above) ----
-XCfix dl vss cap_cmim w=18.2u l=18.2u
+XCfix dl vss cap_cmim w=14.1u l=14.1u
 
 .ends cap_bank

@@ -6,17 +6,21 @@
 * Ports: rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
 .subckt wisla rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
 * Lg: series gate inductor; with Ls it resonates the input capacitance (about 150 fF) at 5.5 GHz.
-XLg rfin rgm1 ind_q10 l=4.7n
+XLg rfin rgm1 ind_q10 l=3.85n
 * RgM1: M1's gate resistance, explicit because every NF and S figure uses the MOS form rfmode=0
-* (no gate resistance in the device). 25 fingers of 4 um x 0.13 um contacted on both sides, at the
-* kit RF card's 3 ohm/sq: 3*4/(12*0.13*25) = 0.31 ohm; plus 0.5 ohm estimated for contacts and vias.
-RgM1 rgm1 rfg 0.81
+* (no gate resistance in the device) and the extraction is capacitance only. From the drawn gate
+* (layout/wisla_core.py): 25 fingers of 4 um x 0.13 um contacted at both ends, 3 ohm/sq (the kit
+* card's rshg), 3*4/(12*0.13)/25 = 0.31 ohm; 50 poly contacts of 15 ohm (the kit's extraction
+* rules) in parallel, 0.30 ohm; two Metal1 gate bars 0.26 x 13.1 um fed from the device's left and
+* tapped evenly by the fingers, 0.11 ohm/sq, (5.5 ohm)/3 each, 0.92 ohm for the pair; 12 Via1 cuts
+* of 9 ohm in parallel, 0.75 ohm; the Metal2 strap and joins about 0.2 ohm. Sum 2.5 ohm.
+RgM1 rgm1 rfg 2.5
 * Ls: source degeneration; wT*Ls with the Miller share sets the real part of the input to 50 ohm.
-XLs s1 vss ind_q10 l=0.5n
+XLs s1 vss ind_q10 l=0.6n
 * Li: the interstage inductor from M1's drain to the cascode's source (the design's technique).
 * 1.0 nH keeps |Z_d1| near 50 ohm in band (limit 80 ohm) and Re(Zin) positive to 20 GHz.
 XLi d1 s2 ind_q10 l=1.0n
 * Ld: the drain load, resonated by the drain capacitance and the bank at 5.5 GHz.
-XLd dl vdd_rf ind_q10 l=1.0n
+XLd dl vdd_rf ind_q10 l=1.2n
 Xcore rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla_core
 .ends wisla

@@ -245,7 +245,11 @@ class Row:
             else:
                 self.bot_y = min(self.bot_y, yb)
         if both:
+            # M1: both bars joined at the device's left by Metal1 under a Metal2 strap with a column of
+            # Via1 cuts (one cut alone is 9 ohm in series with the whole gate; the column is about 12)
             box("Metal1", xg - 0.145, y - 0.46, xg + 0.145, y + fw + 0.46)
+            via_array("Via1", xg - 0.095, y - 0.4, xg + 0.095, y + fw)
+            box("Metal2", xg - 0.145, y - 0.46, xg + 0.145, y + fw + 0.46)
         self.bot_y = min(self.bot_y, y + bb.bottom / 1000)
         self.items.append((dev, x, cell))
         self.x = x + bb.right / 1000 + self.gap
