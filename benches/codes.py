@@ -12,17 +12,18 @@ do not:
 """
 import numpy as np
 
-from fixture import BenchError, board, deck, ind_q10_r, main, op_values, record, run, top_value
+from fixture import (DEFAULT_TB, DEFAULT_TF, BenchError, board, deck, ind_q10_r, main, op_values, record, run, setting,
+                     top_value)
 from wisla import peak, rawfile, sparams
 
 
 def body(corner):
     lines = []
     for code in range(16):
-        lines += [f"alterparam tb = {code}", "reset", "op", "let icore = -i(vdd_rf)", record("icore", code, "icore")]
-    lines += ["alterparam tb = 8"]
+        lines += [*setting(corner.vdd, code, DEFAULT_TF), "op", "let icore = -i(vdd_rf)", record("icore", code, "icore")]
     for code in range(8):
-        lines += [f"alterparam tf = {code}", "reset", "ac lin 301 3e9 9e9", f"write tank{code}.raw v(xdut.dl) v(xdut.d1) v(xdut.s2)"]
+        lines += [*setting(corner.vdd, DEFAULT_TB, code), "ac lin 301 3e9 9e9",
+                  f"write tank{code}.raw v(xdut.dl) v(xdut.d1) v(xdut.s2)"]
     log = run(deck("trim ranges", corner.header_path, board(), "\n".join(lines)), corner.dir, "codes")
     icore = op_values(log, "icore")
     if sorted(icore) != list(range(16)):

@@ -1,37 +1,38 @@
 """dc bench: bias trim at the production condition, then the operating point at the corner.
 
-One ngspice session is one sample (one mismatch draw): it reads the core current for tb = 0..15 at
-the production condition (27 C, 1.2 V, the corner's process and passives), then the operating
-point for every code at the corner's own temperature and supply, then code 0 at the production
-condition once more, which must repeat its first current to 1e-9 (the draw held across resets).
+One ngspice session is one sample (one mismatch draw, never reloaded: codes and supplies are
+changed in place by `alter`, the temperature by `option temp`): it reads the core current for
+tb = 0..15 at the production condition (27 C, 1.2 V, the corner's process and passives), then the
+operating point for every code at the corner's own temperature and supply, then code 0 at the
+production condition once more, which must repeat its first current to 1e-5 (the values are
+printed to six digits; a second draw or a second state would move it by far more).
 The trim picks the code nearest 3.0 mA from the first pass; the figures are that code's at the
 corner. Figures: icore_error_pct, p_mw (vdd and vdd_rf, reference current included), m1_vds_v
 (d1 to s1), tb_code, and beside them the untrimmed ones at tb = 8.
 """
-from fixture import DEFAULT_TB, ICORE_TARGET, BenchError, board, deck, main, op_values, record, run
+from fixture import DEFAULT_TB, DEFAULT_TF, ICORE_TARGET, BenchError, board, deck, main, op_values, record, run, setting
 from wisla import trim
 
 
 def body(corner):
-    lines = []
+    lines = [f"option temp = {trim.TRIM_TEMP}"]
     for code in range(16):
-        lines += [f"alterparam tb = {code}", f"alterparam vdd = {trim.TRIM_VDD}", "reset",
-                  f"option temp = {trim.TRIM_TEMP}", "op", "let icore = -i(vdd_rf)", record("trim_icore", code, "icore")]
+        lines += [*setting(trim.TRIM_VDD, code, DEFAULT_TF), "op", "let icore = -i(vdd_rf)", record("trim_icore", code, "icore")]
+    lines += [f"option temp = {corner.temp}"]
     for code in range(16):
-        lines += [f"alterparam tb = {code}", f"alterparam vdd = {corner.vdd}", "reset",
-                  f"option temp = {corner.temp}", "op", "let icore = -i(vdd_rf)",
-                  "let p = -vdd*(i(vdd) + i(vdd_rf))", "let vds1 = v(xdut.d1) - v(xdut.s1)",
+        lines += [*setting(corner.vdd, code, DEFAULT_TF), "op", "let icore = -i(vdd_rf)",
+                  "let p = -v(vdd)*(i(vdd) + i(vdd_rf))", "let vds1 = v(xdut.d1) - v(xdut.s1)",
                   record("icore", code, "icore"), record("power", code, "p"), record("vds1", code, "vds1")]
-    lines += ["alterparam tb = 0", f"alterparam vdd = {trim.TRIM_VDD}", "reset", f"option temp = {trim.TRIM_TEMP}",
-              "op", "let icore = -i(vdd_rf)", record("again", 0, "icore")]
+    lines += [f"option temp = {trim.TRIM_TEMP}", *setting(trim.TRIM_VDD, 0, DEFAULT_TF), "op", "let icore = -i(vdd_rf)",
+              record("again", 0, "icore")]
     log = run(deck("bias trim and dc figures, one sample", corner.header_path, board(), "\n".join(lines)),
               corner.dir, "dc")
     trimmed = op_values(log, "trim_icore")
     icore, power, vds1 = op_values(log, "icore"), op_values(log, "power"), op_values(log, "vds1")
     again = op_values(log, "again").get(0)
-    if again is None or abs(again - trimmed[0]) > 1e-9 * abs(trimmed[0]):
+    if again is None or abs(again - trimmed[0]) > 1e-5 * abs(trimmed[0]):
         raise BenchError(f"code 0 at the production condition gave {trimmed.get(0)} A and then {again} A: "
-                         "the session did not hold one draw")
+                         "the operating point did not come back to the same state")
     tb = trim.bias_code(trimmed, ICORE_TARGET)
     error = lambda code: 100 * (icore[code] - ICORE_TARGET) / ICORE_TARGET  # noqa: E731
     return {

@@ -110,8 +110,25 @@ def deck(title, header_path, board, control, netlist=None):
     ])
 
 
+def setting(vdd, tb, tf):
+    """Control lines that put the board at a supply and a pair of codes without reloading the circuit.
+
+    `alter` changes the supplies and each trim pin's source in place, so the next analysis starts
+    from the last solution (about 1 s an operating point on the extracted core, against 4 s after
+    a `reset`, which reloads the deck) and a mismatch sample keeps its one draw by construction.
+    Temperature is changed with `option temp`, which also needs no reset.
+    """
+    lines = [f"alter vdd dc = {vdd}", f"alter vdd_rf dc = {vdd}"]
+    for code, value, width in (("tb", tb, 4), ("tf", tf, 3)):
+        if not 0 <= value < 2 ** width:
+            raise BenchError(f"{code} = {value} is not a code of {width} bits")
+        lines += [f"alter vp{code}{k} dc = {vdd if (value >> k) & 1 else 0}" for k in range(width)]
+    return lines
+
+
 def board(tb=DEFAULT_TB, tf=DEFAULT_TF, source=None):
-    """The board around Xdut. Trim codes are the parameters tb and tf (alterparam-able).
+    """The board around Xdut. Trim codes are the parameters tb and tf (alterparam-able); `setting`
+    changes them in place.
 
     Port 1 is a source behind 50 ohm at rfin: by default dc 0 with an ac magnitude a1; `source`
     gives other lines that drive the node p1 instead (transient tones or an edge). Port 2 is
@@ -179,16 +196,11 @@ def op_values(text, prefix):
 
 def trim_bias(corner):
     """Production step 1: at 27 C and 1.2 V, Icore for tb = 0..15 at tf = 4; the nearest to target."""
-    control = "\n".join([
-        "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
-        "  alterparam tb = $code",
-        "  reset",
-        "  op",
-        "  let icore = -i(vdd_rf)",
-        "  " + record("trim_icore", "$code", "icore"),
-        "end",
-    ])
-    text = deck("bias trim at the production condition", corner.trim_header(), board(tf=DEFAULT_TF), control)
+    lines = []
+    for code in range(16):
+        lines += [*setting(trim.TRIM_VDD, code, DEFAULT_TF), "op", "let icore = -i(vdd_rf)",
+                  record("trim_icore", code, "icore")]
+    text = deck("bias trim at the production condition", corner.trim_header(), board(tf=DEFAULT_TF), "\n".join(lines))
     currents = op_values(run(text, corner.dir, "trim_bias"), "trim_icore")
     return trim.bias_code(currents, ICORE_TARGET), currents
 
@@ -197,7 +209,7 @@ def trim_frequency(corner, tb):
     """Production step 2: at that tb, S21 from 4.5 to 6.5 GHz for tf = 0..7; the peak nearest 5.5 GHz."""
     lines = []
     for code in range(8):
-        lines += [f"alterparam tf = {code}", "reset", "ac lin 201 4.5e9 6.5e9", f"write trim_tf{code}.raw v(rfout)"]
+        lines += [*setting(trim.TRIM_VDD, tb, code), "ac lin 201 4.5e9 6.5e9", f"write trim_tf{code}.raw v(rfout)"]
     run(deck("frequency trim at the production condition", corner.trim_header(), board(tb=tb), "\n".join(lines)),
         corner.dir, "trim_frequency")
     peaks = {}

@@ -8,7 +8,7 @@ reads well under 1, an oscillating one near or above 1. The worst of the five pa
 """
 import numpy as np
 
-from fixture import EXTREME_PAIRS, BenchError, board, deck, main, run, trim_codes
+from fixture import EXTREME_PAIRS, BenchError, board, deck, main, run, setting, trim_codes
 from wisla import rawfile, sparams
 
 EDGE = 1e-9
@@ -27,7 +27,7 @@ def body(corner):
     source = "Vs1 p1 0 pulse(0 0.05 1n 100p 100p 1 2)"
     lines = []
     for i, (b, f) in enumerate(pairs):
-        lines += [f"alterparam tb = {b}", f"alterparam tf = {f}", "reset", "tran 2p 11n 0 2p", f"write kick{i}.raw v(rfout)"]
+        lines += [*setting(corner.vdd, b, f), "tran 2p 11n 0 2p", f"write kick{i}.raw v(rfout)"]
     run(deck("kick at five code pairs", corner.header_path, board(source=source), "\n".join(["save v(rfout)", *lines])),
         corner.dir, "kick")
     ratios = []

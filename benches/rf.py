@@ -18,8 +18,8 @@ and the untrimmed figures (default codes tb = 8, tf = 4) under their own names.
 """
 import numpy as np
 
-from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, board, deck, ind_q10_r, main, run, s21_of, top_value,
-                     trim_codes)
+from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, board, deck, ind_q10_r, main, run, s21_of, setting,
+                     top_value, trim_codes)
 from wisla import noise, peak, rawfile, sparams, trim
 
 WIDE = "ac lin 401 0.1e9 20.1e9"      # 50 MHz steps: 5.15, 5.25, 5.5, 5.75, 5.85 GHz are points
@@ -31,11 +31,11 @@ def measure(corner, pairs, noisy):
     """One session at the corner: both .ac runs for every pair; band sweep and .noise for the noisy ones."""
     lines = []
     for i, (tb, tf) in enumerate(pairs):
-        lines += [f"alterparam tb = {tb}", f"alterparam tf = {tf}", "alterparam a1 = 1", "alterparam a2 = 0", "reset",
+        lines += [*setting(corner.vdd, tb, tf), "alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0",
                   WIDE, f"write fwd{i}.raw v(rfin) v(rfout) v(xdut.d1) v(xdut.s2) v(xdut.rgm1) v(xdut.rfg)",
-                  "alterparam a1 = 0", "alterparam a2 = 1", "reset", WIDE, f"write rev{i}.raw v(rfin) v(rfout)"]
+                  "alter @vs1[acmag] = 0", "alter @vs2[acmag] = 1", WIDE, f"write rev{i}.raw v(rfin) v(rfout)"]
         if i in noisy:
-            lines += ["alterparam a1 = 1", "alterparam a2 = 0", "reset", BAND, f"write band{i}.raw v(rfout)",
+            lines += ["alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0", BAND, f"write band{i}.raw v(rfout)",
                       NOISE, "setplot previous", f"write noise{i}.raw inoise_spectrum"]
     run(deck("rf figures at the corner", corner.header_path, board(), "\n".join(lines)), corner.dir, "rf_figures")
 

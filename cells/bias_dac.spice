@@ -166,13 +166,13 @@ XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XRLI s2r d1r vss rppd w=10u l=0.5u  ; 19 ohm, about 5 x Li's 3.5 ohm DC: the core's 10 mV drop at 1:5 current
+XRLI s2r d1r vss rppd w=11.5u l=0.5u  ; 17.4 ohm, 5 x Li's 3.46 ohm DC (1 nH at Q 10): the core's 10 mV drop at 1:5 current
 XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R3 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R4 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R5 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
-XRLS s1r vss vss rppd w=24u l=0.5u  ; 8.6 ohm, 5 x Ls's 1.73 ohm: the replica sees Ls's 5 mV DC drop
+XRLS s1r vss vss rppd w=19u l=0.5u  ; 10.5 ohm, 5 x Ls's 2.07 ohm (0.6 nH at Q 10): the replica sees Ls's 6 mV DC drop
 XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 2 pF: with the replica's 1/gm (about 100 ohm) a pole near 800 MHz; Rb (46 kohm) and g1 filter further
 *
 * ---- vbsf: diode of the tail's length, RC-filtered ----
@@ -181,20 +181,22 @@ XRSF nsf vbsf vss rppd w=0.5u l=38u  ; 19 kohm, no DC current (tail gate): keeps
 XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz
 *
 * ---- vcas: a level-shifted shunt from a resistor feed, then an RC ----
-* The shunt XMSH holds vcr at Vgs(XMSH) + I*R1 (I = two DAC units through the rhigh R1): about
-* 1.06 V at typical and 27 C. Above that level the feed resistor's current goes to ground through
-* XMSH; below it (1.08 V supply with slow MOS when cold) XMSH turns off and vcr is vdd less the
-* 4 uA of the level shift in the feed, 20 mV. So M1's Vds stays at or above 0.33 V at slow MOS,
-* -40 C and 1.08 V, and at high supply vcas stays low enough that the replica's M2 copy (drain at
-* vb1) stays saturated and its M1 copy sees M1's Vds. R1 is rhigh for its negative temperature
-* coefficient: vcas falls at 85 C, where vb1 falls too (fast MOS at 85 C and 1.32 V is the
-* condition that needs it). The shunt and R1 form a local loop of gain gm*Rp, about 2 to 4.
+* The shunt XMSH holds vcr at Vgs(XMSH) + Vgs(XD1), XD1 a diode-connected NMOS carrying two DAC
+* units (4 uA): about 1.08 V at typical and 27 C. Above that level the feed resistor's current goes
+* to ground through XMSH; below it (1.08 V supply with slow MOS when cold) XMSH turns off and vcr
+* is vdd less the 4 uA of the level shift in the feed, 20 mV. Both parts of the level are NMOS
+* gate voltages, so vcas follows the devices' threshold over process and temperature, as vb1 and
+* M2's Vgs do: M1's Vds stays between 0.33 and 0.48 V at the corners and crossings run, and at high
+* supply vcas stays low enough that the replica's M2 copy (drain at vb1) stays saturated and its
+* M1 copy sees M1's Vds. A level shift drawn as an rhigh resistor instead (attempt 2 of design
+* note 9) moved with that resistor's +-25% spread: M1's Vds fell to 0.23 V with slow MOS and
+* best-case resistors at 85 C. The shunt's local loop has a gain of gm*Rp, about 1.7 to 3.4.
 * Runs: a diagnostic deck of the whole circuit at tb = 8 and the dc and startup benches (design
 * notes, failure 9).
 XRP vdd vcr vss rppd w=1u l=19u  ; 5.0 kohm feed from vdd
 XMSH vcr gsh vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; shunt: sinks what the feed brings above the set level
-XR1 vcr gsh vss rhigh w=0.5u l=44u  ; about 140 kohm: 4 uA of level shift, 0.57 V at 27 C
-XNS1 gsh ng vss vss sg13_lv_nmos w=2u l=2u  ; level-shift current: two DAC units, 4 uA at mid-scale
+XD1 vcr vcr gsh vss sg13_lv_nmos w=0.5u l=3u  ; level shift: Vgs at 4 uA, W/L 1/6 puts it near 0.65 V at typical
+XNS1 gsh ng vss vss sg13_lv_nmos w=2u l=2u  ; level-shift current: two units of the DAC's reference gate, 4 uA whatever the code
 XNS2 gsh ng vss vss sg13_lv_nmos w=2u l=2u
 XRC vcr vcas vss rppd w=0.5u l=38u  ; 19 kohm, no DC load: filters the shunt's noise off M2's gate
 XCC vcas vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz

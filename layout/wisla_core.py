@@ -604,7 +604,7 @@ def build():
                                        "Xbias.nsf": [TA["Xbias.nsf"]], "vbsf": [T["vbsf"], T["vbsf_csf"]], "vss": [VSS_X[0]]})
     q2 = Row(8.5, q.y_top_edge + 2.6, gap=1.4)
     q2.res(take(r"Xbias\.XRC")[0], rot=1)
-    q2.res(take(r"Xbias\.XR1")[0], rot=1)
+    q2.mos(take(r"Xbias\.XD1")[0])
     q2.res(take(r"Xbias\.XRP")[0], rot=3)
     q2.finish(to={"Xbias.gsh": [tx["Xbias.gsh"]], "Xbias.vcr": [TA["Xbias.vcr"]], "vcas": [T["vcas"]],
                   "vdd": [VDD_X[1]], "vss": [VSS_X[0]]})
