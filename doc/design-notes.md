@@ -1,9 +1,11 @@
 # Wisla: design notes
 
 Each design failure met while building the LNA, with its cause and its fix, and the recorded runs
-that the plan asks for. Figures are from the schematic (MOS form rfmode=0, M1's gate resistance an
-explicit 0.81 ohm), simulated in ngspice 45 on the IHP SG13G2 kit's models; each names its run.
-Nothing here is from an extracted layout yet: the core is not drawn.
+that the plan asks for, simulated in ngspice 45 on the IHP SG13G2 kit's models (MOS form rfmode=0,
+M1's gate resistance an explicit element). Each figure names its run and its source: the schematic
+(the cells as written) or the extracted core (the drawn core's capacitance extraction, which every
+sign-off bench simulates since the core was drawn). Failures 1 to 8 are from the first cut, on the
+schematic, with the sizes of that time.
 
 ## Failures, causes and fixes
 
@@ -63,6 +65,92 @@ interleaved with the values that a control loop echoed into its log, so a trim r
 missing: values now go to a file of their own (benches/fixture.py, `record`). After `reset`,
 ngspice numbers noise plots from noise2, so `setplot noise1` failed: the rf bench now takes the
 plot before the integrated one (`setplot previous`) and checks its name.
+
+**9. The core current followed the supply: the bias replica did not see M1's Vds (review T1).**
+Run: a diagnostic deck of the whole circuit (schematic, tb = 8) reading the core current at the
+trim condition (27 C, 1.2 V) and at the corner's own temperature and supply. Cause: vcas was vdd
+through an RC, so M1's Vds moved with the supply (0.349, 0.458, 0.567 V at 1.08, 1.2, 1.32 V, slow
+MOS, -40 C), while the replica's copy of M2 had its drain at vb1 and sat in triode at high supply;
+the replica's M1 copy kept its own Vds. Attempt 1: vcas from a stack (a copy of M2 on a 13.7 kohm
+rppd, fed by two PMOS mirror units). It cut the drift at slow MOS, -40 C, 1.08 V to -1.9%, but the
+stack needs about 1.33 V and its feed was in triode at every supply of the range (vcas still moved
+0.8 V per volt), M1's Vds fell to 0.29 to 0.30 V at slow MOS, -40 C, 1.08 V (the project's row
+wants 0.3 V), and fast MOS at 85 C and 1.32 V drifted +5.3% (a fresh reader's review of the change,
+in the review table as B1 to B4). Attempt 2 (the design now): vcas from a level-shifted shunt on a
+5 kohm feed (bias_dac, "vcas"); the shunt holds vcr at Vgs + 4 uA x 140 kohm (rhigh) and turns off
+below it, so at 1.08 V vcr sits 20 mV under vdd. Same deck: drift -1.95% (slow, -40 C, 1.08 V),
+-0.6% (slow, 85 C, 1.08 V), +0.1% (fast, -40 C, 1.32 V), +2.7% (fast MOS with worst-case passives,
+85 C, 1.32 V; the first cut gave about +7.8% there), M1's Vds 0.33 V at slow, -40 C, 1.08 V. What
+is left at the slow corner is the PMOS mirror and the DAC (the replica's feed current itself falls
+1.1% from 1.2 to 1.08 V); a cascoded PMOS mirror is the next step if that margin is wanted. The
+replica's M1 copy now also sees Ls's 5 mV DC drop (8.6 ohm in its source).
+
+**10. The DAC reached -17.5% and +17.2%, not +-20% (review T2).** Run: codes bench at the four
+corners. Cause: the core current follows the DAC current a little less than 1:1 through the
+replica, and the DAC's span was exactly +-20% of its middle. Fix: the fixed share from 30 to 27
+units (code 0 is 0.78x, code 15 1.22x of mid-scale), the PMOS diode re-centred (38.4 um units):
+codes bench, schematic, -20.8 to -21.2% and +20.5 to +20.8% over the four corners; rows dac_low and
+dac_high now hold at least 20% each way.
+
+**11. S21 rested on the rppd shunt (review T3).** Run: rf bench at the crossings (schematic, first
+cut): 11.16 dB with slow MOS and best-case passives at 85 C, 1.08 V. Cause: Rsh of 150 ohm set most
+of the tank's parallel resistance, so its +-10% corner moved S21 directly, and the gain sat 2 dB
+above the row. Fix: Rsh 250 ohm (rppd 4 x 3.5 um): the tank's R is now 145 ohm at typical (Ld's own
+loss in parallel), S21 15.4 dB typical on the schematic, 13.4 dB at that crossing; IIP3 -8.7 dBm at
+typical (iip3 bench, schematic).
+
+**12. Extraction moved the match and the tank: S11 -6.1 dB and the trim at tf = 0.** Run: rf bench
+at typical on the first extracted core. Cause: the drawn core adds 27 fF at g1 (12.9 to vss), 35 fF
+at rfg, 59 fF at dl (M2's drain strips against s2, the bank's wiring), 54 fF at rfout; the input
+then tuned low and the tank sat 4% low (5.49 GHz against 5.71 on the schematic), and the bank's
+reach shrank to +5.3 / -3.9%. Fix, centred on the extracted core with a scratch sweep of Lg and Ls
+and of the bank: Lg 4.7 to 3.85 nH, Ls 0.5 to 0.6 nH; Ld 1.0 to 1.2 nH, so that the same bank is a
+larger share of the tank (the S21 peak's reach at typical grew from 420 to 600 MHz over the eight
+codes); bank unit 4.55 to 4.8 um (5.0 um broke TopMetal1 spacing over the switch row); Cfix 18.2 to
+14.1 um, so that typical trims to the bank's middle codes.
+
+**13. One Via1 cut in series with M1's whole gate.** Run: reading the layout script against the
+kit's extraction rules (Via1 9 ohm, poly contact 15 ohm, Metal1 110 mohm/sq). Cause: the gate's
+two Metal1 bars met the Metal2 route through a single cut at the device's left, 9 ohm against the
+0.81 ohm that the top level carried for the gate. Fix: a column of Via1 cuts under a Metal2 strap
+where the bars meet, and RgM1 recomputed from the drawn gate: fingers 0.31, contacts 0.30, bars
+0.92, cuts 0.75, straps about 0.2: 2.5 ohm (cells/wisla.spice). The bars are now the largest part;
+a Metal2 strap along them would take most of it away.
+
+**14. The noise-share bench found no Rb on the extracted core.** Run: noise_shares at typical on the
+extracted core. Cause: extraction renumbers devices (X0, X1, ...), so the bench's groups by
+instance path matched nothing and its check for a silent Rb fired. Fix: on an extracted core each
+device's block is read from its nets (wisla.noise.extracted_groups, with tests); a first version
+took a finger with drain and source swapped for another device, which moved half of M1's share to
+"core" and half of M2's to the bias; fingers are now matched with drain and source as a pair.
+
+**15. The rule bench read only the GDS, which signoff refuses.** Run: signoff run
+signoff/wisla_core.toml. Cause: signoff voids a command bench that never reads $SIGNOFF_NETLIST,
+since its figures might not be of the circuit judged. Fix, a real check rather than a formality:
+the bench counts the NMOS gate fingers on the GDS and the NMOS devices of the extracted netlist and
+fails unless they are equal (275 each), so the GDS measured is the one the other benches simulate.
+
+**16. Layout slips found while drawing the core** (each caught by the kit's DRC or LVS on the way,
+fixed in layout/wisla_core.py): rfout shorted to vdd_rf by a MIM tap placed outside its own plate;
+vdd shorted to vb1 by a rail's via stack reaching into the row below (rows now 2.7 um apart); the
+buffer and bank-switch rows tied to vss only through the substrate; contacts 15 nm outside the
+gate's Metal1 bar on the end fingers (caught only by the kit's second rule deck, which signoff also
+runs); Via1 spacing beside rail stacks; an off-grid Via1 on a 4.165 um finger; d1 to s1 39.8 fF and
+dl to s2 58.9 fF from source and drain Metal2 running side by side over the channel, now 13.0 and
+15.4 fF with each strip's vias only on its own track's side.
+
+**17. The wide-metal space measurement hid violations.** Run: tests/test_rules.py. Cause: KLayout's
+separation check shields by default, so two wide lines side by side and a notch in one shape were
+not measured. Fix: shielding off. The kit's own deck has the same blind spot (two 2 um Metal2 lines
+at 0.22 um passed it) and checks LU.b shape by shape rather than every part of an area; the
+project's rule bench measures both as the specification words them.
+
+**18. The Li study's match search wandered.** Run: make li-study. Cause: a two-dimensional search of
+Lg and Ls used its whole budget of 60 simulations without settling, because the worst S11 in band
+has a kink along its valley, so neighbouring Li points jumped (1.0 and 1.16 nH gave S21 15.1 and
+13.5 dB) and one point at slow_hot read a negative Re(Zin) from a poor match, not from the circuit.
+Fix: Lg is found exactly from one simulation for each Ls (it is in series and carries no DC), and
+only Ls is searched (38 simulations a point).
 
 ## The interstage inductor, with and without (the technique)
 
