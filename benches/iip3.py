@@ -7,6 +7,8 @@ output tone and IM3 powers averaged over the two sides. Figures: iip3_dbm (at -3
 iip3_m25_dbm (at -25 dBm), the output tone and IM3 levels, and im3_slope_db_per_db between the
 two levels (3 for a clean cubic).
 """
+import concurrent.futures
+
 import numpy as np
 
 from fixture import available_amplitude, board, deck, main, run, trim_codes
@@ -30,8 +32,12 @@ def two_tone(corner, tb, tf, p_dbm, name):
 def body(corner):
     tb, tf = trim_codes(corner)
     figures, im3_levels = {"tb_code": tb, "tf_code": tf}, []
+    # the two levels are separate ngspice runs (one thread each, own files), run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(LEVELS)) as pool:
+        runs = {p_dbm: pool.submit(two_tone, corner, tb, tf, p_dbm, f"two_tone_{abs(int(p_dbm))}") for p_dbm in LEVELS}
+        results = {p_dbm: job.result() for p_dbm, job in runs.items()}
     for p_dbm in LEVELS:
-        tones = two_tone(corner, tb, tf, p_dbm, f"two_tone_{abs(int(p_dbm))}")
+        tones = results[p_dbm]
         p_fund = np.mean([iip3.dbm(tones.fund_lo), iip3.dbm(tones.fund_hi)])
         p_im3 = np.mean([iip3.dbm(tones.im3_lo), iip3.dbm(tones.im3_hi)])
         label = "" if p_dbm == LEVELS[0] else "_m25"

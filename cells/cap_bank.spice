@@ -1,6 +1,7 @@
 * cap_bank: 3-bit binary trim of the drain tank at dl (tf0 the LSB, 1:2:4 units).
 * Code k = 4*tf2 + 2*tf1 + tf0 adds k units of capacitance from dl to vss, so the tank
-* frequency falls with rising code by about 1.5% a code; code 4 is the centre (5.5 GHz).
+* frequency falls with rising code; with Ld = 1.2 nH the S21 peak of the whole extracted circuit
+* moves about 85 MHz a code at typical, and typical trims to code 3 or 4.
 *
 * One unit is a MIM cap Cu from dl to a switch drain and an NMOS switch from that drain to
 * vss. Bit k repeats the unit 2^k times (no m=, so every unit keeps its own mismatch draw and
@@ -12,10 +13,10 @@
 *
 * Sizing (IHP SG13G2; sg13_lv_nmos at l=0.13u, 2.5 um fingers: 10 um of width gives Ron
 * about 65 ohm at typical and 90 ohm at slow_hot, Cd off about 5.7 fF with Vds=vdd):
-* - Cu = 4.55 x 4.55 um cap_cmim, about 32 fF. The on-minus-off step Cu^2/(Cu+Cd) is
-*   about 25 fF, 2.9% of the 860 fF tank capacitance: 1.35% (code 7) to 1.6% (code 0) a code
-*   at typical, mean 1.5%. A little above 1.4% so that fast_cold (cap -10%) still reaches
-*   5.5 GHz within half a step at code 7.
+* - Cu = 4.8 x 4.8 um cap_cmim, about 35 fF, the largest unit that keeps the TopMetal1 plates
+*   over the drawn switch row 1.64 um apart (5.0 um broke TM1.b). On the extracted core the
+*   tank's reach is about +6 / -5% about its middle codes (codes bench); the S21 peak's, about
+*   600 MHz over the eight codes, enough for the MIM's +-10% corner and the MOS corners.
 * - W = 22 um (ng=8, 2.75 um fingers) a unit: Ron about 41 ohm at slow_hot against the
 *   unit's 910 ohm reactance at 5.5 GHz, an on-branch Q near 22; the bank then stays above
 *   2.2 kohm parallel at dl at every code and corner. Effective off Cd about 9 fF
@@ -27,18 +28,18 @@
 *   it is above 20 kohm parallel; its noise at dl is 0.2% of the tank's at 5.5 GHz.
 * - Gate feed 20 kohm (rhigh 0.5 x 6.8 um) a bit: far above the gate's reactance at
 *   5.5 GHz, so the gate floats at RF; charging time about 3 ns, irrelevant for static trim.
-* - Cfix = 20.2 x 20.2 um, about 615 fF: fixed MIM from dl to vss that sets the centre.
-*   PROVISIONAL: sized on the block bench (1 nH with Q 10, 100 ohm and 100 fF at dl) for
-*   code 4 at 5.50 GHz at typical; it is to be re-centred on the whole circuit.
+* - Cfix = 14.1 x 14.1 um, about 300 fF: fixed MIM from dl to vss that sets the centre,
+*   re-centred on the extracted core with Ld = 1.2 nH (design notes, failure 12) so that the
+*   trim picks codes 2 to 5 at the four corners.
 * MIM orientation: the bottom plate (MINUS) of each unit is at dl, where its parasitic to
 * substrate is a fixed capacitance, not at the switch drain, where it would add to the off
 * residue; the fixed cap has its bottom plate at vss.
-* MIM total about 550 um^2 (units 145, fixed 408).
+* MIM total about 360 um^2 (units 161, fixed 199).
 
 .subckt cap_bank dl tf0 tf1 tf2 vdd vss
 
 * ---- bit 0: one unit ----
-XC0a  d0 dl  cap_cmim w=4.8u l=4.8u
+XC0a  d0 dl  cap_cmim w=4.2u l=4.2u
 XM0a  d0 g0 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 * pull-up: four segments in series (see above)
 XRd0a d0 p0a vss rhigh w=0.5u l=17u
@@ -48,8 +49,8 @@ XRd0d p0c vdd vss rhigh w=0.5u l=17u
 XRg0  tf0 g0 vss rhigh w=0.5u l=6.8u
 
 * ---- bit 1: two units ----
-XC1a  d1 dl  cap_cmim w=4.8u l=4.8u
-XC1b  d1 dl  cap_cmim w=4.8u l=4.8u
+XC1a  d1 dl  cap_cmim w=4.2u l=4.2u
+XC1b  d1 dl  cap_cmim w=4.2u l=4.2u
 XM1a  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM1b  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XRd1a d1 p1a vss rhigh w=0.5u l=17u
@@ -59,10 +60,10 @@ XRd1d p1c vdd vss rhigh w=0.5u l=17u
 XRg1  tf1 g1 vss rhigh w=0.5u l=6.8u
 
 * ---- bit 2: four units ----
-XC2a  d2 dl  cap_cmim w=4.8u l=4.8u
-XC2b  d2 dl  cap_cmim w=4.8u l=4.8u
-XC2c  d2 dl  cap_cmim w=4.8u l=4.8u
-XC2d  d2 dl  cap_cmim w=4.8u l=4.8u
+XC2a  d2 dl  cap_cmim w=4.2u l=4.2u
+XC2b  d2 dl  cap_cmim w=4.2u l=4.2u
+XC2c  d2 dl  cap_cmim w=4.2u l=4.2u
+XC2d  d2 dl  cap_cmim w=4.2u l=4.2u
 XM2a  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM2b  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM2c  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
@@ -73,7 +74,7 @@ XRd2c p2b p2c vss rhigh w=0.5u l=17u
 XRd2d p2c vdd vss rhigh w=0.5u l=17u
 XRg2  tf2 g2 vss rhigh w=0.5u l=6.8u
 
-* ---- fixed centring cap (PROVISIONAL, see above) ----
-XCfix dl vss cap_cmim w=14.1u l=14.1u
+* ---- fixed centring cap (see above) ----
+XCfix dl vss cap_cmim w=15u l=15u
 
 .ends cap_bank

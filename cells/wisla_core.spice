@@ -3,6 +3,8 @@
 * Ports: rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
 .subckt wisla_core rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
 * Cin: 2.0 pF input coupling MIM (36.3 um square). 14.5 ohm of reactance at 5.5 GHz, taken into Lg.
+* Its top plate (first terminal) at g1, its bottom plate, with the plate's capacitance to the
+* substrate, at rfg, where the 50 ohm source and Lg drive it.
 XCin g1 rfg cap_cmim w=36.3u l=36.3u
 * Rb: rhigh, 0.5 x 14 um, about 46 kohm. Its noise share of F - 1 is |Zsrc|^2/(Rs*Rb), about 0.02
 * with |Zsrc| near 210 ohm; its body capacitance at g1 is under 1 fF.
@@ -11,8 +13,9 @@ Xstage g1 s1 d1 s2 dl vcas vss lna_stage
 Xbias iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd vss bias_dac
 Xbank dl tf0 tf1 tf2 vdd vss cap_bank
 Xbuf dl rfout vbsf vdd vss sf_buffer
-* Rsh: rppd, 4 x 2 um, about 150 ohm, across the load inductor: with Ld's own loss it sets the
-* tank's parallel resistance near 105 ohm and its loaded Q near 3 (gain 15 dB at typical).
+* Rsh: rppd, 4 x 3.5 um, about 250 ohm, across the load inductor: with Ld's own loss (415 ohm
+* parallel at 1.2 nH) the tank's parallel resistance is near 155 ohm, so a +-10% resistor corner
+* moves it only +-6%; S21 14.3 dB at typical on the extracted core (rf bench).
 XRsh dl vdd_rf vss rppd w=4u l=3.5u
 * Local supply decoupling: 3.8 pF on vdd_rf (the tank's AC ground), 2.0 pF on vdd.
 XCdrf vdd_rf vss cap_cmim w=50u l=50u

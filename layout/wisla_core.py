@@ -684,9 +684,10 @@ def build():
     box("Metal5", xt - 0.6, bank_m5[3] - 0.1, xt + 0.6, bank_m5[3] + 2.6)
     via_array("TopVia1", xt - 0.21, bank_m5[3] + 1.8, xt + 0.21, bank_m5[3] + 2.22)
     box("TopMetal1", xt - 1.0, bank_m5[3] + 1.18, xt + 1.0, yf + 1.0)
-    box("Metal5", xf + cf.w + 0.5, yf + 3.0, VSS_X[1] + 0.4, yf + 4.0)       # its bottom plate to the vss trunk
-    stack(VSS_X[1], yf + 3.5, "Metal4", "Metal5")
-    reach("vss", VSS_X[1], yf + 3.5)
+    yv = yf + cf.l - 2.0                      # its bottom plate to the vss trunk, clear of the rail stacks below
+    box("Metal5", xf + cf.w + 0.5, yv - 0.5, VSS_X[1] + 0.4, yv + 0.5)
+    stack(VSS_X[1], yv, "Metal4", "Metal5")
+    reach("vss", VSS_X[1], yv)
     # supply pins at the bottom edge
     for net, x in (("vss", VSS_X[0]), ("vdd", VDD_X[1])):
         reach(net, x, 0.35)

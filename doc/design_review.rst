@@ -1,0 +1,289 @@
+Wisla: design review table
+==========================
+
+One row per finding of the reviews of this design: the review of the plan (R1 to R10), the
+second review of the first cut (S1), the review of the first cut with its runs (T1 to T7), and
+two readings of the bias change by a fresh reader who had only the specification and the change
+(B1 to B10 on the first version of the new vcas, K1 to K9 on the second). Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it
+with its figure. "Extracted" figures are from the sign-off benches on the drawn core's
+capacitance extraction (``signoff run signoff/wisla.toml``, the run named in the README's results
+table); "schematic" figures are from the cells as written, on the runs named.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - R1 Li makes M1's drain inductive
+     - Li resonating a 150 fF node gives Z_d1 of 120 to 160 ohm plus j100 to j340 ohm; Cgd1's
+       Miller share doubles C_in, g1 gets -3 to -17 mS: S11 above 0 dB, K below 1.
+     - serious
+     - Li = 1.0 nH, |Z_d1| at most 80 ohm in band, Re(Zin) positive to 20 GHz at five code pairs,
+       kick bench for poles K cannot see.
+     - rf bench rows zd1, rezin, rollett_k, rollett_delta; kick bench row kick_ring; the Li study
+       (make li-study, design notes). Extracted: see the README's table (|Z_d1|, Re(Zin), K).
+   * - R2 M1's drain swing and Li's DC drop set IIP3
+     - |Z_d1| near 195 ohm and 0.3 V of Vds put M1 in triode near -30 dBm: IIP3 about -20 dBm.
+     - serious
+     - |Z_d1| bound of R1; M1's Vds budget with Li's drop (row m1_headroom at least 0.3 V).
+     - iip3 bench at typical; dc bench's m1_vds_v at every corner (row m1_headroom).
+   * - R3 The gain numbers overshoot and cost IIP3
+     - 2 x 65 mS x 104 ohm x 0.63 gives 18.6 dB; fast_cold 21 to 22 dB; IIP3 -11.3 to -12.4 dBm.
+     - serious
+     - Tank's loaded Q near 2.5 to 4, 5 mA buffer; gain headroom restored by Rsh (T3).
+     - rf bench rows s21 and peak at every corner; iip3 bench at typical.
+   * - R4 Rb's noise share
+     - A 5 kohm Rb adds 0.18 to F - 1 (0.23 at 85 C).
+     - serious
+     - Rb of 46 kohm (rhigh); the bench fails if Rb or Rsh makes no noise.
+     - noise_shares bench, row rb_noise (at most 0.03) at every corner.
+   * - R5 The MOS form differs between schematic and extraction
+     - rfmode=1 puts the kit's 40 ohm RGO per instance; the extracted core has no gate resistance.
+     - serious
+     - rfmode=0 everywhere; M1's gate resistance explicit (2.5 ohm, from the drawn gate, design
+       notes failure 13); the rf bench prints mos_rfmode and rg_m1_ohm beside NF.
+     - rf bench; schematic against extracted NF at typical (design notes, "Schematic and
+       extracted").
+   * - R6 The bias replica must see M1's Vds
+     - A diode replica at 0.7 V against M1's 0.3 V; the trim rails.
+     - serious
+     - Cascoded 1:5 replica; since T1 also a vcas that keeps the replica's M2 copy saturated.
+     - dc bench, row core_current (30 seeds at three corners), row trim_tb_samples.
+   * - R7 Re-trimming at every temperature hides drift
+     - Benches trimming at -40 and 85 C report figures no part would have.
+     - serious
+     - Trim at 27 C and 1.2 V with the corner's process and passives, codes held.
+     - tests/test_trim.py; rf bench prints trim_temp_c and trim_vdd_v.
+   * - R8 The trim search can pick a wrong answer
+     - A maximum at a sweep end, a wandering three-point fit, a repeated value, NaN in K.
+     - serious
+     - Rules of the trim procedure; NaN and end maxima are errors.
+     - tests/test_peak.py, tests/test_trim.py, tests/test_sparams.py.
+   * - R9 One mismatch sample must be one draw
+     - Trim in one run and figures in another would draw the devices twice.
+     - serious
+     - One ngspice session a sample; since this round the circuit is never reloaded within it
+       (codes and supplies by ``alter``, temperature by ``option temp``), and code 0 read again
+       at the end must repeat to 1e-5.
+     - dc bench (fails otherwise).
+   * - R10 Undecoupled bias nodes add noise
+     - An undecoupled vbsf copies its diode's noise about 20 times.
+     - serious
+     - vb1, vbsf, vcas decoupled (2 pF each since this round, vbsf and vcas behind 19 kohm).
+     - noise_shares bench: the bias block's share of F - 1.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - S1 No row checks the trim ranges or bit order
+     - An exhaustive trim still finds a code with two DAC bits swapped or half the bank's reach.
+     - serious
+     - codes bench rows on the DAC's span and steps and the bank's reach and steps; planted fault
+       dac_bits_swapped (now also redrawn into the layout by ``make layout``).
+     - codes bench at every corner; the fault is caught by row dac_steps.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - T1 The core current follows the supply
+     - vcas = vdd: M1's Vds 0.349/0.458/0.567 V at 1.08/1.2/1.32 V (slow MOS, -40 C), the
+       replica's M2 copy in triode; +10.6% per volt; -3.5% at the worst of 30 seeds at slow_cold.
+     - serious
+     - vcas from a shunt on a 5 kohm feed, level-shifted by two NMOS gate voltages (bias_dac,
+       "vcas"); the replica also copies Ls's drop. Two earlier attempts recorded (design notes,
+       failure 9; B1 to B4, K1 to K3 below).
+     - Diagnostic deck (schematic, tb 8) drift from the trim condition: -1.96% slow -40 C 1.08 V,
+       -0.5% slow 85 C 1.08 V, 0.0% fast -40 C 1.32 V, +3.1% fast with worst-case passives
+       85 C 1.32 V. dc bench, 30 seeds at three corners, extracted: README's table.
+   * - T2 The DAC spans -17.5% to +17.2%
+     - codes bench, worst of four corners.
+     - serious
+     - Fixed share 27 units (design notes, failure 10); rows dac_low (at most -20) and dac_high
+       (at least 20).
+     - codes bench at every corner.
+   * - T3 S21 rests on the rppd shunt
+     - Slow MOS, best-case passives, 85 C, 1.08 V: S21 11.16 dB, trim at tf = 7.
+     - serious
+     - Rsh 250 ohm (design notes, failure 11); the crossing kept as a corner of the project's
+       configuration, where every row is judged.
+     - rf bench at every corner and the kept crossing, row s21; iip3 bench at typical.
+   * - T4 Li does not resonate the cascode node at the band
+     - 1.0 nH resonates the node near 16 GHz; resonant values cost gain, NF and the |Z_d1| bound.
+     - serious
+     - The Li study decides: no Li that resonates the node at the band meets the rows; three
+       attempts (wider cascode, another current, another M1) recorded; Li = 1.0 nH kept; the
+       unmet part stands in signoff/pending (interstage_at_band) with its best figure.
+     - make li-study, doc/li_study.png; design notes "The interstage inductor".
+   * - T5 Cin's bottom plate at g1
+     - Its substrate capacitance and loss load the gate (+0.04 in F - 1).
+     - lesser
+     - Cin's bottom plate at rfg, Cout's at rfout; the bank's units keep theirs at dl (a fixed
+       capacitance there, where at the switch drain it would spoil the off residue), the
+       decoupling's at vss.
+     - LVS (the plate order is checked); extracted rf and noise_shares benches.
+   * - T6 Stale comments
+     - Cfix, Lg, M1, Rsh's 15 dB, Ls's drop.
+     - lesser
+     - Every comment brought up to the sizes and the runs of this round.
+     - Read against the cells and the runs named in them.
+   * - T7 The review table is not where the specification keeps it
+     - docs/review.md.
+     - lesser
+     - This table, doc/design_review.rst; all documentation in doc/.
+     - This file.
+
+Review of the bias change, first version (vcas from a stack)
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - B1 The stack's feed has no headroom
+     - The stack needs about 1.33 V; its PMOS feed is in triode at every supply; vcas moves
+       0.8 V per volt.
+     - serious
+     - The stack was replaced by the shunt (K design).
+     - Reader's runs; diagnostic deck.
+   * - B2 M1's Vds under 0.3 V at slow MOS, -40 C, 1.08 V
+     - 0.294 V at code 10, 0.286 V at code 15.
+     - serious
+     - Shunt, which turns off at low supply: 0.33 V there.
+     - dc bench, row m1_headroom.
+   * - B3 The replica's M2 copy in triode at fast MOS and high supply
+     - Vds 0.067 V against Vgs - Vt 0.27 V at fast MOS, 85 C, 1.32 V.
+     - serious
+     - Shunt level tied to NMOS gate voltages: M2 copy's Vds 0.16 V there.
+     - Diagnostic deck.
+   * - B4 Drift over 4% at fast MOS, 85 C, 1.32 V
+     - +4.1 to +5.0% after trim with no mismatch.
+     - serious
+     - As B3; +3.1% remains there (K2).
+     - Diagnostic deck; the crossings (make crossings).
+   * - B5 The diode re-centring missed
+     - Mid-scale 2.87 mA at typical, 3.0 mA at code 9 to 10.
+     - lesser
+     - Diode units 38.4 um: tb 8 gives 3.0 mA at typical.
+     - rf and dc benches print the chosen code (tb 7 to 9).
+   * - B6 Halving the MIMs costs a little gain and noise
+     - vcas at 2 pF: S21 -0.2 dB, NF +0.013 dB at typical.
+     - remark
+     - None: the area is spent; the rows hold.
+     - rf bench.
+   * - B7 Loop stability
+     - None found: replica loop phase margin 90 to 92 degrees.
+     - remark
+     - The start-up bench's step response is kept as a row.
+     - startup bench, row bias_step_overshoot.
+   * - B8 Start-up overshoot when iref comes after vdd
+     - Core current peaks at 2.2x for about 100 ns.
+     - remark
+     - None: harmless at these currents; printed as startup_peak_ratio.
+     - startup bench.
+   * - B9 Mismatch of the new parts
+     - Offsets move the current by at most 0.37%.
+     - remark
+     - None.
+     - dc bench, 30 seeds.
+   * - B10 Stale comments
+     - Header still at 30 units, 4 pF, 41 um.
+     - remark
+     - Comments rewritten.
+     - Read against the cell.
+
+Review of the bias change, second version (vcas from a level-shifted shunt)
+--------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - K1 M1's Vds and gain lost when hot with best-case resistors
+     - The level shift was an rhigh resistor (+-25% spread, -2300 ppm/K): slow MOS, res_bcs,
+       85 C, 1.08 V gave M1's Vds 0.234 V and S21 0.7 dB lower.
+     - serious
+     - The level shift is now a diode-connected NMOS (XD1): Vds 0.373 V there (diagnostic deck).
+     - Diagnostic deck; the kept crossing's rows (m1_headroom, s21).
+   * - K2 After trim the core current can miss 4% with no mismatch
+     - Drift -2.6% to +2.7% plus the trim's half step of 1.45%: +3.45% at typical MOS, res_bcs,
+       85 C, 1.32 V.
+     - serious
+     - Partly: the drift at the four locked corners is -2.0% to 0.0%; fast and hot at high supply
+       still drifts +3.1% (fast MOS, worst-case passives). The rest comes from the PMOS mirror
+       and DAC, not vcas (K4). Stands as a crossing figure in the design notes and in
+       signoff/pending (core_current_crossing) with its figure.
+     - dc bench at the kept crossing; make crossings.
+   * - K3 The shunt never switches on with high-resistance rhigh when cold
+     - res_wcs, -40 C: vdd - vcr 22 to 64 mV at every supply; M2 copy in triode.
+     - lesser
+     - Removed with the rhigh level shift (K1).
+     - Diagnostic deck.
+   * - K4 The shunt loop is weak and vcas hardly moves the current
+     - Loop gain 4.5 dB at typical; 20 mV on vcas moves the current 0.06 to 0.37%.
+     - remark
+     - None for stability (phase margin 110 to 136 degrees); the remaining drift is looked for
+       in the mirror and DAC (design notes, failure 9).
+     - startup bench, row bias_step_overshoot.
+   * - K5 The replica's Ls copy too small
+     - 8.3 ohm against 5 x 2.07 ohm for Ls = 0.6 nH.
+     - lesser
+     - XRLS 19 um wide (10.5 ohm), XRLI 11.5 um (17.4 ohm, 5 x Li's 3.46 ohm).
+     - Resistor check deck (design notes, failure 9).
+   * - K6 Mismatch of the shunt parts
+     - They move vcas only: at most 0.02% of current a mV.
+     - remark
+     - None.
+     - dc bench, 30 seeds.
+   * - K7 The reference pin without supply
+     - With the reference first, an ideal 50 uA source drives the iref pin to 3 to 7 V.
+     - remark
+     - None in the circuit: the datasheet will state the power-up order (reference after
+       supply) and the pin's compliance.
+     - startup bench (reference after supply).
+   * - K8 Trim range lopsided at slow MOS
+     - Code 15 reaches +15.9% above 3.0 mA at slow MOS.
+     - remark
+     - None: the chosen codes stay within 1 to 14 (row trim_tb_samples).
+     - dc bench.
+   * - K9 Supply current, vcas noise, convergence
+     - 8.3 to 9.1 mA; vcas noise attenuated about 1300 times; all schematic operating points
+       converged.
+     - remark
+     - None.
+     - dc and noise_shares benches.

@@ -152,25 +152,47 @@ has a kink along its valley, so neighbouring Li points jumped (1.0 and 1.16 nH g
 Fix: Lg is found exactly from one simulation for each Ls (it is in series and carries no DC), and
 only Ls is searched (38 simulations a point).
 
-## The interstage inductor, with and without (the technique)
+## The interstage inductor (the technique): the Li study and its attempts
 
-Runs: `signoff sim signoff/wisla.toml rf --corner typical` on the design as it stands, and on a
-copy with Li replaced by a short (1 pH) and the input re-centred (Lg 4.9 nH, Ls 0.15 nH: S11 -14.3
-dB worst in band, against -13.6 dB with Li). Both trimmed, schematic, typical:
+Run: `make li-study` (benches/li_study.py, outside CI), on the schematic with the cells of this
+round except the bias change of failure 9 (the study snapshots and prints the cells' md5 sums),
+at typical and slow_hot; ten Li values from a short to past the value that resonates the cascode
+node at 5.5 GHz, each point with Lg and Ls re-matched for the least worst S11 from 5.25 to 5.75
+GHz and the bank re-trimmed. Plot: doc/li_study.png. |Z_d1| is the rf bench's: v(d1) over Li's
+current, which leaves out d1's own capacitance; the study also prints the whole node's impedance
+(a test current into d1), which is larger.
 
-| | NF at 5.5 GHz | S21 at 5.5 GHz | worst \|Z_d1\| in band | least Re(Zin) to 20 GHz |
-|---|---|---|---|---|
-| with Li = 1.0 nH (Lg 4.7, Ls 0.5 nH) | 2.37 dB | 13.15 dB | 50.5 ohm | 17.8 ohm |
-| Li shorted (Lg 4.9, Ls 0.15 nH) | 2.35 dB | 13.57 dB | 37.9 ohm | 21.1 ohm |
+The cascode node (s2) holds 98 fF at 5.5 GHz with M2's drain at AC ground, so the Li that
+resonates it at the band is 8.5 nH (1 nH resonates it near 16 GHz). Typical:
 
-At this sizing the inductor does not pay for itself: NF is 0.03 dB worse and S21 0.4 dB lower with
-it. Reading: the cascode node here holds about 150 fF against a gm2 near 45 mS, so the current that
-leaks through it at 5.5 GHz is a few percent, and the inductance that would resonate it (about
-5 nH) breaks the |Z_d1| bound of 80 ohm that the design review set (R1). Under that bound, Li adds
-an inductive drain load whose Miller share the input must pay for with a larger Ls. The technique
-stays in the circuit, as the specification asks; whether a wider cascode (more node capacitance,
-more for Li to resonate, lower Vgs2 for M1's headroom) makes it pay is open work for the corner
-phase, and stands as an open row in docs/review.md (R1).
+| Li | Lg, Ls (re-matched) | NF | S21 | worst S11 | \|Z_d1\| | least Re(Zin) |
+|---|---|---|---|---|---|---|
+| short (1 pH) | 5.30, 0.17 nH | 2.32 dB | 16.4 dB | -15.3 dB | 41 ohm | 27.4 ohm |
+| 1.0 nH (the design) | 5.26, 0.51 nH | 2.38 dB | 15.6 dB | -15.8 dB | 55 ohm | 19.2 ohm |
+| 2.55 nH | 5.06, 1.09 nH | 2.59 dB | 13.6 dB | -16.4 dB | 98 ohm | 20.7 ohm |
+| 5.11 nH | 4.45, 2.23 nH | 3.16 dB | 10.2 dB | -15.4 dB | 187 ohm | 27.5 ohm |
+| 8.51 nH (resonant) | 3.11, 3.60 nH | 3.88 dB | 7.7 dB | -14.4 dB | 311 ohm | 14.1 ohm |
+
+At slow_hot the resonant point reads NF 4.45 dB and S21 7.2 dB. |Z_d1| is the binding row: it
+limits Li to about 1.9 nH at both corners; S21 of 11 dB holds to about 4.4 nH (typical) and
+3.9 nH (slow_hot). Against a short, Li = 1 nH costs 0.05 to 0.06 dB of NF and 0.6 to 0.8 dB of S21.
+
+**No Li that resonates the cascode node at the band meets the binding rows here.** Three
+attempts, each the whole study at typical on a copy of the cells (schematic), at the resonant Li:
+
+| attempt | node C | resonant Li | NF | S21 | \|Z_d1\| |
+|---|---|---|---|---|---|
+| 1: cascode M2 twice as wide (240 um, replica copy 12 fingers) | 183 fF | 4.59 nH | 3.00 dB | 10.9 dB | 163 ohm |
+| 2: core current 4.5 mA (36 replica feed units) | 100 fF | 8.37 nH | 4.02 dB | 7.2 dB | 306 ohm |
+| 3: M1 160 um (40 fingers, replica copy 8) | 98 fF | 8.51 nH | 4.59 dB | 5.6 dB | 310 ohm |
+
+The best, attempt 1, misses S21 (row 11 dB) and the |Z_d1| bound of 80 ohm that the design review
+set against Cgd1's Miller share (R1). The reason is the one the review foresaw: the drain of M1
+sees Li's reactance, so Cgd1 is multiplied and the input needs a larger Ls, which costs gain,
+while at 3 mA the node leaks only a few percent of the signal (gm2 near 24 mS against 98 fF).
+So in this design Li = 1.0 nH is a small series inductance that keeps M1's drain load near
+55 ohm; it does not resonate the cascode node, and that part of the technique stands in
+signoff/pending (interstage_at_band) with the best figure above.
 
 ## Noise shares (R4, R10)
 
