@@ -59,10 +59,11 @@ blocks: headers
 clean:
 	rm -rf build/signoff .pytest_cache
 
-# The crossings (outside CI): each block's shortest bench once at each crossing corner of
-# benches/crossings/crossings.toml, three runs at a time, each in its own folder. Every bench's
-# figures, failures included, are collected in build/crossings/results.txt.
-CROSSINGS := x_ss_cold_typ x_ff_hot_lowv x_ss_bcs_hot x_ss_bcs_cold x_ff_wcs_hot x_ff_wcs_cold
+# The crossings (outside CI): each block's shortest bench once, nominal (no mismatch samples), at
+# each crossing corner of benches/crossings/crossings.toml (ss_bcs_hot is the one kept in
+# signoff/wisla.toml), three runs at a time, each in its own folder. Every bench's figures,
+# failures included, are collected in build/crossings/results.txt.
+CROSSINGS := x_ss_cold_typ x_ff_hot_lowv ss_bcs_hot x_ss_bcs_cold x_ff_wcs_hot x_ff_wcs_cold
 CROSSING_BENCHES := dc codes rf
 crossings: build
 	@mkdir -p build/crossings

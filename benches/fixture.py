@@ -167,7 +167,10 @@ def run(deck_text, folder, name, timeout_s=900):
     values = pathlib.Path(folder) / f"{name}.values"
     values.unlink(missing_ok=True)
     log = ngspice.run(deck_text.replace(VALUES, str(values)), folder, name, timeout_s=timeout_s)
-    if re.search(r"(?i)transient op|gmin stepping failed|source stepping failed", log):
+    # ngspice's homotopies run in turn: dynamic gmin stepping, true gmin stepping, source stepping;
+    # a solution that one of them reaches is the operating point. Only when all fail does ngspice
+    # fall back on a transient from zero, whose end may be any state: that is an error here.
+    if re.search(r"(?i)transient op|source stepping failed", log):
         raise BenchError(f"{name}: an operating point did not converge by itself (see {folder}/{name}.log)")
     return values.read_text() if values.exists() else ""
 

@@ -23,7 +23,7 @@ def two_tone(corner, tb, tf, p_dbm, name):
     source = "\n".join([f"Vs1 p1 pm 0 sin(0 {amplitude:.6g} {F1:g})", f"Vs1b pm 0 0 sin(0 {amplitude:.6g} {F2:g})"])
     control = "\n".join(["save v(rfout)", "tran 2p 106n 5n 2p", f"write {name}.raw v(rfout)"])
     run(deck(f"two-tone at {p_dbm} dBm a tone", corner.header_path, board(tb=tb, tf=tf, source=source), control),
-        corner.dir, name)
+        corner.dir, name, timeout_s=2400)  # about 15 min on the extracted core
     plots = rawfile.read_raw(corner.dir / f"{name}.raw")
     t, v = rawfile.vector(plots, "time").real, rawfile.vector(plots, "v(rfout)").real
     return iip3.two_tone(t, v, F1, F2)
