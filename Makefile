@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
-BENCHES := dc codes function kick noise_shares rf iip3
+BENCHES := dc codes function kick noise_shares startup rf iip3
 CORNER ?= typical
 
 .PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study

@@ -90,15 +90,19 @@ def ind_q10_r(l):
     return 2 * math.pi * F0 * l / 10
 
 
-def deck(title, header_path, board, control, netlist=None):
-    """A whole deck: header, the cells' netlist, the levels above, the board and a control block."""
+def deck(title, header_path, board, control, netlist=None, top=None):
+    """A whole deck: header, the cells' netlist, the levels above, the board and a control block.
+
+    `top` replaces the levels above (cells/wisla.spice and cells/ind_q10.spice) by other files, as
+    the Li study does with its copies.
+    """
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    top = top or [ROOT / "cells" / "wisla.spice", ROOT / "cells" / "ind_q10.spice"]
     return "\n".join([
         f"* {title}",
         f'.include "{header_path}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT / "cells" / "wisla.spice"}"',
-        f'.include "{ROOT / "cells" / "ind_q10.spice"}"',
+        *[f'.include "{path}"' for path in top],
         board,
         ".control",
         "set num_threads=1",

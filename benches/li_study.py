@@ -55,6 +55,7 @@ sys.path.insert(0, str(BENCHES))
 
 import numpy as np  # noqa: E402
 
+from fixture import deck as fixture_deck  # noqa: E402
 from fixture import (F0, ICORE_TARGET, ROOT, BenchError, board, ind_q10_r, op_values, record, run,  # noqa: E402
                      s21_of, spice_number)
 from wisla import noise, peak, rawfile, sparams, trim  # noqa: E402
@@ -242,22 +243,9 @@ class Setup:
 
 def deck(title, header_path, snapshot, copy_path, lg, ls, tb, tf, control):
     """A deck: the corner header, the cells' snapshot, the study's copy of wisla, the board."""
-    return "\n".join([
-        f"* {title}",
-        f'.include "{header_path}"',
-        f'.include "{snapshot / "core.spice"}"',
-        f'.include "{copy_path}"',
-        f'.include "{snapshot / "ind_q10.spice"}"',
-        f".param study_lg={lg:.6g} study_ls={ls:.6g} azd1=0 azs2=0",
-        board(tb=tb, tf=tf),
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    board_text = "\n".join([f".param study_lg={lg:.6g} study_ls={ls:.6g} azd1=0 azs2=0", board(tb=tb, tf=tf)])
+    return fixture_deck(title, header_path, board_text, control, netlist=snapshot / "core.spice",
+                        top=[copy_path, snapshot / "ind_q10.spice"])
 
 
 def take_snapshot():

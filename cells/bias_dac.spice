@@ -157,9 +157,9 @@ XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 *
 * ---- replica of the core, 1:5: M2 copy over Li's DC drop over M1 copy ----
 * Diode connection from the top of the replica cascode: vb1 = Vgs(M1 copy). The copy of M2
-* has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, and M1's copy
-* stays saturated only because vcas is held below vb1 + Vt (see vcas below):
-* then M1's copy sees vcas - Vgs(M2 copy) - the Li and Ls drops, as M1 does, at every supply.
+* has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, and it stays
+* saturated only because vcas is held below vb1 + Vt (see vcas below): then M1's copy sees
+* vcas - Vgs(M2 copy) - the Li and Ls drops, as M1 does, at every supply.
 XM2R1 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u  ; M2 copy: 6 fingers of 4 um against M2's 30 (1:5)
 XM2R2 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u

@@ -120,7 +120,9 @@ Review of the first cut
        failure 9; B1 to B4, K1 to K3 below).
      - Diagnostic deck (schematic, tb 8) drift from the trim condition: -1.96% slow -40 C 1.08 V,
        -0.5% slow 85 C 1.08 V, 0.0% fast -40 C 1.32 V, +3.1% fast with worst-case passives
-       85 C 1.32 V. dc bench, 30 seeds at three corners, extracted: README's table.
+       85 C 1.32 V. dc bench, 30 seeds, extracted: -3.33 to -0.32% slow_cold, -2.26 to +0.66%
+       slow_hot, -1.20 to +1.68% fast_cold: the row's 4% is met, the review's 3% target is not at
+       slow_cold (the PMOS mirror's and DAC's supply drift, design notes failure 9).
    * - T2 The DAC spans -17.5% to +17.2%
      - codes bench, worst of four corners.
      - serious
@@ -132,7 +134,8 @@ Review of the first cut
      - serious
      - Rsh 250 ohm (design notes, failure 11); the crossing kept as a corner of the project's
        configuration, where every row is judged.
-     - rf bench at every corner and the kept crossing, row s21; iip3 bench at typical.
+     - rf bench at every corner and the kept crossing, row s21: at least 12.6 dB (ss_bcs_hot,
+       extracted); IIP3 -8.0 dBm at typical.
    * - T4 Li does not resonate the cascode node at the band
      - 1.0 nH resonates the node near 16 GHz; resonant values cost gain, NF and the |Z_d1| bound.
      - serious

@@ -71,19 +71,28 @@ Run: a diagnostic deck of the whole circuit (schematic, tb = 8) reading the core
 trim condition (27 C, 1.2 V) and at the corner's own temperature and supply. Cause: vcas was vdd
 through an RC, so M1's Vds moved with the supply (0.349, 0.458, 0.567 V at 1.08, 1.2, 1.32 V, slow
 MOS, -40 C), while the replica's copy of M2 had its drain at vb1 and sat in triode at high supply;
-the replica's M1 copy kept its own Vds. Attempt 1: vcas from a stack (a copy of M2 on a 13.7 kohm
-rppd, fed by two PMOS mirror units). It cut the drift at slow MOS, -40 C, 1.08 V to -1.9%, but the
-stack needs about 1.33 V and its feed was in triode at every supply of the range (vcas still moved
-0.8 V per volt), M1's Vds fell to 0.29 to 0.30 V at slow MOS, -40 C, 1.08 V (the project's row
-wants 0.3 V), and fast MOS at 85 C and 1.32 V drifted +5.3% (a fresh reader's review of the change,
-in the review table as B1 to B4). Attempt 2 (the design now): vcas from a level-shifted shunt on a
-5 kohm feed (bias_dac, "vcas"); the shunt holds vcr at Vgs + 4 uA x 140 kohm (rhigh) and turns off
-below it, so at 1.08 V vcr sits 20 mV under vdd. Same deck: drift -1.95% (slow, -40 C, 1.08 V),
--0.6% (slow, 85 C, 1.08 V), +0.1% (fast, -40 C, 1.32 V), +2.7% (fast MOS with worst-case passives,
-85 C, 1.32 V; the first cut gave about +7.8% there), M1's Vds 0.33 V at slow, -40 C, 1.08 V. What
-is left at the slow corner is the PMOS mirror and the DAC (the replica's feed current itself falls
-1.1% from 1.2 to 1.08 V); a cascoded PMOS mirror is the next step if that margin is wanted. The
-replica's M1 copy now also sees Ls's 5 mV DC drop (8.6 ohm in its source).
+the replica's M1 copy kept its own Vds. Three attempts:
+- Attempt 1, vcas from a stack (a copy of M2 on a 13.7 kohm rppd, fed by two PMOS mirror units):
+  drift -1.9% at slow MOS, -40 C, 1.08 V, but the stack needs about 1.33 V, its feed was in triode
+  at every supply of the range (vcas still moved 0.8 V per volt), M1's Vds fell to 0.29 to 0.30 V
+  at slow MOS, -40 C, 1.08 V (the project's row wants 0.3 V), and fast MOS at 85 C and 1.32 V
+  drifted +5.3% (a fresh reader's review, B1 to B4 of the review table).
+- Attempt 2, vcas from a shunt on a 5 kohm feed whose gate sits 4 uA x 140 kohm (rhigh) below
+  vcr: +2.7% at fast MOS, worst-case passives, 85 C, 1.32 V, but rhigh's +-25% spread and
+  -2300 ppm/K put M1's Vds at 0.234 V with slow MOS and best-case resistors at 85 C (review K1).
+- Attempt 3, the design now (bias_dac, "vcas"): the same shunt with its level shift a
+  diode-connected NMOS (0.5/3 um at 4 uA), so that vcr is two NMOS gate voltages and follows the
+  threshold as vb1 and M2's Vgs do; the shunt turns off below its level, so at 1.08 V vcr sits
+  20 mV under vdd. Same deck: drift -1.96% (slow, -40 C, 1.08 V), -0.5% (slow, 85 C, 1.08 V), 0.0%
+  (fast, -40 C, 1.32 V), +3.1% (fast MOS with worst-case passives, 85 C, 1.32 V; about +7.8% for
+  the first cut); M1's Vds 0.33 V at slow, -40 C, 1.08 V and 0.37 V at slow MOS with best-case
+  resistors at 85 C.
+What is left is not vcas (the reader found that 20 mV on vcas moves the current by at most 0.4%):
+the replica's feed current itself falls 1.1% from 1.2 to 1.08 V at 27 C (PMOS mirror and DAC);
+a cascoded PMOS mirror is the next step if more margin is wanted. On the extracted core the worst
+of 30 seeds after trim is -3.08% at slow_cold (dc bench; the first cut's was -3.5% on the
+schematic), against the review's target of 3% and the row's 4%. The replica's M1 copy now also
+sees Ls's DC drop (10.5 ohm in its source, 5 x Ls's 2.07 ohm).
 
 **10. The DAC reached -17.5% and +17.2%, not +-20% (review T2).** Run: codes bench at the four
 corners. Cause: the core current follows the DAC current a little less than 1:1 through the
@@ -104,10 +113,13 @@ at typical on the first extracted core. Cause: the drawn core adds 27 fF at g1 (
 at rfg, 59 fF at dl (M2's drain strips against s2, the bank's wiring), 54 fF at rfout; the input
 then tuned low and the tank sat 4% low (5.49 GHz against 5.71 on the schematic), and the bank's
 reach shrank to +5.3 / -3.9%. Fix, centred on the extracted core with a scratch sweep of Lg and Ls
-and of the bank: Lg 4.7 to 3.85 nH, Ls 0.5 to 0.6 nH; Ld 1.0 to 1.2 nH, so that the same bank is a
-larger share of the tank (the S21 peak's reach at typical grew from 420 to 600 MHz over the eight
-codes); bank unit 4.55 to 4.8 um (5.0 um broke TopMetal1 spacing over the switch row); Cfix 18.2 to
-14.1 um, so that typical trims to the bank's middle codes.
+and of the bank: Lg 4.7 to 3.85 nH, Ls 0.5 to 0.6 nH (S11 at most -13 dB in band at the four
+corners); Ld 1.0 to 1.2 nH, so that the same bank is a larger share of the tank; Cfix 18.2 to
+15 um. The bank's unit first went to 4.8 um (5.0 um broke TopMetal1 spacing over the switch row),
+which gave the trim a code of margin at each end but took the tank's reach to +7.6 to +8.5% at
+code 0, past the bank_high row's 6.5%; the unit is 4.2 um, which keeps the tank within +5.3 to
++5.8 / -3.8 to -4.2% (codes bench) and the trim at codes 1 to 6, with no code to spare (see the
+crossings).
 
 **13. One Via1 cut in series with M1's whole gate.** Run: reading the layout script against the
 kit's extraction rules (Via1 9 ohm, poly contact 15 ohm, Metal1 110 mohm/sq). Cause: the gate's
@@ -151,6 +163,63 @@ has a kink along its valley, so neighbouring Li points jumped (1.0 and 1.16 nH g
 13.5 dB) and one point at slow_hot read a negative Re(Zin) from a poor match, not from the circuit.
 Fix: Lg is found exactly from one simulation for each Ls (it is in series and carries no DC), and
 only Ls is searched (38 simulations a point).
+
+**19. Benches that reloaded the circuit for every code took 45 minutes on the extracted core.**
+Run: signoff run on the first extracted core. Cause: each code and supply was set by `alterparam`
+and `reset`, which reloads the deck: about 4 s an operating point on 588 devices, 33 a mismatch
+sample of the dc bench, 90 samples. Fix: codes and supplies are changed by `alter` on the board's
+sources and the temperature by `option temp`, with no reload (benches/fixture.py, `setting`),
+so each operating point starts from the last solution (about 1 s). A scratch deck gave the same
+current to six digits both ways; the dc bench still reads code 0 twice and fails if the two differ
+by more than 1e-5. The iip3 bench's two levels now run side by side: each transient of 106 ns at a
+2 ps step takes about 15 minutes on the extracted core, so its timeout is 40 minutes.
+
+**20. A converged operating point was taken for a failed one.** Run: the startup bench at
+slow_cold on the extracted core. Cause: the benches failed on any "gmin stepping failed" note,
+but ngspice then tries true gmin stepping and source stepping, and there the operating point
+converged (true gmin stepping completed). Fix: only ngspice's last resort, a transient from zero
+("transient op"), or a failed source stepping that leads to it, fails a bench.
+
+## The crossings
+
+Run: `make crossings` (each block's shortest bench, nominal without mismatch samples, at each
+crossing; extracted core, the design of this round at the commit that added the bank's 4.2 um
+units). Trim at 27 C and 1.2 V with the crossing's process and passives, codes held.
+
+| crossing | NF | S21 | worst S11 | trimmed tb, tf | core current after trim | M1's Vds |
+|---|---|---|---|---|---|---|
+| slow MOS, typical passives, -40 C, 1.08 V | 1.85 dB | 14.7 dB | -13.6 dB | 8, 3 | -1.9% | 0.327 V |
+| fast MOS, best-case passives, 85 C, 1.08 V | 2.85 dB | 12.8 dB | -13.3 dB | 7, 6 | -0.6% | 0.384 V |
+| slow MOS, best-case passives, 85 C, 1.08 V | 2.86 dB | 12.6 dB | -12.5 dB | 8, 6 | -0.9% | 0.372 V |
+| slow MOS, best-case passives, -40 C, 1.08 V | 1.89 dB | 14.1 dB | -13.0 dB | 8, 6 | -2.3% | 0.329 V |
+| fast MOS, worst-case passives, 85 C, 1.32 V | 2.71 dB | 14.6 dB | -14.1 dB | 7, 1 | **+3.1%** | 0.441 V |
+| fast MOS, worst-case passives, -40 C, 1.32 V | 1.81 dB | 15.7 dB | -13.1 dB | 7, 1 | 0.0% | 0.417 V |
+
+The DAC spans at least -20.4 / +20.1% and the bank +5.1 to +6.0 / -3.7 to -4.3% at every crossing
+(codes bench); every figure above meets its row. Two findings:
+- Slow MOS with best-case passives at 85 C and 1.08 V has the lowest S21 (12.6 dB, against 11.16
+  dB for the first cut, review T3): it is kept as the corner ss_bcs_hot of signoff/wisla.toml,
+  where every row without its own corners is judged.
+- Fast MOS with worst-case passives at 85 C and 1.32 V drifts +3.1% after trim with no mismatch;
+  the trim's half step (1.45%) and mismatch can take it past 4%. It stands in signoff/pending
+  (core_current_crossing). The drift is not vcas (moving vcas by 20 mV moves the current by at
+  most 0.4%): the replica's feed itself rises with temperature and supply there.
+- The trimmed bank codes span 1 to 6 over corners and crossings: the bank's reach on the S21 peak
+  (about 430 MHz over its eight codes at typical) is spent on the MIM's and the transistors'
+  spread, with no code to spare at either end. A larger unit would break the tank's +-5% rows
+  (bank_high at most 6.5%: 4.8 um units gave +7.6 to +8.5%).
+
+## Schematic against extracted (review R5)
+
+Run: `signoff sim signoff/wisla.toml rf noise_shares --corner typical --schematic` against the
+same benches on the extracted core, the same MOS form (rfmode=0) and the same explicit gate
+resistance (2.5 ohm) in both. Schematic: NF 2.47 dB, S21 14.8 dB, worst S11 -5.4 dB, trim at
+tf = 7; extracted: NF 2.32 dB, S21 14.5 dB, worst S11 -13.8 dB, tf = 3. Lg and Ls are centred on
+the extracted core, which adds 27 fF at g1 and 35 fF at rfg and 60 fF at dl (the drawn wiring
+and the MIMs' plates): without them the schematic's input tunes high, its noise match is off (M1's
+share of F - 1 rises from 0.127 to 0.181) and its tank sits high, so the schematic reads 0.15 dB
+worse in NF than the circuit as drawn. Every binding figure in the README is from the extracted
+core.
 
 ## The interstage inductor (the technique): the Li study and its attempts
 
@@ -196,12 +265,14 @@ signoff/pending (interstage_at_band) with the best figure above.
 
 ## Noise shares (R4, R10)
 
-Run: `signoff sim signoff/wisla.toml noise_shares --corner typical` (a .noise over 5.49 to 5.51
-GHz with the per-device summary, trimmed codes). Shares of F - 1 = 0.729 (NF 2.38 dB): Lg 0.336,
-M1 0.114, Rsh 0.075, M2 0.062, buffer 0.054, Ld 0.032, Ls 0.017, M1's gate resistance 0.017,
-Rb 0.012, Li 0.006, bank 0.002, bias (vb1, vbsf, vcas) 0.0001, the board's trim-pin drivers 0.001.
-The kit's rhigh (Rb) and rppd (Rsh) make thermal noise in .noise: the bench fails if either shows
-none. The same bench at the other corners (`--corner slow_hot`, `slow_cold`, `fast_cold`) gives
-F - 1 of 0.92 at slow_hot (Lg 0.401, M1 0.151, Rsh 0.093, M2 0.083, buffer 0.077, Rb 0.014) and
-about 0.60 at the cold corners. CI runs it at every corner through the project's row rb_noise
-(Rb's share at most 0.03, the plan's budget).
+Run: the noise_shares bench (a .noise over 5.49 to 5.51 GHz with the per-device summary, trimmed
+codes) on the extracted core, in the clean-clone CI run of the README's results. Shares of F - 1 at
+typical, 0.705 (NF 2.32 dB): Lg 0.275, M1 0.127, M2 0.071, Rsh 0.067, M1's gate resistance 0.052,
+buffer 0.039, Ld 0.039, Ls 0.017, Rb 0.009, Li 0.007, bank 0.002, the rest of the core (Cin,
+decoupling, dummies) 0.001, bias (vb1, vbsf, vcas) 0.0003. At slow_hot F - 1 is 0.881 (Lg 0.329,
+M1 0.168, M2 0.093, Rsh 0.081, gate resistance 0.062, buffer 0.055, Ld 0.052, Rb 0.010); at the
+kept crossing ss_bcs_hot 0.933 (Rb 0.015, the worst, against the row's 0.03); about 0.52 to 0.54
+at the cold corners. Against the first cut on the schematic (F - 1 0.729 at typical), Lg's share
+fell with its value (4.7 to 3.85 nH) and the gate resistance's rose with its own (0.81 to 2.5 ohm). The
+kit's rhigh (Rb) and rppd (Rsh) make thermal noise in .noise: the bench fails if either shows none.
+CI runs it at every corner through the project's row rb_noise.
