@@ -223,31 +223,34 @@ core.
 
 ## The interstage inductor (the technique): the Li study and its attempts
 
-Run: `make li-study` (benches/li_study.py, outside CI), on the schematic with the cells of this
-round except the bias change of failure 9 (the study snapshots and prints the cells' md5 sums),
-at typical and slow_hot; ten Li values from a short to past the value that resonates the cascode
-node at 5.5 GHz, each point with Lg and Ls re-matched for the least worst S11 from 5.25 to 5.75
-GHz and the bank re-trimmed. Plot: doc/li_study.png. |Z_d1| is the rf bench's: v(d1) over Li's
-current, which leaves out d1's own capacitance; the study also prints the whole node's impedance
-(a test current into d1), which is larger.
+Run: `make li-study` (benches/li_study.py, outside CI, 384 s), on the schematic of the cells as
+committed with this note (the study snapshots them and prints their md5 sums), at typical and
+slow_hot; ten Li values from a short to past the value that resonates the cascode node at
+5.5 GHz, each point with Lg and Ls re-matched for the least worst S11 from 5.25 to 5.75 GHz and the
+bank re-trimmed. The schematic has none of the drawn core's capacitance, so its match and codes
+differ from the extracted core's (see "Schematic against extracted"); the study compares Li values
+with each other. Plot: doc/li_study.png. |Z_d1| is the rf bench's: v(d1) over Li's current, which
+leaves out d1's own capacitance; the study also prints the whole node's impedance (a test current
+into d1), which is larger.
 
 The cascode node (s2) holds 98 fF at 5.5 GHz with M2's drain at AC ground, so the Li that
 resonates it at the band is 8.5 nH (1 nH resonates it near 16 GHz). Typical:
 
 | Li | Lg, Ls (re-matched) | NF | S21 | worst S11 | \|Z_d1\| | least Re(Zin) |
 |---|---|---|---|---|---|---|
-| short (1 pH) | 5.30, 0.17 nH | 2.32 dB | 16.4 dB | -15.3 dB | 41 ohm | 27.4 ohm |
-| 1.0 nH (the design) | 5.26, 0.51 nH | 2.38 dB | 15.6 dB | -15.8 dB | 55 ohm | 19.2 ohm |
-| 2.55 nH | 5.06, 1.09 nH | 2.59 dB | 13.6 dB | -16.4 dB | 98 ohm | 20.7 ohm |
-| 5.11 nH | 4.45, 2.23 nH | 3.16 dB | 10.2 dB | -15.4 dB | 187 ohm | 27.5 ohm |
-| 8.51 nH (resonant) | 3.11, 3.60 nH | 3.88 dB | 7.7 dB | -14.4 dB | 311 ohm | 14.1 ohm |
+| short (1 pH) | 5.26, 0.16 nH | 2.38 dB | 17.0 dB | -15.4 dB | 41 ohm | 25.9 ohm |
+| 1.0 nH (the design) | 5.20, 0.48 nH | 2.43 dB | 16.3 dB | -15.8 dB | 55 ohm | 18.2 ohm |
+| 2.55 nH | 4.99, 1.06 nH | 2.63 dB | 14.1 dB | -15.9 dB | 99 ohm | 20.1 ohm |
+| 5.10 nH | 4.35, 2.14 nH | 3.13 dB | 10.9 dB | -15.5 dB | 187 ohm | 26.4 ohm |
+| 8.51 nH (resonant) | 3.05, 3.45 nH | 3.81 dB | 8.3 dB | -14.6 dB | 311 ohm | 15.6 ohm |
 
-At slow_hot the resonant point reads NF 4.45 dB and S21 7.2 dB. |Z_d1| is the binding row: it
-limits Li to about 1.9 nH at both corners; S21 of 11 dB holds to about 4.4 nH (typical) and
-3.9 nH (slow_hot). Against a short, Li = 1 nH costs 0.05 to 0.06 dB of NF and 0.6 to 0.8 dB of S21.
+At slow_hot the resonant point reads NF 4.29 dB and S21 7.9 dB. |Z_d1| is the binding row: it
+limits Li to about 1.9 nH at both corners; S21 of 11 dB holds to about 5 nH (typical) and 4.4 nH
+(slow_hot). Against a short, Li = 1 nH costs 0.05 dB of NF and 0.7 dB of S21.
 
 **No Li that resonates the cascode node at the band meets the binding rows here.** Three
-attempts, each the whole study at typical on a copy of the cells (schematic), at the resonant Li:
+attempts, each the whole study at typical on a copy of the cells (schematic, the cells of the
+earlier bias version, Lg 4.7 and Ld 1.0 nH before the match is searched), at the resonant Li:
 
 | attempt | node C | resonant Li | NF | S21 | \|Z_d1\| |
 |---|---|---|---|---|---|
