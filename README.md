@@ -65,8 +65,9 @@ vdd into the pin, brought up after the supply (the start-up bench's order). The 
 Every figure below is from the **extracted core** (the drawn core's capacitance extraction
 inside the top level with the lumped inductors; MOS form rfmode=0, M1's gate resistance 2.5 ohm),
 after the production trim, from `bash .ci/run` (`signoff run signoff/wisla.toml` whole) in a
-clean clone of commit dbdbce9 (later commits change comments, documentation, `make typical`'s
-bench list and how the Li study builds its decks, not the circuits, layout or judged benches). The
+clean clone of commit dbdbce9, and again at d0df179 (later commits change comments,
+documentation, `make typical`'s bench list and how the Li study builds its decks), which printed
+every figure equal (signoff's values.csv of the two runs compared line by line). The
 corners: typical (tt, 27 C, 1.2 V), slow_hot (ss, wcs passives, 85 C, 1.08 V), slow_cold (ss,
 wcs, -40 C, 1.08 V), fast_cold (ff, bcs, -40 C, 1.32 V) and the kept crossing ss_bcs_hot (ss, bcs
 passives, 85 C, 1.08 V).
