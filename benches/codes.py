@@ -12,7 +12,7 @@ do not:
 """
 import numpy as np
 
-from fixture import (DEFAULT_TB, DEFAULT_TF, BenchError, board, deck, ind_q10_r, main, op_values, record, run, setting,
+from fixture import (DEFAULT_TB, DEFAULT_TF, BenchError, board, deck, icore_at, ind_q10_r, main, op_values, run, setting,
                      top_value)
 from wisla import peak, rawfile, sparams
 
@@ -20,7 +20,7 @@ from wisla import peak, rawfile, sparams
 def body(corner):
     lines = []
     for code in range(16):
-        lines += [*setting(corner.vdd, code, DEFAULT_TF), "op", "let icore = -i(vdd_rf)", record("icore", code, "icore")]
+        lines += icore_at(corner.vdd, code, DEFAULT_TF, "icore", code)
     for code in range(8):
         lines += [*setting(corner.vdd, DEFAULT_TB, code), "ac lin 301 3e9 9e9",
                   f"write tank{code}.raw v(xdut.dl) v(xdut.d1) v(xdut.s2)"]

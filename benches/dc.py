@@ -10,21 +10,21 @@ The trim picks the code nearest 3.0 mA from the first pass; the figures are that
 corner. Figures: icore_error_pct, p_mw (vdd and vdd_rf, reference current included), m1_vds_v
 (d1 to s1), tb_code, and beside them the untrimmed ones at tb = 8.
 """
-from fixture import DEFAULT_TB, DEFAULT_TF, ICORE_TARGET, BenchError, board, deck, main, op_values, record, run, setting
+from fixture import (DEFAULT_TB, DEFAULT_TF, ICORE_TARGET, BenchError, board, deck, icore_at, main, op_values, record,
+                     run, setting)
 from wisla import trim
 
 
 def body(corner):
     lines = [f"option temp = {trim.TRIM_TEMP}"]
     for code in range(16):
-        lines += [*setting(trim.TRIM_VDD, code, DEFAULT_TF), "op", "let icore = -i(vdd_rf)", record("trim_icore", code, "icore")]
+        lines += icore_at(trim.TRIM_VDD, code, DEFAULT_TF, "trim_icore", code)
     lines += [f"option temp = {corner.temp}"]
     for code in range(16):
         lines += [*setting(corner.vdd, code, DEFAULT_TF), "op", "let icore = -i(vdd_rf)",
                   "let p = -v(vdd)*(i(vdd) + i(vdd_rf))", "let vds1 = v(xdut.d1) - v(xdut.s1)",
                   record("icore", code, "icore"), record("power", code, "p"), record("vds1", code, "vds1")]
-    lines += [f"option temp = {trim.TRIM_TEMP}", *setting(trim.TRIM_VDD, 0, DEFAULT_TF), "op", "let icore = -i(vdd_rf)",
-              record("again", 0, "icore")]
+    lines += [f"option temp = {trim.TRIM_TEMP}", *icore_at(trim.TRIM_VDD, 0, DEFAULT_TF, "again", 0)]
     log = run(deck("bias trim and dc figures, one sample", corner.header_path, board(), "\n".join(lines)),
               corner.dir, "dc")
     trimmed = op_values(log, "trim_icore")

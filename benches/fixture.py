@@ -130,6 +130,11 @@ def setting(vdd, tb, tf):
     return lines
 
 
+def icore_at(vdd, tb, tf, prefix, key):
+    """Control lines: the board at a supply and codes, an operating point, its core current recorded."""
+    return [*setting(vdd, tb, tf), "op", "let icore = -i(vdd_rf)", record(prefix, key, "icore")]
+
+
 def board(tb=DEFAULT_TB, tf=DEFAULT_TF, source=None):
     """The board around Xdut. Trim codes are the parameters tb and tf (alterparam-able); `setting`
     changes them in place.
@@ -203,10 +208,7 @@ def op_values(text, prefix):
 
 def trim_bias(corner):
     """Production step 1: at 27 C and 1.2 V, Icore for tb = 0..15 at tf = 4; the nearest to target."""
-    lines = []
-    for code in range(16):
-        lines += [*setting(trim.TRIM_VDD, code, DEFAULT_TF), "op", "let icore = -i(vdd_rf)",
-                  record("trim_icore", code, "icore")]
+    lines = [line for code in range(16) for line in icore_at(trim.TRIM_VDD, code, DEFAULT_TF, "trim_icore", code)]
     text = deck("bias trim at the production condition", corner.trim_header(), board(tf=DEFAULT_TF), "\n".join(lines))
     currents = op_values(run(text, corner.dir, "trim_bias"), "trim_icore")
     return trim.bias_code(currents, ICORE_TARGET), currents
