@@ -1,7 +1,7 @@
 """startup bench: power-up and a reference step, on transistors at the corner (codes tb = 8, tf = 4).
 
 The bias holds two loops: the replica's diode connection (vb1 through M1's and M2's copies) and
-the vcas shunt (the shunt NMOS and its level-shift resistor). Neither has a state without
+the vcas shunt (the shunt NMOS and its diode-connected level shift). Neither has a state without
 current that the bench reference cannot leave, but both are shown here rather than argued:
   1. vdd and vdd_rf ramp from 0 to the corner's supply in 1 us; the reference current arrives
      only at 2 us (100 ns edge), the order in which an SoC may bring them up;

@@ -67,7 +67,7 @@ def extracted_groups(netlist_text):
     groups = {}
     for line in netlist_text.replace("\n+", " ").lower().splitlines():
         words = line.split()
-        if not words or not words[0].startswith("x") or words[0] in ("x",):
+        if not words or not words[0].startswith("x"):
             continue
         model_at = next((i for i, w in enumerate(words) if w in _MOS + ("rhigh", "rppd", "cap_cmim")), None)
         if model_at is None:
