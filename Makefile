@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 BENCHES := dc codes function kick noise_shares startup rf iip3
 CORNER ?= typical
 
-.PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study
+.PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study model-maps
 
 all: check
 
@@ -76,3 +76,21 @@ crossings: build
 # typical and slow_hot, each point re-matched and re-trimmed; build/li_study/*.csv, doc/li_study.png.
 li-study:
 	$(PYTHON) benches/li_study.py
+
+# The model's trim maps and noise parameters (outside CI): benches/model_maps.py at every corner
+# of signoff/wisla.toml, two at a time, each in its own folder. The full maps (NF and S21 over 4.5
+# to 6.5 GHz for all 128 code pairs) stay in build/maps/; the per-pair summaries and the noise
+# parameters are recorded in doc/records/, and doc/trim_maps.png is drawn from them.
+MODEL_CORNERS := typical slow_hot slow_cold fast_cold ss_bcs_hot
+model-maps: build
+	@mkdir -p build/maps doc/records
+	@for c in $(MODEL_CORNERS); do echo $$c; done | \
+	  xargs -P 2 -I{} sh -c 'signoff sim benches/maps/maps.toml model_maps --corner {} -j 1 --samples 0 --out build/maps/run_{} \
+	    > build/maps/{}.txt 2>&1 || { echo "model_maps failed at {} (build/maps/{}.txt)"; exit 255; }'
+	@for c in $(MODEL_CORNERS); do \
+	  for f in maps summary noise_parameters; do \
+	    src=$$(find build/maps/run_$$c -name "$${f}_$$c.csv" | head -1); \
+	    test -n "$$src" || { echo "no $${f}_$$c.csv in build/maps/run_$$c"; exit 1; }; cp "$$src" build/maps/; \
+	  done; cp build/maps/summary_$$c.csv build/maps/noise_parameters_$$c.csv doc/records/; done
+	@cat build/maps/*.txt | grep -v '^row ' | tee build/maps/results.txt
+	$(PYTHON) benches/maps/plot_maps.py

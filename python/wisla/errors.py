@@ -43,3 +43,7 @@ class TrimError(MeasureError):
 
 class TwoToneError(MeasureError):
     """A two-tone record is too short, not increasing, or its tones are off-grid."""
+
+
+class ModelError(MeasureError):
+    """A model parameter is missing, garbled or out of range, or the model's network is singular."""

@@ -1,0 +1,448 @@
+"""The noise and gain model of the Wisla LNA: a noisy linear network solved node by node.
+
+The chain, source to load (cells/wisla.spice and the core):
+
+    e, Rs -- Lg -- Rg -- Cin -- g1 -- M1 (gate) ; M1's source s1 -- Ls -- ground
+                              Rb to ground at g1
+    M1's drain d1 -- Li -- s2, M2's source ; M2's gate vcas, decoupled to ground
+    M2's drain dl: Ld to vdd_rf (ground), Rsh, the bank at its code, the buffer's input
+    buffer: dl to rfout, into RL = 50 ohm
+
+Each element is a small-signal admittance stamp, and each noisy element a named noise term:
+
+    Kirchhoff's current law at every node:   Y(w) v = i
+    an inductor of Q 10 (ind_q10):          y = 1 / (j w L + R),   R = w0 L / Q    (w0 = 2 pi 5.5 GHz)
+    a resistor R at temperature T:          y = 1 / R,             S_i = 4 k T / R
+    a passive block at T (Rb, Rsh, Cin,     Y = G + j w C,         S_i = 2 k T (Y + Y^H)   (Twiss)
+      the bank, vcas's decoupling)
+    a MOS device, terminals (g, d, s):      Y = G + j w C (quasi-static: G holds gm, gmb and gds,
+      bulk at ground                        C the capacitances and transcapacitances), and its
+                                            drain noise S_id between d and s
+    the buffer, ports (dl, rfout):          Y = G + j w C, and its short-circuit output noise S_o
+
+The source is an EMF e behind Rs, written as a Norton current e / Rs into the input node; Rs and
+the load RL are noiseless in the network, and the source's noise at T0 = 290 K is added by formula.
+With z_a = [Y^-1]_(out, a), the output voltage per unit current injected at node a (one adjoint
+solve, Y^T z = e_out):
+
+    S21  = 2 v_out / e = 2 z_in / Rs                                 (Rs = RL)
+    N_s  = |z_in|^2 4 k T0 Re(Ys)                                    (the source's output noise)
+    N_k  = h_k^H S_k h_k,  h_k = z at term k's nodes                 (term k's output noise)
+    F    = 1 + sum_k N_k / N_s,  share_k = N_k / N_s                  (each term's share of F - 1)
+
+The parameters (device matrices, noise densities, block admittances, wiring capacitances) come
+from block simulations at the corner (benches/model.py); the equations above are the model's own.
+"""
+
+import json
+import math
+
+import numpy as np
+
+from .errors import ModelError
+
+BOLTZMANN = 1.380649e-23   # J/K
+T0 = 290.0                 # K, the noise figure's reference temperature
+F0 = 5.5e9                 # Hz, the band centre, where the inductors' Q is 10
+Q_IND = 10.0               # the lumped inductors' Q at F0 (cells/ind_q10.spice)
+Z0 = 50.0                  # ohm, source and load
+
+
+def kelvin(temp_c):
+    """Celsius to kelvin."""
+    return float(temp_c) + 273.15
+
+
+def ind_r(l_h):
+    """The series resistance of an ind_q10: R = w0 L / Q, the same at every frequency."""
+    return 2 * math.pi * F0 * l_h / Q_IND
+
+
+class Network:
+    """A linear network of admittance stamps and named noise terms between named nodes.
+
+    Node "0" is ground. Stamps are (nodes, y(w) -> matrix); a noise term is (name, nodes,
+    S(w) -> Hermitian matrix of current spectral densities in A^2/Hz, single-sided).
+    """
+
+    def __init__(self, temp_k):
+        if not (math.isfinite(temp_k) and temp_k > 0):
+            raise ModelError(f"temperature {temp_k!r} K is not a temperature")
+        self.temp_k = temp_k
+        self.nodes = []
+        self.stamps = []
+        self.terms = {}
+
+    def _index(self, node):
+        if node == "0":
+            return None
+        if node not in self.nodes:
+            self.nodes.append(node)
+        return self.nodes.index(node)
+
+    def stamp(self, nodes, y, kind=""):
+        """An admittance matrix y(w) between nodes (ground may be one of them)."""
+        for node in nodes:
+            self._index(node)
+        self.stamps.append((tuple(nodes), y, kind))
+
+    def noise(self, name, nodes, s):
+        """A named noise term: current sources into `nodes` with spectral density matrix s(w)."""
+        if name in self.terms:
+            raise ModelError(f"noise term {name} given twice")
+        for node in nodes:
+            self._index(node)
+        self.terms[name] = (tuple(nodes), s)
+
+    # ---- elements ----
+
+    def resistor(self, name, a, b, r, temp_k=None, noisy=True):
+        """y = 1/R between a and b; S_i = 4 k T / R (at the network's temperature unless given)."""
+        _positive(r, f"{name}: resistance")
+        t = self.temp_k if temp_k is None else temp_k
+        self.stamp((a, b), lambda w: _two(1 / r))
+        if noisy:
+            self.noise(name, (a, b), lambda w: _two(4 * BOLTZMANN * t / r))
+
+    def capacitor(self, a, b, c):
+        """y = j w C between a and b; noiseless."""
+        if not (math.isfinite(c) and c >= 0):
+            raise ModelError(f"capacitance {c!r} between {a} and {b}")
+        self.stamp((a, b), lambda w: _two(1j * w * c))
+
+    def inductor(self, name, a, b, l_h, r=None):
+        """A series L and R (ind_q10 unless r is given); its R's thermal noise as a Norton current,
+        S_i = 4 k T Re(y)."""
+        _positive(l_h, f"{name}: inductance")
+        r = ind_r(l_h) if r is None else r
+        t = self.temp_k
+        y = lambda w: 1 / (1j * w * l_h + r)  # noqa: E731
+        self.stamp((a, b), lambda w: _two(y(w)), kind="inductor")
+        if r > 0:
+            self.noise(name, (a, b), lambda w: _two(4 * BOLTZMANN * t * y(w).real))
+
+    def vccs(self, out_p, out_n, in_p, in_n, gm):
+        """A current gm (v(in_p) - v(in_n)) from out_p to out_n through the element; noiseless."""
+        nodes = (out_p, out_n, in_p, in_n)
+        m = np.zeros((4, 4), complex)
+        m[0, 2], m[0, 3], m[1, 2], m[1, 3] = gm, -gm, -gm, gm
+        self.stamp(nodes, lambda w: m)
+
+    def block(self, name, nodes, g, c, passive=True):
+        """Y = G + j w C on nodes (each measured against ground). A passive block at the network's
+        temperature makes S_i = 2 k T (Y + Y^H); an active one is noiseless here and carries its
+        noise as a term of its own."""
+        g, c = _matrix(g, len(nodes), f"{name}: G"), _matrix(c, len(nodes), f"{name}: C")
+        y = lambda w: g + 1j * w * c  # noqa: E731
+        self.stamp(tuple(nodes), y)
+        if passive:
+            t = self.temp_k
+            self.noise(name, tuple(nodes), lambda w: 2 * BOLTZMANN * t * (y(w) + y(w).conj().T))
+
+    def mos(self, name, g, d, s, gmat, cmat, s_id):
+        """A MOS device, bulk at ground: Y = G + j w C on (g, d, s), drain noise S_id from d to s."""
+        self.block(name, (g, d, s), gmat, cmat, passive=False)
+        if not (math.isfinite(s_id) and s_id >= 0):
+            raise ModelError(f"{name}: drain noise density {s_id!r}")
+        self.noise(name, (d, s), lambda w: _two(s_id))
+
+    # ---- solving ----
+
+    def matrix(self, w, extra=()):
+        """The nodal admittance matrix at w, with `extra` (node, admittance) shunts to ground."""
+        n = len(self.nodes)
+        y = np.zeros((n, n), complex)
+        shunts = [((node, "0"), (lambda w, a=a: _two(a)), "") for node, a in extra]
+        for nodes, f, _ in list(self.stamps) + shunts:
+            m = np.asarray(f(w), complex)
+            idx = [self._index(node) for node in nodes]
+            for i, ni in enumerate(idx):
+                if ni is None:
+                    continue
+                for j, nj in enumerate(idx):
+                    if nj is not None:
+                        y[ni, nj] += m[i, j]
+        return y
+
+    def transfer(self, w, inp, out, ys, yl):
+        """z over every node: the output voltage per unit current injected there, with the
+        source admittance ys at inp and the load yl at out."""
+        y = self.matrix(w, extra=[(inp, ys), (out, yl)])
+        e = np.zeros(len(self.nodes))
+        e[self._index(out)] = 1
+        try:
+            z = np.linalg.solve(y.T, e)
+        except np.linalg.LinAlgError:
+            raise ModelError(f"the network is singular at {w / 2 / math.pi:.6g} Hz") from None
+        return {node: z[i] for i, node in enumerate(self.nodes)} | {"0": 0j}
+
+    def output_noise(self, w, z):
+        """{term: N_k}: each term's noise power density at the output, h^H S h."""
+        result = {}
+        for name, (nodes, s) in self.terms.items():
+            h = np.array([z[node] for node in nodes])
+            result[name] = float(np.real(h.conj() @ np.asarray(s(w), complex) @ h))
+        return result
+
+    def solve(self, f, inp, out, rs=Z0, rl=Z0, ys=None):
+        """NF, S21, each term's share of F - 1 and the input impedance at frequency f.
+
+        ys: the source admittance (default 1/rs); the EMF's gain S21 is for a real rs = rl.
+        """
+        w = 2 * math.pi * f
+        ys = 1 / rs if ys is None else ys
+        z = self.transfer(w, inp, out, ys, 1 / rl)
+        n_s = abs(z[inp]) ** 2 * 4 * BOLTZMANN * T0 * ys.real
+        if not n_s > 0:
+            raise ModelError(f"no gain from {inp} to {out} at {f:.6g} Hz")
+        shares = {name: n / n_s for name, n in self.output_noise(w, z).items()}
+        f_factor = 1 + sum(shares.values())
+        return {
+            "f": f,
+            "nf_db": 10 * math.log10(f_factor),
+            "s21": 2 * z[inp] / rs,
+            "shares": shares,
+            "zin": self.zin(w, inp, out, rl),
+        }
+
+    def zin(self, w, inp, out, rl=Z0):
+        """The impedance looking into inp with the load at out and no source."""
+        y = self.matrix(w, extra=[(out, 1 / rl)])
+        e = np.zeros(len(self.nodes))
+        e[self._index(inp)] = 1
+        try:
+            return complex(np.linalg.solve(y, e)[self._index(inp)])
+        except np.linalg.LinAlgError:
+            raise ModelError("the network is singular seen from its input") from None
+
+    def input_q(self, f, inp, out, rs=Z0, rl=Z0):
+        """The loaded Q of the series input resonance: Q = w (dX_in/dw) / (2 (Rs + R_in)).
+
+        For a series R, L, C at resonance dX/dw = 2 L, so Q = w0 L / (Rs + R)."""
+        w = 2 * math.pi * f
+        dw = w * 1e-4
+        slope = (self.zin(w + dw, inp, out, rl).imag - self.zin(w - dw, inp, out, rl).imag) / (2 * dw)
+        return w * slope / (2 * (rs + self.zin(w, inp, out, rl).real))
+
+    def noise_parameters(self, f, inp, out, rl=Z0, z0=Z0):
+        """Fmin, Rn and the optimum source reflection at f.
+
+        F(Ys) = Fmin + (Rn / Gs) |Ys - Yopt|^2 holds exactly for a linear noisy two-port; with
+        a = Fmin - 2 Rn Gopt, b = Rn, c = -2 Rn Bopt, d = Rn |Yopt|^2 it is linear:
+            F Gs = a Gs + b (Gs^2 + Bs^2) + c Bs + d,
+        solved over source admittances around 1/z0."""
+        y0 = 1 / z0
+        points = [y0 * (g + 1j * b) for g in (0.5, 1.0, 2.0) for b in (-1.0, 0.0, 1.0)]
+        rows, rhs = [], []
+        for ys in points:
+            factor = 10 ** (self.solve(f, inp, out, rl=rl, ys=ys)["nf_db"] / 10)
+            rows.append([ys.real, abs(ys) ** 2, ys.imag, 1.0])
+            rhs.append(factor * ys.real)
+        (a, b, c, d), *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+        if not b > 0:
+            raise ModelError(f"the noise parameters do not fit (Rn = {b!r})")
+        b_opt = -c / (2 * b)
+        g_opt = math.sqrt(max(d / b - b_opt ** 2, 0.0))
+        y_opt = g_opt + 1j * b_opt
+        f_min = a + 2 * b * g_opt
+        gamma = (y0 - y_opt) / (y0 + y_opt)
+        return {"fmin_db": 10 * math.log10(f_min), "rn_ohm": float(b), "y_opt": complex(y_opt),
+                "gamma_opt": complex(gamma)}
+
+    def self_admittance(self, node, f=F0, without_inductors=True):
+        """Y_nn: the admittance at a node with every other node held at ground, by default
+        without the inductors' stamps (its capacitance is Im(Y_nn) / w)."""
+        stamps = self.stamps
+        if without_inductors:
+            self.stamps = [s for s in stamps if s[2] != "inductor"]
+        try:
+            y = self.matrix(2 * math.pi * f)
+        finally:
+            self.stamps = stamps
+        return complex(y[self._index(node), self._index(node)])
+
+
+# ---- the LNA built from its parameters ----
+
+# Each block's nodes in the chain, in the order of its parameter matrices.
+BLOCK_NODES = {
+    "m1": ("g1", "d1", "s1"),
+    "m2": ("vcas", "dl", "s2"),
+    "cin": ("rfg", "g1"),
+    "rb": ("g1",),
+    "rsh": ("dl",),
+    "vcas": ("vcas",),
+    "buffer": ("dl", "out"),
+}
+SIGNAL_NODES = ("rfg", "g1", "s1", "d1", "s2", "dl", "vcas")
+TERMS = ("lg", "rg", "cin", "rb", "m1", "ls", "li", "m2", "vcas", "ld", "rsh", "bank", "buffer")
+
+
+class Parameters:
+    """The model's parameters at one corner, read from the block simulations' record (a dict,
+    or JSON); every field is checked, and a missing or garbled one raises ModelError."""
+
+    def __init__(self, data):
+        if not isinstance(data, dict):
+            raise ModelError("the parameters are not a mapping")
+        self.corner = str(_field(data, "corner"))
+        self.temp_k = kelvin(_number(data, "temp_c"))
+        self.l = {name: _positive(_number(data, f"{name}_h"), f"{name}_h") for name in ("lg", "ls", "li", "ld")}
+        self.rg = _positive(_number(data, "rg_ohm"), "rg_ohm")
+        blocks = _field(data, "blocks")
+        if not isinstance(blocks, dict):
+            raise ModelError("blocks is not a mapping")
+        self.blocks = {}
+        for name, nodes in BLOCK_NODES.items():
+            block = _field(blocks, name, "blocks")
+            self.blocks[name] = {"g": _matrix(_field(block, "g", name), len(nodes), f"{name}.g"),
+                                 "c": _matrix(_field(block, "c", name), len(nodes), f"{name}.c")}
+            if name in ("m1", "m2"):
+                self.blocks[name]["s_id"] = _nonnegative(_number(block, "s_id", name), f"{name}.s_id")
+            if name == "buffer":
+                self.blocks[name]["s_out"] = _nonnegative(_number(block, "s_out", name), "buffer.s_out")
+        bank = _field(blocks, "bank", "blocks")
+        if not isinstance(bank, dict) or sorted(bank) != [str(k) for k in range(8)]:
+            raise ModelError(f"blocks.bank must hold codes 0 to 7, has {sorted(bank) if isinstance(bank, dict) else bank!r}")
+        self.bank = {int(k): {"g": _matrix(_field(v, "g", f"bank {k}"), 1, f"bank {k}.g"),
+                              "c": _matrix(_field(v, "c", f"bank {k}"), 1, f"bank {k}.c")} for k, v in bank.items()}
+        wiring = _field(data, "wiring_f")
+        if not isinstance(wiring, dict):
+            raise ModelError("wiring_f is not a mapping")
+        self.wiring = {}
+        for key, value in wiring.items():
+            nodes = key.split("-")
+            if len(nodes) > 2 or any(n not in SIGNAL_NODES for n in nodes):
+                raise ModelError(f"wiring_f: {key!r} is not a signal node or a pair of them")
+            self.wiring[tuple(nodes)] = _nonnegative(_as_float(value, f"wiring_f.{key}"), f"wiring_f.{key}")
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            with open(path) as handle:
+                data = json.load(handle)
+        except FileNotFoundError:
+            raise ModelError(f"no model parameters at {path}") from None
+        except json.JSONDecodeError as error:
+            raise ModelError(f"{path}: not JSON ({error})") from None
+        return cls(data)
+
+
+def lna(p, tf, noisy=True):
+    """The LNA's network at bank code tf: nodes in (the source side of Lg), a (between Lg and
+    M1's gate resistance), rfg, g1, s1, d1, s2, vcas, dl, out (rfout)."""
+    if tf not in p.bank:
+        raise ModelError(f"bank code {tf!r} has no parameters")
+    net = Network(p.temp_k)
+    b = p.blocks
+    net.inductor("lg", "in", "a", p.l["lg"])                      # Lg, Q 10
+    net.resistor("rg", "a", "rfg", p.rg)                          # M1's gate resistance
+    net.block("cin", BLOCK_NODES["cin"], b["cin"]["g"], b["cin"]["c"])
+    net.block("rb", BLOCK_NODES["rb"], b["rb"]["g"], b["rb"]["c"])
+    net.mos("m1", *BLOCK_NODES["m1"], b["m1"]["g"], b["m1"]["c"], b["m1"]["s_id"])
+    net.inductor("ls", "s1", "0", p.l["ls"])
+    net.inductor("li", "d1", "s2", p.l["li"])
+    net.mos("m2", *BLOCK_NODES["m2"], b["m2"]["g"], b["m2"]["c"], b["m2"]["s_id"])
+    net.block("vcas", BLOCK_NODES["vcas"], b["vcas"]["g"], b["vcas"]["c"])
+    net.inductor("ld", "dl", "0", p.l["ld"])                      # vdd_rf is AC ground
+    net.block("rsh", BLOCK_NODES["rsh"], b["rsh"]["g"], b["rsh"]["c"])
+    net.block("bank", ("dl",), p.bank[tf]["g"], p.bank[tf]["c"])
+    net.block("buffer", BLOCK_NODES["buffer"], b["buffer"]["g"], b["buffer"]["c"], passive=False)
+    s_out = b["buffer"]["s_out"]
+    net.noise("buffer", ("out",), lambda w: np.array([[s_out]], complex))
+    for nodes, c in p.wiring.items():                             # the drawn wiring, noiseless
+        net.capacitor(nodes[0], nodes[1] if len(nodes) == 2 else "0", c)
+    if not noisy:
+        net.terms.clear()
+    return net
+
+
+def figures(p, tf, f=F0):
+    """The model's figures at one bank code: NF, S21, S11, input Q, each term's share of F - 1,
+    the node capacitances at d1, s2 and dl, and the tank's parallel R and C at dl."""
+    net = lna(p, tf)
+    result = net.solve(f, "in", "out")
+    zin = result["zin"]
+    w = 2 * math.pi * f
+    caps = {node: net.self_admittance(node, f).imag / w for node in ("d1", "s2", "dl")}
+    y_ld = 1 / (1j * w * p.l["ld"] + ind_r(p.l["ld"]))
+    tank_y = net.self_admittance("dl", f) + y_ld
+    return {
+        "nf_db": result["nf_db"],
+        "s21_db": 20 * math.log10(abs(result["s21"])),
+        "s11_db": 20 * math.log10(abs((zin - Z0) / (zin + Z0))),
+        "input_q": net.input_q(f, "in", "out"),
+        "shares": {name: result["shares"].get(name, 0.0) for name in TERMS},
+        "c_d1_f": caps["d1"], "c_s2_f": caps["s2"], "c_dl_f": caps["dl"],
+        "tank_r_ohm": 1 / tank_y.real,
+        "tank_c_f": caps["dl"],
+        "tank_f0_hz": 1 / (2 * math.pi * math.sqrt(p.l["ld"] * caps["dl"])),
+    }
+
+
+def sweep(p, tf, freqs):
+    """NF (dB) and S21 (dB) of the model over freqs at bank code tf."""
+    net = lna(p, tf)
+    nf, s21 = [], []
+    for f in freqs:
+        r = net.solve(float(f), "in", "out")
+        nf.append(r["nf_db"])
+        s21.append(20 * math.log10(abs(r["s21"])))
+    return np.array(nf), np.array(s21)
+
+
+def noise_parameters(p, tf, f=F0):
+    """Fmin, Rn and the optimum source reflection (50 ohm) at f, bank code tf."""
+    return lna(p, tf).noise_parameters(f, "in", "out")
+
+
+# ---- checks ----
+
+def _two(y):
+    return np.array([[y, -y], [-y, y]], complex)
+
+
+def _field(data, key, where="parameters"):
+    if not isinstance(data, dict) or key not in data:
+        raise ModelError(f"{where}: missing {key}")
+    return data[key]
+
+
+def _as_float(value, what):
+    if isinstance(value, bool):
+        raise ModelError(f"{what}: {value!r} is not a number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{what}: {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{what}: {value!r} is not finite")
+    return number
+
+
+def _number(data, key, where="parameters"):
+    return _as_float(_field(data, key, where), f"{where}.{key}")
+
+
+def _positive(value, what):
+    if not (math.isfinite(value) and value > 0):
+        raise ModelError(f"{what}: {value!r} is not positive")
+    return value
+
+
+def _nonnegative(value, what):
+    if not (math.isfinite(value) and value >= 0):
+        raise ModelError(f"{what}: {value!r} is negative or not finite")
+    return value
+
+
+def _matrix(value, n, what):
+    try:
+        m = np.array(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{what}: not a matrix of numbers") from None
+    if m.shape != (n, n):
+        raise ModelError(f"{what}: shape {m.shape}, expected ({n}, {n})")
+    if not np.isfinite(m).all():
+        raise ModelError(f"{what}: holds a NaN or an infinity")
+    return m
