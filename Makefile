@@ -76,3 +76,29 @@ crossings: build
 # typical and slow_hot, each point re-matched and re-trimmed; build/li_study/*.csv, doc/li_study.png.
 li-study:
 	$(PYTHON) benches/li_study.py
+
+# ---- Datasheet curves (outside CI) ----
+# touchstone: the rf bench at every corner of signoff/wisla.toml (its included limits' corners
+# first; benches/datasheet_plots.py --corners reads them), two runs at a time, one core each, each in
+# build/touchstone/run_CORNER with its log in build/touchstone/run_CORNER.txt. Each corner's
+# wisla_CORNER.s2p and nf_CORNER.csv are copied into build/touchstone/, beside the commit they were
+# made at (build/touchstone/commit). A failed run or a missing file fails the target.
+# plots: doc/sparams.png and doc/nf.png (committed) from build/touchstone/ (not committed).
+.PHONY: touchstone plots
+touchstone: layout
+	@corners="$$($(PYTHON) benches/datasheet_plots.py --corners)" || exit 1; \
+	rm -rf build/touchstone && mkdir -p build/touchstone && \
+	$(PYTHON) benches/datasheet_plots.py --commit > build/touchstone/commit || exit 1; \
+	printf '%s\n' $$corners | xargs -P 2 -n 1 sh -c \
+	  'signoff sim signoff/wisla.toml rf --corner "$$0" --out "build/touchstone/run_$$0" -j 1 \
+	     > "build/touchstone/run_$$0.txt" 2>&1 || { echo "rf at $$0 failed: see build/touchstone/run_$$0.txt"; exit 1; }; \
+	   grep "^rf $$0:" "build/touchstone/run_$$0.txt"' || { echo "touchstone: a run failed"; exit 1; }; \
+	for c in $$corners; do for f in wisla_$$c.s2p nf_$$c.csv; do \
+	  found="$$(find build/touchstone/run_$$c -name $$f)"; \
+	  test "$$(printf '%s' "$$found" | grep -c .)" = 1 || { echo "build/touchstone/run_$$c holds $$f not exactly once"; exit 1; }; \
+	  cp "$$found" build/touchstone/ || exit 1; \
+	done; done; \
+	ls -l build/touchstone/*.s2p build/touchstone/*.csv
+
+plots:
+	$(PYTHON) benches/datasheet_plots.py

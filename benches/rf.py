@@ -6,16 +6,27 @@ held at the corner's own temperature and supply for every figure below.
 
 Figures (schematic or extracted as signoff's netlist is; MOS form rfmode=0 with M1's gate
 resistance as an explicit element, printed beside):
-  nf_db            NF at 5.5 GHz, trimmed codes, 290 K source (noiseless port resistors, by formula)
+  nf_db            NF at 5.5 GHz, trimmed codes, 290 K source (noiseless port resistors, by formula),
+                   a point of the 4.5 to 6.5 GHz .noise sweep (100 MHz steps)
   s21_db           S21 at 5.5 GHz, trimmed codes
   s11_db           worst S11 from 5.25 to 5.75 GHz at the trimmed and the default codes
+  s22_db           worst S22 from 5.25 to 5.75 GHz, trimmed codes (a figure, no row)
   s11_wide_db      the same from 5.15 to 5.85 GHz (stretch row)
   peak_offset_mhz  |S21 peak - 5.5 GHz|, trimmed codes
   k_min, delta_max Rollett K and |delta| from 0.1 to 20 GHz, at the trimmed and four extreme code pairs
   zd1_max_ohm      worst |Z_d1| (M1's drain load: v(d1) over Li's current) from 5.15 to 5.85 GHz
   re_zin_core_min_ohm  least real part looking into the core at rfg, 0.1 to 20 GHz, all five pairs
-and the untrimmed figures (default codes tb = 8, tf = 4) under their own names.
+and the untrimmed figures (default codes tb = 8, tf = 4) under their own names; the untrimmed NF
+comes from a 3-point .noise sweep around 5.5 GHz (5.45, 5.5, 5.55 GHz).
+
+Files in the run folder ($SIGNOFF_DIR) for the datasheet (make touchstone, make plots):
+  wisla_<corner>.s2p  S from 0.1 to 20.1 GHz in 50 MHz steps, trimmed codes (Touchstone, RI, 50 ohm)
+  nf_<corner>.csv     NF from 4.5 to 6.5 GHz in 100 MHz steps, trimmed codes (frequency_hz, nf_db)
+Each names in its comment lines the bench, the corner, the codes, the netlist (extracted core or
+schematic, read from signoff's netlist) and the MOS form.
 """
+import pathlib
+
 import numpy as np
 
 from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, board, deck, ind_q10_r, main, run, s21_of, setting,
@@ -24,11 +35,37 @@ from wisla import noise, peak, rawfile, sparams, trim
 
 WIDE = "ac lin 401 0.1e9 20.1e9"      # 50 MHz steps: 5.15, 5.25, 5.5, 5.75, 5.85 GHz are points
 BAND = "ac lin 201 4.5e9 6.5e9"       # 10 MHz steps for the S21 peak
-NOISE = "noise v(rfout) vs1 lin 3 5.45e9 5.55e9"
+NOISE_WIDE = "noise v(rfout) vs1 lin 21 4.5e9 6.5e9"   # 100 MHz steps: 5.5 GHz is a point (trimmed codes)
+NOISE = "noise v(rfout) vs1 lin 3 5.45e9 5.55e9"       # NF at 5.5 GHz alone (untrimmed codes)
+
+
+def netlist_kind(path):
+    """'extracted core' or 'schematic core', from the first lines of signoff's netlist of the cells."""
+    head = pathlib.Path(path).read_text().splitlines()[:3]
+    if any(line.startswith("* wisla_core, extracted by") for line in head):
+        return "extracted core"
+    return "schematic core"
+
+
+def write_nf_csv(path, f, nf, comment_lines):
+    """NF against frequency: '# ' comment lines, '# points N', then 'frequency_hz,nf_db' and a row a point.
+
+    The points comment lets a reader catch a file cut at a line boundary
+    (datasheet_plots.read_nf_csv reads it back).
+    """
+    f, nf = np.asarray(f, dtype=float), np.asarray(nf, dtype=float)
+    if f.shape != nf.shape or f.ndim != 1 or not (np.isfinite(f).all() and np.isfinite(nf).all()):
+        raise ValueError(f"{path}: frequency and NF must be finite vectors of one length")
+    lines = [f"# {line}" for line in comment_lines] + [f"# points {len(f)}", "frequency_hz,nf_db"]
+    lines += [f"{fk:.9e},{nk:.6f}" for fk, nk in zip(f, nf)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def measure(corner, pairs, noisy):
-    """One session at the corner: both .ac runs for every pair; band sweep and .noise for the noisy ones."""
+    """One session at the corner: both .ac runs for every pair; band sweep and .noise for the noisy ones.
+
+    `noisy` maps a pair's index to its .noise sweep.
+    """
     lines = []
     for i, (tb, tf) in enumerate(pairs):
         lines += [*setting(corner.vdd, tb, tf), "alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0",
@@ -36,14 +73,15 @@ def measure(corner, pairs, noisy):
                   "alter @vs1[acmag] = 0", "alter @vs2[acmag] = 1", WIDE, f"write rev{i}.raw v(rfin) v(rfout)"]
         if i in noisy:
             lines += ["alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0", BAND, f"write band{i}.raw v(rfout)",
-                      NOISE, "setplot previous", f"write noise{i}.raw inoise_spectrum"]
+                      noisy[i], "setplot previous", f"write noise{i}.raw inoise_spectrum"]
     run(deck("rf figures at the corner", corner.header_path, board(), "\n".join(lines)), corner.dir, "rf_figures")
 
 
 def body(corner):
     tb, tf = trim_codes(corner)
     pairs = [(tb, tf), (DEFAULT_TB, DEFAULT_TF), *EXTREME_PAIRS]
-    measure(corner, pairs, noisy=(0, 1))
+    measure(corner, pairs, noisy={0: NOISE_WIDE, 1: NOISE})
+    netlist = netlist_kind(corner.netlist)
 
     li, rg = top_value("XLi", "l"), top_value("RgM1", "value")
     k_all, delta_all, rez_all, result = [], [], [], {}
@@ -67,23 +105,30 @@ def body(corner):
         zd1 = np.abs(v(fwd, "v(xdut.d1)") / i_li)
         fb, s21b = s21_of(corner.dir / f"band{i}.raw")
         nz = rawfile.read_raw(corner.dir / f"noise{i}.raw")
-        nf = noise.nf_db(rawfile.vector(nz, "frequency").real, rawfile.vector(nz, "inoise_spectrum", plot_name="Noise Spectral Density Curves").real)
+        f_nf = rawfile.vector(nz, "frequency").real
+        nf = noise.nf_db(f_nf, rawfile.vector(nz, "inoise_spectrum", plot_name="Noise Spectral Density Curves").real)
         result[i] = {
-            f"nf{name}_db": float(sparams.value_at(rawfile.vector(nz, "frequency").real, nf, F0)),
+            f"nf{name}_db": float(sparams.value_at(f_nf, nf, F0)),
             f"s21{name}_db": float(sparams.value_at(f, 20 * np.log10(np.abs(s[:, 1, 0])), F0)),
             f"s11{name}_band_db": sparams.band_worst(f, s11, 5.25e9, 5.75e9, "max"),
             f"s11{name}_wide_band_db": sparams.band_worst(f, s11, 5.15e9, 5.85e9, "max"),
+            f"s22{name}_band_db": sparams.band_worst(f, 20 * np.log10(np.abs(s[:, 1, 1])), 5.25e9, 5.75e9, "max"),
             f"peak_offset{name}_mhz": abs(peak.s21_peak(fb, 20 * np.log10(np.abs(s21b))) - F0) / 1e6,
             f"zd1{name}_max_ohm": sparams.band_worst(f, zd1, 5.15e9, 5.85e9, "max"),
         }
         if i == 0:
+            about = f"corner {corner.name}, trimmed codes tb={tb} tf={tf}; signoff rf bench; {netlist}; MOS form rfmode=0"
             sparams.write_touchstone(corner.dir / f"wisla_{corner.name}.s2p", f, s, comment_lines=[
-                f"Wisla LNA, corner {corner.name}, trimmed codes tb={tb} tf={tf}; signoff rf bench; MOS form rfmode=0"])
+                f"Wisla LNA, {about}"])
+            write_nf_csv(corner.dir / f"nf_{corner.name}.csv", f_nf, nf, [
+                f"Wisla LNA noise figure, {about}",
+                "290 K source, noiseless port resistors, by formula; written by benches/rf.py"])
     trimmed, untrimmed = result[0], result[1]
     figures = {
         "nf_db": trimmed["nf_db"],
         "s21_db": trimmed["s21_db"],
         "s11_db": sparams.worst([trimmed["s11_band_db"], untrimmed["s11_untrimmed_band_db"]], "max"),
+        "s22_db": trimmed["s22_band_db"],
         "s11_wide_db": sparams.worst([trimmed["s11_wide_band_db"], untrimmed["s11_untrimmed_wide_band_db"]], "max"),
         "peak_offset_mhz": trimmed["peak_offset_mhz"],
         "k_min": sparams.worst(k_all, "min"),
