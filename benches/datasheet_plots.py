@@ -214,7 +214,7 @@ def plot(curves, made_at, plotted_at, out=PLOTS):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    source = source_line(curves, made_at, plotted_at)
+    source = source_line(curves, made_at, plotted_at).replace("; ", ";\n", 1)    # the commit on a line of its own
 
     fig, axes = plt.subplots(2, 2, figsize=(9, 6.4), dpi=DPI, sharex=True)
     for ax, name in zip(axes.flat, PORTS):
@@ -233,7 +233,7 @@ def plot(curves, made_at, plotted_at, out=PLOTS):
     fig.tight_layout()
     save(fig, out["sparams"], plt)
 
-    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=DPI)
+    fig, ax = plt.subplots(figsize=(7.2, 4.4), dpi=DPI)
     for k, curve in enumerate(curves.values()):
         ax.plot(curve["f_nf"] / 1e9, curve["nf"], "o-", ms=2.5, color=f"C{k}", lw=1, label=label(curve))
     ax.axvline(5.5, color="grey", lw=0.8, ls=":")
