@@ -180,6 +180,18 @@ but ngspice then tries true gmin stepping and source stepping, and there the ope
 converged (true gmin stepping completed). Fix: only ngspice's last resort, a transient from zero
 ("transient op"), or a failed source stepping that leads to it, fails a bench.
 
+**21. The model left the bank's fixed capacitor out, and its S21 was 6 dB low.** Run: the model
+bench at typical on the extracted core, first cut. The model read S21 8.6 dB against the
+transistors' 14.5 dB, and its tank resonated at 7.6 GHz with 364 fF at dl. Cause: the blocks are
+cut from the flat extraction by their nets, and the bank's centring capacitor Cfix (dl to vss, about
+340 fF) touches no net of the bank's own, so it fell into no block; the middle segments of the
+bank's pull-up chains (unnamed nets) did the same. Fix: the bank block takes Cfix by its nets, a
+block takes every device on an unnamed net that it reaches, and the bench now fails when a device
+at one of the model's nodes is in no block (python/wisla/blocks.py, `uncovered`). With it the model
+reads S21 14.59 dB and NF 2.277 dB against the transistors' 14.50 dB and 2.317 dB. The noise_shares
+bench's grouping still puts Cfix and those chain segments in its "core" group (0.001 of F - 1 in
+all), which its table says is the rest of the core.
+
 ## The crossings
 
 Run: `make crossings` (each block's shortest bench, nominal without mismatch samples, at each
@@ -265,6 +277,22 @@ while at 3 mA the node leaks only a few percent of the signal (gm2 near 24 mS ag
 So in this design Li = 1.0 nH is a small series inductance that keeps M1's drain load near
 55 ohm; it does not resonate the cascode node, and that part of the technique stands in
 signoff/pending (interstage_at_band) with the best figure above.
+
+## The model against the transistors
+
+Run: the model bench (signoff sim signoff/wisla.toml model, each corner alone) on the extracted
+core at fbfc61f, and `make model-maps` at the same commit. NF at 5.5 GHz after trim, model minus
+transistors: typical -0.041 dB, slow_hot -0.045, slow_cold -0.032, fast_cold -0.035, ss_bcs_hot
+-0.051 (row model_nf, within 0.5 dB); over all 16 bias codes at the trimmed bank code the worst is
+-0.057 dB (ss_bcs_hot). S21: model 14.59 dB against 14.50 at typical. Shares of F - 1 at typical,
+model (total 0.689) and the transistors' .noise summary (noise_shares bench, 0.705): Lg 0.275 and
+0.275, M1 0.118 and 0.127, M2 0.073 and 0.071, Rsh 0.067 and 0.067, M1's gate resistance 0.052 and
+0.052, Ld 0.039 and 0.039, buffer 0.030 and 0.039, Ls 0.017 and 0.017, Rb 0.009 and 0.009, Li 0.007
+and 0.007, bank 0.002 and 0.002. Most of the model's shortfall is in the buffer's and M1's terms.
+Not traced by a run; the model's own simplifications that bear on them are that it takes the
+buffer's short-circuit output noise with dl at AC ground, where the transistors have the tank at
+Msf's gate, and M1's drain noise with its source at AC ground. Both are well inside the row. The model
+parameters at each corner: the bench's run folder, model_parameters.json.
 
 ## Noise shares (R4, R10)
 
