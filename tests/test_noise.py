@@ -90,6 +90,14 @@ def test_m1_and_m2_are_told_apart_by_their_gates():
     assert extracted_groups(text)["x1"] != "m2"
 
 
+def test_resistors_are_grouped_by_their_nets_whatever_their_kind():
+    from wisla.noise import extracted_groups
+    text = EXTRACTED.replace("X2 vb1 g1 vss rhigh l=14u", "X2 g1 vb1 vss rppd l=14u")
+    text = text.replace("X3 vdd_rf dl vss rppd", "X3 vdd_rf dl vss rhigh")
+    groups = extracted_groups(text)
+    assert (groups["x2"], groups["x3"]) == ("rb", "rsh")
+
+
 def test_extracted_netlist_without_m1_fails():
     from wisla.errors import NoiseError
     from wisla.noise import extracted_groups

@@ -54,6 +54,7 @@ def f_shares(totals, bandwidth, rs=50.0, t0=290.0):
 
 
 _MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+_RESISTORS = ("rhigh", "rppd")
 
 
 def extracted_groups(netlist_text):
@@ -62,6 +63,9 @@ def extracted_groups(netlist_text):
     Extraction names devices X0, X1, ... and keeps the schematic's net names (xbias/pd becomes
     xbias_pd), so a device's block is read from what it connects: {instance (lower case): group}
     with groups rb, m1, m2, rsh, bank, buffer, bias and core (Cin, the decoupling, dummies).
+    A kit resistor (rhigh or rppd) is Rb when it joins g1 and vb1 and Rsh when it joins dl and
+    vdd_rf, whichever of the two it is drawn as, so a resistor of the wrong kind is counted where
+    it sits.
     A netlist with no devices, or none that is M1, is an error: the grouping would be empty.
     """
     groups = {}
@@ -69,18 +73,18 @@ def extracted_groups(netlist_text):
         words = line.split()
         if not words or not words[0].startswith("x"):
             continue
-        model_at = next((i for i, w in enumerate(words) if w in _MOS + ("rhigh", "rppd", "cap_cmim")), None)
+        model_at = next((i for i, w in enumerate(words) if w in _MOS + _RESISTORS + ("cap_cmim",)), None)
         if model_at is None:
             continue
         name, nets, model = words[0], words[1:model_at], words[model_at]
         inner = lambda prefix: any(n.startswith(prefix) for n in nets)  # noqa: E731
-        if model == "rhigh" and set(nets[:2]) == {"vb1", "g1"}:
+        if model in _RESISTORS and set(nets[:2]) == {"vb1", "g1"}:
             group = "rb"
         elif model in _MOS and nets[1] == "g1" and {nets[0], nets[2]} == {"d1", "s1"}:
             group = "m1"  # a finger's drain and source alternate along the device
         elif model in _MOS and nets[1] == "vcas" and {nets[0], nets[2]} == {"dl", "s2"}:
             group = "m2"
-        elif model == "rppd" and set(nets[:2]) == {"dl", "vdd_rf"}:
+        elif model in _RESISTORS and set(nets[:2]) == {"dl", "vdd_rf"}:
             group = "rsh"
         elif inner("xbank_") or any(n in ("tf0", "tf1", "tf2") for n in nets):
             group = "bank"
