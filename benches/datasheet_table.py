@@ -1,12 +1,12 @@
 """The datasheet's table of results, from the figures that a whole `signoff run` printed.
 
-    python3 benches/datasheet_table.py RUN_LNA RUN_CORE "RUN NAME" doc/datasheet.md
+    python3 benches/datasheet_table.py RUN_LNA RUN_CORE "RUN NAME" doc/datasheet.md README.md
 
 RUN_LNA and RUN_CORE are the run folders of `signoff run signoff/wisla.toml` and of
 `signoff run signoff/wisla_core.toml` (build/signoff/wisla and build/signoff/wisla_core). Each
 bench at each corner left its printed figures in spec/BENCH/CORNER/command.log, and the mismatch
-samples theirs in spec/BENCH/CORNER_sample_N/command.log. The table replaces the part of the
-datasheet between its two 'results table' marks, and names the run. A missing folder, bench,
+samples theirs in spec/BENCH/CORNER_sample_N/command.log. The table replaces the part of each
+page given (the datasheet, the README) between its two 'results table' marks, and names the run. A missing folder, bench,
 corner or figure fails, naming it: the table never shows a blank for a figure that was asked for.
 """
 import math
@@ -133,19 +133,22 @@ def table(lna, core, run_name):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) < 5:
         sys.exit(__doc__)
-    lna_dir, core_dir, run_name, doc = argv[1:]
+    lna_dir, core_dir, run_name, *docs = argv[1:]
     try:
         text = table(Run(lna_dir), Run(core_dir), run_name)
-        path = pathlib.Path(doc)
-        page = path.read_text()
-        if page.count(BEGIN) != 1 or page.count(END) != 1 or page.index(BEGIN) > page.index(END):
-            raise TableError(f"{doc} does not hold the two results-table marks once each, in order")
-        before, rest = page.split(BEGIN)
-        _, after = rest.split(END)
-        path.write_text(before + BEGIN + "\n" + text + "\n" + END + after)
-    except TableError as error:
+        pages = {}
+        for doc in docs:
+            page = pathlib.Path(doc).read_text()
+            if page.count(BEGIN) != 1 or page.count(END) != 1 or page.index(BEGIN) > page.index(END):
+                raise TableError(f"{doc} does not hold the two results-table marks once each, in order")
+            before, rest = page.split(BEGIN)
+            _, after = rest.split(END)
+            pages[doc] = before + BEGIN + "\n" + text + "\n" + END + after
+        for doc, page in pages.items():          # written only when every page is ready
+            pathlib.Path(doc).write_text(page)
+    except (TableError, OSError) as error:
         sys.exit(f"datasheet_table: {error}")
 
 
