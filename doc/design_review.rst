@@ -43,15 +43,20 @@ Review of the plan
    * - R4 Rb's noise share
      - A 5 kohm Rb adds 0.18 to F - 1 (0.23 at 85 C).
      - serious
-     - Rb of 46 kohm (rhigh); the bench fails if Rb or Rsh makes no noise.
-     - noise_shares bench, row rb_noise (at most 0.03) at every corner.
+     - Rb of 46 kohm (rhigh); the bench fails if Rb or Rsh makes no noise; Rb a noise term of
+       the model (its block cut from the extracted core).
+     - noise_shares bench, row rb_noise (at most 0.03) at every corner; the model bench prints
+       share_rb beside it (0.009 at typical against the transistors' 0.009, design notes, the
+       model); the planted fault rb_as_rppd (Rb drawn as rppd) reads 0.054 at typical and fails
+       rb_noise (signoff sim on a patched copy; caught in the whole run's faults).
    * - R5 The MOS form differs between schematic and extraction
      - rfmode=1 puts the kit's 40 ohm RGO per instance; the extracted core has no gate resistance.
      - serious
      - rfmode=0 everywhere; M1's gate resistance explicit (2.5 ohm, from the drawn gate, design
        notes failure 13); the rf bench prints mos_rfmode and rg_m1_ohm beside NF.
      - rf bench; schematic against extracted NF at typical (design notes, "Schematic and
-       extracted").
+       extracted"); the model carries the same 2.5 ohm as its term rg (0.052 of F - 1 at typical,
+       as the transistors' summary).
    * - R6 The bias replica must see M1's Vds
      - A diode replica at 0.7 V against M1's 0.3 V; the trim rails.
      - serious
