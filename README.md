@@ -139,9 +139,10 @@ The tests, the measurement code's tests and then `signoff run` on every configur
     make setup check
 
 One bench at one corner while working: `signoff sim signoff/wisla.toml rf --corner slow_hot`.
-The whole of CI (`bash .ci/run`) took 34 minutes (2043 s) on this 8-core machine in the clean clone of the results' run, its first
-minutes beside one other simulation left running on the machine; the earlier runs, without the
-model bench and the second circuit fault, took 27 to 29.
+The whole of CI (`bash .ci/run`) took 34 minutes (2043 s) on this 8-core machine in the clean clone of the results' run, with
+another checkout's sign-off run taking two of the cores for most of that time; the earlier runs,
+without the model bench and the second circuit fault and with the machine to themselves, took 27
+to 29.
 Outside CI: `make crossings`, `make li-study`, `make blocks`, `make doc/layout.png`, `make
 model-maps` (the model's trim maps and noise parameters, recorded in doc/records/, and
 doc/trim_maps.png), `make touchstone` (the rf bench at every corner; Touchstone and NF files in
