@@ -84,8 +84,6 @@ def dc_level(net, op, vdd, code=None):
         return vdd if (code >> int(net[2])) & 1 else 0.0
     if net == "rfout":
         return 0.0
-    if net == "xbuf_so":
-        return op["xbuf_so"]
     return op[net]
 
 

@@ -328,7 +328,7 @@ class Parameters:
         return cls(data)
 
 
-def lna(p, tf, noisy=True):
+def lna(p, tf):
     """The LNA's network at bank code tf: nodes in (the source side of Lg), a (between Lg and
     M1's gate resistance), rfg, g1, s1, d1, s2, vcas, dl, out (rfout)."""
     if tf not in p.bank:
@@ -352,8 +352,6 @@ def lna(p, tf, noisy=True):
     net.noise("buffer", ("out",), lambda w: np.array([[s_out]], complex))
     for nodes, c in p.wiring.items():                             # the drawn wiring, noiseless
         net.capacitor(nodes[0], nodes[1] if len(nodes) == 2 else "0", c)
-    if not noisy:
-        net.terms.clear()
     return net
 
 
