@@ -125,11 +125,17 @@ def table(lna, core, run_name):
     row("Rn", "model", each(lambda c: fmt(lna.get("model", c, "rn_ohm"), 1) + " ohm"))
     row("optimum source reflection (50 ohm)", "model",
         each(lambda c: f"{fmt(lna.get('model', c, 'gamma_opt_mag'), 2)} at {fmt(lna.get('model', c, 'gamma_opt_deg'), 0)} deg"))
+    side = ["| corner | NF, extracted | NF, model | model minus extracted | S21, extracted | S21, model | "
+            "input Q, model |", "|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        side.append(f"| {c} | {fmt(lna.get('rf', c, 'nf_db'), 2)} dB | {fmt(lna.get('model', c, 'nf_db'), 2)} dB | "
+                    f"{fmt(lna.get('model', c, 'nf_error_db'), 3, sign=True)} dB | {fmt(lna.get('rf', c, 's21_db'), 1)} dB | "
+                    f"{fmt(lna.get('model', c, 's21_db'), 1)} dB | {fmt(lna.get('model', c, 'input_q'), 2)} |")
     head = ["| figure (limit) | source | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     note = (f"From {run_name}. 'extracted': the transistors with the drawn core's extracted netlist; "
             "'model': python/wisla/model.py with its parameters from that corner's block simulations "
             "(the model bench). MOS form rfmode=0, M1's gate resistance 2.5 ohm as an element.")
-    return "\n".join([note, "", *head, *rows])
+    return "\n".join([note, "", *head, *rows, "", "The model's column beside the extracted one, at 5.5 GHz after trim:", "", *side])
 
 
 def main(argv):

@@ -51,6 +51,8 @@ def test_table_names_the_run_and_places_each_corner(tmp_path):
     assert "From run R at abc1234." in text and "\nold\n" not in text and text.endswith("after\n")
     nf = next(line for line in text.splitlines() if line.startswith("| NF at 5.5 GHz, 290 K"))
     assert nf.split("|")[3:8] == [" 2.00 dB ", " 2.10 dB ", " 2.20 dB ", " 2.30 dB ", " 2.40 dB "]
+    side = next(line for line in text.splitlines() if line.startswith("| slow_hot |"))
+    assert side.split("|")[2:5] == [" 2.10 dB ", " 2.15 dB ", " +0.050 dB "]
     spread = next(line for line in text.splitlines() if line.startswith("| core current after trim, 30"))
     assert "-3.3 to +1.7 %" in spread
 

@@ -80,6 +80,16 @@ From the clean-clone CI run (bash .ci/run, empty HOME) of commit f097075 on 2026
 | Fmin at 5.5 GHz | model | 1.97 dB | 2.38 dB | 1.52 dB | 1.59 dB | 2.51 dB |
 | Rn | model | 22.2 ohm | 27.0 ohm | 16.7 ohm | 17.0 ohm | 27.8 ohm |
 | optimum source reflection (50 ohm) | model | 0.34 at 10 deg | 0.33 at 12 deg | 0.35 at 9 deg | 0.34 at 8 deg | 0.31 at 14 deg |
+
+The model's column beside the extracted one, at 5.5 GHz after trim:
+
+| corner | NF, extracted | NF, model | model minus extracted | S21, extracted | S21, model | input Q, model |
+|---|---|---|---|---|---|---|
+| typical | 2.32 dB | 2.28 dB | -0.041 dB | 14.5 dB | 14.6 dB | 1.47 |
+| slow_hot | 2.74 dB | 2.70 dB | -0.045 dB | 13.9 dB | 14.0 dB | 1.46 |
+| slow_cold | 1.81 dB | 1.78 dB | -0.032 dB | 15.3 dB | 15.4 dB | 1.48 |
+| fast_cold | 1.88 dB | 1.84 dB | -0.035 dB | 14.5 dB | 14.6 dB | 1.47 |
+| ss_bcs_hot | 2.86 dB | 2.81 dB | -0.051 dB | 12.6 dB | 12.7 dB | 1.47 |
 <!-- end of results table -->
 
 All NF and S figures use the MOS form rfmode=0 (no gate resistance or non-quasi-static effect in
