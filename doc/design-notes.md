@@ -192,6 +192,15 @@ reads S21 14.59 dB and NF 2.277 dB against the transistors' 14.50 dB and 2.317 d
 bench's grouping still puts Cfix and those chain segments in its "core" group (0.001 of F - 1 in
 all), which its table says is the rest of the core.
 
+**22. Rb drawn as the wrong resistor would have read as no Rb at all.** Run: the noise_shares
+bench on a copy with Rb drawn as rppd (the planted fault rb_as_rppd), first try. Cause: the
+grouping of the extracted netlist called a resistor Rb only when it was an rhigh, so an rppd
+between g1 and vb1 fell into the bias group and share_rb read near zero: the slip that most
+raises Rb's noise would have passed the rb_noise row. Fix: a kit resistor (rhigh or rppd) between
+g1 and vb1 is Rb, and one between dl and vdd_rf is Rsh, whatever it is drawn as
+(python/wisla/noise.py, with a test); with it the slip reads 0.039 to 0.070 of F - 1 over the five
+corners (0.005 to 0.015 as designed) and fails the row.
+
 ## The crossings
 
 Run: `make crossings` (each block's shortest bench, nominal without mismatch samples, at each
