@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from wisla import ngspice, peak, rawfile, trim  # noqa: E402
+from wisla import model, ngspice, peak, rawfile, trim  # noqa: E402
 
 DEFAULT_TB, DEFAULT_TF = 8, 4          # the untrimmed codes: the DAC's and the bank's middles
 ICORE_TARGET = 3.0e-3                  # the bias trim's aim, A
@@ -86,8 +86,8 @@ def spice_number(word):
 
 
 def ind_q10_r(l):
-    """The series resistance of an ind_q10 of inductance l (Q of 10 at 5.5 GHz)."""
-    return 2 * math.pi * F0 * l / 10
+    """The series resistance of an ind_q10 of inductance l (Q of 10 at 5.5 GHz), as the model has it."""
+    return model.ind_r(l)
 
 
 def deck(title, header_path, board, control, netlist=None, top=None):

@@ -362,9 +362,10 @@ def figures(p, tf, f=F0):
     result = net.solve(f, "in", "out")
     zin = result["zin"]
     w = 2 * math.pi * f
-    caps = {node: net.self_admittance(node, f).imag / w for node in ("d1", "s2", "dl")}
+    y_self = {node: net.self_admittance(node, f) for node in ("d1", "s2", "dl")}
+    caps = {node: y.imag / w for node, y in y_self.items()}
     y_ld = 1 / (1j * w * p.l["ld"] + ind_r(p.l["ld"]))
-    tank_y = net.self_admittance("dl", f) + y_ld
+    tank_y = y_self["dl"] + y_ld
     return {
         "nf_db": result["nf_db"],
         "s21_db": 20 * math.log10(abs(result["s21"])),
