@@ -24,10 +24,14 @@ build: layout
 	@for c in $(CONFIGS); do signoff validate $$c || exit 1; done
 
 # The drawn core: the kit's PCells placed by layout/wisla_core.py (KLayout, batch).
+# The kit's PCell library writes each preprocessed module to one fixed name in the temp folder and
+# deletes it after the import, so two builds at once (the fault copies) race for the file: each
+# checkout's build gets a temp folder of its own (build/tmp).
 layout:
 	@command -v klayout >/dev/null || { echo "klayout is not on PATH"; exit 1; }
-	mkdir -p build/gds
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/wisla_core.py
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/wisla_core.py
 
 # The layout's picture for the docs (committed; made from the GDS, which is not).
 doc/layout.png: layout layout/plot.py

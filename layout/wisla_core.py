@@ -1,7 +1,9 @@
 """wisla_core: the drawn LNA core, placed from the kit's PCells and joined with straight metal.
 
-Run from the project's root:
+Run from the project's root with `make layout`, which calls
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/wisla_core.py
+with TMPDIR set to the checkout's own build/tmp (the kit's PCell library writes its preprocessed
+modules to fixed names in the temp folder, so builds at once must not share one).
 It writes build/gds/wisla_core.gds (top cell wisla_core).
 
 Every device's kind, w, l and ng are read from the cells' SPICE when the script runs (the instance

@@ -201,6 +201,16 @@ g1 and vb1 is Rb, and one between dl and vdd_rf is Rsh, whatever it is drawn as
 (python/wisla/noise.py, with a test); with it the slip reads 0.039 to 0.070 of F - 1 over the five
 corners (0.005 to 0.015 as designed) and fails the row.
 
+**23. The two circuit faults' layout builds raced for one temp file.** Run: the clean-clone
+`bash .ci/run` at b1626f1; the faults step of `signoff run signoff/wisla.toml`
+errored on rb_as_rppd, whose build (`make layout` on its copy) stopped with FileNotFoundError on
+/tmp/bondpad_code_pre.py. Cause: the kit's PCell library, on loading, writes each preprocessed
+PCell module to a fixed name in the system temp folder, imports it and deletes it. Both faults
+build at once, so one build's delete could land between the other's write and import. The earlier
+run passed by timing alone, and 24 runs of three builds at once here did not repeat it. Fix: `make
+layout` sets TMPDIR to the checkout's own build/tmp. An strace of `make layout` shows the
+preprocessed modules now opened under build/tmp and, before the fix, under /tmp.
+
 ## The crossings
 
 Run: `make crossings` (each block's shortest bench, nominal without mismatch samples, at each
