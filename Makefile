@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
-BENCHES := dc codes function kick noise_shares startup rf iip3
+BENCHES := dc codes function kick noise_shares startup rf iip3 model
 CORNER ?= typical
 
 .PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study model-maps
@@ -48,9 +48,17 @@ signoff: build
 # The test command: the code's tests, then signoff on every configuration.
 check: test signoff
 
-# The main job: every bench at one corner (default typical), printing its figures.
+# The main job: every bench at one corner (default typical), side by side, one a core (JOBS, the
+# machine's cores by default), each in its own run folder build/typical/BENCH with its log
+# build/typical/BENCH.txt, and beside them the rf bench on the core extracted with resistance
+# (signoff/wisla_rc.toml, run folder rf_rc). Prints each bench's figures; a failed bench fails the target.
+JOBS ?= $(shell nproc)
 typical: build
-	@for b in $(BENCHES); do echo "== $$b at $(CORNER)"; signoff sim signoff/wisla.toml $$b --corner $(CORNER) || exit 1; done
+	@rm -rf build/typical && mkdir -p build/typical
+	@{ for b in $(BENCHES); do echo "signoff/wisla.toml $$b"; done; echo "signoff/wisla_rc.toml rf_rc"; } | \
+	  xargs -P $(JOBS) -L 1 sh -c 'b=$${1%_rc}; signoff sim $$0 $$b --corner $(CORNER) -j 1 --out build/typical/$$1 \
+	    > build/typical/$$1.txt 2>&1 || { echo "$$1 at $(CORNER) failed (build/typical/$$1.txt)"; exit 255; }'
+	@for b in $(BENCHES) rf_rc; do echo "== $$b at $(CORNER)"; grep -v '^row ' build/typical/$$b.txt; done
 
 # Corner headers for the block benches, and the two block benches at typical (outside CI).
 headers:
@@ -65,14 +73,15 @@ clean:
 
 # The crossings (outside CI): each block's shortest bench once, nominal (no mismatch samples), at
 # each crossing corner of benches/crossings/crossings.toml (ss_bcs_hot is the one kept in
-# signoff/wisla.toml), three runs at a time, each in its own folder. Every bench's figures,
+# signoff/wisla.toml and wisla_rc.toml), on the core extracted with resistance, JOBS runs at a
+# time, each in its own folder. Every bench's figures,
 # failures included, are collected in build/crossings/results.txt.
 CROSSINGS := x_ss_cold_typ x_ff_hot_lowv ss_bcs_hot x_ss_bcs_cold x_ff_wcs_hot x_ff_wcs_cold
 CROSSING_BENCHES := dc codes rf
 crossings: build
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done | \
-	  xargs -P 3 -L 1 sh -c 'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0_$$1 \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0_$$1 \
 	    > build/crossings/$$0_$$1.txt 2>&1 || echo "exit $$?" >> build/crossings/$$0_$$1.txt'
 	@cat build/crossings/*.txt | grep -v '^row ' | tee build/crossings/results.txt
 
@@ -100,8 +109,8 @@ model-maps: build
 	$(PYTHON) benches/maps/plot_maps.py
 
 # ---- Datasheet curves (outside CI) ----
-# touchstone: the rf bench at every corner of signoff/wisla.toml (its included limits' corners
-# first; benches/datasheet_plots.py --corners reads them), two runs at a time, one core each, each in
+# touchstone: the rf bench at every corner of signoff/wisla_rc.toml (the core extracted with resistance;
+# benches/datasheet_plots.py --corners reads its corners), two runs at a time, one core each, each in
 # build/touchstone/run_CORNER with its log in build/touchstone/run_CORNER.txt. Each corner's
 # wisla_CORNER.s2p and nf_CORNER.csv are copied into build/touchstone/, beside the commit they were
 # made at (build/touchstone/commit). A failed run or a missing file fails the target.
@@ -112,7 +121,7 @@ touchstone: layout
 	rm -rf build/touchstone && mkdir -p build/touchstone && \
 	$(PYTHON) benches/datasheet_plots.py --commit > build/touchstone/commit || exit 1; \
 	printf '%s\n' $$corners | xargs -P 2 -n 1 sh -c \
-	  'signoff sim signoff/wisla.toml rf --corner "$$0" --out "build/touchstone/run_$$0" -j 1 \
+	  'signoff sim signoff/wisla_rc.toml rf --corner "$$0" --out "build/touchstone/run_$$0" -j 1 \
 	     > "build/touchstone/run_$$0.txt" 2>&1 || { echo "rf at $$0 failed: see build/touchstone/run_$$0.txt"; exit 1; }; \
 	   grep "^rf $$0:" "build/touchstone/run_$$0.txt"' || { echo "touchstone: a run failed"; exit 1; }; \
 	for c in $$corners; do for f in wisla_$$c.s2p nf_$$c.csv; do \

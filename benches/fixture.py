@@ -15,6 +15,7 @@ import os
 import pathlib
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
@@ -90,14 +91,34 @@ def ind_q10_r(l):
     return model.ind_r(l)
 
 
-def deck(title, header_path, board, control, netlist=None, top=None):
+# The linear solver of a session, and how its operating points start.
+#   klu:    KLU; for op and .ac runs (on the core extracted with resistance: 0.85 s an operating point
+#           and 11 ms an .ac point, against 2.9 s and 20 ms with Sparse). Not for .noise: ngspice-45
+#           stops with "Noise simulation is not (yet) supported with 'option KLU'".
+#   sparse: Sparse 1.3, ngspice's default here; for .noise.
+# Both skip the first plain Newton run (noopiter) and go straight to dynamic gmin stepping. On the
+# resistive extraction the plain run never converges (not in 1000 iterations), and the gmin stepping
+# that follows starts from zero anyway, so those 100 iterations bought nothing: an operating point
+# takes 52 iterations instead of 153, and its node voltages agree with the old path's to 2e-10.
+SOLVERS = {
+    "klu": ["option klu", "option noopiter"],
+    "sparse": ["option sparse", "option noopiter"],
+}
+# How ngspice's log names each solver at the start of every analysis.
+SOLVER_NAMES = {"klu": "KLU", "sparse": "SPARSE 1.3"}
+
+
+def deck(title, header_path, board, control, netlist=None, top=None, solver=None):
     """A whole deck: header, the cells' netlist, the levels above, the board and a control block.
 
     `top` replaces the levels above (cells/wisla.spice and cells/ind_q10.spice) by other files, as
-    the Li study does with its copies.
+    the Li study does with its copies. `solver` ("klu" or "sparse", see SOLVERS) sets the session's
+    linear solver; None leaves ngspice's default and its plain first Newton run.
     """
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     top = top or [ROOT / "cells" / "wisla.spice", ROOT / "cells" / "ind_q10.spice"]
+    if solver is not None and solver not in SOLVERS:
+        raise BenchError(f"unknown solver {solver!r} (one of {sorted(SOLVERS)})")
     return "\n".join([
         f"* {title}",
         f'.include "{header_path}"',
@@ -107,6 +128,7 @@ def deck(title, header_path, board, control, netlist=None, top=None):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
+        *(SOLVERS[solver] if solver else []),
         control,
         ".endc",
         ".end",
@@ -117,9 +139,9 @@ def deck(title, header_path, board, control, netlist=None, top=None):
 def setting(vdd, tb, tf):
     """Control lines that put the board at a supply and a pair of codes without reloading the circuit.
 
-    `alter` changes the supplies and each trim pin's source in place, so the next analysis starts
-    from the last solution (about 1 s an operating point on the extracted core, against 4 s after
-    a `reset`, which reloads the deck) and a mismatch sample keeps its one draw by construction.
+    `alter` changes the supplies and each trim pin's source in place, so nothing is reloaded (a
+    `reset` reloads the deck) and a mismatch sample keeps its one draw by construction. (An
+    operating point that ngspice reaches by gmin stepping starts from zero all the same.)
     Temperature is changed with `option temp`, which also needs no reset.
     """
     lines = [f"alter vdd dc = {vdd}", f"alter vdd_rf dc = {vdd}"]
@@ -135,14 +157,31 @@ def icore_at(vdd, tb, tf, prefix, key):
     return [*setting(vdd, tb, tf), "op", "let icore = -i(vdd_rf)", record(prefix, key, "icore")]
 
 
-def board(tb=DEFAULT_TB, tf=DEFAULT_TF, source=None):
+def gate_resistance(netlist=None, top_text=None):
+    """M1's gate resistance element for a deck on NETLIST (signoff's by default), read from the top
+    level's parameters: rg_m1 (the whole drawn gate) on a capacitance-only or schematic netlist, and
+    rg_m1_poly (the fingers' poly alone) on an extraction with resistance, which carries the rest
+    itself. An extraction with resistance is told by its wire resistors between Magic's sub-nodes
+    (NET__SUFFIX)."""
+    top_text = top_text if top_text is not None else (ROOT / "cells" / "wisla.spice").read_text()
+    line = re.search(r"(?im)^\.subckt\s+wisla\s.*$", top_text)
+    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line[0])) if line else {}
+    if "rg_m1" not in params or "rg_m1_poly" not in params:
+        raise BenchError("the top level's .subckt wisla line has no rg_m1 and rg_m1_poly")
+    netlist = pathlib.Path(netlist or os.environ["SIGNOFF_NETLIST"])
+    resistive = re.search(r"(?m)^R\S*\s+(?:\S+__\S*\s+\S+|\S+\s+\S+__\S*)\s+\S+", netlist.read_text())
+    return spice_number(params["rg_m1_poly" if resistive else "rg_m1"])
+
+
+def board(tb=DEFAULT_TB, tf=DEFAULT_TF, source=None, rg=None):
     """The board around Xdut. Trim codes are the parameters tb and tf (alterparam-able); `setting`
     changes them in place.
 
     Port 1 is a source behind 50 ohm at rfin: by default dc 0 with an ac magnitude a1; `source`
     gives other lines that drive the node p1 instead (transient tones or an edge). Port 2 is
     50 ohm at rfout with an ac source of magnitude a2 behind it (0 unless a run drives port 2).
-    Both port resistors are noiseless: NF is referred to the 290 K source by formula.
+    Both port resistors are noiseless: NF is referred to the 290 K source by formula. M1's gate
+    resistance element is `rg` ohm, by default gate_resistance() of signoff's netlist.
     """
     bits = []
     for code, width in (("tb", 4), ("tf", 3)):
@@ -162,7 +201,7 @@ def board(tb=DEFAULT_TB, tf=DEFAULT_TF, source=None):
         "Rs1 p1 rfin 50 noisy=0",
         "Vs2 p2 0 dc 0 ac {a2}",
         "Rs2 p2 rfout 50 noisy=0",
-        "Xdut rfin rfout vdd_rf vdd 0 iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla",
+        f"Xdut rfin rfout vdd_rf vdd 0 iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla rg_m1={gate_resistance() if rg is None else rg:.6g}",
     ]
     return "\n".join(lines)
 
@@ -176,12 +215,86 @@ def run(deck_text, folder, name, timeout_s=900):
     values = pathlib.Path(folder) / f"{name}.values"
     values.unlink(missing_ok=True)
     log = ngspice.run(deck_text.replace(VALUES, str(values)), folder, name, timeout_s=timeout_s)
+    check_solver(deck_text, log, name)
     # ngspice's homotopies run in turn: dynamic gmin stepping, true gmin stepping, source stepping;
     # a solution that one of them reaches is the operating point. Only when all fail does ngspice
     # fall back on a transient from zero, whose end may be any state: that is an error here.
     if re.search(r"(?i)transient op|source stepping failed", log):
         raise BenchError(f"{name}: an operating point did not converge by itself (see {folder}/{name}.log)")
     return values.read_text() if values.exists() else ""
+
+
+def check_solver(deck_text, log, name):
+    """A deck that chose a solver (deck(..., solver=...)) must have run every analysis on it.
+
+    ngspice names the solver at the start of each analysis; a session whose option was not taken
+    (a .noise on KLU, say) fails here rather than giving quietly different figures.
+    """
+    chosen = [key for key, lines in SOLVERS.items() if all(line in deck_text.splitlines() for line in lines)]
+    if not chosen:
+        return
+    used = set(re.findall(r"(?m)^Using (.+?) as Direct Linear Solver\s*$", log))
+    if used != {SOLVER_NAMES[chosen[0]]}:
+        raise BenchError(f"{name}: the deck chose {SOLVER_NAMES[chosen[0]]}, but ngspice's log names "
+                         f"{sorted(used) or 'no solver'}")
+
+
+SESSIONS = 3   # ngspice sessions that one bench runs side by side (each single-threaded)
+
+
+def run_sessions(decks, folder, workers=SESSIONS, timeout_s=900):
+    """Run several decks ({name: deck text}) as separate ngspice sessions, at most `workers` at once.
+
+    Each is a `run` (same checks, its own NAME.sp, .log and .values in folder); returns {name: values
+    text}. Any session's failure is raised once all have stopped. Every session of a bench reads the
+    same header and board, so a mismatch sample draws the same devices from the same seed in each.
+    """
+    if not decks:
+        return {}
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(decks)))) as pool:
+        futures = {name: pool.submit(run, text, folder, name, timeout_s) for name, text in decks.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
+# Two operating points of one circuit, solved apart (another session, another solver), are the same
+# when every node voltage and branch current agrees to the convergence tolerances: the header's
+# reltol, ngspice's vntol (1 uV) and abstol (1 pA).
+OP_RELTOL, OP_VNTOL, OP_ABSTOL = 1e-4, 1e-6, 1e-12
+
+
+def check_same_op(path_a, path_b):
+    """Raise BenchError unless the operating points written (`write FILE all` after `op`) to two raw
+    files hold the same vectors and agree within OP_RELTOL and OP_VNTOL (voltages) or OP_ABSTOL
+    (currents). Returns the largest difference as a fraction of its tolerance."""
+    a, b = (_op_vectors(path) for path in (path_a, path_b))
+    if set(a) != set(b):
+        raise BenchError(f"{path_a} and {path_b} hold different vectors: "
+                         f"{sorted(set(a) ^ set(b))[:5]}")
+    worst, where = 0.0, None
+    for name in a:
+        floor = OP_VNTOL if name.startswith("v(") else OP_ABSTOL
+        ratio = abs(a[name] - b[name]) / (OP_RELTOL * max(abs(a[name]), abs(b[name])) + floor)
+        if math.isnan(ratio) or ratio > worst:
+            worst, where = ratio, name
+            if math.isnan(ratio):
+                break
+    if not worst <= 1.0:
+        raise BenchError(f"the operating points in {path_a} and {path_b} differ: {where} is "
+                         f"{a[where]!r} against {b[where]!r}")
+    return worst
+
+
+def _op_vectors(path):
+    """{name: value} of the one-point operating-point plot in a raw file."""
+    plots = rawfile.read_raw(path)
+    if len(plots) != 1 or plots[0].is_complex:
+        raise BenchError(f"{path} is not one real operating point")
+    values = {}
+    for name, vector in plots[0].vectors.items():
+        if len(vector) != 1:
+            raise BenchError(f"{path}: {name} has {len(vector)} points, not one operating point")
+        values[name] = float(vector[0])
+    return values
 
 
 VALUES = "@VALUES@"
@@ -207,20 +320,33 @@ def op_values(text, prefix):
 
 
 def trim_bias(corner):
-    """Production step 1: at 27 C and 1.2 V, Icore for tb = 0..15 at tf = 4; the nearest to target."""
-    lines = [line for code in range(16) for line in icore_at(trim.TRIM_VDD, code, DEFAULT_TF, "trim_icore", code)]
-    text = deck("bias trim at the production condition", corner.trim_header(), board(tf=DEFAULT_TF), "\n".join(lines))
-    currents = op_values(run(text, corner.dir, "trim_bias"), "trim_icore")
+    """Production step 1: at 27 C and 1.2 V, Icore for tb = 0..15 at tf = 4; the nearest to target.
+
+    The sixteen codes are shared among SESSIONS sessions (trim_bias_0, ...) that run side by side.
+    """
+    header, decks = corner.trim_header(), {}
+    for k in range(SESSIONS):
+        lines = [line for code in range(16)[k::SESSIONS]
+                 for line in icore_at(trim.TRIM_VDD, code, DEFAULT_TF, "trim_icore", code)]
+        decks[f"trim_bias_{k}"] = deck("bias trim at the production condition", header, board(tf=DEFAULT_TF),
+                                       "\n".join(lines), solver="klu")
+    currents = op_values("".join(run_sessions(decks, corner.dir).values()), "trim_icore")
     return trim.bias_code(currents, ICORE_TARGET), currents
 
 
 def trim_frequency(corner, tb):
-    """Production step 2: at that tb, S21 from 4.5 to 6.5 GHz for tf = 0..7; the peak nearest 5.5 GHz."""
-    lines = []
-    for code in range(8):
-        lines += [*setting(trim.TRIM_VDD, tb, code), "ac lin 201 4.5e9 6.5e9", f"write trim_tf{code}.raw v(rfout)"]
-    run(deck("frequency trim at the production condition", corner.trim_header(), board(tb=tb), "\n".join(lines)),
-        corner.dir, "trim_frequency")
+    """Production step 2: at that tb, S21 from 4.5 to 6.5 GHz for tf = 0..7; the peak nearest 5.5 GHz.
+
+    The eight codes are shared among SESSIONS sessions (trim_frequency_0, ...) that run side by side.
+    """
+    header, decks = corner.trim_header(), {}
+    for k in range(SESSIONS):
+        lines = []
+        for code in range(8)[k::SESSIONS]:
+            lines += [*setting(trim.TRIM_VDD, tb, code), "ac lin 201 4.5e9 6.5e9", f"write trim_tf{code}.raw v(rfout)"]
+        decks[f"trim_frequency_{k}"] = deck("frequency trim at the production condition", header, board(tb=tb),
+                                            "\n".join(lines), solver="klu")
+    run_sessions(decks, corner.dir)
     peaks = {}
     for code in range(8):
         f, s21 = s21_of(corner.dir / f"trim_tf{code}.raw")

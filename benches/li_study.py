@@ -56,7 +56,7 @@ sys.path.insert(0, str(BENCHES))
 import numpy as np  # noqa: E402
 
 from fixture import deck as fixture_deck  # noqa: E402
-from fixture import (F0, ICORE_TARGET, ROOT, BenchError, board, ind_q10_r, op_values, record, run,  # noqa: E402
+from fixture import (F0, ICORE_TARGET, ROOT, BenchError, board, gate_resistance, ind_q10_r, op_values, record, run,  # noqa: E402
                      s21_of, spice_number)
 from wisla import noise, peak, rawfile, sparams, trim  # noqa: E402
 
@@ -243,7 +243,8 @@ class Setup:
 
 def deck(title, header_path, snapshot, copy_path, lg, ls, tb, tf, control):
     """A deck: the corner header, the cells' snapshot, the study's copy of wisla, the board."""
-    board_text = "\n".join([f".param study_lg={lg:.6g} study_ls={ls:.6g} azd1=0 azs2=0", board(tb=tb, tf=tf)])
+    rg = gate_resistance(snapshot / "core.spice", pathlib.Path(copy_path).read_text())
+    board_text = "\n".join([f".param study_lg={lg:.6g} study_ls={ls:.6g} azd1=0 azs2=0", board(tb=tb, tf=tf, rg=rg)])
     return fixture_deck(title, header_path, board_text, control, netlist=snapshot / "core.spice",
                         top=[copy_path, snapshot / "ind_q10.spice"])
 
@@ -417,7 +418,7 @@ def measure(setup, copy, lg, ls, li, tf):
     s = sparams.from_two_runs(f, v(fwd, "v(rfin)"), v(fwd, "v(rfout)"), v(rev, "v(rfin)"), v(rev, "v(rfout)"))
     sparams.check_direction(f, s, F0)
     k, delta = sparams.rollett(s)
-    rg = spice_number(re.search(r"(?im)^RgM1\s+\S+\s+\S+\s+(\S+)", copy.read_text())[1])
+    rg = gate_resistance(setup.snapshot / "core.spice", copy.read_text())
     i_core = (v(fwd, "v(xdut.rgm1)") - v(fwd, "v(xdut.rfg)")) / rg
     z_li = 2j * np.pi * f * li + ind_q10_r(li)
     i_li = (v(fwd, "v(xdut.d1)") - v(fwd, "v(xdut.s2)")) / z_li

@@ -28,7 +28,7 @@ import os
 
 import numpy as np
 
-from fixture import BenchError, F0, board, deck, main, op_values, record, run, setting, top_value, trim_codes
+from fixture import BenchError, F0, board, deck, gate_resistance, main, op_values, record, run, setting, top_value, trim_codes
 from wisla import blocks, model, noise, rawfile
 
 RM = 1.0   # ohm, noiseless: the sense resistor at a port whose short-circuit noise is read
@@ -206,7 +206,7 @@ def parameters_at(corner, netlist_text, tb, tf):
     parameters = {
         "corner": corner.name, "temp_c": corner.temp, "vdd": corner.vdd, "tb": tb, "tf": tf, "f_hz": F0,
         "lg_h": top_value("XLg", "l"), "ls_h": top_value("XLs", "l"), "li_h": top_value("XLi", "l"),
-        "ld_h": top_value("XLd", "l"), "rg_ohm": top_value("RgM1", "value"),
+        "ld_h": top_value("XLd", "l"), "rg_ohm": gate_resistance(corner.netlist),
         "blocks": {
             "m1": {**measured["m1"], "s_id": measured["m1"]["s_sc"]},
             "m2": {**measured["m2"], "s_id": measured["m2"]["s_sc"]},

@@ -24,13 +24,17 @@ Files in the run folder ($SIGNOFF_DIR) for the datasheet (make touchstone, make 
   nf_<corner>.csv     NF from 4.5 to 6.5 GHz in 100 MHz steps, trimmed codes (frequency_hz, nf_db)
 Each names in its comment lines the bench, the corner, the codes, the netlist (extracted core or
 schematic, read from signoff's netlist) and the MOS form.
+
+The ngspice sessions (decks and logs in the run folder) run side by side, at most fixture.SESSIONS at
+once: trim_bias_<k> and trim_frequency_<k> (the codes shared among them), rf_figures_ac<k> (the .ac
+runs, KLU) and rf_figures_noise (the .noise runs, Sparse).
 """
 import pathlib
 
 import numpy as np
 
-from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, board, deck, ind_q10_r, main, run, s21_of, setting,
-                     top_value, trim_codes)
+from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, SESSIONS, board, check_same_op, deck, ind_q10_r, main,
+                     gate_resistance, run_sessions, s21_of, setting, top_value, trim_codes)
 from wisla import noise, peak, rawfile, sparams, trim
 
 WIDE = "ac lin 401 0.1e9 20.1e9"      # 50 MHz steps: 5.15, 5.25, 5.5, 5.75, 5.85 GHz are points
@@ -62,19 +66,40 @@ def write_nf_csv(path, f, nf, comment_lines):
 
 
 def measure(corner, pairs, noisy):
-    """One session at the corner: both .ac runs for every pair; band sweep and .noise for the noisy ones.
+    """Both .ac runs for every pair, band sweep and .noise for the noisy ones, in sessions side by side.
 
-    `noisy` maps a pair's index to its .noise sweep.
+    `noisy` maps a pair's index to its .noise sweep. The .ac runs go on KLU, the pairs shared among
+    SESSIONS sessions (rf_figures_ac0, ...); the .noise runs on Sparse in a session of their own
+    (rf_figures_noise). Each noisy pair's operating point is written by both (op_ac<i>.raw and
+    op_noise<i>.raw) and must agree (check_same_op), so that NF and S belong to one bias.
     """
+    decks = {}
+    for k in range(SESSIONS):
+        lines = []
+        for i in range(len(pairs))[k::SESSIONS]:
+            tb, tf = pairs[i]
+            lines += setting(corner.vdd, tb, tf)
+            if i in noisy:
+                lines += ["op", f"write op_ac{i}.raw all"]
+            lines += ["alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0", WIDE,
+                      f"write fwd{i}.raw v(rfin) v(rfout) v(xdut.d1) v(xdut.s2) v(xdut.rgm1) v(xdut.rfg)",
+                      "alter @vs1[acmag] = 0", "alter @vs2[acmag] = 1", WIDE, f"write rev{i}.raw v(rfin) v(rfout)"]
+            if i in noisy:
+                lines += ["alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0", BAND, f"write band{i}.raw v(rfout)"]
+        if lines:
+            decks[f"rf_figures_ac{k}"] = deck("rf figures at the corner, .ac", corner.header_path, board(),
+                                              "\n".join(lines), solver="klu")
     lines = []
-    for i, (tb, tf) in enumerate(pairs):
+    for i, sweep in noisy.items():
+        tb, tf = pairs[i]
         lines += [*setting(corner.vdd, tb, tf), "alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0",
-                  WIDE, f"write fwd{i}.raw v(rfin) v(rfout) v(xdut.d1) v(xdut.s2) v(xdut.rgm1) v(xdut.rfg)",
-                  "alter @vs1[acmag] = 0", "alter @vs2[acmag] = 1", WIDE, f"write rev{i}.raw v(rfin) v(rfout)"]
-        if i in noisy:
-            lines += ["alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0", BAND, f"write band{i}.raw v(rfout)",
-                      noisy[i], "setplot previous", f"write noise{i}.raw inoise_spectrum"]
-    run(deck("rf figures at the corner", corner.header_path, board(), "\n".join(lines)), corner.dir, "rf_figures")
+                  "op", f"write op_noise{i}.raw all",
+                  sweep, "setplot previous", f"write noise{i}.raw inoise_spectrum"]
+    decks["rf_figures_noise"] = deck("rf figures at the corner, .noise", corner.header_path, board(),
+                                     "\n".join(lines), solver="sparse")
+    run_sessions(decks, corner.dir)
+    for i in noisy:
+        check_same_op(corner.dir / f"op_ac{i}.raw", corner.dir / f"op_noise{i}.raw")
 
 
 def body(corner):
@@ -83,7 +108,7 @@ def body(corner):
     measure(corner, pairs, noisy={0: NOISE_WIDE, 1: NOISE})
     netlist = netlist_kind(corner.netlist)
 
-    li, rg = top_value("XLi", "l"), top_value("RgM1", "value")
+    li, rg = top_value("XLi", "l"), gate_resistance(corner.netlist)
     k_all, delta_all, rez_all, result = [], [], [], {}
     for i, pair in enumerate(pairs):
         fwd, rev = rawfile.read_raw(corner.dir / f"fwd{i}.raw"), rawfile.read_raw(corner.dir / f"rev{i}.raw")

@@ -7,9 +7,9 @@
 * Mid-scale is 34.5 units (between codes 7 and 8); code 0 is 0.783x and code 15 is 1.217x of
 * it, steps of 1/34.5 = 2.9 %. The span is wider than +-20 % because the core current follows
 * the DAC a little less than 1:1 (codes bench: +-20.5 % to +-21.2 % on the core current over
-* the four corners, schematic). A PMOS mirror copies I_dac about 8x into a cascoded replica
-* of the LNA input pair (M1 under M2) at 1:5 and 5/3 x into the diode that sets vbsf.
-*   vb1  : gate voltage of M1 (through the core's Rb), from the replica; about 600 uA in the
+* the four corners, schematic). A PMOS mirror copies I_dac 23/3 x into a cascoded replica of the
+* LNA input pair (M1 under M2) at 1:5 in size and 5/3 x into the diode that sets vbsf.
+*   vb1  : gate voltage of M1 (through the core's Rb), from the replica; about 575 uA in the
 *          replica, so 3.0 mA in M1.
 *   vbsf : gate of the source follower's tail (80u/0.26u ng=16); 5.0 mA nominal.
 *   vcas : gate of the cascode M2, from a level-shifted shunt on a resistor feed (see below).
@@ -116,7 +116,7 @@ XCD1 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2  ; DAC cascode: 3 units for 34
 XCD2 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 *
-* ---- PMOS mirror: diode 3 units, replica 24 units (8x), vbsf 5 units (5/3 x) ----
+* ---- PMOS mirror: diode 3 units, replica 23 units (23/3 x), vbsf 5 units (5/3 x) ----
 * 40u/4u in 5 um fingers: weak-to-moderate inversion, so the replica branch (Vsd = vdd - vb1,
 * 0.36 V at slow_cold) stays saturated. L = 4 um for output resistance: the replica branch's
 * Vsd moves from 0.51 V at the trim condition (27 C, 1.2 V) to 0.36 V at -40 C and 1.08 V
@@ -125,7 +125,7 @@ XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 XPD1 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8  ; diode units 38.4 um against the outputs' 40: puts 3.0 mA near mid-scale at typical
 XPD2 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8
 XPD3 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8
-XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed: 24 units of 25 uA, 600 uA at mid-scale
+XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed: 23 units of 25 uA, 575 uA at mid-scale (see the replica below)
 XPR2 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR3 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR4 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
@@ -148,14 +148,25 @@ XPR20 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR21 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR22 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR23 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR24 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS1 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; vbsf feed: 5 units of 25 uA, 125 uA at mid-scale
 XPS2 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS3 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS4 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 *
-* ---- replica of the core, 1:5: M2 copy over Li's DC drop over M1 copy ----
+* ---- replica of the core, 1:5 in size: M2 copy over Li's DC drop over M1 copy ----
+* The copies stand in the bias row beside XRLI and XRLS (layout/wisla_core.py). On the core
+* extracted with resistance their own wiring adds about 10 ohm on each of s1r, d1r and s2r, and
+* the replica's return to the vss pin through the core's ground about 6 ohm, on top of XRLS and
+* XRLI: the replica's source sees about 26 ohm against the 5 x (2.42 + 0.41) = 14 ohm that would
+* copy M1's (Ls of 0.7 nH and the s1 route), so at 600 uA it set 15% too much core current
+* (core_dc, typical, untrimmed +14.8%). The capacitance-only extraction, which the long transients
+* and the mismatch runs simulate, has none of that wiring: there 24 units put the trim at tb = 8.
+* The feed is 23 units (575 uA), between the two: untrimmed +8.8% at typical on the extraction with
+* resistance (core_dc) and -6.5% at slow_cold on the capacitance-only one (dc bench), its trim at
+* tb = 10; 21 units centred the first (-0.6%) but put the second's trim at 12 to 15. A replica whose
+* wiring matched the core's would need its resistors beside the copies in the front row, where the
+* core has no room.
 * Diode connection from the top of the replica cascode: vb1 = Vgs(M1 copy). The copy of M2
 * has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, and it stays
 * saturated only because vcas is held below vb1 + Vt (see vcas below): then M1's copy sees
@@ -166,13 +177,13 @@ XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XRLI s2r d1r vss rppd w=11.5u l=0.5u  ; 17.4 ohm, 5 x Li's 3.46 ohm DC (1 nH at Q 10): the core's 10 mV drop at 1:5 current
+XRLI s2r d1r vss rppd w=11.5u l=0.5u  ; 17.4 ohm, 5 x Li's 3.46 ohm DC (1 nH at Q 10); with its wiring about 36 ohm, see above
 XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R3 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R4 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R5 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
-XRLS s1r vss vss rppd w=19u l=0.5u  ; 10.5 ohm, 5 x Ls's 2.07 ohm (0.6 nH at Q 10): the replica sees Ls's 6 mV DC drop
+XRLS s1r vss vss rppd w=19u l=0.5u  ; 10.5 ohm, 5 x the 2.07 ohm of a 0.6 nH Ls at Q 10; with its wiring, see above
 XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 2 pF: with the replica's 1/gm (about 100 ohm) a pole near 800 MHz; Rb (46 kohm) and g1 filter further
 *
 * ---- vbsf: diode of the tail's length, RC-filtered ----

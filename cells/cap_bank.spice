@@ -1,7 +1,7 @@
 * cap_bank: 3-bit binary trim of the drain tank at dl (tf0 the LSB, 1:2:4 units).
 * Code k = 4*tf2 + 2*tf1 + tf0 adds k units of capacitance from dl to vss, so the tank
-* frequency falls with rising code; with Ld = 1.2 nH the S21 peak of the whole extracted circuit
-* moves about 85 MHz a code at typical, and typical trims to code 3 or 4.
+* frequency falls with rising code; with Ld = 1.26 nH the S21 peak of the whole circuit, on the core
+* extracted with resistance, moves about 70 MHz a code at typical, and typical trims to code 2 or 3.
 *
 * One unit is a MIM cap Cu from dl to a switch drain and an NMOS switch from that drain to
 * vss. Bit k repeats the unit 2^k times (no m=, so every unit keeps its own mismatch draw and
@@ -13,14 +13,14 @@
 *
 * Sizing (IHP SG13G2; sg13_lv_nmos at l=0.13u, 2.5 um fingers: 10 um of width gives Ron
 * about 65 ohm at typical and 90 ohm at slow_hot, Cd off about 5.7 fF with Vds=vdd):
-* - Cu = 4.8 x 4.8 um cap_cmim, about 35 fF, the largest unit that keeps the TopMetal1 plates
-*   over the drawn switch row 1.64 um apart (5.0 um broke TM1.b). On the extracted core the
-*   tank's reach is about +6 / -5% about its middle codes (codes bench); the S21 peak's, about
-*   600 MHz over the eight codes, enough for the MIM's +-10% corner and the MOS corners.
+* - Cu = 4.2 x 4.2 um cap_cmim, 27.1 fF at typical (the kit's card: 1.5 fF/um^2 and 0.04 fF/um
+*   of edge). 4.8 um units (35 fF) gave the trim a code to spare at each end but took the tank's
+*   reach at code 0 to +7.6 to +8.5%, past the bank_high row's 6.5% (design notes, failure 12);
+*   5.0 um also broke TM1.b over the switch row.
 * - W = 22 um (ng=8, 2.75 um fingers) a unit: Ron about 41 ohm at slow_hot against the
-*   unit's 910 ohm reactance at 5.5 GHz, an on-branch Q near 22; the bank then stays above
-*   2.2 kohm parallel at dl at every code and corner. Effective off Cd about 9 fF
-*   (Cd/Cu near 0.28, gate floating): off residue about 7 fF a unit.
+*   unit's 1070 ohm reactance at 5.5 GHz, an on-branch Q near 26 (hand figures); seven units
+*   on then load dl with about 4 kohm in parallel. Effective off Cd about 9 fF (Cd/Cu near
+*   0.33, gate floating): off residue about 7 fF a unit.
 * - Pull-up 200 kohm a bit, drawn as four rhigh 0.5 x 17 um segments in series: one long
 *   resistor would put half its substrate capacitance (about 3 fF) on the drain, which
 *   does not scale 1:2:4 and spoils the binary steps; segments leave about 1 fF there.
@@ -28,13 +28,13 @@
 *   it is above 20 kohm parallel; its noise at dl is 0.2% of the tank's at 5.5 GHz.
 * - Gate feed 20 kohm (rhigh 0.5 x 6.8 um) a bit: far above the gate's reactance at
 *   5.5 GHz, so the gate floats at RF; charging time about 3 ns, irrelevant for static trim.
-* - Cfix = 14.1 x 14.1 um, about 300 fF: fixed MIM from dl to vss that sets the centre,
-*   re-centred on the extracted core with Ld = 1.2 nH (design notes, failure 12) so that the
-*   trim picks codes 2 to 5 at the four corners.
+* - Cfix = 12.5 x 12.5 um, 236 fF at typical: fixed MIM from dl to vss that sets the centre,
+*   re-centred on the core extracted with resistance with Ld = 1.26 nH (design notes, failure 26;
+*   15 um before, when the tank's wiring was lighter).
 * MIM orientation: the bottom plate (MINUS) of each unit is at dl, where its parasitic to
 * substrate is a fixed capacitance, not at the switch drain, where it would add to the off
 * residue; the fixed cap has its bottom plate at vss.
-* MIM total about 360 um^2 (units 161, fixed 199).
+* MIM total about 280 um^2 (units 123, fixed 156).
 
 .subckt cap_bank dl tf0 tf1 tf2 vdd vss
 
@@ -75,6 +75,6 @@ XRd2d p2c vdd vss rhigh w=0.5u l=17u
 XRg2  tf2 g2 vss rhigh w=0.5u l=6.8u
 
 * ---- fixed centring cap (see above) ----
-XCfix dl vss cap_cmim w=15u l=15u
+XCfix dl vss cap_cmim w=12.5u l=12.5u
 
 .ends cap_bank

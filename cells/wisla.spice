@@ -4,29 +4,32 @@
 * are the integrator's and are not modelled here.
 * Includes neither wisla_core nor ind_q10: a deck includes the core's netlist first, then this.
 * Ports: rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
-.subckt wisla rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
-* Lg: series gate inductor; with Ls it resonates the input capacitance at 5.5 GHz. 3.85 nH and Ls
-* 0.6 nH were centred on the extracted core (design notes, failure 12): S11 at most -13 dB from
-* 5.25 to 5.75 GHz at the four corners in a sweep of both.
-XLg rfin rgm1 ind_q10 l=3.85n
+.subckt wisla rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 rg_m1=0.83 rg_m1_poly=0.31
+* Lg: series gate inductor; with Ls it resonates the input capacitance at 5.5 GHz. 3.3 nH and Ls
+* 0.7 nH were centred on the core extracted with resistance (design notes, failure 26): a scratch
+* sweep of both at typical, then the five corners; worst S11 -11.6 to -12.0 dB from 5.25 to 5.75 GHz.
+XLg rfin rgm1 ind_q10 l=3.3n
 * RgM1: M1's gate resistance, explicit because every NF and S figure uses the MOS form rfmode=0
-* (no gate resistance in the device) and the extraction is capacitance only. From the drawn gate
-* (layout/wisla_core.py): 25 fingers of 4 um x 0.13 um contacted at both ends, 3 ohm/sq (the kit
-* card's rshg), 3*4/(12*0.13)/25 = 0.31 ohm; 50 poly contacts of 15 ohm (the kit's extraction
-* rules) in parallel, 0.30 ohm; two Metal1 gate bars 0.26 x 13.1 um fed from the device's left and
-* tapped evenly by the fingers, 0.11 ohm/sq, (5.5 ohm)/3 each, 0.92 ohm for the pair; 12 Via1 cuts
-* of 9 ohm in parallel, 0.75 ohm; the Metal2 strap and joins about 0.2 ohm. Sum 2.5 ohm.
-RgM1 rgm1 rfg 2.5
+* (no gate resistance in the device). From the drawn gate (layout/wisla_core.py): 25 fingers of
+* 4 x 0.13 um contacted at both ends, 3 ohm/sq (the kit card's rshg), 3*4/(12*0.13)/25 = 0.31 ohm
+* (rg_m1_poly), which no extraction sees: Magic's devices end at the gate's edge and its rules give
+* poly no resistance. The rest of the path from Cin's plate to the fingers (two gate columns with via
+* arrays, 0.64 um Metal1 bars on both finger ends, 100 poly contacts) reads 0.52 ohm on the
+* extraction with resistance (the routes bench, route g1). So a deck on the capacitance-only
+* extraction sets rg_m1 = 0.83 ohm (the default), and one on the extraction with resistance, which
+* carries those 0.52 ohm itself, sets rg_m1 = rg_m1_poly (benches/fixture.py, gate_resistance).
+RgM1 rgm1 rfg {rg_m1}
 * Ls: source degeneration; wT*Ls with the Miller share sets the real part of the input to 50 ohm.
-XLs s1 vss ind_q10 l=0.6n
+XLs s1 vss ind_q10 l=0.7n
 * Li: the interstage inductor from M1's drain to the cascode's source (the design's technique).
 * 1.0 nH keeps |Z_d1| near 55 ohm in band (limit 80 ohm) and Re(Zin) positive to 20 GHz. It does
 * not resonate the cascode node at the band (about 98 fF, 8.5 nH would): the Li study and its
 * three attempts are in the design notes.
 XLi d1 s2 ind_q10 l=1.0n
-* Ld: the drain load, resonated by the drain capacitance and the bank at 5.5 GHz. 1.2 nH rather
-* than 1.0 so that the bank is a larger share of the tank's capacitance (its reach on the S21
-* peak from 420 to 600 MHz on the extracted core).
-XLd dl vdd_rf ind_q10 l=1.2n
+* Ld: the drain load, resonated by the drain capacitance and the bank at 5.5 GHz. 1.26 nH puts the
+* trimmed bank code at 1 with worst-case passives and 5 with best-case ones on the core extracted
+* with resistance (a scratch sweep), and at 2 and 6 on the capacitance-only extraction (rf bench),
+* whose tank sits about a code higher: no code to spare at the ends (design notes, failure 26).
+XLd dl vdd_rf ind_q10 l=1.26n
 Xcore rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla_core
 .ends wisla

@@ -14,10 +14,11 @@ Xstage g1 s1 d1 s2 dl vcas vss lna_stage
 Xbias iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd vss bias_dac
 Xbank dl tf0 tf1 tf2 vdd vss cap_bank
 Xbuf dl rfout vbsf vdd vss sf_buffer
-* Rsh: rppd, 4 x 3.5 um, about 250 ohm, across the load inductor: with Ld's own loss (415 ohm
-* parallel at 1.2 nH) the tank's parallel resistance is near 155 ohm, so a +-10% resistor corner
-* moves it only +-6%; S21 14.3 dB at typical on the extracted core (rf bench).
-XRsh dl vdd_rf vss rppd w=4u l=3.5u
+* Rsh: rppd, 4 x 5 um, about 350 ohm, across the load inductor: with Ld's own loss (435 ohm
+* parallel at 1.26 nH) the tank's parallel resistance is near 190 ohm. 250 ohm (4 x 3.5 um) left
+* S21 at 12.4 dB at typical on the core extracted with resistance, about 11 dB at the kept
+* crossing; 350 ohm gives 14.1 dB at typical and 12.1 dB there (design notes, failure 26).
+XRsh dl vdd_rf vss rppd w=4u l=5u
 * Local supply decoupling: 3.8 pF on vdd_rf (the tank's AC ground), 2.0 pF on vdd.
 XCdrf vdd_rf vss cap_cmim w=50u l=50u
 XCdd vdd vss cap_cmim w=36.3u l=36.3u

@@ -4,7 +4,9 @@ Wisla: design review table
 One row per finding of the reviews of this design: the review of the plan (R1 to R10), the
 second review of the first cut (S1), the review of the first cut with its runs (T1 to T7), and
 two readings of the bias change by a fresh reader who had only the specification and the change
-(B1 to B10 on the first version of the new vcas, K1 to K9 on the second). Each row gives the
+(B1 to B10 on the first version of the new vcas, K1 to K9 on the second), the review of the drawn
+core (U1 to U6), and a fresh reader's review of the change that judges the RF rows on the extraction
+with resistance (V1 to V8). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its figure. "Extracted" figures are from the sign-off benches on the drawn core's
 capacitance extraction (``signoff run signoff/wisla.toml``, the run named in the README's results
@@ -26,14 +28,14 @@ Review of the plan
      - Li resonating a 150 fF node gives Z_d1 of 120 to 160 ohm plus j100 to j340 ohm; Cgd1's
        Miller share doubles C_in, g1 gets -3 to -17 mS: S11 above 0 dB, K below 1.
      - serious
-     - Li = 1.0 nH, |Z_d1| at most 80 ohm in band, Re(Zin) positive to 20 GHz at five code pairs,
+     - Li = 1.0 nH, \|Z_d1\| at most 80 ohm in band, Re(Zin) positive to 20 GHz at five code pairs,
        kick bench for poles K cannot see.
      - rf bench rows zd1, rezin, rollett_k, rollett_delta; kick bench row kick_ring; the Li study
-       (make li-study, design notes). Extracted: see the README's table (|Z_d1|, Re(Zin), K).
+       (make li-study, design notes). Extracted: see the README's table (\|Z_d1\|, Re(Zin), K).
    * - R2 M1's drain swing and Li's DC drop set IIP3
-     - |Z_d1| near 195 ohm and 0.3 V of Vds put M1 in triode near -30 dBm: IIP3 about -20 dBm.
+     - \|Z_d1\| near 195 ohm and 0.3 V of Vds put M1 in triode near -30 dBm: IIP3 about -20 dBm.
      - serious
-     - |Z_d1| bound of R1; M1's Vds budget with Li's drop (row m1_headroom at least 0.3 V).
+     - \|Z_d1\| bound of R1; M1's Vds budget with Li's drop (row m1_headroom at least 0.3 V).
      - iip3 bench at typical; dc bench's m1_vds_v at every corner (row m1_headroom).
    * - R3 The gain numbers overshoot and cost IIP3
      - 2 x 65 mS x 104 ohm x 0.63 gives 18.6 dB; fast_cold 21 to 22 dB; IIP3 -11.3 to -12.4 dBm.
@@ -142,7 +144,7 @@ Review of the first cut
      - rf bench at every corner and the kept crossing, row s21: at least 12.6 dB (ss_bcs_hot,
        extracted); IIP3 -8.0 dBm at typical.
    * - T4 Li does not resonate the cascode node at the band
-     - 1.0 nH resonates the node near 16 GHz; resonant values cost gain, NF and the |Z_d1| bound.
+     - 1.0 nH resonates the node near 16 GHz; resonant values cost gain, NF and the \|Z_d1\| bound.
      - serious
      - The Li study decides: no Li that resonates the node at the band meets the rows; three
        attempts (wider cascode, another current, another M1) recorded; Li = 1.0 nH kept; the
@@ -231,7 +233,7 @@ Review of the bias change, first version (vcas from a stack)
      - Read against the cell.
 
 Review of the bias change, second version (vcas from a level-shifted shunt)
---------------------------------------------------------------------------
+---------------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +297,152 @@ Review of the bias change, second version (vcas from a level-shifted shunt)
      - remark
      - None.
      - dc and noise_shares benches.
+
+Review of the drawn core (U1 to U6)
+-----------------------------------
+
+The review of the core drawn and extracted with capacitance only, with the same layout extracted
+with resistance as well. Figures marked "R and C" are from the core extracted with resistance,
+"C only" from the capacitance-only extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - U1 The RF routes are resistive
+     - Every RF pin reached its track through a 0.7 x 0.2 um stack (about 11 ohm); M1's gate
+       reached Cin through one Via2 cut and a 40 um Metal4 trunk (34 ohm on the routes bench);
+       vcas 51 ohm, the buffer 20 ohm, each bank unit's tap 11 ohm. The rf bench on that layout,
+       R and C, typical: NF 7.43 dB, S21 -0.98 dB, peak 344 MHz off, tf = 0.
+     - serious
+     - The RF routes redrawn on upper metal with via arrays on every strip, Cin over M1, CC over
+       M2, Cout over the buffer, each route with a budget (architecture, routing); the routes
+       measured on the extraction with resistance. Open in part: the routes over their budgets
+       stand in signoff/pending with their figures (tank 0.24 to 1.9 ohm against 0.2, vss 0.4 to
+       1.0 ohm against 0.1, s1 0.41 against 0.3, g1 0.52 against 0.5, Msf's drain supply 24 ohm,
+       the bank's switch-side plates 5 to 20 ohm).
+     - The routes bench and its route rows (signoff/wisla_core.toml); the rf bench on the R-and-C
+       extraction (signoff/wisla_rc.toml) at the five corners; design notes 24 and "The routes".
+   * - U2 The pins' resistance moves the bias
+     - s1's 12 ohm took the untrimmed core current to -23.5%; on the first redrawn layout the
+       replica's own wiring (37 ohm on its source) took it to +27% (core_dc, R and C, typical).
+     - serious
+     - s1 now 0.41 ohm; the replica's copies moved beside their resistors (wiring about 10 ohm a
+       net) and its feed set to 21 units so that its lower density offsets the excess drop that
+       remains: untrimmed -0.6% at typical.
+     - core_dc on the R-and-C extraction (row icore_untrimmed at four corners); the dc bench's
+       trim rows; design note 27.
+   * - U3 The sign-off cannot see the routes
+     - Every bench and the model's blocks used the capacitance-only netlist, so every "extracted"
+       figure carried none of the routes' resistance.
+     - serious
+     - signoff/wisla_rc.toml judges NF, S21, S11, the peak, K, \|delta\|, \|Z_d1\|, Re(Zin) and
+       the trim codes on the R-and-C extraction at the five corners; signoff/wisla_core.toml is
+       extracted with resistance; every figure in the README and the datasheet names its
+       extraction. The model's agreement stays judged on the C-only extraction (pending,
+       model_on_rc), and the extraction's wire figures are typical at every corner (pending,
+       tool row wire_resistance_corners).
+     - signoff run signoff/wisla_rc.toml; the results tables' source column.
+   * - U4 The technique is within reach
+     - A trial with M2 of 600 um and Li of 2.0 nH resonates the cascode node at 5.5 GHz with NF
+       2.33 / 2.70 dB, S21 13.9 / 13.5 dB, \|Z_d1\| 75 ohm (schematic with the extraction's
+       capacitances, typical / slow_hot).
+     - serious
+     - Open: this round keeps M2 at 120 um and Li at 1 nH; the layout draws M2 from its size so
+       that a wider M2 redraws with its routes. The next step widens M2 and re-centres.
+     - signoff/pending, interstage_at_band.
+   * - U5 The bank reaches -3.7 to -4.2%, not -5%
+     - bank_low accepts -3.5%; 1:2:4 steps with the default code 4 cannot fit +-5% inside the
+       6.5% guard.
+     - lesser
+     - Open: the next step re-sizes the bank with the new tank (default code 3, steps near 3.1%
+       of the tank's capacitance) and tightens the rows to 5% each way.
+     - codes bench (rows bank_high, bank_low).
+   * - U6 Stale comments in cap_bank
+     - The header gave a 4.8 um unit of 35 fF, Cfix 14.1 um and 300 fF, and an old MIM area,
+       against a netlist of 4.2 and 15 um.
+     - lesser
+     - The header gives the units' 4.2 um and 27.1 fF and Cfix's 12.5 um and 236 fF (the kit's
+       card), with the runs that set them.
+     - Read against cells/cap_bank.spice.
+
+Review of the change: the RF rows on the extraction with resistance (V1 to V8)
+-------------------------------------------------------------------------------
+
+One fresh reader, given only the specification and the change (the second configuration on the
+extraction with resistance, the core's configuration and its route rows, the rf bench's solvers
+and sessions, M1's gate element, the replica's copy of s1), read the files that the change names
+and ran one script against the route measure; no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - V1 M1's gate resistance counted twice
+     - RgM1 of 2.5 ohm (contacts, bars, vias, straps and the fingers' poly) in series with an
+       extraction that already carries all but the poly: about 2.2 ohm too much on every RF row of
+       the R-and-C configuration.
+     - serious
+     - The top level's gate element is a parameter: 0.83 ohm on the C-only extraction (the
+       drawn gate's 0.52 ohm route plus the fingers' 0.31 ohm), the fingers' 0.31 ohm alone on
+       the R-and-C one (benches/fixture.py, gate_resistance); the rf bench prints it.
+     - tests/test_gate_resistance.py; rf.rg_m1_ohm in both configurations.
+   * - V2 The route measure read the nearest finger
+     - With all fingers tied into one node, a pin at one end of a 25-finger spine read 0.059 ohm
+       against 0.44 ohm with each finger drawing its share, and a finger on the pin's node read
+       the route as 0 ohm.
+     - serious
+     - Each finger draws an equal share of the current; the route is the power it dissipates over
+       the square of the current (wisla.routes). The redrawn core's routes changed by at most a
+       few percent (its strips are joined by busses).
+     - tests/test_routes.py: the 25-finger spine (0.4424 ohm) and a finger on the pin's node.
+   * - V3 The model is judged against the C-only transistors
+     - model_nf compares the model (parameters from C-only blocks) with the C-only NF; on the old
+       layout it would have passed while the R-and-C NF was 5 dB worse.
+     - serious
+     - Open: the model's NF beside the R-and-C transistors' is recorded at typical in the design
+       notes; the model on the R-and-C extraction (blocks cut from a netlist with sub-nodes) is
+       listed in signoff/pending (model_on_rc).
+     - Design notes, the model against the transistors.
+   * - V4 Wire resistance at typical at every corner
+     - The extraction writes Magic's typical figures (9 ohm a cut) with no temperature
+       coefficient; the kit's high table has 20 ohm a cut.
+     - lesser
+     - None in the project: signoff's extraction; a 'tool:' row in signoff/pending
+       (wire_resistance_corners), the routes bench at typical standing in.
+     - signoff/pending.
+   * - V5 Routes missing from the budgets
+     - Msf's drains to the vdd pin and the bank's switches to their units were not measured.
+     - lesser
+     - Routes buf_vdd and bank_sw0 to bank_sw2 added: 24 ohm and 5 to 20 ohm, over their 1 ohm
+       budgets, listed in signoff/pending.
+     - The routes bench's rows.
+   * - V6 The replica copies a drop M1 does not have
+     - The replica returns through the core's ground (about 6 ohm to the vss pin), where M1's
+       source current leaves by s1 and Ls; XRLS copied Ls alone.
+     - lesser
+     - The replica's feed is set on the R-and-C extraction so that the untrimmed current sits
+       within 1% of target at typical; the trim takes the rest. A replica whose source is tied at
+       the s1 pin is not built (the replica's resistors would need the front row).
+     - core_dc (row icore_untrimmed); design note 27.
+   * - V7 The route tests accepted the flawed measure
+     - The known case fixed the tied-finger answer; the swapped-order test was symmetric.
+     - lesser
+     - The cases of V2; the known case's answers for equal shares (2.0, 0.5, 3.75 ohm).
+     - tests/test_routes.py.
+   * - V8 Other rows stay on the C-only extraction
+     - m1_headroom, the mismatch rows, rb_noise and the transients never see the routes' drops.
+     - remark
+     - None: with the routes as drawn the RF devices' DC drops are about 1 mV (3 mA in 0.41 ohm
+       on s1); Msf's drain supply (24 ohm, 0.12 V) is listed with its route.
+     - Design notes, the routes.

@@ -20,7 +20,7 @@ width = int(sys.argv[3]) if len(sys.argv) > 3 else 1000
 SHOWN = [((31, 0), 0x8fbc8f, 9, "NWell"), ((1, 0), 0x2e8b57, 2, "Activ"), ((5, 0), 0xd04040, 2, "GatPoly"),
          ((128, 0), 0xff8c00, 2, "PolyRes"), ((8, 0), 0x4060ff, 5, "Metal1"), ((10, 0), 0xc0a000, 5, "Metal2"),
          ((30, 0), 0x20b0b0, 5, "Metal3"), ((50, 0), 0xb040b0, 5, "Metal4"), ((67, 0), 0x808080, 5, "Metal5"),
-         ((126, 0), 0x603000, 7, "TopMetal1"), ((36, 0), 0xff4080, 3, "MIM")]
+         ((126, 0), 0x603000, 7, "TopMetal1"), ((134, 0), 0x00a0ff, 11, "TopMetal2"), ((36, 0), 0xff4080, 3, "MIM")]
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

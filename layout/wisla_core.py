@@ -11,13 +11,22 @@ lines of wisla_core and the blocks under it, flattened), and every device is pla
 bounding box, so a resized device needs no edit here.
 
 Wiring: devices stand in rows on a tap strip (ptap1 for NMOS rows, a 1 um ntap1 for the PMOS
-rows, whose Metal1 is the row's vss or vdd rail). Each source/drain strip takes Via1 on its end
-towards its net (Metal1 widened there only) and a vertical Metal2 strip to a horizontal Metal3
-track of its net above or below the row, or to the rail; so source and drain Metal2 never run side
-by side over the channel. Gates are joined by a poly bar with contacts on every finger (M1's on
-both ends of every finger) and a Metal1 bar, carried to their track by Metal2 at the device's left
-side. Metal4 runs only vertically, joining a net's tracks, rails and MIM plates at one x (`reach`
-and `trunks`); Metal5 and TopMetal1 carry the MIMs and the RF pins at the core's edge.
+rows, whose Metal1 is the row's vss or vdd rail). Bias devices: each source/drain strip takes Via1
+on its end towards its net and a vertical Metal2 strip to a horizontal Metal3 track of its net,
+or to the rail; Metal4 runs only vertically, joining a net's tracks, rails and MIM plates at one x
+(`reach` and `trunks`).
+
+RF devices (M1, M2, the follower and its tail; Row.rf) take no track: every strip carries Via1 and
+Via2 arrays along its length, one terminal's strips run on Metal2/Metal3 into a bus above the
+device and the other's into a bus below, each bus Metal2 to Metal5 with every level filled with
+cuts (`tower`) and stacked up to TopMetal1/TopMetal2; the gate bars are fed from a tower column at
+each side. The RF nets are named lines of `build`, sized from the devices, so a resized device
+redraws its routes: s1, s2 straight down on TopMetal1; d1 and the tank (dl) on TopMetal2; g1, vcas,
+vbsf and so as TopMetal1 legs from the columns and busses into the MIMs above (Cin over M1, CC
+over M2, Cout over the buffer, CSF over CC); Cdrf at the right over Rsh. Ground: the front rails
+strapped Metal1 to Metal5 with towers to a TopMetal2 strip along the bottom edge, straps along both
+side edges and TopMetal2 strips over the upper half. Pins of the RF nets are on TopMetal1 or
+TopMetal2 at the core's edge (rfg on Metal5, the bottom plate of Cin, at the left edge).
 """
 import os
 import re
@@ -112,16 +121,19 @@ ly.dbu = 0.001
 top = ly.create_cell(TOP)
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0)}
+          "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+          "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0)}
 LI = {k: ly.layer(*v) for k, v in LAYERS.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-# cut size, space, enclosure by the metal below, by the metal above (V1-V4, TV1 rules)
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+# cut size, space, enclosure by the metal below, by the metal above (V1-V4, TV1, TV2 rules)
 VIA_RULES = {"Via1": (0.19, 0.22, 0.05, 0.05), "Via2": (0.19, 0.22, 0.05, 0.05),
              "Via3": (0.19, 0.22, 0.05, 0.05), "Via4": (0.19, 0.22, 0.05, 0.05),
-             "TopVia1": (0.42, 0.42, 0.1, 0.42)}
+             "TopVia1": (0.42, 0.42, 0.1, 0.42), "TopVia2": (0.9, 1.06, 0.5, 0.5)}
+ARRAY_SPACE = 0.29      # V1.b1, Vn.b1: Via1 to Via4 cuts in an array of more than 3 x 3
+LEAST_W = {"TopMetal1": 1.64, "TopMetal2": 2.0}     # TM1.a, TM2.a
 PIN_DT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
-          "Metal5": (67, 25), "TopMetal1": (126, 25)}
+          "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 
 
 def um(v):
@@ -133,16 +145,35 @@ def box(layer, x1, y1, x2, y2):
 
 
 def via_array(layer, x1, y1, x2, y2):
-    """As many cuts of LAYER as fit in the box (cut edges inside it)."""
+    """As many cuts of LAYER as fit in the box (cut edges inside it); returns the count."""
     size, space = VIA_RULES[layer][:2]
-    nx = max(1, int((x2 - x1 + space) // (size + space)))
-    ny = max(1, int((y2 - y1 + space) // (size + space)))
+
+    def fit(sp):
+        return (max(1, int((x2 - x1 + sp + 1e-6) // (size + sp))), max(1, int((y2 - y1 + sp + 1e-6) // (size + sp))))
+    nx, ny = fit(space)
+    if layer.startswith("Via") and nx > 3 and ny > 3:
+        space = ARRAY_SPACE
+        nx, ny = fit(space)
     ox = round((x1 + x2 - nx * size - (nx - 1) * space) / 2 / 0.005) * 0.005   # on the 5 nm grid
     oy = round((y1 + y2 - ny * size - (ny - 1) * space) / 2 / 0.005) * 0.005
     for i in range(nx):
         for j in range(ny):
             x, y = ox + i * (size + space), oy + j * (size + space)
             box(layer, x, y, x + size, y + size)
+    return nx * ny
+
+
+def tower(x1, y1, x2, y2, lo, hi):
+    """Metal on every level from LO to HI over the box and every via level between it filled with
+    cuts (the RF routes' via arrays, as wide as the track). Returns {via: cuts}."""
+    a, b = METALS.index(lo), METALS.index(hi)
+    for m in METALS[a:b + 1]:
+        box(m, x1, y1, x2, y2)
+    cuts = {}
+    for cut in VIAS[a:b]:
+        e = max(VIA_RULES[cut][2:])
+        cuts[cut] = via_array(cut, x1 + e, y1 + e, x2 - e, y2 - e)
+    return cuts
 
 
 def stack(x, y, lo, hi, w=0.7, h=0.7):
@@ -154,7 +185,7 @@ def stack(x, y, lo, hi, w=0.7, h=0.7):
         cw, ch = max(w, size), max(h, size)
         via_array(cut, x - cw / 2, y - ch / 2, x + cw / 2, y + ch / 2)
         for metal, enc in ((METALS[i], enc_lo), (METALS[i + 1], enc_hi)):
-            least_m = 1.64 if metal == "TopMetal1" else 0.38     # TM1.a; Mn.d area 0.144 um^2
+            least_m = LEAST_W.get(metal, 0.38)                   # TM1.a, TM2.a; Mn.d area 0.144 um^2
             pw, ph = max(cw + 2 * enc, least_m), max(ch + 2 * enc, least_m)
             box(metal, x - pw / 2, y - ph / 2, x + pw / 2, y + ph / 2)
 
@@ -200,6 +231,28 @@ def reach(net, x, y):
     CONN.setdefault(net, []).append((round(x, 3), y))
 
 
+GCOL = 2.1      # an RF device's gate column: two TopVia1 cuts across
+BUS = 5.0       # an RF device's source/drain bus: ten Via2 to Via4 cuts, two TopVia2 cuts across
+
+
+class Rf:
+    """Where an RF device's strips, busses and gate columns were drawn."""
+
+    def __init__(self, dev, x, y, w, fw, up, down, gate):
+        self.dev, self.x, self.y, self.w, self.fw = dev, x, y, w, fw
+        self.up, self.down, self.gate = up, down, gate
+        self.cuts = {}
+
+
+def bus(x1, y1, x2, y2, hi):
+    """A source/drain bus: Metal2 to Metal5 over the device's width with every via level filled,
+    and the layers up to HI inset 1.64 um at both ends (clear of the gate columns' TopMetal1)."""
+    cuts = tower(x1, y1, x2, y2, "Metal2", "Metal5")
+    if METALS.index(hi) > METALS.index("Metal5"):
+        cuts.update(tower(x1 + 1.39, y1, x2 - 1.39, y2, "Metal5", hi))
+    return cuts
+
+
 class Row:
     """Devices side by side, bottoms at y; each terminal reaches a Metal3 track of its net.
 
@@ -209,8 +262,9 @@ class Row:
     is the tap strip's Metal1 under everything.
     """
 
-    def __init__(self, x, y, rail="vss", gap=1.4):
-        self.x0, self.y, self.x, self.gap, self.rail = x, y, x, gap, rail
+    def __init__(self, x, y, rail="vss", gap=1.4, rail_w=1.0, ext=(2.5, 2.5), strapped=False):
+        self.x0, self.y, self.x, self.gap, self.rail, self.rail_w = x, y, x, gap, rail, rail_w
+        self.ext, self.strapped = ext, strapped      # the rail's reach beyond the row; a strap over it
         self.ends = []          # (net, x, y1, y2, "strip" or "pad"[, width of the Metal2 vertical])
         self.top_y = self.bot_y = y
         self.items = []
@@ -256,6 +310,70 @@ class Row:
         self.items.append((dev, x, cell))
         self.x = x + bb.right / 1000 + self.gap
         return x
+
+    def rf(self, dev, up, cols="LR", both=False, short=False, gate="TopMetal1", top="TopMetal1", bottom="TopMetal1"):
+        """An RF device: no track of the row. Every source/drain strip is carried up to Metal3 along
+        its length (Via1 on the whole strip, Via2 on its half towards its bus); the strips of net UP
+        run on Metal2 and Metal3 across the gate bar into a bus over the device's width above it,
+        the other terminal's into a bus below (see `bus`). The gate bars (two contacts on every finger
+        end, Metal1 0.64 um wide) are fed from a column at each side named in COLS, a tower from
+        Metal1 to GATE over the height of both busses (SHORT: from the lower gate bar, so that the
+        lower bus can leave sideways under the column). Returns an Rf record."""
+        cell = pcell(dev)
+        bb = cell.bbox()
+        xl = self.x + 0.5
+        x = xl + (GCOL + 0.25 if "L" in cols else 0.0) - bb.left / 1000
+        y = self.y
+        insert(cell, x, y)
+        d, g, s = dev.nets[:3]
+        strips = [b for b in cell_boxes(cell, "Metal1") if b[1] == 0 and b[3] > 0.2]
+        polys = cell_boxes(cell, "GatPoly")
+        fw, w = strips[0][3], bb.right / 1000
+        down = s if up == d else d
+        yt = y + fw + 0.86 + 0.25                      # the upper bus's bottom, over the gate bar
+        yb = y - (0.86 if both else 0.0) - 0.25         # the lower bus's top
+        r = Rf(dev, x, y, w, fw, up, down, g)
+        r.bus_x = (x + strips[0][0] - 0.065, x + strips[-1][2] + 0.065)
+        r.up_box = (r.bus_x[0], yt, r.bus_x[1], yt + BUS)
+        r.down_box = (r.bus_x[0], yb - BUS, r.bus_x[1], yb)
+        for k, (x1, _, x2, _) in enumerate(strips):
+            cx = x + (x1 + x2) / 2
+            rising = (s if k % 2 == 0 else d) == up
+            box("Metal1", cx - 0.145, y, cx + 0.145, y + fw)
+            via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
+            if rising:
+                box("Metal2", cx - 0.145, y, cx + 0.145, yt)
+                box("Metal3", cx - 0.145, y + 0.4 * fw, cx + 0.145, yt)
+                via_array("Via2", cx - 0.095, y + 0.4 * fw + 0.05, cx + 0.095, y + fw - 0.06)
+            else:
+                box("Metal2", cx - 0.145, yb, cx + 0.145, y + fw)
+                box("Metal3", cx - 0.145, yb, cx + 0.145, y + 0.6 * fw)
+                via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, y + 0.6 * fw - 0.05)
+        # gate bars: poly 0.64 um wide with two rows of contacts on every finger, Metal1 over them
+        px1, px2 = x + polys[0][0], x + polys[-1][2]
+        mx1 = xl if "L" in cols else px1 - 0.1
+        mx2 = x + w + 0.25 + GCOL if "R" in cols else px2 + 0.1
+        for ybar in [y + fw + 0.18] + ([y - 0.82] if both else []):
+            box("GatPoly", px1 - 0.1, ybar, px2 + 0.1, ybar + 0.64)
+            for (x1, _, x2, _) in polys:
+                c = x + (x1 + x2) / 2
+                for dy in (0.07, 0.41):
+                    box("Cont", c - 0.08, ybar + dy, c + 0.08, ybar + dy + 0.16)
+            lo = ybar + 0.04 if ybar > y else ybar - 0.04
+            box("Metal1", mx1, lo, mx2, lo + 0.64)
+        r.cols = []
+        for side in cols:
+            cx1 = xl if side == "L" else x + w + 0.25
+            col = (cx1, (y - 0.86 if both else y) if short else r.down_box[1], cx1 + GCOL, r.up_box[3])
+            r.cuts.setdefault("gate", []).append(tower(*col, "Metal1", gate))
+            r.cols.append(col)
+        r.cuts[up] = bus(*r.up_box, top)
+        r.cuts[down] = bus(*r.down_box, bottom)
+        self.top_y = max(self.top_y, r.up_box[3])
+        self.bot_y = min(self.bot_y, r.down_box[1])
+        self.items.append((dev, x, cell))
+        self.x = (x + w + 0.25 + GCOL if "R" in cols else x + w) + 1.0 + self.gap
+        return r
 
     def res(self, dev, rot=0):
         """A resistor, turned ROT quarter turns (0: first terminal at the bottom, 2: at the top,
@@ -334,15 +452,17 @@ class Row:
             y += lw + PITCH
         self.y_top_edge = y - PITCH
         # the rail: a tap strip under the row
-        x1, x2 = self.x0 - 2.5, self.x - self.gap + 2.5
+        x1, x2 = self.x0 - self.ext[0], self.x - self.gap + self.ext[1]
         self.rail_y = None
         if tap:
             kind = "ntap1" if self.rail == "vdd" else "ptap1"
-            self.rail_y = rail_top - 0.5
-            cell = ly.create_cell(kind, "SG13_dev", {"w": f"{round(x2 - x1, 3)}u", "l": "1.0u"})
-            insert(cell, x1, rail_top - 1.0)
-            box("Metal1", x1 + 0.16, rail_top - 0.92, x2 - 0.16, rail_top - 0.08)
-            self.y_bot_edge = rail_top - 1.0 - (0.24 if kind == "ntap1" else 0.03)
+            rw = self.rail_w
+            self.rail_y = rail_top - rw / 2
+            cell = ly.create_cell(kind, "SG13_dev", {"w": f"{round(x2 - x1, 3)}u", "l": f"{rw}u"})
+            insert(cell, x1, rail_top - rw)
+            box("Metal1", x1 + 0.16, rail_top - rw + 0.08, x2 - 0.16, rail_top - 0.08)
+            self.rail_box = (x1 + 0.16, rail_top - rw + 0.08, x2 - 0.16, rail_top - 0.08)
+            self.y_bot_edge = rail_top - rw - (0.24 if kind == "ntap1" else 0.03)
         else:
             self.y_bot_edge = rail_top
         rail_stacks = to.get(self.rail, [])
@@ -364,6 +484,8 @@ class Row:
             if net == self.rail:
                 box("Metal2", x - wv / 2, ty - 0.2, x + wv / 2, y2)
                 near = [sx for sx in rail_stacks if abs(x - sx) <= 1.0]
+                if self.strapped:               # the strap's Metal2 takes it
+                    continue
                 if not near:                    # else the stack's own cuts join it
                     via_array("Via1", x - wv / 2 + 0.05, ty - 0.095, x + wv / 2 - 0.05, ty + 0.095)
                 elif abs(x - near[0]) > 0.4 + wv / 2 - 0.1:     # beside the stack's 0.8 um pad: widen the pad to it
@@ -379,7 +501,8 @@ class Row:
             for x in xs:
                 if net == self.rail:
                     box("Metal1", min(x - 0.4, x1 + 0.16), self.rail_y - 0.42, max(x + 0.4, x2 - 0.16), self.rail_y + 0.42)
-                    stack(x, self.rail_y, "Metal1", "Metal4")
+                    if not self.strapped:                 # else the strap's own cuts join it to Metal4
+                        stack(x, self.rail_y, "Metal1", "Metal4")
                     reach(net, x, self.rail_y)
                 elif 0.5 < x < W - 0.5:      # at the core's edge the track itself is the pin
                     ty, tw = self.track[net]
@@ -421,6 +544,8 @@ class Mim:
         insert(self.cell, x, y)
         self.w, self.l = dev.w, dev.l
         self.m5 = (x - 0.6, y - 0.6, x + self.w + 0.6, y + self.l + 0.6)
+        p = cell_boxes(self.cell, "TopMetal1")[0]
+        self.tm1 = (x + p[0], y + p[1], x + p[2], y + p[3])      # the top plate
 
     def top(self, side, at):
         """The top plate (first terminal) out through TopMetal1 and TopVia1 to Metal4 beside the
@@ -462,11 +587,10 @@ def interleave(groups, n):
 VSS_X, VDD_X = (1.2, W - 1.2), (2.6, W - 2.6)   # supply trunks at both sides
 
 
-def rf_pin(net, x, y_from, width=2.0):
-    """An RF pin: from a Metal3 track up to TopMetal1, then straight down to the core's bottom edge."""
-    stack(x, y_from, "Metal3", "TopMetal1", 0.7, 0.2)
-    box("TopMetal1", x - width / 2, 0.0, x + width / 2, y_from + 0.82)
-    label("TopMetal1", net, x, 1.0)
+def tm_pin(net, layer, x1, y1, x2, y2, at):
+    """A pin on TopMetal1 or TopMetal2 at the core's edge: the route's own width, labelled at AT."""
+    box(layer, x1, y1, x2, y2)
+    label(layer, net, *at)
 
 
 def present(row, to):
@@ -474,42 +598,89 @@ def present(row, to):
     return {k: v for k, v in to.items() if k == row.rail or any(e[0] == k for e in row.ends)}
 
 
-def build():
-    y_front = 9.0
-    # ---- front: M1 with its replica copies (gate on both ends of every finger), M2 with its copies
-    f = Row(8.0, y_front)
-    m1r = take(r"Xbias\.XM1R\d+")
-    for d in m1r[:2]:
-        f.mos(d)
-    x_m1 = f.mos(take(r"Xstage\.XM1")[0], both=True)
-    for d in m1r[2:]:
-        f.mos(d)
-    f.skip(2.0)
-    x_m2 = f.mos(take(r"Xstage\.XM2")[0])
-    for d in take(r"Xbias\.XM2R\d+"):
-        f.mos(d)
-    x_f = f.x_end()
-    T = {"g1": x_m1 - 3.0, "vb1": x_f + 2.0, "vcas": x_f + 3.2, "Xbias.d1r": x_f + 4.4,
-         "Xbias.s2r": x_f + 5.6, "Xbias.s1r": x_f + 6.8}
-    f.finish(below=["s1", "s2", "Xbias.s1r", "Xbias.s2r"], order=["d1", "dl", "g1"],
-             wide={"s1": 1.0, "d1": 1.0, "s2": 1.0, "dl": 1.0},
-             to={**{n: [T[n]] for n in T}, "vss": [VSS_X[0]], "dl": [x_f + 9.0]})
-    rf_pin("s1", x_m1 + 4.0, f.track["s1"][0])
-    rf_pin("d1", x_m1 + 9.0, f.track["d1"][0])
-    rf_pin("s2", x_m2 + 4.0, f.track["s2"][0])
-    rf_pin("dl", x_m2 + 11.0, f.track["dl"][0])
+def leg(layer, x1, x2, y1, y2):
+    """A vertical TopMetal route of the width x1..x2."""
+    box(layer, x1, min(y1, y2), x2, max(y1, y2))
 
-    # ---- buffer: source follower and its tail; Rsh from dl to vdd_rf, lying
-    b = Row(x_f + 11.0, y_front)
-    b.mos(take(r"Xbuf\.XMsf")[0])
-    b.mos(take(r"Xbuf\.XMtail")[0])
-    x_rsh = b.res(take(r"XRsh")[0], rot=1)
-    x_b = b.x_end()
-    T.update({"vbsf": x_f + 20.0, "Xbuf.so": x_f + 27.0, "vdd_rf": x_b + 5.6, "vdd_buf": x_b + 4.4, "vss_buf": x_b + 3.0, "dl_bank": x_f + 18.0})
-    b.finish(order=["dl", "Xbuf.so", "vdd_rf", "vdd", "vbsf"], wide={"dl": 1.0, "Xbuf.so": 1.0, "vdd_rf": 1.0},
-             to={"dl": [x_f + 9.0, T["dl_bank"]], "vbsf": [T["vbsf"]], "Xbuf.so": [T["Xbuf.so"]],
-                 "vdd_rf": [T["vdd_rf"]], "vdd": [T["vdd_buf"]], "vss": [T["vss_buf"]]})
-    rf_pin("vdd_rf", x_rsh + 1.0, b.track["vdd_rf"][0])
+
+def cut_out(lo, hi, holes):
+    """The parts of lo..hi outside the (a, b) holes."""
+    parts, x = [], lo
+    for a, b in sorted(holes):
+        if b <= x or a >= hi:
+            continue
+        if a > x:
+            parts.append((x, a))
+        x = max(x, b)
+    if x < hi:
+        parts.append((x, hi))
+    return parts
+
+
+Y_FRONT = 6.5 + BUS     # the front row's devices; its rails lie under the source busses, above y = 0.3
+VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and right edges (TM2.bR: not wider)
+VSS_STRIP = 5.0         # the TopMetal2 ground strip along the bottom edge (not wider than 5 um: TM2.bR)
+TV_TOP = 3.7            # the rail towers' TopMetal1 and TopMetal2 end 1.64 um under the busses' TopMetal1
+
+
+# The replica's source and Li-copy nets carry its 600 uA between its copies and its resistors:
+# wide tracks, so that their drops stay a small part of what the replica copies.
+REPLICA_WIDE = {"Xbias.s1r": 1.5, "Xbias.d1r": 1.5, "Xbias.s2r": 1.5}
+
+
+def build():
+    y_front = Y_FRONT
+    T = {"vb1": 2.4, "vcas": 3.6}   # trunks at the left edge
+    # ---- front: M1 with its replica copies (gate on both ends of every finger), M2 with its copies.
+    # M1 and M2 are drawn by Row.rf: sources into a bus below (s1, s2: pins straight down on
+    # TopMetal1), drains into a bus above (d1 on TopMetal2 to its pin; dl into the tank's strap).
+    # The replica's copies stand in the bias row beside their resistors (XRLI, XRLS), so that the
+    # copies' own routes stay short against what they copy; here dummies of their size keep M1's
+    # and M2's surroundings.
+    f = Row(8.0, y_front, ext=(2.5, 1.3), strapped=True)
+    m1r, m2r = take(r"Xbias\.XM1R\d+"), take(r"Xbias\.XM2R\d+")
+    for d in m1r[:2]:
+        f.mos(dummy(d))
+    m1 = f.rf(take(r"Xstage\.XM1")[0], up="d1", both=True, gate="TopMetal1", top="TopMetal2")
+    for d in m1r[2:]:
+        f.mos(dummy(d))
+    m2 = f.rf(take(r"Xstage\.XM2")[0], up="dl", gate="TopMetal1", top="TopMetal2")
+    for d in m2r:
+        f.mos(dummy(d))
+    x_f = f.x_end()
+    vcas_x = (m2.cols[1][0] + m2.cols[1][2]) / 2       # M2's gate rises on a Metal4 trunk here to the
+    reach("vcas", vcas_x, m2.cols[1][3] - 0.4)         # bias row's vcas track (its copies' gates)
+    T["vcas_m2"] = vcas_x
+    f.finish(to={"vss": [VSS_X[0]]})
+    pins = {}
+    for net, dev in (("s1", m1), ("s2", m2)):
+        x1, x2 = dev.down_box[0] + 1.39, dev.down_box[2] - 1.39
+        tm_pin(net, "TopMetal1", x1, 0.0, x2, dev.down_box[3], ((x1 + x2) / 2, 1.0))
+        pins[net] = ("TopMetal1", x1, x2)
+    # d1: from M1's drain bus on TopMetal2 over its right gate column, down to the edge beside M1
+    d1x = m1.cols[1][2] + 1.0
+    box("TopMetal2", m1.up_box[0] + 1.39, m1.up_box[1], d1x + 4.0, m1.up_box[3])
+    tm_pin("d1", "TopMetal2", d1x, 0.0, d1x + 4.0, m1.up_box[3], (d1x + 2.0, 1.0))
+    pins["d1"] = ("TopMetal2", d1x, d1x + 4.0)
+
+    # ---- buffer: the tail (gate column on its left: vbsf rises between CC and Cout), then the follower
+    # (gate columns both sides on TopMetal2: the tank's strap). Their so busses above go up to Cout.
+    b = Row(x_f + 2.0, y_front, ext=(0.2, 2.5), strapped=True)
+    mt = b.rf(take(r"Xbuf\.XMtail")[0], up="Xbuf.so", cols="L", both=True, gate="TopMetal1", top="TopMetal1", bottom="Metal5")
+    x_vss_buf = b.x - b.gap / 2 - 0.2
+    msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="Metal5")
+    x_vdd_buf = msf.cols[1][2] + 0.8
+    # the follower's drains (vdd bus below it) reach a vdd trunk right of its gate column
+    for m in METALS[1:4]:
+        box(m, msf.down_box[2] - 0.5, msf.down_box[1], x_vdd_buf + 0.6, msf.down_box[3])
+    reach("vdd", x_vdd_buf, (msf.down_box[1] + msf.down_box[3]) / 2)
+    b.x = x_vdd_buf - 1.5 + b.gap                  # the rail ends short of the bank row's
+    T.update({"vdd_buf": x_vdd_buf, "vss_buf": x_vss_buf, "g1": (m1.cols[0][0] + m1.cols[0][2]) / 2,
+              "vbsf": (mt.cols[0][0] + mt.cols[0][2]) / 2})
+    b.finish(to={"vss": [x_vss_buf]})
+    # the tail's sources: its vss bus down into the rail
+    for m in METALS[1:5]:
+        box(m, mt.down_box[0], b.rail_box[3] - 0.2, mt.down_box[2], mt.down_box[1] + 0.1)
 
     # ---- bank switches in one row with dummies; bit 2 on the even slots, bit 1 at 2 and 6, bit 0 in the middle
     sw = {k: take(rf"Xbank\.XM{k}[a-d]") for k in range(3)}
@@ -517,7 +688,8 @@ def build():
     slots = [2, 1, 2, 0, 2, 1, 2]                 # bit of each slot: symmetric about bit 0's unit
     unit_w, sw_unit = uc[0][0].w, sw[0][0]
     sw_w = pcell(sw_unit).bbox().width() / 1000
-    s = Row(x_b + 7.0, y_front, gap=max(1.4, unit_w + 0.87 - sw_w))   # unit caps' top plates 1.64 apart
+    # the row sits lower than the front row so that its rail lies with theirs, under the ground strip
+    s = Row(x_vdd_buf + 1.8, b.rail_box[3] + 0.08 + 0.88, gap=max(1.4, unit_w + 0.87 - sw_w), ext=(0.3, 0.5), strapped=True)
     s.mos(dummy(sw_unit))
     cap_x, caps = [], []
     for k in slots:
@@ -533,22 +705,34 @@ def build():
                  **{f"Xbank.g{k}": [gx[k]] for k in range(3)}, "vss": [x_s + 1.0]})
     T["vss_bank"] = x_s + 1.0
     y_caps = s.y_top_edge + 3.2
-    for cx, c in zip(cap_x, caps):
-        Mim(c, cx - unit_w / 2, y_caps).top("B", unit_w / 2)
-    bank_m5 = (cap_x[0] - unit_w / 2 - 0.6, y_caps - 0.6, cap_x[-1] + unit_w / 2 + 0.6, y_caps + unit_w + 0.6)
+    units = [Mim(c, cx - unit_w / 2, y_caps) for cx, c in zip(cap_x, caps)]
+    for u in units:
+        u.top("B", unit_w / 2)
+    # the units' bottom plates (dl) on one Metal5 plate, which grows upwards into the tank's landing:
+    # TopVia1 over its width under TopMetal1 (Cfix's top plate brought down), 1.64 um over the units' plates
+    unit_tm1_top = max(u.tm1[3] for u in units)
+    land = (cap_x[0] - unit_w / 2 - 0.6, unit_tm1_top + 1.64, cap_x[-1] + unit_w / 2 + 0.6, unit_tm1_top + 1.64 + 3.0)
+    bank_m5 = (land[0], y_caps - 0.6, land[2], land[3])
     box("Metal5", *bank_m5)
-    # dl reaches the bank's bottom plates on Metal5, from a trunk over the buffer
-    box("Metal5", T["dl_bank"] - 0.4, bank_m5[1], bank_m5[0], bank_m5[1] + 0.8)
-    stack(T["dl_bank"], bank_m5[1] + 0.4, "Metal4", "Metal5")
-    reach("dl", T["dl_bank"], bank_m5[1] + 0.4)
+    # the tank's strap (TopMetal2): from M2's drain bus over the buffer (the follower's gate columns) to a
+    # riser over the bank's first dummy, up to the landing; the dl pin drops from it between tail and follower
+    y_band = VSS_STRIP + 5.0          # 5 um over the ground strip (TM2.bR: the strap is wider than 5 um)
+    riser = (s.x0 + 0.2, s.x0 + 0.2 + min(4.0, cap_x[0] - unit_w / 2 - 1.0 - s.x0))
+    box("TopMetal2", m2.up_box[0] + 1.39, y_band, riser[1], m2.up_box[3])
+    box("TopMetal2", riser[0], y_band, riser[1], land[3])
+    box("TopMetal2", riser[0], land[1], land[2] - 1.0, land[3])
+    tower(riser[1] + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
+    dlx = (mt.x + mt.w + msf.cols[0][0]) / 2 - 2.0
+    pins["dl"] = ("TopMetal2", dlx, dlx + 4.0)
+    layer, x1, x2 = pins["dl"]
+    tm_pin("dl", layer, x1, 0.0, x2, y_band + 1.0, ((x1 + x2) / 2, 1.0))
 
     # ---- bank pull-ups (four segments, zigzag) and gate feeds, upright, one bit after the other
-    r = Row(x_s + 3.5, y_front, gap=0.9)
+    r = Row(x_s + 3.5, 9.5, gap=0.9, strapped=True)   # its rail over the ground strip
     for k in range(3):
         for seg, rot in zip("abcd", (0, 2, 0, 2)):
             r.res(take(rf"Xbank\.XRd{k}{seg}")[0], rot=rot)
         r.res(take(rf"Xbank\.XRg{k}")[0], rot=0)
-    x_r = r.x_end()
     tf_x = {k: x_s + 3.0 + 12.0 * k + 2.4 for k in range(3)}
     r.finish(below=[f"Xbank.d{k}" for k in range(3)] + [f"Xbank.p{k}b" for k in range(3)] + ["vdd"] + [f"tf{k}" for k in range(3)],
              to={**{f"Xbank.d{k}": [dx[k]] for k in range(3)}, **{f"Xbank.g{k}": [gx[k]] for k in range(3)},
@@ -557,7 +741,57 @@ def build():
         reach(f"tf{k}", tf_x[k], 0.35)
         box("Metal4", tf_x[k] - 0.35, 0.0, tf_x[k] + 0.35, 0.7)
         label("Metal4", f"tf{k}", tf_x[k], 0.35)
-    y_top_front = max(f.y_top_edge, b.y_top_edge, r.y_top_edge, y_caps + unit_w + 0.6)
+
+    # ---- Rsh, lying over the pull-up row: its dl end on the landing's strap (TopMetal1 and TopMetal2),
+    # its vdd_rf end a TopMetal1 leg up into Cdrf's plate (band 2, over the bias rows at the right)
+    rsh = take(r"XRsh")[0]
+    cell = pcell(rsh)
+    t = pya.Trans(3, False, 0, 0)                  # its first terminal (dl) on the left
+    pads = sorted((pya.Box(*[um(v) for v in pad]).transformed(t) for pad in cell_boxes(cell, "Metal1")), key=lambda p: p.left)
+    x_r = r.x0 + 6.0 - pads[0].left / 1000
+    y_r = r.y_top_edge + 2.6 - pads[0].bottom / 1000
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(3, False, um(x_r), um(y_r))))
+    (l1, b1, r1, t1), (l2, b2, r2, t2) = [(x_r + p.left / 1000, y_r + p.bottom / 1000, x_r + p.right / 1000, y_r + p.top / 1000) for p in pads]
+    rsh_dl = (l1 - 4.5, b1 - 2.0, r1, t1 + 2.0)
+    rsh_rf = (l2, b2 - 2.0, r2 + 4.5, t2 + 2.0)
+    tower(*rsh_dl, "Metal1", "TopMetal2")
+    tower(*rsh_rf, "Metal1", "TopMetal1")
+    for layer in ("TopMetal1", "TopMetal2"):
+        box(layer, land[2] - 1.0, land[1], rsh_dl[2], land[3])
+        box(layer, rsh_dl[0], land[1], rsh_dl[2], rsh_dl[1] + 0.5)
+
+    # ---- ground: each front rail strapped Metal1 to Metal5 over its length, with towers to the
+    # TopMetal2 strip along the bottom edge wherever no pin or Metal4 trunk crosses
+    no_m4 = [(x - 0.6, x + 0.6) for x in list(tf_x.values()) + [VDD_X[1]]]
+    no_tm1 = [(x1 - 1.64, x2 + 1.64) for layer, x1, x2 in pins.values() if layer == "TopMetal1"]
+    no_tm2 = [(x1 - 2.0, x2 + 2.0) for layer, x1, x2 in pins.values() if layer == "TopMetal2"]
+    straps = []
+    rows = sorted((f, b, s, r), key=lambda row: row.rail_box[0])
+    for row in rows:                               # rails that meet share one strap; the ends reach the edges
+        x1, _, x2, y2 = row.rail_box
+        x1 = 0.3 if row is rows[0] else x1
+        x2 = W - 0.3 if row is rows[-1] else x2
+        box("Metal1", x1, 0.3, x2, y2)
+        if straps and x1 < straps[-1][1] + 1.0:
+            straps[-1] = (straps[-1][0], x2, min(y2, straps[-1][2]))
+        else:
+            straps.append((x1, x2, y2))
+    for x1, x2, y2 in straps:
+        tower(x1, 0.3, x2, y2, "Metal1", "Metal3")
+        box("Metal5", x1, 0.3, x2, y2)
+        for a1, a2 in cut_out(x1, x2, no_m4):
+            if a2 - a1 > 0.8:
+                tower(a1, 0.3, a2, y2, "Metal3", "Metal5")
+    sx1, sx2 = straps[0][0], straps[-1][1]
+    box("Metal5", sx1, 0.3, sx2, TV_TOP)                   # Metal5 over the gaps between the rails
+    for c1, c2 in cut_out(sx1, sx2, no_tm1 + no_tm2):
+        if c2 - c1 >= 2.0:
+            tower(c1, 0.3, c2, TV_TOP, "Metal5", "TopMetal2")
+    for c1, c2 in cut_out(0.0, W, no_tm2):
+        box("TopMetal2", c1, 0.0, c2, VSS_STRIP)
+    label("TopMetal2", "vss", x_vdd_buf, 2.5)        # mid-way along the strip (the worst route is shorter than from a corner)
+    y_top_front = max(f.y_top_edge, b.y_top_edge, r.y_top_edge, land[3], rsh_rf[3])
+    front = {"f": f, "m1": m1, "m2": m2, "mt": mt, "msf": msf, "units": units, "land": land, "s": s}
 
     # ---- DAC: reference, fixed, bit and level-shift units in two rows of one array, dummies at both ends
     units = take(r"Xbias\.XN[RFBS][\d_]+")
@@ -593,17 +827,21 @@ def build():
     y = max(dac_rows[-1].y_top_edge, a.y_top_edge) + 2.6
 
     # ---- bias resistors, lying, in two rows
-    T.update({"vdd_cdd": 24.0, "vbsf_csf": 140.0})     # trunks up to Cdd's and CSF's top plates
-    q = Row(8.5, y, gap=1.4)
+    x_cb1, x_cdd = 1.2, 42.0             # row A: CB1 at the left edge (its tap on the vb1 trunk), then Cdd
+    T["vdd_cdd"] = x_cdd + 18.0          # the vdd trunk up to Cdd's top plate
+    q = Row(8.5, y, gap=1.6)
     q.res(take(r"XRb")[0], rot=1)
+    for d in m2r:
+        q.mos(d)
     q.res(take(r"Xbias\.XRLI")[0], rot=0)
+    for d in m1r:
+        q.mos(d)
     q.res(take(r"Xbias\.XRLS")[0], rot=2)
     q.res(take(r"Xbias\.XRR")[0], rot=1)
     q.res(take(r"Xbias\.XRSF")[0], rot=1)
-    q.finish(below=["Xbias.s2r"], to={"g1": [T["g1"]], "vb1": [T["vb1"]], "Xbias.d1r": [T["Xbias.d1r"]],
-                                       "Xbias.s2r": [T["Xbias.s2r"]], "Xbias.s1r": [T["Xbias.s1r"]],
+    q.finish(below=["Xbias.s2r"], wide=REPLICA_WIDE, to={"g1": [T["g1"]], "vb1": [T["vb1"]], "vcas": [T["vcas"], T["vcas_m2"]],
                                        "iref": [TA["iref"]], "Xbias.ng": [tx["Xbias.ng"]],
-                                       "Xbias.nsf": [TA["Xbias.nsf"]], "vbsf": [T["vbsf"], T["vbsf_csf"]], "vss": [VSS_X[0]]})
+                                       "Xbias.nsf": [TA["Xbias.nsf"]], "vbsf": [T["vbsf"]], "vss": [VSS_X[0]]})
     q2 = Row(8.5, q.y_top_edge + 2.6, gap=1.4)
     q2.res(take(r"Xbias\.XRC")[0], rot=1)
     q2.mos(take(r"Xbias\.XD1")[0])
@@ -643,57 +881,108 @@ def build():
         y = row.y_top_edge + 2.7       # the rail stacks clear the tracks below
     box("NWell", 8.5 - 3.2, y0 - 3.2, row.x_end() + 3.0, row.y_top_edge - 0.3)
 
-    # ---- MIMs over the bias block: row A under the top edge, row B under it; Cfix over the bank
+    # ---- MIMs. Band 1, over the bias rows, each RF capacitor over its device: Cin over M1 (g1 rises
+    # from M1's gate columns into its top plate), CC over M2 (vcas likewise), Cout over the buffer (so
+    # from both so busses); vbsf rises between CC and Cout into CSF (band 2, over CC). Over the bank:
+    # its units, the landing, Cfix (top plate brought down to the landing), Rsh, Cdrf. Row A under the
+    # top edge: CB1 and Cdd. Every vss plate reaches the TopMetal2 ground over band 2 and row A.
     big = {n: take(p)[0] for n, p in [("Cin", r"XCin"), ("Cdd", r"XCdd"), ("Cdrf", r"XCdrf"), ("CB1", r"Xbias\.XCB1"),
                                       ("CSF", r"Xbias\.XCSF"), ("CC", r"Xbias\.XCC"), ("Cout", r"Xbuf\.XCout"),
                                       ("Cfix", r"Xbank\.XCfix")]}
-    ya = H - 0.6 - big["Cdrf"].l
-    ya_small = H - 0.6 - big["Cdd"].l
-    xa = {"Cdd": 1.5}
-    xa["CB1"] = xa["Cdd"] + big["Cdd"].w + 2.2
-    xa["Cdrf"] = xa["CB1"] + big["CB1"].w + 2.2
-    xa["CSF"] = xa["Cdrf"] + big["Cdrf"].w + 2.2
-    ma = {n: Mim(big[n], xa[n], ya_small if n != "Cdrf" else ya) for n in xa}
-    ma["Cdd"].top("B", T["vdd_cdd"] - xa["Cdd"])
-    ma["CB1"].top("B", T["vb1"] - xa["CB1"])
-    ma["CSF"].top("B", T["vbsf_csf"] - xa["CSF"])
-    ma["Cdrf"].top("B", T["vdd_rf"] - xa["Cdrf"])
-    for n1, n2 in [("Cdd", "CB1"), ("CB1", "Cdrf"), ("Cdrf", "CSF")]:       # bottom plates, all vss, joined
-        box("Metal5", ma[n1].m5[2], ya_small + 3.0, ma[n2].m5[0], ya_small + 6.0)
-    stack(VSS_X[0], ya_small + 10.0, "Metal4", "Metal5")                     # under the plate's margin
-    reach("vss", VSS_X[0], ya_small + 10.0)
-    box("Metal5", ma["CSF"].m5[2], ya_small + 9.6, VSS_X[1] + 0.4, ya_small + 10.4)   # and out to the right trunk
-    stack(VSS_X[1], ya_small + 10.0, "Metal4", "Metal5")
-    reach("vss", VSS_X[1], ya_small + 10.0)
-    yb = ya - 2.5 - 0.82 - 1.7 - 0.6 - big["Cin"].l            # under Cdrf's TopMetal1 pad
-    xb = {"Cin": 1.5}
-    xb["CC"] = xb["Cin"] + big["Cin"].w + 2.2
-    xb["Cout"] = xb["CC"] + big["CC"].w + 2.2
-    mb = {n: Mim(big[n], xb[n], yb) for n in xb}
-    mb["Cin"].top("B", T["g1"] - xb["Cin"])
-    mb["CC"].top("B", T["vcas"] - xb["CC"])
-    mb["Cout"].top("B", T["Xbuf.so"] - xb["Cout"])
-    x1, y1, x2, y2 = mb["CC"].m5                                               # CC's bottom plate up to row A's
-    box("Metal5", x1 + 4.0, y2, x1 + 7.0, ya_small)
-    pin("rfg", "Metal5", 0.0, yb + 10.0, mb["Cin"].m5[0] + 0.1, yb + 14.0)
-    pin("rfout", "Metal5", mb["Cout"].m5[2] - 0.1, yb + 10.0, W, yb + 14.0)
-    # Cfix: over the bank; its top plate comes down on TopMetal1 to a Metal5 tab of the bank's plates
+
+    def covers(cap, x1, x2, what):
+        if not (cap.tm1[0] <= x1 and x2 <= cap.tm1[2]):
+            raise ValueError(f"{cap.dev.name}'s top plate does not cover {what} ({x1:.2f}..{x2:.2f})")
+
+    def clear(x_left_edge, x_right_edge, what, space=1.64):
+        if x_right_edge - x_left_edge < space - 1e-6:
+            raise ValueError(f"{what}: {x_right_edge - x_left_edge:.2f} um, under {space}")
+
+    y_b1 = max(f.y_top_edge, b.y_top_edge) + 3.4
+    cin = Mim(big["Cin"], 1.5, y_b1)
+    cc = Mim(big["CC"], cin.m5[2] + 1.2, y_b1)
+    cout = Mim(big["Cout"], mt.cols[0][2] + 1.64 - (cin.tm1[0] - cin.x), y_b1)
+    clear(cc.tm1[2], mt.cols[0][0], "CC's top plate to the vbsf column")
+    clear(cout.m5[2], land[0], "Cout's to the bank's Metal5", 0.6)
+    for cap, dev in ((cin, m1), (cc, m2)):         # g1 and vcas: a leg from each gate column into the plate
+        for col in dev.cols:
+            covers(cap, col[0], col[2], dev.dev.name + "'s gate column")
+            leg("TopMetal1", col[0], col[2], col[3], cap.tm1[1] + 1.0)
+    for dev in (mt, msf):                           # so: a leg from each so bus into Cout's plate
+        x1, x2 = dev.up_box[0] + 1.39, dev.up_box[2] - 1.39
+        covers(cout, x1, x2, dev.dev.name + "'s so bus")
+        leg("TopMetal1", x1, x2, dev.up_box[3], cout.tm1[1] + 1.0)
+    stack(T["g1"], y_b1 - 2.2, "Metal4", "TopMetal1", 0.42, 0.42)     # g1 down to Rb's trunk
+    reach("g1", T["g1"], y_b1 - 2.2)
+    # rfout: Cout's bottom plate grows over its top edge into a tower to TopMetal2, which rises to the top edge
+    ro = (cout.x + 6.0, cout.x + 18.0)
+    ro_y = cout.tm1[3] + 1.64
+    box("Metal5", ro[0], cout.m5[3] - 0.1, ro[1], ro_y + 2.6)
+    tower(ro[0], ro_y, ro[1], ro_y + 2.6, "Metal5", "TopMetal2")
+    tm_pin("rfout", "TopMetal2", ro[0], ro_y, ro[1], H, ((ro[0] + ro[1]) / 2, H - 1.0))
+    pin("rfg", "Metal5", 0.0, y_b1 + 10.0, cin.m5[0] + 0.1, y_b1 + 14.0)
+    # band 2: CSF over CC, its plate over the vbsf leg; CC's and CSF's vss plates joined by a Metal5 bridge
+    y_b2 = y_b1 + 40.5
+    csf = Mim(big["CSF"], mt.cols[0][2] + 0.3 - (cin.tm1[2] - cin.x), y_b2)
+    covers(csf, mt.cols[0][0], mt.cols[0][2], "the vbsf leg")
+    leg("TopMetal1", mt.cols[0][0], mt.cols[0][2], mt.cols[0][3], csf.tm1[1] + 1.0)
+    y_drop = (cc.m5[3] + y_b2 - 0.6) / 2             # vbsf down to RSF's track, between CC's and CSF's plates
+    stack(T["vbsf"], y_drop, "Metal4", "TopMetal1", 0.42, 0.42)
+    reach("vbsf", T["vbsf"], y_drop)
+    bx1, bx2 = max(cc.m5[0], csf.m5[0]), min(cc.m5[2], csf.m5[2])
+    box("Metal5", bx1, cc.m5[3] - 0.1, bx2, csf.m5[1] + 0.1)
+    tower(bx1, cc.tm1[3] + 1.64, min(bx2, mt.cols[0][0] - 1.64), csf.tm1[1] - 1.64, "Metal5", "TopMetal2")
+    y_plane = cc.tm1[3] + 1.64
+    # over the bank: Cfix on the landing (its top plate down onto it); Cdrf in band 2 at the right edge,
+    # over Rsh's vdd_rf leg, its plate out to the vdd_rf pin on the right edge
     cf = big["Cfix"]
-    xf = (bank_m5[0] + bank_m5[2]) / 2 - cf.w / 2
-    yf = bank_m5[3] + 4.5
-    Mim(cf, xf, yf)
-    xt = xf + cf.w / 2
-    box("Metal5", xt - 0.6, bank_m5[3] - 0.1, xt + 0.6, bank_m5[3] + 2.6)
-    via_array("TopVia1", xt - 0.21, bank_m5[3] + 1.8, xt + 0.21, bank_m5[3] + 2.22)
-    box("TopMetal1", xt - 1.0, bank_m5[3] + 1.18, xt + 1.0, yf + 1.0)
-    yv = yf + cf.l - 2.0                      # its bottom plate to the vss trunk, clear of the rail stacks below
-    box("Metal5", xf + cf.w + 0.5, yv - 0.5, VSS_X[1] + 0.4, yv + 0.5)
-    stack(VSS_X[1], yv, "Metal4", "Metal5")
-    reach("vss", VSS_X[1], yv)
+    cfix = Mim(cf, (land[0] + land[2]) / 2 - cf.w / 2, land[3] + 1.2)
+    box("TopMetal1", cfix.tm1[0], land[1], cfix.tm1[2], cfix.tm1[1] + 1.0)
+    box("Metal5", cfix.m5[2] - 0.1, cfix.m5[1], cfix.m5[2] + 4.0, cfix.m5[3])       # its vss plate to the ground
+    y_cv = land[3] + 2.0                            # clear of the landing's TopMetal2
+    tower(cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 4.0, cfix.m5[3], "Metal5", "TopMetal2")
+    box("TopMetal2", cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 4.0, y_plane + 1.0)
+    cdrf = Mim(big["Cdrf"], W - VSS_EDGE - 1.6 - big["Cdrf"].w, y_b2)
+    covers(cdrf, rsh_rf[0], rsh_rf[2], "Rsh's vdd_rf end")
+    box("TopMetal1", rsh_rf[0], rsh_rf[3], rsh_rf[2], cdrf.tm1[1] + 1.0)          # vdd_rf end into Cdrf's plate
+    ym = (cdrf.tm1[1] + cdrf.tm1[3]) / 2
+    tm_pin("vdd_rf", "TopMetal1", cdrf.tm1[2] - 1.0, ym - 5.0, W, ym + 5.0, (W - 1.0, ym))
+    # row A: CB1 and Cdd under the top edge; a tower between them and one right of Cdd
+    ya = H - 0.6 - big["Cdd"].l
+    cb1 = Mim(big["CB1"], x_cb1, ya)
+    cdd = Mim(big["Cdd"], x_cdd, ya)
+    cb1.top("B", T["vb1"] - x_cb1)
+    cdd.top("B", T["vdd_cdd"] - x_cdd)
+    box("Metal5", cb1.m5[2] - 0.1, cb1.m5[1], cdd.m5[0] + 0.1, cb1.m5[3])
+    tower(cb1.tm1[2] + 1.64, ya, cdd.tm1[0] - 1.64, ya + big["Cdd"].l, "Metal5", "TopMetal2")
+    box("Metal5", cdd.m5[2] - 0.1, cdd.m5[1], cdd.m5[2] + 3.0, cdd.m5[3])
+    tower(cdd.tm1[2] + 1.64, cdd.m5[1], cdd.m5[2] + 3.0, cdd.m5[3], "Metal5", "TopMetal2")
+    stack(VSS_X[0], ya + 10.0, "Metal4", "Metal5")                      # under CB1's plate's margin
+    reach("vss", VSS_X[0], ya + 10.0)
+    # the TopMetal2 ground: three strips over band 2 and row A (no slits needed under 30 um; 5 um apart and
+    # 5 um clear of rfout: TM2.bR), joined by straps along both side edges down to the strip along the bottom edge
+    n = 3
+    hs = int((H - y_plane - 5.0 * (n - 1)) / n / 0.01) * 0.01       # on the grid; the last one ends at H
+    for k in range(n):
+        for x1, x2 in cut_out(0.0, W, [(ro[0] - 5.0, ro[1] + 5.0)]):
+            box("TopMetal2", x1, y_plane + k * (hs + 5.0), x2, H if k == n - 1 else y_plane + k * (hs + 5.0) + hs)
+    # Cdrf's vss plate grows over its top edge into a tower; where that ends in a gap between the
+    # ground strips, it grows on into the strip above (TM2.bR)
+    ct = cdrf.m5[3] + 3.0
+    for k in range(n - 1):
+        g1, g2 = y_plane + k * (hs + 5.0) + hs, y_plane + (k + 1) * (hs + 5.0)
+        if g1 - 2.0 < ct < g2 + 2.5:
+            ct = g2 + 2.5
+    box("Metal5", cdrf.m5[0], cdrf.m5[3] - 0.1, cdrf.m5[2], ct)
+    tower(cdrf.m5[0], cdrf.tm1[3] + 1.64, cdrf.m5[2], ct, "Metal5", "TopMetal1")
+    tower(cdrf.m5[0], ct - 2.5, cdrf.m5[2], ct, "TopMetal1", "TopMetal2")
+    box("TopMetal2", cdrf.m5[2] - 0.1, ct - 2.5, W, ct)       # into the right edge's strap
+    box("TopMetal2", 0.0, 0.0, VSS_EDGE, H)
+    box("TopMetal2", W - VSS_EDGE, 0.0, W, H)
     # supply pins at the bottom edge
-    for net, x in (("vss", VSS_X[0]), ("vdd", VDD_X[1])):
-        reach(net, x, 0.35)
-        label("Metal4", net, x, 0.35)
+    reach("vss", VSS_X[0], 0.35)
+    reach("vdd", VDD_X[1], 0.35)
+    label("Metal4", "vdd", VDD_X[1], 0.35)
     left = [d.name for d in DEVICES if d.name not in USED]
     if left:
         raise ValueError(f"devices not placed: {left}")

@@ -10,35 +10,40 @@ set by production trim; a source follower drives 50 ohm.
 ```
                           vdd_rf                                  vdd
                             |                                      |
-                            Ld 1.2 nH                              |
+                            Ld 1.26 nH                             |
                             |                             +------ Msf 96 um (source follower)
                     dl  ----+------+-----------+----------|        |
                             |      |           |          |        +-- Cout 2 pF --> rfout
                           Rsh   cap_bank    M2 120 um     |        |
-                       250 ohm  tf[2:0]     gate = vcas   |     Mtail 80 um <-- vbsf
+                       350 ohm  tf[2:0]     gate = vcas   |     Mtail 80 um <-- vbsf
                                                | s2
                                                Li 1.0 nH  (interstage)
                                                | d1
- rfin --Lg 3.85n--Rg 2.5--> rfg --Cin 2 pF-- g1 -- M1 100 um
+ rfin --Lg 3.3n--Rg--> rfg --Cin 2 pF-- g1 -- M1 100 um
                                         |           | s1
-                                    Rb 46 kohm      Ls 0.6 nH --> vss
+                                    Rb 46 kohm      Ls 0.7 nH --> vss
                                         |
        vb1, vcas <-- bias_dac (iref 50 uA, tb[3:0]): cascoded 1:5 replica of M1 and M2;
                      vcas from a shunt level-shifted by two NMOS gate voltages
 ```
 
 Lg, Ls, Li and Ld are lumped inductors with a Q of 10 at 5.5 GHz (`cells/ind_q10.spice`), outside
-the drawn core; M1's gate resistance (Rg, 2.5 ohm, computed from the drawn gate) is an explicit
-element beside them, since every NF and S figure uses the MOS form rfmode=0 and the extraction is
-capacitance only. Everything else is the drawn core `wisla_core`.
+the drawn core; M1's gate resistance (Rg) is an explicit element beside them, since every NF and S
+figure uses the MOS form rfmode=0: 0.31 ohm, the gate fingers' poly, which no extraction sees, on
+the core extracted with resistance (which carries the rest of the gate's path itself), and 0.83
+ohm, the whole drawn gate, on the capacitance-only extraction. Everything else is the drawn core
+`wisla_core`.
 
 ![layout of wisla_core](doc/layout.png)
 
-The drawn core (`layout/wisla_core.py`, the kit's PCells joined by straight metal): 200 x 150 um,
-30 000 um^2; wiring capacitance 2430 fF (signoff's figure wisla_core.wiring_fF); 175 devices of
-the netlist, 594 in the extraction (every finger and dummy). Of the extraction, 27 fF land on g1,
-36 fF on rfg, 19 fF on d1, 22 fF on s2, 60 fF on dl and 54 fF on rfout (`signoff extract`, the capacitors
-on each net summed).
+The drawn core (`layout/wisla_core.py`, the kit's PCells joined by metal): 200 x 150 um,
+30 000 um^2; 172 devices of the netlist. The RF devices (M1, M2, the buffer) have a via column on
+every source and drain strip into 5 um busses stacked to TopMetal1 and TopMetal2; Cin stands over
+M1, vcas's decoupling over M2, Cout over the buffer, the bank and Cfix over the bank's switches;
+the RF pins are on TopMetal1 and TopMetal2 at their routes' width; a TopMetal2 ground runs along
+the bottom edge and up both sides. Each RF route's resistance, measured on the extraction with
+resistance (the routes bench, signoff/wisla_core.toml), and its budget are in the design notes
+(the routes); the routes over budget are in signoff/pending.
 
 ## What is in it
 
@@ -46,15 +51,15 @@ on each net summed).
 |---|---|
 | `cells/` | SPICE written by hand, one block a file (bias_dac's repeated unit lines were first typed out by a throwaway script): `lna_stage`, `bias_dac`, `cap_bank`, `sf_buffer`, the core `wisla_core`, `ind_q10` and the top `wisla` (pins: rfin rfout vdd_rf vdd vss iref tb0..tb3 tf0..tf2) |
 | `layout/` | `wisla_core.py`, the KLayout script that draws the core from the kit's PCells (`make layout` writes build/gds/wisla_core.gds; the GDS is never committed), and `plot.py`, which draws doc/layout.png from it |
-| `benches/` | the command benches that signoff runs (rf, dc, iip3, function, kick, codes, noise_shares, startup and model on the whole circuit; core_dc and rules on the core), their shared board (`fixture.py`), the crossings' configuration (`crossings/`, `make crossings`), the model's trim maps (`model_maps.py` and `maps/`, `make model-maps`), the datasheet's plots and table (`datasheet_plots.py`, `datasheet_table.py`), the interstage inductor study (`li_study.py`, `make li-study`) and the block benches of bias_dac and cap_bank (`blocks/`, `make blocks`); all but the first run outside CI |
-| `python/wisla/` | measurement and trim code: ngspice raw files, S-parameters from two .ac runs, Touchstone, NF at 290 K, noise shares, Rollett K and delta, the S21 peak fit, the production trim, IIP3, step responses, and the two layout rules measured on the GDS; the noise and gain model (`model.py`) and the blocks it cuts from the extracted core (`blocks.py`) |
+| `benches/` | the command benches that signoff runs (rf, dc, iip3, function, kick, codes, noise_shares, startup and model on the whole circuit; core_dc, routes and rules on the core), their shared board (`fixture.py`), the crossings' configuration (`crossings/`, `make crossings`), the model's trim maps (`model_maps.py` and `maps/`, `make model-maps`), the datasheet's plots and table (`datasheet_plots.py`, `datasheet_table.py`), the interstage inductor study (`li_study.py`, `make li-study`) and the block benches of bias_dac and cap_bank (`blocks/`, `make blocks`); all but the first run outside CI |
+| `python/wisla/` | measurement and trim code: ngspice raw files, S-parameters from two .ac runs, Touchstone, NF at 290 K, noise shares, Rollett K and delta, the S21 peak fit, the production trim, IIP3, step responses, the two layout rules measured on the GDS, and the route resistances read from the extraction with resistance (`routes.py`); the noise and gain model (`model.py`) and the blocks it cuts from the extracted core (`blocks.py`) |
 | `tests/` | the measurement code's tests (pytest), their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | `wisla.toml` (the whole LNA, kind models, on the extracted core), `wisla_core.toml` (the drawn core, kind analog: DRC, LVS, extraction, the core's own rows), the locked limits `wisla.limits.toml`, and `pending` |
+| `signoff/` | `wisla.toml` (the whole LNA, kind models, on the core extracted with capacitance only: the locked rows, the transients, the mismatch runs and the model), `wisla_rc.toml` (the same LNA on the core extracted with resistance: the RF rows at the specification's limits), `wisla_core.toml` (the drawn core, kind analog, extracted with resistance: DRC, LVS, the untrimmed core current, the route budgets, two of the kit's rules), the locked limits `wisla.limits.toml`, and `pending` |
 | `doc/` | `datasheet.md`; `design-notes.md` (each design failure with cause and fix; the crossings; schematic against extracted; the Li study; the model against the transistors; noise shares), `design_review.rst` (the review table: every finding, its failing case, severity, fix and the run that covers it); the plots `sparams.png`, `nf.png`, `trim_maps.png`, `layout.png`, `li_study.png`; `records/` (the trim maps and noise parameters from `make model-maps`) |
 
 An integrator's view: the netlist is `cells/wisla.spice` with the cells it instantiates, and the
-extracted core is build/extracted/wisla_core.spice after `signoff extract signoff/wisla_core.toml
-wisla_core`; the rf bench writes Touchstone data (`wisla_CORNER.s2p`, trimmed codes) into its run
+core extracted with resistance is build/extracted/wisla_core.spice after `signoff extract
+signoff/wisla_core.toml wisla_core`; the rf bench writes Touchstone data (`wisla_CORNER.s2p`, trimmed codes) into its run
 folder. Trim codes are pins, static CMOS levels from the SoC's register file; iref is 50 uA from
 vdd into the pin, brought up after the supply (the start-up bench's order). The default
 (untrimmed) codes are tb = 8 and tf = 4; production trims at 27 C and 1.2 V (bias code nearest
@@ -65,71 +70,79 @@ vdd into the pin, brought up after the supply (the start-up bench's order). The 
 The datasheet (doc/datasheet.md) gives the pins, operating conditions, every figure with its
 source and run, the trim procedure and maps, the noise parameters, the curves and the drawn core.
 The table below is the same as the datasheet's, generated by benches/datasheet_table.py from the
-figures that the whole CI run printed (signoff's run folders build/signoff/wisla and
-build/signoff/wisla_core). Each row names its source: **extracted** (the transistors, with the
-drawn core's extracted netlist) or **model** (the noise and gain model beside them). The
+figures that the whole CI run printed (signoff's run folders build/signoff/wisla,
+build/signoff/wisla_core and build/signoff/wisla_rc). Each row names its source: **extracted, R
+and C** (the transistors, with the drawn core extracted with resistance and capacitance: the RF
+rows are judged on it), **extracted, C only** (the same with the capacitance-only extraction, which
+the transients, the mismatch runs and the model's blocks use) or **model** (the noise and gain model
+beside them). The
 corners: typical (tt, 27 C, 1.2 V), slow_hot (ss, wcs passives, 85 C, 1.08 V), slow_cold (ss,
 wcs, -40 C, 1.08 V), fast_cold (ff, bcs, -40 C, 1.32 V) and the kept crossing ss_bcs_hot (ss, bcs
 passives, 85 C, 1.08 V).
 
 <!-- results table: generated by benches/datasheet_table.py; do not edit by hand -->
-From the clean-clone CI run (bash .ci/run, empty HOME) of commit f097075 on 2026-12-24. 'extracted': the transistors with the drawn core's extracted netlist; 'model': python/wisla/model.py with its parameters from that corner's block simulations (the model bench). MOS form rfmode=0, M1's gate resistance 2.5 ohm as an element.
+From the clean-clone CI run (bash .ci/run, empty HOME) of commit f48ddaa on 2026-12-24. 'extracted, R and C': the transistors with the drawn core extracted with resistance (the rf bench of signoff/wisla_rc.toml and the core_dc bench of signoff/wisla_core.toml: every route's wire and via resistance); 'extracted, C only': the same with the capacitance-only extraction (signoff/wisla.toml), which the long transients, the mismatch runs and the model's block simulations use; 'model': python/wisla/model.py with its parameters from that corner's block simulations (the model bench). MOS form rfmode=0, M1's gate resistance as an element: 0.31 ohm (the fingers' poly) with R and C, 0.83 ohm (the whole drawn gate) with C only.
 
 | figure (limit) | source | typical | slow_hot | slow_cold | fast_cold | ss_bcs_hot |
 |---|---|---|---|---|---|---|
-| NF at 5.5 GHz, 290 K source, after trim (at most 3.8 dB) | extracted | 2.32 dB | 2.74 dB | 1.81 dB | 1.88 dB | 2.86 dB |
-| NF at 5.5 GHz, the model | model | 2.28 dB | 2.70 dB | 1.78 dB | 1.84 dB | 2.81 dB |
-| model minus transistors (model_nf, within 0.5 dB) | model, extracted | -0.041 dB | -0.045 dB | -0.032 dB | -0.035 dB | -0.051 dB |
-| NF at 5.5 GHz, untrimmed codes | extracted | 2.32 dB | 2.78 dB | 1.83 dB | 1.86 dB | 2.86 dB |
-| S21 at 5.5 GHz, after trim (at least 11 dB) | extracted | 14.5 dB | 13.9 dB | 15.3 dB | 14.5 dB | 12.6 dB |
-| S21 at 5.5 GHz, the model | model | 14.6 dB | 14.0 dB | 15.4 dB | 14.6 dB | 12.7 dB |
-| worst S11, 5.25 to 5.75 GHz, trimmed and untrimmed (at most -8 dB) | extracted | -13.8 dB | -13.3 dB | -13.7 dB | -13.3 dB | -12.5 dB |
-| worst S11, 5.15 to 5.85 GHz (stretch, at most -10 dB) | extracted | -11.9 dB | -11.5 dB | -12.0 dB | -12.1 dB | -10.8 dB |
-| worst S22, 5.25 to 5.75 GHz, trimmed (no row) | extracted | -7.0 dB | -8.0 dB | -6.9 dB | -6.3 dB | -7.6 dB |
-| S21 peak from 5.5 GHz: trimmed (at most 200 MHz); untrimmed | extracted | 5; 60 MHz | 5; 205 MHz | 10; 201 MHz | 10; 85 MHz | 8; 85 MHz |
-| least Rollett K, 0.1 to 20 GHz, five code pairs (above 1) | extracted | 25.1 | 27.2 | 26.9 | 25.9 | 29.8 |
-| greatest \|delta\| (below 1) | extracted | 0.9949 | 0.9939 | 0.9949 | 0.9955 | 0.9943 |
-| whole circuit's gain, -40 dBm tone, transient (at least 11 dB) | extracted | 14.5 dB | 13.9 dB | 15.3 dB | 14.5 dB | 12.6 dB |
-| IIP3, two tones at 5.49 and 5.51 GHz (at least -12 dBm, typical) | extracted | -8.0 dBm | - | - | - | - |
-| supply power after trim, reference included (at most 14 mW at typical) | extracted | 10.45 mW | 8.81 mW | 8.86 mW | 11.77 mW | 8.80 mW |
-| trimmed codes tb, tf | extracted | 8, 3 | 8, 1 | 8, 1 | 7, 6 | 8, 6 |
-| core current against 3.0 mA after trim, nominal; untrimmed (tb 8) | extracted | +1.1; +1.1 % | -0.2; -0.2 % | -1.5; -1.5 % | -0.9; +1.9 % | -0.9; -0.9 % |
-| core current after trim, 30 fixed seeds (within 4%) | extracted | - | -2.3 to +0.7 % | -3.3 to -0.3 % | -1.2 to +1.7 % | - |
-| core current untrimmed, the same seeds | extracted | - | -4.1 to +3.7 % | -5.9 to +3.2 % | -2.6 to +7.0 % | - |
-| core current untrimmed, the core alone (within the DAC's 20%) | extracted | +1.1 % | -0.2 % | -1.5 % | +1.9 % | - |
-| M1's Vds after trim (at least 0.3 V) | extracted | 0.42 V | 0.37 V | 0.32 V | 0.43 V | 0.37 V |
-| Rb's share of F - 1 (at most 0.03) | extracted | 0.009 | 0.010 | 0.005 | 0.008 | 0.015 |
-| input Q of the match | model | 1.47 | 1.46 | 1.48 | 1.47 | 1.47 |
-| Fmin at 5.5 GHz | model | 1.97 dB | 2.38 dB | 1.52 dB | 1.59 dB | 2.51 dB |
-| Rn | model | 22.2 ohm | 27.0 ohm | 16.7 ohm | 17.0 ohm | 27.8 ohm |
-| optimum source reflection (50 ohm) | model | 0.34 at 10 deg | 0.33 at 12 deg | 0.35 at 9 deg | 0.34 at 8 deg | 0.31 at 14 deg |
+| NF at 5.5 GHz, 290 K source, after trim (at most 3.8 dB) | extracted, R and C | 2.36 dB | 2.83 dB | 1.84 dB | 1.88 dB | 2.93 dB |
+| NF at 5.5 GHz, after trim | extracted, C only | 2.27 dB | 2.71 dB | 1.76 dB | 1.83 dB | 2.83 dB |
+| NF at 5.5 GHz, the model (parameters from the C-only extraction) | model | 2.24 dB | 2.67 dB | 1.74 dB | 1.79 dB | 2.78 dB |
+| model minus transistors (model_nf, within 0.5 dB) | model, extracted, C only | -0.037 dB | -0.040 dB | -0.027 dB | -0.031 dB | -0.049 dB |
+| NF at 5.5 GHz, untrimmed codes | extracted, R and C | 2.29 dB | 2.82 dB | 1.84 dB | 1.81 dB | 2.87 dB |
+| S21 at 5.5 GHz, after trim (at least 11 dB) | extracted, R and C | 14.2 dB | 13.5 dB | 15.0 dB | 14.5 dB | 12.3 dB |
+| S21 at 5.5 GHz, after trim | extracted, C only | 15.0 dB | 14.3 dB | 15.8 dB | 15.2 dB | 13.1 dB |
+| S21 at 5.5 GHz, the model | model | 15.1 dB | 14.4 dB | 15.9 dB | 15.3 dB | 13.3 dB |
+| worst S11, 5.25 to 5.75 GHz, trimmed and untrimmed (at most -8 dB) | extracted, R and C | -12.1 dB | -11.7 dB | -11.2 dB | -11.4 dB | -11.6 dB |
+| worst S11, 5.15 to 5.85 GHz (stretch, at most -10 dB) | extracted, R and C | -11.1 dB | -10.6 dB | -10.5 dB | -10.8 dB | -10.5 dB |
+| worst S22, 5.25 to 5.75 GHz, trimmed (no row) | extracted, R and C | -7.9 dB | -8.7 dB | -7.4 dB | -7.0 dB | -8.6 dB |
+| S21 peak from 5.5 GHz: trimmed (at most 200 MHz); untrimmed | extracted, R and C | 19; 91 MHz | 21; 219 MHz | 32; 210 MHz | 19; 43 MHz | 27; 31 MHz |
+| least Rollett K, 0.1 to 20 GHz, five code pairs (above 1) | extracted, R and C | 9.1 | 10.8 | 10.0 | 8.8 | 11.6 |
+| greatest \|delta\| (below 1) | extracted, R and C | 0.9947 | 0.9937 | 0.9947 | 0.9954 | 0.9943 |
+| worst \|Z_d1\|, 5.15 to 5.85 GHz (at most 80 ohm) | extracted, R and C | 66 ohm | 69 ohm | 64 ohm | 62 ohm | 66 ohm |
+| trimmed codes tb, tf | extracted, R and C | 5, 3 | 5, 1 | 5, 1 | 5, 5 | 6, 5 |
+| trimmed codes tb, tf | extracted, C only | 10, 4 | 10, 2 | 10, 2 | 9, 6 | 10, 6 |
+| whole circuit's gain, -40 dBm tone, transient (at least 11 dB) | extracted, C only | 15.0 dB | 14.3 dB | 15.8 dB | 15.1 dB | 13.1 dB |
+| IIP3, two tones at 5.49 and 5.51 GHz (at least -12 dBm, typical) | extracted, C only | -8.1 dBm | - | - | - | - |
+| supply power after trim, reference included (at most 14 mW at typical) | extracted, C only | 10.75 mW | 9.04 mW | 9.10 mW | 12.14 mW | 9.02 mW |
+| core current against 3.0 mA after trim, nominal; untrimmed (tb 8) | extracted, C only | +1.2; -4.0 % | -0.1; -5.2 % | -1.4; -6.5 % | -0.6; -3.3 % | -0.8; -5.8 % |
+| core current after trim, 30 fixed seeds (within 4%) | extracted, C only | - | -1.9 to +0.5 % | -3.2 to -0.5 % | -1.3 to +1.6 % | - |
+| core current untrimmed, the same seeds | extracted, C only | - | -8.4 to -1.5 % | -10.4 to -2.2 % | -7.2 to +1.1 % | - |
+| core current untrimmed, the core alone (within the DAC's 20%) | extracted, R and C | +8.9 % | +5.9 % | +6.0 % | +11.0 % | - |
+| M1's Vds after trim (at least 0.3 V) | extracted, C only | 0.42 V | 0.37 V | 0.32 V | 0.43 V | 0.37 V |
+| Rb's share of F - 1 (at most 0.03) | extracted, C only | 0.006 | 0.007 | 0.004 | 0.006 | 0.012 |
+| input Q of the match | model | 1.38 | 1.40 | 1.48 | 1.45 | 1.38 |
+| Fmin at 5.5 GHz | model | 2.08 dB | 2.52 dB | 1.60 dB | 1.66 dB | 2.63 dB |
+| Rn | model | 18.7 ohm | 22.9 ohm | 14.0 ohm | 14.3 ohm | 23.5 ohm |
+| optimum source reflection (50 ohm) | model | 0.24 at 14 deg | 0.23 at 16 deg | 0.25 at 12 deg | 0.24 at 11 deg | 0.22 at 19 deg |
 
 The model's column beside the extracted one, at 5.5 GHz after trim:
 
-| corner | NF, extracted | NF, model | model minus extracted | S21, extracted | S21, model | input Q, model |
-|---|---|---|---|---|---|---|
-| typical | 2.32 dB | 2.28 dB | -0.041 dB | 14.5 dB | 14.6 dB | 1.47 |
-| slow_hot | 2.74 dB | 2.70 dB | -0.045 dB | 13.9 dB | 14.0 dB | 1.46 |
-| slow_cold | 1.81 dB | 1.78 dB | -0.032 dB | 15.3 dB | 15.4 dB | 1.48 |
-| fast_cold | 1.88 dB | 1.84 dB | -0.035 dB | 14.5 dB | 14.6 dB | 1.47 |
-| ss_bcs_hot | 2.86 dB | 2.81 dB | -0.051 dB | 12.6 dB | 12.7 dB | 1.47 |
+| corner | NF, extracted, R and C | NF, extracted, C only | NF, model | model minus C only | S21, extracted, R and C | S21, extracted, C only | S21, model | input Q, model |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.36 dB | 2.27 dB | 2.24 dB | -0.037 dB | 14.2 dB | 15.0 dB | 15.1 dB | 1.38 |
+| slow_hot | 2.83 dB | 2.71 dB | 2.67 dB | -0.040 dB | 13.5 dB | 14.3 dB | 14.4 dB | 1.40 |
+| slow_cold | 1.84 dB | 1.76 dB | 1.74 dB | -0.027 dB | 15.0 dB | 15.8 dB | 15.9 dB | 1.48 |
+| fast_cold | 1.88 dB | 1.83 dB | 1.79 dB | -0.031 dB | 14.5 dB | 15.2 dB | 15.3 dB | 1.45 |
+| ss_bcs_hot | 2.93 dB | 2.83 dB | 2.78 dB | -0.049 dB | 12.3 dB | 13.1 dB | 13.3 dB | 1.38 |
 <!-- end of results table -->
 
-In that run `signoff run signoff/wisla.toml` ended **SIGNOFF PASS** (31 rows at their corners and
-samples, the model's row model_nf among them, and both planted circuit faults caught: the DAC's
-swapped bits by dac_steps, and Rb drawn as rppd by rb_noise, 0.039 to 0.070 of F - 1 against 0.03),
-and `signoff run signoff/wisla_core.toml` ended **SIGNOFF PASS** (DRC, LVS, extraction, the core's
-rows, and the layout fault, the dl pin strap dropped on s2, caught by LVS). The DAC spans -20.6 to
--21.0% and +20.1 to +20.8% about its middle over the five corners (rows at least 20% each way), the
-bank +5.1 to +5.8% and -3.7 to -4.2% of tank frequency; after a power-up with the reference
-arriving last, the core current settles within 1% in 0.65 to 1.14 us, and a 5% reference step
-shows no overshoot. The core's rule margins: LU.b 12.3 um, wide-metal spaces 1.29 um (Metal1),
-0.06 um (Metal2 to 5), 0.40 um (the 10 um rule); no TopMetal2 is drawn. Two items stay open in
-`signoff/pending`, each after three recorded attempts with its best figure: a Li that resonates
-the cascode node at the band, and the core current at the crossing of fast MOS with worst-case
-passives at 85 C and 1.32 V (+3.1% after trim, nominal). The crossings (`make crossings`), the Li
-study, the model against the transistors, the review table and the design failures are in
-`doc/`.
+In that run `signoff run signoff/wisla.toml` ended **SIGNOFF OPEN** (29 of 31 rows; both planted
+circuit faults caught), `signoff run signoff/wisla_core.toml` **SIGNOFF OPEN** (DRC, LVS, the
+extraction with resistance, the untrimmed core current and the rule rows passed, the layout fault
+caught by LVS; open: the routes over their budgets) and `signoff run signoff/wisla_rc.toml`
+**SIGNOFF PASS**: every RF row met at the five corners on the extraction with resistance; all that
+failed is listed in `signoff/pending`. In the C-only run the DAC
+spans -20.5 to -20.9% and +19.96 to +20.6% about its middle and the bank +5.6 to +6.54% and -4.0 to
+-4.7% of tank frequency (dac_high at ss_bcs_hot and bank_high at slow_cold are open in
+`signoff/pending`). The core's rule margins: LU.b 8.19 um, wide-metal spaces 0.035 um (Metal1),
+0.01 um (Metal2 to 5), 0.0 um (the 10 um rule) and 0.0 um (TopMetal2). Open in `signoff/pending`,
+besides those: a Li that resonates the cascode node at the band and the core current at the fast,
+hot, high-supply crossing (each after three recorded attempts, with its best figure), the
+crossings not re-run on this core, the model judged on the C-only extraction only, the
+extraction's wire figures typical at every corner (a tool row), the mixer and the low-gain mode.
+The Li study, the model against the transistors, the routes, the review table and the design
+failures are in `doc/`.
 
 ## Running it
 
@@ -148,15 +161,18 @@ The tests, the measurement code's tests and then `signoff run` on every configur
 
     make setup check
 
-One bench at one corner while working: `signoff sim signoff/wisla.toml rf --corner slow_hot`.
-The whole of CI (`bash .ci/run`) took 34 minutes (2043 s) on this 8-core machine in the clean clone of the results' run, with
-another checkout's sign-off run taking two of the cores for most of that time; the earlier runs,
-without the model bench and the second circuit fault and with the machine to themselves, took 27
-to 29.
+One bench at one corner while working: `signoff sim signoff/wisla.toml rf --corner slow_hot` (the
+capacitance-only extraction, seconds) or `signoff sim signoff/wisla_rc.toml rf --corner slow_hot`
+(the extraction with resistance, where the RF rows are judged: the extraction takes about 1
+minute, the rf bench about 1 minute on three single-thread sessions side by side).
+The whole of CI (`bash .ci/run`, empty HOME, a clean clone of f48ddaa) took 42 minutes (2544 s)
+on this 8-core machine in the results' run. The main job (`make typical`, its benches side by side, one a core) was not
+timed alone in this round: a run beside another sign-off run was stopped after 15 minutes, with its
+two-tone iip3 bench (about 15 minutes by itself on the capacitance-only extraction) still running.
 Outside CI: `make crossings`, `make li-study`, `make blocks`, `make doc/layout.png`, `make
 model-maps` (the model's trim maps and noise parameters, recorded in doc/records/, and
-doc/trim_maps.png), `make touchstone` (the rf bench at every corner; Touchstone and NF files in
-build/touchstone/) and then `make plots` (doc/sparams.png, doc/nf.png). After a whole run, the
+doc/trim_maps.png), `make touchstone` (the rf bench at every corner on the extraction with resistance; Touchstone and
+NF files in build/touchstone/) and then `make plots` (doc/sparams.png, doc/nf.png). After a whole run, the
 results tables of the datasheet and of this page are written by `python3
-benches/datasheet_table.py build/signoff/wisla build/signoff/wisla_core "RUN" doc/datasheet.md
-README.md`.
+benches/datasheet_table.py build/signoff/wisla build/signoff/wisla_core build/signoff/wisla_rc "RUN"
+doc/datasheet.md README.md`.

@@ -3,9 +3,12 @@
 Each design failure met while building the LNA, with its cause and its fix, and the recorded runs
 that the plan asks for, simulated in ngspice 45 on the IHP SG13G2 kit's models (MOS form rfmode=0,
 M1's gate resistance an explicit element). Each figure names its run and its source: the schematic
-(the cells as written) or the extracted core (the drawn core's capacitance extraction, which every
-sign-off bench simulates since the core was drawn). Failures 1 to 8 are from the first cut, on the
-schematic, with the sizes of that time.
+(the cells as written), the core extracted with capacitance only ("C only": every sign-off bench
+simulated it from the first drawn core until note 24, and signoff/wisla.toml's benches still do),
+or the core extracted with resistance and capacitance ("R and C": signoff/wisla_rc.toml's rf bench
+and signoff/wisla_core.toml's benches, from note 24 on). Where a figure of an older note says
+"extracted" alone, it is C only. Failures 1 to 8 are from the first cut, on the schematic, with the
+sizes of that time.
 
 ## Failures, causes and fixes
 
@@ -211,6 +214,123 @@ run passed by timing alone, and 24 runs of three builds at once here did not rep
 layout` sets TMPDIR to the checkout's own build/tmp. An strace of `make layout` shows the
 preprocessed modules now opened under build/tmp and, before the fix, under /tmp.
 
+**24. Every RF route was resistive, and the sign-off could not see it (review U1 to U3).** Run:
+the committed layout at bba1484 extracted with resistance (`parasitics = "rc"`, 4,663 resistors,
+1,464 nodes, against 23 resistors and 77 nodes capacitance-only) and the rf bench on it at
+typical (`signoff sim` on a copy of signoff/wisla.toml with that line, 9 min 36 s): NF 7.43 dB,
+S21 -0.98 dB, the S21 peak 344 MHz low after trim with the bank at tf = 0 and the bias at tb = 4
+(the same layout capacitance-only: NF 2.32 dB, S21 14.5 dB, tb 8, tf 3). The routes on that
+extraction (wisla.routes, the routes bench's measure): dl pin to M2's drains 12.5 ohm, to the bank
+23.4, to Rsh 29.0, vdd_rf to Rsh 24.3; Cin's plate to M1's gates 33.7 ohm; s1 12.5, d1 12.6, s2
+12.4; vcas 51 ohm; the buffer's source to Cout 20.3; vbsf 75; vss 4.7 to 15.8 ohm. Cause: every RF
+pin reached its Metal3 track through a 0.7 x 0.2 um stack (two Via3, two Via4 and one TopVia1
+cut), M1's gate reached Cin through one Via2 cut and a 40 um Metal4 trunk 0.7 um wide, and the
+decoupling and coupling capacitors stood 40 to 90 um from their devices; the benches all simulated
+the capacitance-only extraction, which carries none of it. Fix: the RF routes redrawn with a
+budget each (below, "The routes"), the RF rows judged on the extraction with resistance
+(signoff/wisla_rc.toml, the same rows at the specification's limits under that configuration's
+names), the routes measured on it with budgets as rows (signoff/wisla_core.toml, now extracted
+with resistance too, so that its core_dc bench sees each pin's DC drop).
+
+**25. The rf bench took 9.6 minutes at one corner on the extraction with resistance.** Run: the
+rf bench at typical on one saved netlist of that extraction (4,488 resistors in that run; Magic's
+resistance extraction of one layout gave 4,663 and 4,488 resistors in two runs, with figures
+1e-4 dB apart), timed by stage with ngspice's `rusage`. Where the time went: 16 operating points of
+the bias trim, 113 s; the frequency trim, 8 sweeps of 201 points, 100 s; the figures (12 sweeps
+of 401 points, 2 of 201, 2 .noise runs), 270 s. Cause: on this netlist ngspice's plain first
+Newton run never converges (not in 1000 iterations), and the gmin stepping after it starts from
+zero, so each operating point cost 153 iterations of 27 ms; each .ac point cost 20 ms on the
+default Sparse solver. Fix (benches/fixture.py, benches/rf.py): `option noopiter` goes to gmin
+stepping at once (52 iterations, node voltages within 2e-10 of the old path's); KLU for the
+operating points and .ac runs (0.85 s an operating point, 11 ms a point); the .noise runs on
+Sparse in a session of their own (ngspice 45 refuses .noise on KLU), whose operating point must
+equal the KLU session's within reltol, vntol and abstol; the trim codes and the six code pairs
+shared among three single-thread sessions side by side. Same netlist, old and new code: every
+figure the same to 1e-5 dB, 0.001 MHz and the sixth digit; 8 min 4 s against 50 and 68 s (482 s
+of CPU against 118 and 169 s). Capacitance-only: 45 s against 18 s, figures within 2e-4 dB (its
+operating points no longer come from the plain Newton run). Nothing of the extraction was dropped.
+
+**26. On the redrawn core, extracted with resistance, the match sat low and the tank at the bank's
+end.** Run: the rf bench at typical on the first redrawn layout (R and C): NF 2.71 dB, S21 12.0 dB,
+worst S11 -7.5 dB, trim at tb = 0 and tf = 0. Then a scratch sweep (a script outside the project:
+the production trim's frequency step at tb = 8, then S11, S21 and a 3-point .noise at the corner's
+own temperature and supply, on the core extracted with resistance). Causes: the wide RF metal adds
+capacitance (dl 163 fF in all on the extraction, g1 75 fF, against 60 and 27 fF before), so the
+tank fell about 8% (the peak at tf = 4 5.08 GHz) and the input tuned low (Lg 3.85 nH gave S11 no
+better than -7 dB); the routes' resistance (the bank's switch-side plates 5 to 20 ohm, the tank's
+0.2 to 1.9 ohm) took about 1 dB of gain; the bias sat at +27% (note 27). Fix, from the sweep:
+Lg 3.3 nH and Ls 0.7 nH (Lg 3.0 to 4.3 and Ls 0.5 to 1.0 swept); Cfix 15 to 12.5 um and Ld 1.2 to
+1.26 nH, which put the trimmed bank code at 1 with worst-case passives and 5 with best-case ones
+with R and C (scratch sweep at 1.26 nH), and at 2 and 6 with C only (rf bench), whose tank sits
+about a code higher (1.24 nH put the C-only trim at 7 with best-case passives); Rsh 250 to 350 ohm (4 x 5 um): with 250 ohm S21 read 12.4 dB at typical and would
+have left the kept crossing near 11 dB. The sweep at Ld 1.24 nH, R and C, at the five corners
+(typical, slow_hot, slow_cold, fast_cold, ss_bcs_hot, bias code 8 with the replica's feed at 21
+units): NF 2.37, 2.86, 1.86, 1.88, 2.98 dB; S21 14.1, 13.3, 14.8, 14.4, 12.1 dB; worst S11 in band
+-11.9, -12.0, -11.6, -11.7, -11.9 dB (trimmed; untrimmed no worse than -11.3 dB). The figures of the sign-off runs are
+in the README's table. The target of 13 dB of S21 everywhere is not met at the kept crossing.
+
+**27. The replica's own wiring set the core current 27% high.** Run: core_dc at typical on the first
+redrawn layout, extracted with resistance: untrimmed +27.0%, outside the DAC's 20%. Cause: the
+replica's M1 and M2 copies stood in the front row beside M1 and M2, and their sources and the Li
+copy reached XRLS and XRLI in the bias rows 40 um above through 0.3 um Metal3 tracks and 0.7 um
+Metal4 trunks: 37 ohm on s1r, 34 on d1r, 46 on s2r (wisla.routes), so at 600 uA the replica's
+source sat 15 mV higher than a copy of M1's (3 mA in Ls's 2.1 ohm and the s1 route's 0.4 ohm).
+First fix: 1.5 um tracks, 20 ohm, +14.8%. Second: the copies moved into the bias row beside their
+resistors (dummies of their size keep M1's and M2's surroundings), about 10 ohm a net, still
++14.8% with the replica's return through the core's ground (about 6 ohm to the vss pin) and the
+resistors' single-cut pads. Third: the replica's feed from 24 to 21 units (525 uA): its lower
+current density takes about as much off vb1 as its wiring's excess drop adds: untrimmed -0.6% at
+typical. But the capacitance-only extraction, which the transients and the mismatch runs simulate,
+has none of that wiring, and there the trim then went to tb = 13 to 15 (a clean-clone CI run,
+stopped in its mismatch samples). Kept: 23 units (575 uA), between the two: untrimmed +8.8% at
+typical with R and C (core_dc), and -6.5% at slow_cold with C only, its trim at tb = 10 (dc bench,
+no mismatch). The replica therefore no longer matches the core by its drops alone; its
+wiring (about 26 ohm on the source against the 14 ohm that would copy M1's) is a fixed
+resistance in metal, and the trim takes what is left. The replica's resistors beside its copies
+in the front row would remove it, but the front row has no room.
+
+## The routes
+
+Run: wisla.routes on the core extracted with resistance (`signoff extract` with `parasitics =
+"rc"`, the layout as committed with note 27, 4,500 to 4,700 resistors; Magic's resistance
+extraction of one layout varies by about 4% in resistor count between runs), the routes bench's
+measure: from each pin or capacitor plate to all the fingers of a device, each finger drawing an
+equal share of the current. The kit's figures: 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut,
+1.1 ohm a TopVia2 cut, 15 ohm a poly contact, 110 mohm/sq Metal1, 88 mohm/sq Metal2 to Metal5,
+18 mohm/sq TopMetal1, 11 mohm/sq TopMetal2. How each RF route is drawn (layout/wisla_core.py):
+every source and drain strip of M1, M2, Msf and the tail has Via1 along its whole length and Via2
+on half of it into a 5 um bus (Metal2 to Metal5, every via level filled: ten Via2 to Via4 cuts and
+two TopVia2 cuts across), stacked to TopMetal1 and TopMetal2; gates on 0.64 um Metal1 bars with
+two contacts a finger end, fed from 2.1 um tower columns (two TopVia1 cuts across). The per-level
+tally of cuts and squares was made for the routes named below only; the others are measured on the
+extraction alone.
+
+| route | drawn as | kit figures | extracted, R and C | budget |
+|---|---|---|---|---|
+| tank: dl to M2's drains | 15 drain strips, each a Via1 and Via2 column (2 to 3 ohm a strip), into the drain bus; the bus's TopVia2, 2 x 5 cuts, 0.11 ohm; TopMetal2 strap | about 0.3 ohm | 0.51 ohm | 0.2 (over) |
+| tank: dl to Msf's gates | one TopVia2 cut across each gate column, 96 poly contacts (0.16 ohm) | - | 0.68 ohm | 0.2 (over) |
+| tank: dl to the bank's plates | the bank's Metal5 landing and its riser | - | 0.24 ohm | 0.2 (over) |
+| tank: dl to Cfix | Cfix's plate brought down onto the landing | - | 0.19 ohm | 0.2 |
+| tank: dl to Rsh, vdd_rf to Rsh | a 4 um pad tower, then 25 um of TopMetal1 and TopMetal2 | - | 1.95, 1.82 ohm | 0.2 (over) |
+| tank: vdd_rf to Cdrf | Cdrf's plate on TopMetal1 to the edge | - | 0.02 ohm | 0.2 |
+| vss to the tail, the bank's switches, the caps | rails strapped Metal1 to Metal5, towers to a 5 um TopMetal2 strip at the bottom edge, 5 um straps up both edges | - | 0.42 to 1.03 ohm | 0.1 (over) |
+| s1 | 13 source strips into the bus under M1, TopMetal1 straight down to the pin | about 0.31 ohm | 0.41 ohm | 0.3 (over) |
+| g1 | Cin over M1, two gate columns, the bars, 100 poly contacts (15 ohm each, 0.15 ohm in parallel) | - | 0.52 ohm | 0.5 (over) |
+| d1, s2 | drain bus on TopMetal2 to the pin; source bus, TopMetal1 to the pin | - | 0.58, 0.35 ohm | 1 |
+| vcas | CC over M2, gate columns into its plate | - | 0.77 ohm | 1 |
+| buffer: so to Msf, so to the tail, rfout | Cout over the buffer, both so busses up to its plate; rfout on TopMetal2 to the top edge | - | 0.45, 0.57, 0.41 ohm | 1 |
+| buffer: vbsf | a 47 um TopMetal1 leg, one gate column | - | 1.36 ohm | 1 (over) |
+| buffer: vdd to Msf's drains | the general vdd routing: trunks and single-cut stacks | - | 23.6 ohm | 1 (over) |
+| bank: switch-side plates to the switches | one small stack a unit | - | 20.0, 10.0, 5.0 ohm (bits 0, 1, 2) | 1 (over) |
+| rfg to Cin | Metal5 at the left edge | - | 0.05 ohm | 1 |
+
+The routes over their budgets stand in signoff/pending with these figures. Before the redraw
+(note 24) the same routes read 4.7 to 75 ohm. What the misses cost was not measured route by route;
+the whole circuit's figures on this extraction are in the README. The next round: more TopVia2 cuts
+on the drain bus and the gate columns, Rsh's pads on the tank's strap, the vss pin where the ground
+strips meet the edge straps, the bank's plates on via arrays, and Msf's drains on an RF bus to vdd
+and Cdd.
+
 ## The crossings
 
 Run: `make crossings` (each block's shortest bench, nominal without mismatch samples, at each
@@ -298,6 +418,15 @@ So in this design Li = 1.0 nH is a small series inductance that keeps M1's drain
 signoff/pending (interstage_at_band) with the best figure above.
 
 ## The model against the transistors
+
+On the core with the redrawn routes, at typical: the model 2.24 dB and S21 15.1 dB (parameters from
+blocks of the capacitance-only extraction; model bench in the clean-clone CI run of f48ddaa); the
+transistors on the same C-only extraction 2.27 dB and 15.0 dB (model_nf -0.037 dB); the transistors
+on the extraction with resistance 2.36 dB and 14.2 dB (rf bench of signoff/wisla_rc.toml, run at
+8978941, whose RF routes are those of f48ddaa). The model is thus 0.12 dB under the R-and-C
+transistors in NF and 0.9 dB over them in S21: the routes' resistance, which its blocks do not
+carry (signoff/pending, model_on_rc). The figures below are of the core before its routes were
+redrawn.
 
 Run: the model bench (signoff sim signoff/wisla.toml model, each corner alone) on the extracted
 core at fbfc61f, and `make model-maps` at the same commit. NF at 5.5 GHz after trim, model minus
