@@ -199,7 +199,8 @@ Review of the bias change, first version (vcas from a stack)
    * - B4 Drift over 4% at fast MOS, 85 C, 1.32 V
      - +4.1 to +5.0% after trim with no mismatch.
      - serious
-     - As B3; +3.1% remains there (K2).
+     - As B3; +3.1% remained there on the earlier core, +3.96% on the core with the redrawn
+       routes (make crossings at 6774285, extracted, R and C; K2).
      - Diagnostic deck; the crossings (make crossings).
    * - B5 The diode re-centring missed
      - Mid-scale 2.87 mA at typical, 3.0 mA at code 9 to 10.
@@ -255,7 +256,8 @@ Review of the bias change, second version (vcas from a level-shifted shunt)
        85 C, 1.32 V.
      - serious
      - Partly: the drift at the four locked corners is -2.0% to 0.0%; fast and hot at high supply
-       still drifts +3.1% (fast MOS, worst-case passives). The rest comes from the PMOS mirror
+       still drifts +3.1% (fast MOS, worst-case passives; +3.96% on the core with the redrawn
+       routes, make crossings at 6774285, extracted, R and C). The rest comes from the PMOS mirror
        and DAC, not vcas (K4). Stands as a crossing figure in the design notes and in
        signoff/pending (core_current_crossing) with its figure.
      - dc bench at the kept crossing; make crossings.

@@ -333,32 +333,38 @@ and Cdd.
 
 ## The crossings
 
-Run: `make crossings` (each block's shortest bench, nominal without mismatch samples, at each
-crossing; extracted core, the design of this round at the commit that added the bank's 4.2 um
-units). Trim at 27 C and 1.2 V with the crossing's process and passives, codes held.
+Run: `make crossings` at commit 6774285 (each block's shortest bench, nominal without mismatch
+samples, at each crossing; the core extracted, R and C: the redrawn routes, the re-centred Lg, Ls,
+Ld, Rsh, Cfix and replica feed). Trim at 27 C and 1.2 V with the crossing's process and passives,
+codes held. All 18 runs ended; every rf row of benches/crossings/crossings.toml is met at each
+crossing (the dc and codes figures below are read against signoff/wisla.toml's rows, which that
+file does not carry).
 
 | crossing | NF | S21 | worst S11 | trimmed tb, tf | core current after trim | M1's Vds |
 |---|---|---|---|---|---|---|
-| slow MOS, typical passives, -40 C, 1.08 V | 1.85 dB | 14.7 dB | -13.6 dB | 8, 3 | -1.9% | 0.327 V |
-| fast MOS, best-case passives, 85 C, 1.08 V | 2.85 dB | 12.8 dB | -13.3 dB | 7, 6 | -0.6% | 0.384 V |
-| slow MOS, best-case passives, 85 C, 1.08 V | 2.86 dB | 12.6 dB | -12.5 dB | 8, 6 | -0.9% | 0.372 V |
-| slow MOS, best-case passives, -40 C, 1.08 V | 1.89 dB | 14.1 dB | -13.0 dB | 8, 6 | -2.3% | 0.329 V |
-| fast MOS, worst-case passives, 85 C, 1.32 V | 2.71 dB | 14.6 dB | -14.1 dB | 7, 1 | **+3.1%** | 0.441 V |
-| fast MOS, worst-case passives, -40 C, 1.32 V | 1.81 dB | 15.7 dB | -13.1 dB | 7, 1 | 0.0% | 0.417 V |
+| slow MOS, typical passives, -40 C, 1.08 V | 1.86 dB | 14.5 dB | -11.6 dB | 6, 3 | -0.4% | 0.282 V |
+| fast MOS, best-case passives, 85 C, 1.08 V | 2.91 dB | 12.5 dB | -11.8 dB | 5, 5 | -0.0% | 0.364 V |
+| slow MOS, best-case passives, 85 C, 1.08 V | 2.93 dB | 12.3 dB | -11.6 dB | 6, 5 | -0.6% | 0.332 V |
+| slow MOS, best-case passives, -40 C, 1.08 V | 1.91 dB | 13.9 dB | -11.3 dB | 6, 5 | -0.7% | 0.284 V |
+| fast MOS, worst-case passives, 85 C, 1.32 V | 2.75 dB | 14.3 dB | -11.5 dB | 5, 1 | **+3.96%** | 0.427 V |
+| fast MOS, worst-case passives, -40 C, 1.32 V | 1.80 dB | 15.6 dB | -10.8 dB | 5, 1 | +2.0% | 0.402 V |
 
-The DAC spans at least -20.4 / +20.1% and the bank +5.1 to +6.0 / -3.7 to -4.3% at every crossing
-(codes bench); every figure above meets its row. Two findings:
-- Slow MOS with best-case passives at 85 C and 1.08 V has the lowest S21 (12.6 dB, against 11.16
-  dB for the first cut, review T3): it is kept as the corner ss_bcs_hot of signoff/wisla.toml,
-  where every row without its own corners is judged.
-- Fast MOS with worst-case passives at 85 C and 1.32 V drifts +3.1% after trim with no mismatch;
-  the trim's half step (1.45%) and mismatch can take it past 4%. It stands in signoff/pending
-  (core_current_crossing). The drift is not vcas (moving vcas by 20 mV moves the current by at
-  most 0.4%): the replica's feed itself rises with temperature and supply there.
-- The trimmed bank codes span 1 to 6 over corners and crossings: the bank's reach on the S21 peak
-  (about 430 MHz over its eight codes at typical) is spent on the MIM's and the transistors'
-  spread, with no code to spare at either end. A larger unit would break the tank's +-5% rows
-  (bank_high at most 6.5%: 4.8 um units gave +7.6 to +8.5%).
+The DAC spans -21.4 to -22.2% and +20.2 to +22.4% at every crossing (codes bench; rows dac_low and
+dac_high met); the bank +5.50 to +6.57% and -3.94 to -4.67%. Findings:
+- Slow MOS with best-case passives at 85 C and 1.08 V still has the lowest S21 (12.3 dB) and the
+  highest NF (2.93 dB): it stays the kept corner ss_bcs_hot of signoff/wisla.toml and
+  wisla_rc.toml. Fast MOS with best-case passives at 85 C and 1.08 V is next (12.5 dB, 2.91 dB).
+  Both meet the rows (S21 at least 11 dB) and miss the 13 dB margin target.
+- Fast MOS with worst-case passives at 85 C and 1.32 V drifts +3.96% after trim with no mismatch
+  (+3.1% before the routes were redrawn): the trim's half step and mismatch can take it past 4%.
+  It stays in signoff/pending (core_current_crossing) with this figure. The untrimmed error there
+  is +13.7%: the replica's feed rises with temperature and supply, and the s1 copy in the replica
+  (U2) does not reach that.
+- The bank reaches +6.57% at fast MOS, worst-case passives, -40 C and +6.53% at 85 C, over the
+  6.5% guard of bank_high, as slow_cold does in CI (signoff/pending, bank_high). Both crossings
+  trim to tf = 1, one code from the rail: the tank with worst-case passives sits low, and the bank
+  spends its reach on it. The bank is re-sized with the tank of the wider cascode (review U5).
+- The trim ends at no rail: tb 5 to 6, tf 1 to 5.
 
 ## Schematic against extracted (review R5)
 
