@@ -167,9 +167,9 @@ capacitance-only extraction, seconds) or `signoff sim signoff/wisla_rc.toml rf -
 (the extraction with resistance, where the RF rows are judged: the extraction takes about 1
 minute, the rf bench about 1 minute on three single-thread sessions side by side).
 The whole of CI (`bash .ci/run`, empty HOME, a clean clone of f48ddaa) took 42 minutes (2544 s)
-on this 8-core machine in the results' run. The main job (`make typical`, its benches side by side, one a core) was not
-timed alone in this round: a run beside another sign-off run was stopped after 15 minutes, with its
-two-tone iip3 bench (about 15 minutes by itself on the capacitance-only extraction) still running.
+on this 8-core machine in the results' run. The main job (`make typical`, its ten benches side by
+side, one a core, after `make setup build`) took 11.3 minutes (678 s) alone on this 8-core machine at
+23066e0, every bench ending without error.
 Outside CI: `make crossings`, `make li-study`, `make blocks`, `make doc/layout.png`, `make
 model-maps` (the model's trim maps and noise parameters, recorded in doc/records/, and
 doc/trim_maps.png), `make touchstone` (the rf bench at every corner on the extraction with resistance; Touchstone and
