@@ -426,10 +426,10 @@ signoff/pending (interstage_at_band) with the best figure above.
 ## The model against the transistors
 
 On the core with the redrawn routes, at typical: the model 2.24 dB and S21 15.1 dB (parameters from
-blocks of the capacitance-only extraction; model bench in the clean-clone CI run of f48ddaa); the
+blocks of the capacitance-only extraction; model bench in the clean-clone CI run of fb3f8b9); the
 transistors on the same C-only extraction 2.27 dB and 15.0 dB (model_nf -0.037 dB); the transistors
-on the extraction with resistance 2.36 dB and 14.2 dB (rf bench of signoff/wisla_rc.toml, run at
-8978941, whose RF routes are those of f48ddaa). The model is thus 0.12 dB under the R-and-C
+on the extraction with resistance 2.36 dB and 14.2 dB (rf bench of signoff/wisla_rc.toml in the same
+run). The model is thus 0.12 dB under the R-and-C
 transistors in NF and 0.9 dB over them in S21: the routes' resistance, which its blocks do not
 carry (signoff/pending, model_on_rc). The figures below are of the core before its routes were
 redrawn.
