@@ -3,11 +3,11 @@
 * is not kept; the file is edited here, never regenerated.
 *
 * iref (50 uA from the SoC, flowing in) sets a binary-weighted current DAC:
-*   I_dac = (27 + code) * iref/25, code = tb3..tb0 (tb0 the LSB), 0..15.
-* Mid-scale is 34.5 units (between codes 7 and 8); code 0 is 0.783x and code 15 is 1.217x of
-* it, steps of 1/34.5 = 2.9 %. The span is wider than +-20 % because the core current follows
-* the DAC a little less than 1:1 (codes bench: +-20.5 % to +-21.2 % on the core current over
-* the four corners, schematic). A PMOS mirror copies I_dac 23/3 x into a cascoded replica of the
+*   I_dac = (26 + code) * iref/25, code = tb3..tb0 (tb0 the LSB), 0..15.
+* Mid-scale is 33.5 units (between codes 7 and 8); code 0 is 0.776x and code 15 is 1.224x of
+* it, steps of 1/33.5 = 3.0 %. The span is wider than +-20 % because the core current follows
+* the DAC a little less than 1:1, least at slow MOS, 85 C and 1.08 V: with 27 fixed units the
+* core current reached only +19.96 % there (design notes, failure 28). A PMOS mirror copies I_dac 23/3 x into a cascoded replica of the
 * LNA input pair (M1 under M2) at 1:5 in size and 5/3 x into the diode that sets vbsf.
 *   vb1  : gate voltage of M1 (through the core's Rb), from the replica; about 575 uA in the
 *          replica, so 3.0 mA in M1.
@@ -64,8 +64,8 @@ XNR23 yr ng vss vss sg13_lv_nmos w=2u l=2u
 XNR24 yr ng vss vss sg13_lv_nmos w=2u l=2u
 XNR25 yr ng vss vss sg13_lv_nmos w=2u l=2u
 *
-* ---- DAC: fixed share of 27 units plus binary bits of 1, 2, 4, 8 units ----
-XNF1 nf ng vss vss sg13_lv_nmos w=2u l=2u  ; fixed share, 27 units (0.78x of mid-scale)
+* ---- DAC: fixed share of 26 units plus binary bits of 1, 2, 4, 8 units ----
+XNF1 nf ng vss vss sg13_lv_nmos w=2u l=2u  ; fixed share, 26 units (0.776x of mid-scale)
 XNF2 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF3 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF4 nf ng vss vss sg13_lv_nmos w=2u l=2u
@@ -91,8 +91,7 @@ XNF23 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF24 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF25 nf ng vss vss sg13_lv_nmos w=2u l=2u
 XNF26 nf ng vss vss sg13_lv_nmos w=2u l=2u
-XNF27 nf ng vss vss sg13_lv_nmos w=2u l=2u
-XSF y vdd nf vss sg13_lv_nmos w=13.5u l=0.13u ng=2  ; always-on switch of the fixed share, 0.5 um a unit
+XSF y vdd nf vss sg13_lv_nmos w=13u l=0.13u ng=2  ; always-on switch of the fixed share, 0.5 um a unit
 XNB0_1 nb0 ng vss vss sg13_lv_nmos w=2u l=2u  ; bit 0: 1 unit
 XS0 y tb0 nb0 vss sg13_lv_nmos w=0.5u l=0.13u  ; switches scaled 0.5 um a unit: equal drop (few mV) on every bit
 XNB1_1 nb1 ng vss vss sg13_lv_nmos w=2u l=2u  ; bit 1: 2 units
@@ -112,7 +111,7 @@ XNB3_6 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
 XNB3_7 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
 XNB3_8 nb3 ng vss vss sg13_lv_nmos w=2u l=2u
 XS3 y tb3 nb3 vss sg13_lv_nmos w=4u l=0.13u
-XCD1 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2  ; DAC cascode: 3 units for 34.5 units of current (mid-scale), near the density of the reference's 2 for 25
+XCD1 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2  ; DAC cascode: 3 units for 33.5 units of current (mid-scale), near the density of the reference's 2 for 25
 XCD2 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 *
@@ -122,9 +121,9 @@ XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 * Vsd moves from 0.51 V at the trim condition (27 C, 1.2 V) to 0.36 V at -40 C and 1.08 V
 * against the diode's fixed 0.56 V; at L = 2 um that cost -1.3% of Icore after trim (the
 * slow_cold core_current row missed at -4.2%), at 4 um -0.8%.
-XPD1 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8  ; diode units 38.4 um against the outputs' 40: puts 3.0 mA near mid-scale at typical
-XPD2 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8
-XPD3 pd pd vdd vdd sg13_lv_pmos w=38.4u l=4u ng=8
+XPD1 pd pd vdd vdd sg13_lv_pmos w=37.2u l=4u ng=8  ; diode units 37.2 um against the outputs' 40: 33.5 DAC units then give the mirror's outputs what 34.5 gave at 38.4 um, 3.0 mA near mid-scale
+XPD2 pd pd vdd vdd sg13_lv_pmos w=37.2u l=4u ng=8
+XPD3 pd pd vdd vdd sg13_lv_pmos w=37.2u l=4u ng=8
 XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed: 23 units of 25 uA, 575 uA at mid-scale (see the replica below)
 XPR2 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR3 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8

@@ -134,7 +134,8 @@ Review of the first cut
      - codes bench, worst of four corners.
      - serious
      - Fixed share 27 units (design notes, failure 10); rows dac_low (at most -20) and dac_high
-       (at least 20).
+       (at least 20). On the core with the redrawn routes the kept crossing read +19.96%: fixed
+       share 26 units and the PMOS diode's units 37.2 um (design notes, failure 28).
      - codes bench at every corner.
    * - T3 S21 rests on the rppd shunt
      - Slow MOS, best-case passives, 85 C, 1.08 V: S21 11.16 dB, trim at tf = 7.
@@ -205,7 +206,8 @@ Review of the bias change, first version (vcas from a stack)
    * - B5 The diode re-centring missed
      - Mid-scale 2.87 mA at typical, 3.0 mA at code 9 to 10.
      - lesser
-     - Diode units 38.4 um: tb 8 gives 3.0 mA at typical.
+     - Diode units 38.4 um: tb 8 gives 3.0 mA at typical (37.2 um with the 26 fixed units of
+       failure 28, the same mid-scale current).
      - rf and dc benches print the chosen code (tb 7 to 9).
    * - B6 Halving the MIMs costs a little gain and noise
      - vcas at 2 pF: S21 -0.2 dB, NF +0.013 dB at typical.

@@ -289,6 +289,20 @@ wiring (about 26 ohm on the source against the 14 ohm that would copy M1's) is a
 resistance in metal, and the trim takes what is left. The replica's resistors beside its copies
 in the front row would remove it, but the front row has no room.
 
+**28. The DAC reached +19.96%, not +20%, at the kept crossing.** Run: codes bench at every corner
+in the clean-clone CI run of fb3f8b9 (capacitance-only extraction): +19.96% at ss_bcs_hot (slow
+MOS, best-case passives, 85 C, 1.08 V), +20.3 to +20.6% at the four locked corners. Cause: the
+replica's feed at 23 units (failure 27) runs its copies at a lower current density, and the core
+current follows the DAC a little less than 1:1, least where the devices are slow and hot at low
+supply; 27 fixed units left the DAC itself +21.7% at code 15. Fix: the fixed share from 27 to 26
+units (code 15 is 1.224x of mid-scale, steps of 3.0% against 2.9%), and the PMOS diode's units
+from 38.4 to 37.2 um, so that mid-scale gives the mirror's outputs the same current as before.
+Runs: codes bench at ss_bcs_hot, -21.1% and +20.6%; rf bench at typical on the extraction with
+resistance, the same trim (tb 5, tf 3) and NF 2.36 dB, S21 14.2 dB; dc bench at slow_cold with its
+30 samples, worst -3.50% (sample 24) against -3.16% (sample 21) before: the larger step adds 0.05%
+to the half step, and one unit fewer in the array shifts every later instance's mismatch draw, so
+the 30 samples are a new draw. The row's 4% holds; the 3% target was missed before and is still.
+
 ## The routes
 
 Run: wisla.routes on the core extracted with resistance (`signoff extract` with `parasitics =
