@@ -201,7 +201,8 @@ Review of the bias change, first version (vcas from a stack)
      - +4.1 to +5.0% after trim with no mismatch.
      - serious
      - As B3; +3.1% remained there on the earlier core, +3.96% on the core with the redrawn
-       routes (make crossings at 6774285, extracted, R and C; K2).
+       routes (make crossings at 6774285, extracted, R and C; K2), +3.83% with the DAC's fixed
+       share at 26 units (make crossings at a6e7fad).
      - Diagnostic deck; the crossings (make crossings).
    * - B5 The diode re-centring missed
      - Mid-scale 2.87 mA at typical, 3.0 mA at code 9 to 10.
@@ -259,7 +260,8 @@ Review of the bias change, second version (vcas from a level-shifted shunt)
      - serious
      - Partly: the drift at the four locked corners is -2.0% to 0.0%; fast and hot at high supply
        still drifts +3.1% (fast MOS, worst-case passives; +3.96% on the core with the redrawn
-       routes, make crossings at 6774285, extracted, R and C). The rest comes from the PMOS mirror
+       routes, make crossings at 6774285, extracted, R and C; +3.83% with the DAC's fixed share
+       at 26 units, make crossings at a6e7fad). The rest comes from the PMOS mirror
        and DAC, not vcas (K4). Stands as a crossing figure in the design notes and in
        signoff/pending (core_current_crossing) with its figure.
      - dc bench at the kept crossing; make crossings.

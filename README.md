@@ -138,8 +138,8 @@ spans -20.5 to -20.9% and +19.96 to +20.6% about its middle and the bank +5.6 to
 `signoff/pending`). The core's rule margins: LU.b 8.19 um, wide-metal spaces 0.035 um (Metal1),
 0.01 um (Metal2 to 5), 0.0 um (the 10 um rule) and 0.0 um (TopMetal2). Open in `signoff/pending`,
 besides those: a Li that resonates the cascode node at the band and the core current at the fast,
-hot, high-supply crossing (each after three recorded attempts, with its best figure: +3.96%
-with no mismatch in `make crossings` at 6774285, extracted, R and C), the model judged on the
+hot, high-supply crossing (each after three recorded attempts, with its best figure: +3.83%
+with no mismatch in `make crossings` at a6e7fad, extracted, R and C), the model judged on the
 C-only extraction only, the
 extraction's wire figures typical at every corner (a tool row), the mixer and the low-gain mode.
 The Li study, the model against the transistors, the routes, the review table and the design

@@ -207,7 +207,7 @@ configuration's run (the README names it).
 
 What signoff/pending lists stands open, each with its best figure: a resonant interstage inductor
 (above); the core current at the crossing of fast MOS with worst-case passives at 85 C and 1.32 V
-(+3.96% after trim with no mismatch, against 4%: make crossings at 6774285, extracted, R and C); the
+(+3.83% after trim with no mismatch, against 4%: make crossings at a6e7fad, extracted, R and C); the
 routes over their budgets (the drawn core, above); the extraction's wire resistance, which is
 typical at every corner (a limit of the sign-off's extraction); the model judged against the C-only
 transistors only; and the specification's later work, the mixer behind the buffer and the

@@ -347,9 +347,9 @@ and Cdd.
 
 ## The crossings
 
-Run: `make crossings` at commit 6774285 (each block's shortest bench, nominal without mismatch
+Run: `make crossings` at commit a6e7fad (each block's shortest bench, nominal without mismatch
 samples, at each crossing; the core extracted, R and C: the redrawn routes, the re-centred Lg, Ls,
-Ld, Rsh, Cfix and replica feed). Trim at 27 C and 1.2 V with the crossing's process and passives,
+Ld, Rsh, Cfix and replica feed, the DAC's fixed share of 26 units and XPD 37.2 um). Trim at 27 C and 1.2 V with the crossing's process and passives,
 codes held. All 18 runs ended; every rf row of benches/crossings/crossings.toml is met at each
 crossing (the dc and codes figures below are read against signoff/wisla.toml's rows, which that
 file does not carry).
@@ -357,22 +357,22 @@ file does not carry).
 | crossing | NF | S21 | worst S11 | trimmed tb, tf | core current after trim | M1's Vds |
 |---|---|---|---|---|---|---|
 | slow MOS, typical passives, -40 C, 1.08 V | 1.86 dB | 14.5 dB | -11.6 dB | 6, 3 | -0.4% | 0.282 V |
-| fast MOS, best-case passives, 85 C, 1.08 V | 2.91 dB | 12.5 dB | -11.8 dB | 5, 5 | -0.0% | 0.364 V |
+| fast MOS, best-case passives, 85 C, 1.08 V | 2.91 dB | 12.5 dB | -11.8 dB | 5, 5 | -0.2% | 0.364 V |
 | slow MOS, best-case passives, 85 C, 1.08 V | 2.93 dB | 12.3 dB | -11.6 dB | 6, 5 | -0.6% | 0.332 V |
 | slow MOS, best-case passives, -40 C, 1.08 V | 1.91 dB | 13.9 dB | -11.3 dB | 6, 5 | -0.7% | 0.284 V |
-| fast MOS, worst-case passives, 85 C, 1.32 V | 2.75 dB | 14.3 dB | -11.5 dB | 5, 1 | **+3.96%** | 0.427 V |
-| fast MOS, worst-case passives, -40 C, 1.32 V | 1.80 dB | 15.6 dB | -10.8 dB | 5, 1 | +2.0% | 0.402 V |
+| fast MOS, worst-case passives, 85 C, 1.32 V | 2.75 dB | 14.3 dB | -11.5 dB | 5, 1 | **+3.83%** | 0.427 V |
+| fast MOS, worst-case passives, -40 C, 1.32 V | 1.80 dB | 15.6 dB | -10.8 dB | 5, 1 | +1.9% | 0.403 V |
 
-The DAC spans -21.4 to -22.2% and +20.2 to +22.4% at every crossing (codes bench; rows dac_low and
+The DAC spans -22.0 to -22.8% and +20.8 to +23.1% at every crossing (codes bench; rows dac_low and
 dac_high met); the bank +5.50 to +6.57% and -3.94 to -4.67%. Findings:
 - Slow MOS with best-case passives at 85 C and 1.08 V still has the lowest S21 (12.3 dB) and the
   highest NF (2.93 dB): it stays the kept corner ss_bcs_hot of signoff/wisla.toml and
   wisla_rc.toml. Fast MOS with best-case passives at 85 C and 1.08 V is next (12.5 dB, 2.91 dB).
   Both meet the rows (S21 at least 11 dB) and miss the 13 dB margin target.
-- Fast MOS with worst-case passives at 85 C and 1.32 V drifts +3.96% after trim with no mismatch
-  (+3.1% before the routes were redrawn): the trim's half step and mismatch can take it past 4%.
+- Fast MOS with worst-case passives at 85 C and 1.32 V drifts +3.83% after trim with no mismatch
+  (+3.96% with the DAC's fixed share at 27 units, +3.1% before the routes were redrawn): the trim's half step and mismatch can take it past 4%.
   It stays in signoff/pending (core_current_crossing) with this figure. The untrimmed error there
-  is +13.7%: the replica's feed rises with temperature and supply, and the s1 copy in the replica
+  is +13.9%: the replica's feed rises with temperature and supply, and the s1 copy in the replica
   (U2) does not reach that.
 - The bank reaches +6.57% at fast MOS, worst-case passives, -40 C and +6.53% at 85 C, over the
   6.5% guard of bank_high, as slow_cold does in CI (signoff/pending, bank_high). Both crossings
