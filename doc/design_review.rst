@@ -135,7 +135,8 @@ Review of the first cut
      - serious
      - Fixed share 27 units (design notes, failure 10); rows dac_low (at most -20) and dac_high
        (at least 20). On the core with the redrawn routes the kept crossing read +19.96%: fixed
-       share 26 units and the PMOS diode's units 37.2 um (design notes, failure 28).
+       share 26 units and the PMOS diode's units 37.2 um (design notes, failure 28): +20.6% to
+       +21.3% at the five corners in the clean-clone CI run of d92a998.
      - codes bench at every corner.
    * - T3 S21 rests on the rppd shunt
      - Slow MOS, best-case passives, 85 C, 1.08 V: S21 11.16 dB, trim at tf = 7.

@@ -302,6 +302,10 @@ resistance, the same trim (tb 5, tf 3) and NF 2.36 dB, S21 14.2 dB; dc bench at 
 30 samples, worst -3.50% (sample 24) against -3.16% (sample 21) before: the larger step adds 0.05%
 to the half step, and one unit fewer in the array shifts every later instance's mismatch draw, so
 the 30 samples are a new draw. The row's 4% holds; the 3% target was missed before and is still.
+In the clean-clone CI run of d92a998 (capacitance-only extraction) the DAC spans -21.1 to -21.5%
+and +20.6 to +21.3% at the five corners (dac_low and dac_high met), and slow_cold's worst sample
+reads -3.50%; at the six crossings, extracted with R and C, -22.0 to -22.8% and +20.8 to +23.1%
+(the crossings).
 
 ## The routes
 
@@ -439,12 +443,12 @@ signoff/pending (interstage_at_band) with the best figure above.
 
 ## The model against the transistors
 
-On the core with the redrawn routes, at typical: the model 2.24 dB and S21 15.1 dB (parameters from
-blocks of the capacitance-only extraction; model bench in the clean-clone CI run of fb3f8b9); the
-transistors on the same C-only extraction 2.27 dB and 15.0 dB (model_nf -0.037 dB); the transistors
+On the core with the redrawn routes, at typical: the model 2.26 dB and S21 15.0 dB (parameters from
+blocks of the capacitance-only extraction; model bench in the clean-clone CI run of d92a998); the
+transistors on the same C-only extraction 2.29 dB and 14.9 dB (model_nf -0.037 dB); the transistors
 on the extraction with resistance 2.36 dB and 14.2 dB (rf bench of signoff/wisla_rc.toml in the same
-run). The model is thus 0.12 dB under the R-and-C
-transistors in NF and 0.9 dB over them in S21: the routes' resistance, which its blocks do not
+run). The model is thus 0.10 dB under the R-and-C
+transistors in NF and 0.8 dB over them in S21: the routes' resistance, which its blocks do not
 carry (signoff/pending, model_on_rc). The figures below are of the core before its routes were
 redrawn.
 
