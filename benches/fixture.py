@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from wisla import model, ngspice, peak, rawfile, trim  # noqa: E402
+from wisla import MeasureError, model, ngspice, peak, rawfile, trim  # noqa: E402
 
 DEFAULT_TB, DEFAULT_TF = 8, 4          # the untrimmed codes: the DAC's and the bank's middles
 ICORE_TARGET = 3.0e-3                  # the bias trim's aim, A
@@ -78,12 +78,11 @@ def top_value(instance, key):
 
 
 def spice_number(word):
-    """A SPICE number with its scale suffix (5.5n, 0.82, 20f)."""
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", word.lower())
-    if not found:
-        raise BenchError(f"not a number: {word}")
-    return float(found[1]) * scale.get(found[2] or "", 1.0)
+    """A SPICE number with its scale suffix (5.5n, 0.82, 20f): wisla.ngspice.spice_number."""
+    try:
+        return ngspice.spice_number(word)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def ind_q10_r(l):

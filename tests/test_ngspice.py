@@ -73,3 +73,22 @@ def test_time_out_stops_ngspice(tmp_path):
             "v1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.end\n")
     with pytest.raises(SimulationError, match="still running after 1 s"):
         ngspice.run(deck, tmp_path, "slow", timeout_s=1)
+
+
+@pytest.mark.parametrize("word, value", [("3.3n", 3.3e-9), ("0.83", 0.83), ("10MEG", 1e7), ("1.5k", 1.5e3),
+                                         ("3e-3", 3e-3), (".5", 0.5), ("20fF", 20e-15), ("2a", 2e-18),
+                                         ("12.3ohm", 12.3), ("-4m", -4e-3)])
+def test_spice_number_reads_its_scale(word, value):
+    assert ngspice.spice_number(word) == pytest.approx(value, rel=1e-12)
+
+
+def test_spice_number_takes_only_the_units_named():
+    assert ngspice.spice_number("1.5kohms", units=("", "ohm", "ohms")) == pytest.approx(1.5e3)
+    with pytest.raises(SimulationError, match="not a number"):
+        ngspice.spice_number("5x", units=("", "ohm", "ohms"))
+
+
+@pytest.mark.parametrize("word", ["", "x", "1.2.3", "k5", "1..2", "nan"])
+def test_garbled_spice_numbers_fail(word):
+    with pytest.raises(SimulationError, match="not a number"):
+        ngspice.spice_number(word)

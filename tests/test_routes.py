@@ -4,7 +4,7 @@ import pytest
 
 from conftest import CASES
 from wisla import routes
-from wisla.routes import CAP, N, Extraction, Route, RouteError
+from wisla.routes import CAP, N, Route, RouteError
 
 KNOWN = (CASES / "routes_known.spice").read_text()
 DRAINS = Route("m2", 0.2, "dl pin to the drains", "dl", (N, "d", {"d": "dl", "g": "vcas"}))

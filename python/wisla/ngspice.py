@@ -23,6 +23,21 @@ _MEASURE = re.compile(
 # Two printings of one name (a .meas line, then `print` of it) agree to this.
 _REPEAT_RTOL = 1e-5
 
+# A netlist's number: mantissa, ngspice's scale suffix, then the letters that ngspice skips (a unit).
+_SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(\w*)", re.IGNORECASE)
+
+
+def spice_number(word, units=None):
+    """A number as a netlist writes it (4.2, 1.5k, 3e-3, 10meg, 5.5n). What follows the scale is
+    skipped, as ngspice skips it, unless UNITS names the only tails allowed (("", "ohm", "ohms") for
+    a resistor's value). Raises SimulationError with 'not a number' otherwise."""
+    found = _SPICE_NUMBER.fullmatch(word)
+    if not found or (units is not None and found[3].lower() not in units):
+        raise SimulationError(f"not a number: {word!r}")
+    return float(found[1]) * _SCALE[(found[2] or "").lower()]
+
 
 def run(deck_text, folder, name, timeout_s=600):
     """Write folder/name.sp, run `ngspice -b` on it in folder, return its log.

@@ -24,26 +24,16 @@ from scipy import sparse
 from scipy.sparse import linalg
 
 from .errors import MeasureError
+from .ngspice import spice_number
 
 
 class RouteError(MeasureError):
     """A netlist that cannot be read, a terminal set that is empty, or a route that is open."""
 
 
-_SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?:ohms?)?", re.IGNORECASE)
 # terminal names of the kit's devices, in netlist order
 TERMINALS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"),
              "cap_cmim": ("top", "bottom"), "rppd": ("a", "b", "bulk"), "rhigh": ("a", "b", "bulk")}
-
-
-def spice_value(word):
-    """A SPICE number with its scale (4.2, 1.5k, 3e-3, 10meg)."""
-    found = _NUMBER.fullmatch(word)
-    if not found:
-        raise RouteError(f"not a number: {word!r}")
-    return float(found[1]) * _SCALE[(found[2] or "").lower()]
 
 
 def net_of(node):
@@ -84,7 +74,10 @@ class Extraction:
             elif head[0] == "r":
                 if len(words) < 4:
                     raise RouteError(f"line {number}: a resistor needs two nodes and a value: {line!r}")
-                ohm = spice_value(words[3])
+                try:
+                    ohm = spice_number(words[3], units=("", "ohm", "ohms"))
+                except MeasureError as error:
+                    raise RouteError(f"line {number}: {error}") from None
                 if not ohm > 0:
                     raise RouteError(f"line {number}: resistor {words[0]} of {ohm} ohm")
                 self.resistors.append((words[1], words[2], ohm))
