@@ -6,6 +6,11 @@ header ($SIGNOFF_HEADER: models, seed, .temp, .param vdd) and the cells' netlist
 levels above (cells/wisla.spice, cells/ind_q10.spice) and the board below, runs ngspice in
 $SIGNOFF_DIR and prints only figures.
 
+Every deck simulates a copy of signoff's netlist with its extracted wire and via resistors scaled
+to the corner's resistor corner and temperature (python/wisla/wires.py: the extraction writes
+typical figures at every corner); every bench prints that scale as wire_scale, and the number of
+resistors it scaled as wire_resistors (none on a schematic or capacitance-only netlist).
+
 The board: vdd and vdd_rf from two sources at the corner's supply (the core current is
 vdd_rf's current), iref as 50 uA from vdd with a 1 Mohm output resistance, each trim pin
 driven from a CMOS level (0 or vdd) through 1 kohm, and 50 ohm ports at rfin and rfout.
@@ -22,7 +27,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from wisla import MeasureError, model, ngspice, peak, rawfile, trim  # noqa: E402
+from wisla import MeasureError, model, ngspice, peak, rawfile, trim, wires  # noqa: E402
 
 DEFAULT_TB, DEFAULT_TF = 8, 4          # the untrimmed codes: the DAC's and the bank's middles
 ICORE_TARGET = 3.0e-3                  # the bias trim's aim, A
@@ -44,7 +49,7 @@ class Corner:
             raise BenchError("run this bench through signoff (signoff sim signoff/wisla.toml BENCH): "
                              "missing " + ", ".join(missing))
         self.header_path = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.extracted = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
         self.name = os.environ["SIGNOFF_CORNER"]
         self.temp = float(os.environ["SIGNOFF_TEMP"])
@@ -53,12 +58,24 @@ class Corner:
         self.header = self.header_path.read_text()
         if not re.search(r"(?m)^\.temp\s", self.header) or not re.search(r"(?m)^\.param\s+vdd\s*=", self.header):
             raise BenchError(f"{self.header_path} holds no .temp or .param vdd line")
+        # the copy that every deck of this corner simulates: wires and vias at the corner's figures
+        global NETLIST
+        self.netlist = self.dir / "cells_at_corner_wires.spice"
+        try:
+            self.wire_scale, self.wire_resistors = wires.write_scaled(self.extracted, self.netlist, self.header,
+                                                                      self.temp)
+        except MeasureError as error:
+            raise BenchError(f"wire scale: {error}") from None
+        NETLIST = self.netlist
 
     def trim_header(self):
         """The production test condition: this corner's process and passives at 27 C and 1.2 V."""
         path = self.dir / "trim_header.spice"
         path.write_text(trim.trim_header(self.header))
         return path
+
+
+NETLIST = None   # the corner's scaled copy of signoff's netlist, once a Corner has been read
 
 
 def top_value(instance, key):
@@ -114,7 +131,7 @@ def deck(title, header_path, board, control, netlist=None, top=None, solver=None
     the Li study does with its copies. `solver` ("klu" or "sparse", see SOLVERS) sets the session's
     linear solver; None leaves ngspice's default and its plain first Newton run.
     """
-    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    netlist = netlist or NETLIST or os.environ["SIGNOFF_NETLIST"]
     top = top or [ROOT / "cells" / "wisla.spice", ROOT / "cells" / "ind_q10.spice"]
     if solver is not None and solver not in SOLVERS:
         raise BenchError(f"unknown solver {solver!r} (one of {sorted(SOLVERS)})")
@@ -167,7 +184,7 @@ def gate_resistance(netlist=None, top_text=None):
     params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line[0])) if line else {}
     if "rg_m1" not in params or "rg_m1_poly" not in params:
         raise BenchError("the top level's .subckt wisla line has no rg_m1 and rg_m1_poly")
-    netlist = pathlib.Path(netlist or os.environ["SIGNOFF_NETLIST"])
+    netlist = pathlib.Path(netlist or NETLIST or os.environ["SIGNOFF_NETLIST"])
     resistive = re.search(r"(?m)^R\S*\s+(?:\S+__\S*\s+\S+|\S+\s+\S+__\S*)\s+\S+", netlist.read_text())
     return spice_number(params["rg_m1_poly" if resistive else "rg_m1"])
 
@@ -382,7 +399,10 @@ def print_figures(figures):
 def main(body):
     """Run a bench body; any failure exits non-zero with its reason on standard error."""
     try:
-        print_figures(body(Corner()))
+        corner = Corner()
+        figures = body(corner)
+        figures.update(wire_scale=float(corner.wire_scale), wire_resistors=corner.wire_resistors)
+        print_figures(figures)
     except Exception as error:  # every failure, the package's own errors included, fails the bench
         print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
