@@ -50,15 +50,15 @@ check: test signoff
 
 # The main job: every bench at one corner (default typical), side by side, one a core (JOBS, the
 # machine's cores by default), each in its own run folder build/typical/BENCH with its log
-# build/typical/BENCH.txt, and beside them the rf bench on the core extracted with resistance
-# (signoff/wisla_rc.toml, run folder rf_rc). Prints each bench's figures; a failed bench fails the target.
+# build/typical/BENCH.txt, on the core extracted with resistance at the corner's wire scale
+# (signoff/wisla.toml). Prints each bench's figures; a failed bench fails the target.
 JOBS ?= $(shell nproc)
 typical: build
 	@rm -rf build/typical && mkdir -p build/typical
-	@{ for b in $(BENCHES); do echo "signoff/wisla.toml $$b"; done; echo "signoff/wisla_rc.toml rf_rc"; } | \
-	  xargs -P $(JOBS) -L 1 sh -c 'b=$${1%_rc}; signoff sim $$0 $$b --corner $(CORNER) -j 1 --out build/typical/$$1 \
-	    > build/typical/$$1.txt 2>&1 || { echo "$$1 at $(CORNER) failed (build/typical/$$1.txt)"; exit 255; }'
-	@for b in $(BENCHES) rf_rc; do echo "== $$b at $(CORNER)"; grep -v '^row ' build/typical/$$b.txt; done
+	@for b in $(BENCHES); do echo $$b; done | \
+	  xargs -P $(JOBS) -I{} sh -c 'signoff sim signoff/wisla.toml {} --corner $(CORNER) -j 1 --out build/typical/{} \
+	    > build/typical/{}.txt 2>&1 || { echo "{} at $(CORNER) failed (build/typical/{}.txt)"; exit 255; }'
+	@for b in $(BENCHES); do echo "== $$b at $(CORNER)"; grep -v '^row ' build/typical/$$b.txt; done
 
 # Corner headers for the block benches, and the two block benches at typical (outside CI).
 headers:
@@ -73,7 +73,7 @@ clean:
 
 # The crossings (outside CI): each block's shortest bench once, nominal (no mismatch samples), at
 # each crossing corner of benches/crossings/crossings.toml (ss_bcs_hot is the one kept in
-# signoff/wisla.toml and wisla_rc.toml), on the core extracted with resistance, JOBS runs at a
+# signoff/wisla.toml), on the core extracted with resistance at the crossing's wire scale, JOBS runs at a
 # time, each in its own folder. Every bench's figures,
 # failures included, are collected in build/crossings/results.txt.
 CROSSINGS := x_ss_cold_typ x_ff_hot_lowv ss_bcs_hot x_ss_bcs_cold x_ff_wcs_hot x_ff_wcs_cold
@@ -109,7 +109,7 @@ model-maps: build
 	$(PYTHON) benches/maps/plot_maps.py
 
 # ---- Datasheet curves (outside CI) ----
-# touchstone: the rf bench at every corner of signoff/wisla_rc.toml (the core extracted with resistance;
+# touchstone: the rf bench at every corner of signoff/wisla.toml (the core extracted with resistance;
 # benches/datasheet_plots.py --corners reads its corners), two runs at a time, one core each, each in
 # build/touchstone/run_CORNER with its log in build/touchstone/run_CORNER.txt. Each corner's
 # wisla_CORNER.s2p and nf_CORNER.csv are copied into build/touchstone/, beside the commit they were
@@ -121,7 +121,7 @@ touchstone: layout
 	rm -rf build/touchstone && mkdir -p build/touchstone && \
 	$(PYTHON) benches/datasheet_plots.py --commit > build/touchstone/commit || exit 1; \
 	printf '%s\n' $$corners | xargs -P 2 -n 1 sh -c \
-	  'signoff sim signoff/wisla_rc.toml rf --corner "$$0" --out "build/touchstone/run_$$0" -j 1 \
+	  'signoff sim signoff/wisla.toml rf --corner "$$0" --out "build/touchstone/run_$$0" -j 1 \
 	     > "build/touchstone/run_$$0.txt" 2>&1 || { echo "rf at $$0 failed: see build/touchstone/run_$$0.txt"; exit 1; }; \
 	   grep "^rf $$0:" "build/touchstone/run_$$0.txt"' || { echo "touchstone: a run failed"; exit 1; }; \
 	for c in $$corners; do for f in wisla_$$c.s2p nf_$$c.csv; do \

@@ -4,7 +4,7 @@ Run from the project's root after `make touchstone` (make plots). Reads build/to
   wisla_<corner>.s2p   S from 0.1 to 20.1 GHz, trimmed codes (the rf bench's Touchstone file)
   nf_<corner>.csv      NF from 4.5 to 6.5 GHz, trimmed codes (the rf bench's NF file)
   commit               the commit that the rf runs were made at (make touchstone writes it)
-for every corner of signoff/wisla_rc.toml (the core extracted with resistance), and writes
+for every corner of signoff/wisla.toml (the core extracted with resistance), and writes
   doc/sparams.png      |S11|, |S21|, |S12|, |S22| in dB from 0.1 to 20 GHz, a curve a corner,
                        the band 5.15 to 5.85 GHz shaded
   doc/nf.png           NF from 4.5 to 6.5 GHz, a curve a corner
@@ -33,7 +33,7 @@ import numpy as np  # noqa: E402
 from wisla import sparams  # noqa: E402
 from wisla.errors import MeasureError  # noqa: E402
 
-CONFIG = ROOT / "signoff" / "wisla_rc.toml"
+CONFIG = ROOT / "signoff" / "wisla.toml"
 DATA = ROOT / "build" / "touchstone"
 PLOTS = {"sparams": ROOT / "doc" / "sparams.png", "nf": ROOT / "doc" / "nf.png"}
 S_SPAN = (0.1e9, 20e9)            # the plotted S span; each file must cover it

@@ -1,11 +1,11 @@
 """The datasheet's table of results, from the figures that a whole `signoff run` printed.
 
-    python3 benches/datasheet_table.py RUN_LNA RUN_CORE RUN_RC "RUN NAME" doc/datasheet.md README.md
+    python3 benches/datasheet_table.py RUN_LNA RUN_CORE "RUN NAME" doc/datasheet.md README.md
 
-RUN_LNA, RUN_CORE and RUN_RC are the run folders of `signoff run` on signoff/wisla.toml (the
-capacitance-only extraction), signoff/wisla_core.toml and signoff/wisla_rc.toml (both on the
-extraction with resistance): build/signoff/wisla, build/signoff/wisla_core, build/signoff/wisla_rc.
-Each row names its source: "extracted, R and C", "extracted, C only" or "model". Each
+RUN_LNA and RUN_CORE are the run folders of `signoff run` on signoff/wisla.toml and
+signoff/wisla_core.toml, both on the core extracted with resistance: build/signoff/wisla and
+build/signoff/wisla_core. Each row names its source: "extracted, R and C" (at the corner's wire
+scale, which the first row gives) or "model". Each
 bench at each corner left its printed figures in spec/BENCH/CORNER/command.log, and the mismatch
 samples theirs in spec/BENCH/CORNER_sample_N/command.log. The table replaces the part of each
 page given (the datasheet, the README) between its two 'results table' marks, and names the run. A missing folder, bench,
@@ -77,46 +77,44 @@ def fmt(value, digits=1, sign=False):
     return f"{value:+.{digits}f}" if sign else f"{value:.{digits}f}"
 
 
-RC, C_ONLY = "extracted, R and C", "extracted, C only"
+RC = "extracted, R and C"
 
 
-def table(lna, core, rc, run_name):
+def table(lna, core, run_name):
     rows = []
 
     def row(what, source, cells):
         rows.append(f"| {what} | {source} | " + " | ".join(cells) + " |")
 
     each = lambda f: [f(c) for c in CORNERS]  # noqa: E731
+    row("wire and via resistance against the extraction's typical figures (no row)", RC,
+        each(lambda c: "x" + fmt(lna.get("rf", c, "wire_scale"), 2)))
     row("NF at 5.5 GHz, 290 K source, after trim (at most 3.8 dB)", RC,
-        each(lambda c: fmt(rc.get("rf", c, "nf_db"), 2) + " dB"))
-    row("NF at 5.5 GHz, after trim", C_ONLY, each(lambda c: fmt(lna.get("rf", c, "nf_db"), 2) + " dB"))
-    row("NF at 5.5 GHz, the model (parameters from the C-only extraction)", "model",
-        each(lambda c: fmt(lna.get("model", c, "nf_db"), 2) + " dB"))
-    row("model minus transistors (model_nf, within 0.5 dB)", "model, " + C_ONLY,
+        each(lambda c: fmt(lna.get("rf", c, "nf_db"), 2) + " dB"))
+    row("NF at 5.5 GHz, the model", "model", each(lambda c: fmt(lna.get("model", c, "nf_db"), 2) + " dB"))
+    row("model minus transistors (model_nf, within 0.5 dB)", "model, " + RC,
         each(lambda c: fmt(lna.get("model", c, "nf_error_db"), 3, sign=True) + " dB"))
-    row("NF at 5.5 GHz, untrimmed codes", RC, each(lambda c: fmt(rc.get("rf", c, "nf_untrimmed_db"), 2) + " dB"))
-    row("S21 at 5.5 GHz, after trim (at least 11 dB)", RC, each(lambda c: fmt(rc.get("rf", c, "s21_db"), 1) + " dB"))
-    row("S21 at 5.5 GHz, after trim", C_ONLY, each(lambda c: fmt(lna.get("rf", c, "s21_db"), 1) + " dB"))
+    row("NF at 5.5 GHz, untrimmed codes", RC, each(lambda c: fmt(lna.get("rf", c, "nf_untrimmed_db"), 2) + " dB"))
+    row("S21 at 5.5 GHz, after trim (at least 11 dB)", RC, each(lambda c: fmt(lna.get("rf", c, "s21_db"), 1) + " dB"))
     row("S21 at 5.5 GHz, the model", "model", each(lambda c: fmt(lna.get("model", c, "s21_db"), 1) + " dB"))
     row("worst S11, 5.25 to 5.75 GHz, trimmed and untrimmed (at most -8 dB)", RC,
-        each(lambda c: fmt(rc.get("rf", c, "s11_db"), 1) + " dB"))
+        each(lambda c: fmt(lna.get("rf", c, "s11_db"), 1) + " dB"))
     row("worst S11, 5.15 to 5.85 GHz (stretch, at most -10 dB)", RC,
-        each(lambda c: fmt(rc.get("rf", c, "s11_wide_db"), 1) + " dB"))
-    row("worst S22, 5.25 to 5.75 GHz, trimmed (no row)", RC, each(lambda c: fmt(rc.get("rf", c, "s22_db"), 1) + " dB"))
+        each(lambda c: fmt(lna.get("rf", c, "s11_wide_db"), 1) + " dB"))
+    row("worst S22, 5.25 to 5.75 GHz, trimmed (no row)", RC, each(lambda c: fmt(lna.get("rf", c, "s22_db"), 1) + " dB"))
     row("S21 peak from 5.5 GHz: trimmed (at most 200 MHz); untrimmed", RC,
-        each(lambda c: f"{fmt(rc.get('rf', c, 'peak_offset_mhz'), 0)}; {fmt(rc.get('rf', c, 'peak_offset_untrimmed_mhz'), 0)} MHz"))
-    row("least Rollett K, 0.1 to 20 GHz, five code pairs (above 1)", RC, each(lambda c: fmt(rc.get("rf", c, "k_min"), 1)))
-    row("greatest \\|delta\\| (below 1)", RC, each(lambda c: fmt(rc.get("rf", c, "delta_max"), 4)))
-    row("worst \\|Z_d1\\|, 5.15 to 5.85 GHz (at most 80 ohm)", RC, each(lambda c: fmt(rc.get("rf", c, "zd1_max_ohm"), 0) + " ohm"))
-    row("trimmed codes tb, tf", RC, each(lambda c: f"{rc.get('rf', c, 'tb_code'):.0f}, {rc.get('rf', c, 'tf_code'):.0f}"))
-    row("trimmed codes tb, tf", C_ONLY, each(lambda c: f"{lna.get('rf', c, 'tb_code'):.0f}, {lna.get('rf', c, 'tf_code'):.0f}"))
-    row("whole circuit's gain, -40 dBm tone, transient (at least 11 dB)", C_ONLY,
+        each(lambda c: f"{fmt(lna.get('rf', c, 'peak_offset_mhz'), 0)}; {fmt(lna.get('rf', c, 'peak_offset_untrimmed_mhz'), 0)} MHz"))
+    row("least Rollett K, 0.1 to 20 GHz, five code pairs (above 1)", RC, each(lambda c: fmt(lna.get("rf", c, "k_min"), 1)))
+    row("greatest \\|delta\\| (below 1)", RC, each(lambda c: fmt(lna.get("rf", c, "delta_max"), 4)))
+    row("worst \\|Z_d1\\|, 5.15 to 5.85 GHz (at most 80 ohm)", RC, each(lambda c: fmt(lna.get("rf", c, "zd1_max_ohm"), 0) + " ohm"))
+    row("trimmed codes tb, tf", RC, each(lambda c: f"{lna.get('rf', c, 'tb_code'):.0f}, {lna.get('rf', c, 'tf_code'):.0f}"))
+    row("whole circuit's gain, -40 dBm tone, transient (at least 11 dB)", RC,
         each(lambda c: fmt(lna.get("function", c, "gain_db"), 1) + " dB"))
-    row("IIP3, two tones at 5.49 and 5.51 GHz (at least -12 dBm, typical)", C_ONLY,
+    row("IIP3, two tones at 5.49 and 5.51 GHz (at least -12 dBm, typical)", RC,
         [fmt(lna.get("iip3", "typical", "iip3_dbm"), 1) + " dBm"] + ["-"] * (len(CORNERS) - 1))
-    row("supply power after trim, reference included (at most 14 mW at typical)", C_ONLY,
+    row("supply power after trim, reference included (at most 14 mW at typical)", RC,
         each(lambda c: fmt(lna.get("dc", c, "p_mw"), 2) + " mW"))
-    row("core current against 3.0 mA after trim, nominal; untrimmed (tb 8)", C_ONLY,
+    row("core current against 3.0 mA after trim, nominal; untrimmed (tb 8)", RC,
         each(lambda c: f"{fmt(lna.get('dc', c, 'icore_error_pct'), 1, True)}; {fmt(lna.get('dc', c, 'icore_error_untrimmed_pct'), 1, True)} %"))
 
     def spread(c, name):
@@ -124,43 +122,42 @@ def table(lna, core, rc, run_name):
             return "-"
         v = lna.samples("dc", c, name)
         return f"{fmt(min(v), 1, True)} to {fmt(max(v), 1, True)}"
-    row("core current after trim, 30 fixed seeds (within 4%)", C_ONLY, each(lambda c: spread(c, "icore_error_pct") + (" %" if c in MISMATCH else "")))
-    row("core current untrimmed, the same seeds", C_ONLY, each(lambda c: spread(c, "icore_error_untrimmed_pct") + (" %" if c in MISMATCH else "")))
+    row("core current after trim, 30 fixed seeds (within 4%)", RC, each(lambda c: spread(c, "icore_error_pct") + (" %" if c in MISMATCH else "")))
+    row("core current untrimmed, the same seeds", RC, each(lambda c: spread(c, "icore_error_untrimmed_pct") + (" %" if c in MISMATCH else "")))
     row("core current untrimmed, the core alone (within the DAC's 20%)", RC,
         [fmt(core.get("core_dc", c, "icore_untrimmed_error_pct"), 1, True) + " %" if c != "ss_bcs_hot" else "-" for c in CORNERS])
-    row("M1's Vds after trim (at least 0.3 V)", C_ONLY, each(lambda c: fmt(lna.get("dc", c, "m1_vds_v"), 2) + " V"))
-    row("Rb's share of F - 1 (at most 0.03)", C_ONLY, each(lambda c: fmt(lna.get("noise_shares", c, "share_rb"), 3)))
+    row("M1's Vds after trim (at least 0.3 V)", RC, each(lambda c: fmt(lna.get("dc", c, "m1_vds_v"), 2) + " V"))
+    row("Rb's share of F - 1 (at most 0.03)", RC, each(lambda c: fmt(lna.get("noise_shares", c, "share_rb"), 3)))
     row("input Q of the match", "model", each(lambda c: fmt(lna.get("model", c, "input_q"), 2)))
     row("Fmin at 5.5 GHz", "model", each(lambda c: fmt(lna.get("model", c, "fmin_db"), 2) + " dB"))
     row("Rn", "model", each(lambda c: fmt(lna.get("model", c, "rn_ohm"), 1) + " ohm"))
     row("optimum source reflection (50 ohm)", "model",
         each(lambda c: f"{fmt(lna.get('model', c, 'gamma_opt_mag'), 2)} at {fmt(lna.get('model', c, 'gamma_opt_deg'), 0)} deg"))
-    side = ["| corner | NF, extracted, R and C | NF, extracted, C only | NF, model | model minus C only | "
-            "S21, extracted, R and C | S21, extracted, C only | S21, model | input Q, model |",
-            "|---|---|---|---|---|---|---|---|---|"]
+    side = ["| corner | wire scale | NF, extracted, R and C | NF, model | model minus transistors | "
+            "S21, extracted, R and C | S21, model | input Q, model |",
+            "|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
-        side.append(f"| {c} | {fmt(rc.get('rf', c, 'nf_db'), 2)} dB | {fmt(lna.get('rf', c, 'nf_db'), 2)} dB | "
+        side.append(f"| {c} | x{fmt(lna.get('rf', c, 'wire_scale'), 2)} | {fmt(lna.get('rf', c, 'nf_db'), 2)} dB | "
                     f"{fmt(lna.get('model', c, 'nf_db'), 2)} dB | {fmt(lna.get('model', c, 'nf_error_db'), 3, sign=True)} dB | "
-                    f"{fmt(rc.get('rf', c, 's21_db'), 1)} dB | {fmt(lna.get('rf', c, 's21_db'), 1)} dB | "
+                    f"{fmt(lna.get('rf', c, 's21_db'), 1)} dB | "
                     f"{fmt(lna.get('model', c, 's21_db'), 1)} dB | {fmt(lna.get('model', c, 'input_q'), 2)} |")
     head = ["| figure (limit) | source | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    rg_rc, rg_c = rc.get("rf", "typical", "rg_m1_ohm"), lna.get("rf", "typical", "rg_m1_ohm")
-    note = (f"From {run_name}. '{RC}': the transistors with the drawn core extracted with resistance "
-            f"(the rf bench of signoff/wisla_rc.toml and the core_dc bench of signoff/wisla_core.toml: every route's wire and via resistance); "
-            f"'{C_ONLY}': the same with the capacitance-only extraction (signoff/wisla.toml), which the long "
-            "transients, the mismatch runs and the model's block simulations use; "
-            "'model': python/wisla/model.py with its parameters from that corner's block simulations "
-            f"(the model bench). MOS form rfmode=0, M1's gate resistance as an element: {rg_rc:g} ohm (the fingers' poly) "
-            f"with R and C, {rg_c:g} ohm (the whole drawn gate) with C only.")
+    rg = lna.get("rf", "typical", "rg_m1_ohm")
+    note = (f"From {run_name}. '{RC}': the transistors with the drawn core extracted with resistance and "
+            "capacitance, every wire and via resistor scaled to the corner's figure (the wire scale row; "
+            "python/wisla/wires.py): every bench of signoff/wisla.toml, and the core_dc bench of "
+            "signoff/wisla_core.toml; 'model': python/wisla/model.py with its parameters from that corner's "
+            "block simulations, cut from the same netlist (the model bench). MOS form rfmode=0, M1's gate "
+            f"resistance as an element: {rg:g} ohm (the fingers' poly, which no extraction sees).")
     return "\n".join([note, "", *head, *rows, "", "The model's column beside the extracted one, at 5.5 GHz after trim:", "", *side])
 
 
 def main(argv):
-    if len(argv) < 6:
+    if len(argv) < 5:
         sys.exit(__doc__)
-    lna_dir, core_dir, rc_dir, run_name, *docs = argv[1:]
+    lna_dir, core_dir, run_name, *docs = argv[1:]
     try:
-        text = table(Run(lna_dir), Run(core_dir), Run(rc_dir), run_name)
+        text = table(Run(lna_dir), Run(core_dir), run_name)
         pages = {}
         for doc in docs:
             page = pathlib.Path(doc).read_text()
