@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 BENCHES := dc codes function kick noise_shares startup rf iip3 model
 CORNER ?= typical
 
-.PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study model-maps
+.PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study model-maps route-costs
 
 all: check
 
@@ -84,6 +84,14 @@ crossings: build
 	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0_$$1 \
 	    > build/crossings/$$0_$$1.txt 2>&1 || echo "exit $$?" >> build/crossings/$$0_$$1.txt'
 	@cat build/crossings/*.txt | grep -v '^row ' | tee build/crossings/results.txt
+
+# What each route over its budget costs (outside CI): the rf bench at ss_bcs_hot, where S21 is
+# lowest, on scratch copies of the extraction with each such route's own resistors at 0.1%
+# (benches/route_costs.py); the table in build/route_costs/spec/route_costs/ss_bcs_hot/route_costs.md.
+route-costs: build
+	signoff sim benches/route_costs/route_costs.toml route_costs --corner ss_bcs_hot -j 1 --samples 0 \
+	  --out build/route_costs > build/route_costs.txt 2>&1 || { cat build/route_costs.txt; exit 1; }
+	@grep -v '^row ' build/route_costs.txt; cat build/route_costs/spec/route_costs/ss_bcs_hot/route_costs.md
 
 # The interstage inductor study (outside CI): NF, S21, S11, |Z_d1|, Re(Zin) and K against Li at
 # typical and slow_hot, each point re-matched and re-trimmed; build/li_study/*.csv, doc/li_study.png.

@@ -85,3 +85,24 @@ def test_capacitance_only_or_garbled_input_fails():
 def test_main_fails_on_a_missing_file(tmp_path, capsys):
     assert routes.main([str(tmp_path / "none.spice")]) == 1
     assert "routes:" in capsys.readouterr().err
+
+
+def test_the_resistors_that_carry_a_route():
+    ex = routes.Extraction(KNOWN)
+    # dl: Rw0 1 ohm at 1 A (1 W), Rw1 and Rw2 2 ohm at 0.5 A (0.5 W each): 2 W in all
+    names, share = DRAINS.carrying(ex, 0.45)
+    assert names == ["Rw0"] and share == pytest.approx(0.5)
+    names, share = DRAINS.carrying(ex, 0.99)
+    assert sorted(names) == ["Rw0", "Rw1", "Rw2"] and share == pytest.approx(1.0)
+    # s2: Rw4 (1.5 ohm, 0.375 W) before Rw3 (0.5 ohm, 0.125 W), in whichever order they are written
+    assert SOURCES.carrying(ex, 0.7) == (["Rw4"], pytest.approx(0.75))
+    swapped = KNOWN.replace("Rw3 s2 s2__t1 0.5", "Rw3 s2 s2__t1 1.5").replace("Rw4 s2 s2__t2 1.5", "Rw4 s2 s2__t2 0.5")
+    assert SOURCES.carrying(routes.Extraction(swapped), 0.7) == (["Rw3"], pytest.approx(0.75))
+    # vcas: Rw5 carries the whole 1 A (3 W), Rw6 the far gate's 0.5 A (0.75 W) of 3.75 W
+    assert GATES.carrying(ex, 0.75) == (["Rw5"], pytest.approx(0.8))
+
+
+@pytest.mark.parametrize("fraction", [0, 1.5, -0.2])
+def test_a_share_that_is_no_fraction_fails(fraction):
+    with pytest.raises(RouteError):
+        DRAINS.carrying(routes.Extraction(KNOWN), fraction)

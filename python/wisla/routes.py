@@ -57,6 +57,7 @@ class Extraction:
     def __init__(self, text):
         text = re.sub(r"\n\+", " ", text)
         self.ports, self.resistors, self.devices = None, [], []
+        self.names = []     # each wire resistor's element name, in the order of self.resistors
         inside = False
         for number, line in enumerate(text.splitlines(), 1):
             words = line.split()
@@ -81,6 +82,7 @@ class Extraction:
                 if not ohm > 0:
                     raise RouteError(f"line {number}: resistor {words[0]} of {ohm} ohm")
                 self.resistors.append((words[1], words[2], ohm))
+                self.names.append(words[0])
             elif head[0] == "x":
                 model_at = [i for i, w in enumerate(words) if "=" not in w][-1]
                 model = words[model_at]
@@ -123,6 +125,28 @@ class Extraction:
         terminals B, each terminal drawing an equal share of the current: the mean of the
         terminals' voltages with 1 A in all, which is the power that the route dissipates over
         the square of that current. A terminal on the pin's own node counts with 0 V."""
+        return self._solve(a, b)[0]
+
+    def carrying(self, a, b, fraction=0.99):
+        """The element names of the fewest wire resistors that dissipate FRACTION of the route's
+        power (from A to B, as `resistance` measures it), largest first: the route's own resistors,
+        as against the rest of its net. Returns (names, their share of the route's power)."""
+        if not 0 < fraction <= 1:
+            raise RouteError(f"a share of {fraction} is not a fraction of the route's power")
+        ohm, powers = self._solve(a, b)
+        if ohm == 0:
+            return [], 1.0
+        order = sorted(powers, key=powers.get, reverse=True)
+        names, total = [], 0.0
+        for k in order:
+            names.append(self.names[k])
+            total += powers[k]
+            if total >= fraction * ohm:
+                break
+        return names, total / ohm
+
+    def _solve(self, a, b):
+        """(route resistance, {resistor index: power with 1 A in the route})."""
         a, sinks = set(a), list(b)
         if not a or not sinks:
             raise RouteError("a route needs a start and at least one terminal")
@@ -130,11 +154,12 @@ class Extraction:
         if len(nets) != 1:
             raise RouteError(f"a route lies on one net; these nodes are on {sorted(nets)}")
         net = nets.pop()
-        edges = [(p, q, 1.0 / ohm) for p, q, ohm in self.resistors if net_of(p) == net and net_of(q) == net]
-        name = {n: "A" if n in a else n for p, q, _ in edges for n in (p, q)}
+        edges = [(k, p, q, 1.0 / ohm) for k, (p, q, ohm) in enumerate(self.resistors)
+                 if net_of(p) == net and net_of(q) == net]
+        name = {n: "A" if n in a else n for _, p, q, _ in edges for n in (p, q)}
         name.update({n: "A" for n in a})
         adjacent = {}
-        for p, q, _ in edges:
+        for _, p, q, _ in edges:
             adjacent.setdefault(name[p], set()).add(name[q])
             adjacent.setdefault(name[q], set()).add(name[p])
         seen, todo = {"A"}, ["A"]
@@ -148,14 +173,14 @@ class Extraction:
             raise RouteError(f"net {net}: no wire path joins {sorted(a)[:3]} to {open_[:3]}")
         index = {n: i for i, n in enumerate(sorted(seen - {"A"}))}
         rows, cols, vals = [], [], []
-        for p, q, conductance in edges:
+        for _, p, q, conductance in edges:
             for m, k in ((name[p], name[q]), (name[q], name[p])):
                 if m in index:
                     rows.append(index[m]), cols.append(index[m]), vals.append(conductance)
                     if k in index:
                         rows.append(index[m]), cols.append(index[k]), vals.append(-conductance)
         if not index:
-            return 0.0
+            return 0.0, {}
         g = sparse.csc_matrix((vals, (rows, cols)), shape=(len(index), len(index)))
         current = np.zeros(len(index))
         for n in sinks:
@@ -170,7 +195,9 @@ class Extraction:
         ohm = float(v @ current)
         if not (np.isfinite(ohm) and ohm >= 0):
             raise RouteError(f"net {net}: route resistance {ohm}")
-        return ohm
+        volt = lambda n: 0.0 if name[n] == "A" else (v[index[name[n]]] if name[n] in index else 0.0)  # noqa: E731
+        powers = {k: conductance * (volt(p) - volt(q)) ** 2 for k, p, q, conductance in edges}
+        return ohm, powers
 
 
 @dataclass
@@ -191,6 +218,10 @@ class Route:
 
     def measure(self, ex):
         return ex.resistance(self.nodes(ex, self.start), self.nodes(ex, self.end))
+
+    def carrying(self, ex, fraction=0.99):
+        """The route's own resistors (Extraction.carrying) and their share of its power."""
+        return ex.carrying(self.nodes(ex, self.start), self.nodes(ex, self.end), fraction)
 
 
 N, CAP, RPPD = "sg13_lv_nmos", "cap_cmim", "rppd"
