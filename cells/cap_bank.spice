@@ -18,8 +18,11 @@
 *   reach at code 0 to +7.6 to +8.5%, past the bank_high row's 6.5% (design notes, failure 12);
 *   5.0 um also broke TM1.b over the switch row.
 * - W = 22 um (ng=8, 2.75 um fingers) a unit: Ron about 41 ohm at slow_hot against the
-*   unit's 1070 ohm reactance at 5.5 GHz, an on-branch Q near 26 (hand figures); seven units
-*   on then load dl with about 4 kohm in parallel. Effective off Cd about 9 fF (Cd/Cu near
+*   unit's 1070 ohm reactance at 5.5 GHz, an on-branch Q near 26 from the switch alone (hand
+*   figures); with the unit's own route from its switch-side plate to its switch, about 20 ohm at
+*   typical wire figures (routes bench, route_bank_sw0; bits 1 and 2 read 10 and 5 ohm for two and
+*   four units in parallel), about 61 ohm in all and a Q near 17; seven units on then load dl
+*   with about 2.7 kohm in parallel. Effective off Cd about 9 fF (Cd/Cu near
 *   0.33, gate floating): off residue about 7 fF a unit.
 * - Pull-up 200 kohm a bit, drawn as four rhigh 0.5 x 17 um segments in series: one long
 *   resistor would put half its substrate capacitance (about 3 fF) on the drain, which
