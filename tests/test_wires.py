@@ -42,10 +42,14 @@ def test_the_corners_order_both_ways():
 def test_passive_corner_read_from_the_header():
     assert wires.passive_corner(HEADER.format(res="res_wcs", temp=85)) == "res_wcs"
     assert wires.passive_corner(HEADER.format(res="res_bcs", temp=85)) == "res_bcs"
+    # a mismatch sample's header names the corner's mismatch section
+    assert wires.passive_corner(HEADER.format(res="res_wcs_mismatch", temp=85)) == "res_wcs"
+    assert wires.passive_corner(HEADER.format(res="res_bcs_mismatch", temp=85)) == "res_bcs"
 
 
 @pytest.mark.parametrize("header", ["* no resistor corner\n.temp 27\n",
                                     HEADER.format(res="res_nokit", temp=27),
+                                    HEADER.format(res="res_mismatch", temp=27),
                                     HEADER.format(res="res_wcs", temp=27) + ".lib /k/cornerRES.lib res_bcs\n"])
 def test_header_without_one_known_resistor_corner_fails(header):
     with pytest.raises(wires.WireScaleError):

@@ -63,13 +63,15 @@ class WireScaleError(MeasureError):
 
 
 def passive_corner(header):
-    """The resistor corner (res_typ, res_wcs or res_bcs) named by a corner header's .lib line."""
+    """The resistor corner (res_typ, res_wcs or res_bcs) named by a corner header's .lib line; a
+    mismatch sample's header names the same corner's mismatch section (res_wcs_mismatch)."""
     found = re.findall(r"(?im)^\.lib\s+\S*cornerRES\.lib\s+(\S+)\s*$", header)
     if len(found) != 1:
         raise WireScaleError(f"the header names {len(found)} resistor corners (cornerRES.lib), not one")
-    if found[0].lower() not in PASSIVE:
+    name = re.sub(r"_mismatch$", "", found[0].lower())
+    if name not in PASSIVE:
         raise WireScaleError(f"resistor corner {found[0]!r} is not one of {sorted(PASSIVE)}")
-    return found[0].lower()
+    return name
 
 
 def temperature_factor(temp):
