@@ -103,3 +103,49 @@ def test_extracted_netlist_without_m1_fails():
     from wisla.noise import extracted_groups
     with pytest.raises(NoiseError):
         extracted_groups(EXTRACTED.replace("X0 d1 g1 s1", "X0 d1 g9 s1"))
+
+
+SUB_NODES = """.subckt wisla_core rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
+X0 d1__label3xt0 g1 s1__label0xt10 vss__label5xt286 sg13_lv_nmos l=0.13u w=4u
+X1 s2__label1xt12 vcas__a_1736_14722t2 dl__label4xt5 vss__label5xt116 sg13_lv_nmos l=0.13u w=4u
+X2 vb1__a_1736_12186t86 g1__a_3102_2136t0 vss__label5xt256 rhigh l=14u w=0.5u b=0
+X3 dl__label4xt22 vdd_rf__label2xt0 vss__label5xt265 rppd l=5u w=4u b=0
+X4 xbank_d0__a_27296_1114t0 dl__label4xt21 cap_cmim l=4.55u w=4.55u
+X5 vdd__label10xt239 dl__label4xt24 xbuf_so__a_16042_2300t16 vss__label5xt328 sg13_lv_nmos l=0.13u w=4u
+X6 xbias_pd__a_1810_18834t31 xbias_pd__a_1810_18834t31 vdd__label10xt0 vdd sg13_lv_pmos l=4u w=5u
+X7 g1__a_3102_2136t1 rfg__label16xt0 cap_cmim l=36.3u w=36.3u
+Rw0 rfg rfg__label16xt0 0.0533
+Cw0 d1__label3xn115 s1__label0xn112 1.1e-14
+.ends
+"""
+
+
+def test_sub_nodes_are_grouped_by_their_nets_base_names():
+    from wisla.noise import extracted_groups
+    assert extracted_groups(SUB_NODES) == {"x0": "m1", "x1": "m2", "x2": "rb", "x3": "rsh", "x4": "bank",
+                                           "x5": "buffer", "x6": "bias", "x7": "core"}
+    # the same netlist with whole nets groups the same
+    whole = re.sub(r"__\w+", "", SUB_NODES)
+    assert extracted_groups(whole) == extracted_groups(SUB_NODES)
+
+
+def test_a_sub_node_of_another_net_is_not_m1():
+    from wisla.errors import NoiseError
+    from wisla.noise import extracted_groups
+    with pytest.raises(NoiseError):
+        extracted_groups(SUB_NODES.replace("X0 d1__label3xt0 g1 ", "X0 d1__label3xt0 g1x__a_1t0 "))
+    # g1 as a prefix of another net's name is not g1
+    assert extracted_groups(SUB_NODES.replace("X1 s2__label1xt12", "X1 s2x__label1xt12"))["x1"] != "m2"
+
+
+def test_wires_away_from_the_blocks_go_by_their_net():
+    assert [noise.wire_group(n) for n in ("xbank_d2", "tf1", "xbuf_so", "vb1", "tb3", "xbias_ng", "vss", "vdd")] == \
+        ["bank", "bank", "buffer", "bias", "bias", "bias", "core", "core"]
+
+
+def test_device_totals_of_a_large_summary_keep_wires_apart():
+    """rw1 is not a part of rw12: only a name followed by '_' makes a part."""
+    summary = {f"r.xdut.xcore.rw{k}": 1.0 + k for k in range(3000)}
+    summary.update({f"r.xdut.xcore.rw{k}_thermal": 1.0 + k for k in range(3000)})
+    totals = noise.device_totals(summary)
+    assert len(totals) == 3000 and totals["r.xdut.xcore.rw12"] == 13.0

@@ -35,15 +35,21 @@ def device_totals(summary):
 
     ngspice prints a device's correlated total (inoise_total_DEV) and then each of its noise
     sources (inoise_total_DEV_thermal, ..._idid, '..._body thermal noise'); the parts of a
-    correlated device need not add up to its total, so only the totals are kept.
+    correlated device need not add up to its total, so only the totals are kept: a name is a part
+    when a shorter name in the summary followed by '_' begins it.
     """
     if not summary:
         raise NoiseError("the noise summary holds no device")
     for name, rms in summary.items():
         if not (math.isfinite(rms) and rms >= 0):
             raise NoiseError(f"noise of {name} is {rms!r}")
-    return {name: rms for name, rms in summary.items()
-            if not any(name.startswith(whole + "_") for whole in summary if whole != name)}
+    names = set(summary)
+    totals = {}
+    for name, rms in summary.items():
+        cuts = [k for k, ch in enumerate(name) if ch == "_" and k > 0]
+        if not any(name[:k] in names for k in cuts):
+            totals[name] = rms
+    return totals
 
 
 def f_shares(totals, bandwidth, rs=50.0, t0=290.0):
@@ -57,15 +63,22 @@ _MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 _RESISTORS = ("rhigh", "rppd")
 
 
+def net_base(node):
+    """The schematic's net of an extracted node: the part before Magic's '__' sub-node suffix
+    (s1__label0xt10 is on s1, vcas__a_1736_14722t2 on vcas), lower case."""
+    return node.lower().split("__")[0]
+
+
 def extracted_groups(netlist_text):
     """The block each device of an extracted (flat, renumbered) wisla_core belongs to, by its nets.
 
     Extraction names devices X0, X1, ... and keeps the schematic's net names (xbias/pd becomes
-    xbias_pd), so a device's block is read from what it connects: {instance (lower case): group}
-    with groups rb, m1, m2, rsh, bank, buffer, bias and core (Cin, the decoupling, dummies).
-    A kit resistor (rhigh or rppd) is Rb when it joins g1 and vb1 and Rsh when it joins dl and
-    vdd_rf, whichever of the two it is drawn as, so a resistor of the wrong kind is counted where
-    it sits.
+    xbias_pd); an extraction with resistance splits each net into sub-nodes NET__SUFFIX joined by
+    wire resistors, so a device's block is read from the base names of the nets it connects:
+    {instance (lower case): group} with groups rb, m1, m2, rsh, bank, buffer, bias and core (Cin,
+    the decoupling, dummies). A kit resistor (rhigh or rppd) is Rb when it joins g1 and vb1 and Rsh
+    when it joins dl and vdd_rf, whichever of the two it is drawn as, so a resistor of the wrong
+    kind is counted where it sits.
     A netlist with no devices, or none that is M1, is an error: the grouping would be empty.
     """
     groups = {}
@@ -76,25 +89,37 @@ def extracted_groups(netlist_text):
         model_at = next((i for i, w in enumerate(words) if w in _MOS + _RESISTORS + ("cap_cmim",)), None)
         if model_at is None:
             continue
-        name, nets, model = words[0], words[1:model_at], words[model_at]
-        inner = lambda prefix: any(n.startswith(prefix) for n in nets)  # noqa: E731
-        if model in _RESISTORS and set(nets[:2]) == {"vb1", "g1"}:
-            group = "rb"
-        elif model in _MOS and nets[1] == "g1" and {nets[0], nets[2]} == {"d1", "s1"}:
-            group = "m1"  # a finger's drain and source alternate along the device
-        elif model in _MOS and nets[1] == "vcas" and {nets[0], nets[2]} == {"dl", "s2"}:
-            group = "m2"
-        elif model in _RESISTORS and set(nets[:2]) == {"dl", "vdd_rf"}:
-            group = "rsh"
-        elif inner("xbank_") or any(n in ("tf0", "tf1", "tf2") for n in nets):
-            group = "bank"
-        elif inner("xbuf_"):
-            group = "buffer"
-        elif inner("xbias_") or any(n in ("vb1", "vbsf", "vcas", "iref") for n in nets):
-            group = "bias"
-        else:
-            group = "core"
-        groups[name] = group
+        name, nets, model = words[0], [net_base(n) for n in words[1:model_at]], words[model_at]
+        groups[name] = device_group(nets, model)
     if "m1" not in groups.values():
         raise NoiseError("the extracted netlist holds no device of M1 (gate g1 between d1 and s1)")
     return groups
+
+
+def device_group(nets, model):
+    """The group of one extracted device from its nets' base names and its model."""
+    inner = lambda prefix: any(n.startswith(prefix) for n in nets)  # noqa: E731
+    if model in _RESISTORS and set(nets[:2]) == {"vb1", "g1"}:
+        return "rb"
+    if model in _MOS and nets[1] == "g1" and {nets[0], nets[2]} == {"d1", "s1"}:
+        return "m1"  # a finger's drain and source alternate along the device
+    if model in _MOS and nets[1] == "vcas" and {nets[0], nets[2]} == {"dl", "s2"}:
+        return "m2"
+    if model in _RESISTORS and set(nets[:2]) == {"dl", "vdd_rf"}:
+        return "rsh"
+    if inner("xbank_") or any(n in ("tf0", "tf1", "tf2") for n in nets):
+        return "bank"
+    if inner("xbuf_"):
+        return "buffer"
+    if inner("xbias_") or any(n in ("vb1", "vbsf", "vcas", "iref") for n in nets):
+        return "bias"
+    return "core"
+
+
+def wire_group(net):
+    """The group of a wire resistor that no block of the model holds, by its net's base name: the
+    bank's and the buffer's own nets and pins, the bias's, and the rest of the core (the supplies
+    away from the model's blocks)."""
+    if net.startswith("tb"):
+        return "bias"
+    return device_group([net], "wire")
