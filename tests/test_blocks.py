@@ -1,76 +1,155 @@
-"""Blocks cut from a flat extracted netlist, the wiring left at the model's nodes, and Y from runs."""
+"""Blocks cut from a flat extracted netlist with their routes, the wiring left at the model's nodes,
+and Y from runs. The case tests/cases/rc_blocks.spice is written by hand with known answers."""
 
 import numpy as np
 import pytest
 
-from wisla import blocks
+from conftest import CASES
+from wisla import blocks, noise
 from wisla.errors import ModelError
 
-NETLIST = """* a flat extraction
-.subckt core g1 d1 s1 dl vdd vss
-X0 d1 g1 s1 vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u
-X1 s1 g1 d1 vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u
-X2 xbank_d0 dl cap_cmim l=4.2u w=4.2u
-X3 xbank_d0 net_1_2 vss rhigh l=17u w=0.5u b=0
-X4 net_1_2 vdd vss rhigh l=17u w=0.5u b=0
-X5 dl vss cap_cmim l=15u w=15u
-Cw0 d1 g1 2e-15
-Cw1 d1 vss 1e-15
-Cw2 dl xbank_d0 3e-15
-Cw3 net_1_2 vss 4e-16
-Cw4 dl vdd 5e-15
-Cw5 g1 xbias_a 7e-16
-+
-.ends core
-"""
+RC = (CASES / "rc_blocks.spice").read_text()
 
 
-def test_cut_takes_the_devices_and_maps_the_bulk_to_ground():
-    text, names, own = blocks.cut(NETLIST, "blk", lambda n, nets, m: n in ("x0", "x1"), ["g1", "d1", "s1"])
+def lna(text=RC):
+    ex = blocks.Extraction(text)
+    result, placed, hubs = blocks.lna_partition(ex, noise.extracted_groups(text))
+    return ex, result, placed, hubs
+
+
+def block_text(name, text=RC):
+    ex, result, placed, hubs = lna(text)
+    return blocks.cut(ex, result[name], placed, hubs, f"blk_{name}")
+
+
+def lines(text):
+    return set(text.splitlines())
+
+
+def test_sub_nodes_go_by_their_base_names():
+    assert blocks.base("s1__label0xt10") == "s1" and blocks.base("VCAS__a_1736_14722t2") == "vcas"
+    assert blocks.base("dl") == "dl"
+
+
+def test_hubs_are_the_pins_and_the_gates():
+    _, _, _, hubs = lna()
+    assert hubs["g1"] == "g1" and hubs["vcas"] == "vcas__f_t0"
+    assert (hubs["d1"], hubs["dl"], hubs["vss"]) == ("d1", "dl", "vss")
+
+
+def test_routes_read_their_known_resistance():
+    ex, result, _, _ = lna()
+    err = {name: part["route_error"] for name, part in result.items()}
+    assert err["m1"]["s1"][1] == pytest.approx(0.3, rel=1e-9)      # 0.1 + 0.4 / 2
+    assert err["m1"]["d1"][1] == pytest.approx(0.3, rel=1e-9)
+    assert err["cin"]["g1"][1] == pytest.approx(0.01 + 1 / (1 / 0.5 + 1 / 2560), rel=1e-9)
+    assert err["rb"]["g1"][1] == pytest.approx(1 / (1 / 2500 + 1 / 60.5), rel=1e-9)
+    assert err["m2"]["dl"][1] == pytest.approx(0.32, rel=1e-9)
+    assert err["rsh"]["vdd_rf"][1] == pytest.approx(1.8, rel=1e-9)
+    # the wires a cut leaves out carry under 0.1% of its current: Cin's route reads 0.5100 ohm
+    assert err["cin"]["g1"][0] == pytest.approx(0.51 - err["cin"]["g1"][1], rel=1e-9)
+    assert all(abs(e) <= 1e-3 * r for part in err.values() for e, r in part.values())
+
+
+def test_m1_cut_takes_its_routes_and_writes_its_ports():
+    text, names, caps = block_text("m1")
     assert names == {"x0", "x1"}
-    assert ".subckt blk g1 d1 s1" in text
-    assert "X0 d1 g1 s1 0 sg13_lv_nmos" in text and "X1 s1 g1 d1 0 sg13_lv_nmos" in text
-    assert "Cw" not in text and own == set()
+    assert text.splitlines()[0] == ".subckt blk_m1 g1 d1 s1"
+    body = lines(text)
+    assert "X0 d1__a_t0 g1 s1__a_t0 vss__v_t0 sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u" in body
+    assert {"Rw5 d1 d1__a_t0 0.3", "Rw6 s1 s1__a_n0 0.1", "Rw7 s1__a_n0 s1__a_t0 0.4", "Rw8 s1__a_n0 s1__a_t1 0.4",
+            "Rw9 0 vss__v_t0 1"} <= body
+    # the drain-to-source coupling inside M1, and the drain to g1's branch written at the port g1
+    assert {"Cw0 d1__a_t0 s1__a_n0 10f", "Cw1 d1__a_t0 g1 4f"} <= body
+    assert caps == {"cw0", "cw1"}
+    assert not any(line.startswith(("Rw1 ", "Rw3", "Rw4", "Rw10")) for line in body)
 
 
-def test_cut_follows_an_unnamed_net_and_brings_its_wiring():
-    text, names, own = blocks.cut(NETLIST, "bank", lambda n, nets, m: n == "x3" or n == "x2",
-                                  ["dl", "vdd"], own=lambda net: net.startswith("xbank_"))
-    assert names == {"x2", "x3", "x4"}           # X4 sits on net_1_2 only with X3
-    assert own == {"xbank_d0", "net_1_2"}
-    assert "Cw2 dl xbank_d0 3e-15" in text and "Cw3 net_1_2 0 4e-16" in text
-    assert "Cw4" not in text                     # dl to vdd touches no own net
+def test_cin_and_rb_share_g1_by_their_currents():
+    cin, _, _ = block_text("cin")
+    assert {"Rw0 rfg rfg__c_t0 0.05", "Rw1 g1 g1__b_n0 0.5", "Rw2 g1__b_n0 g1__b_t1 0.01"} <= lines(cin)
+    assert not any(line.startswith(("Rw3", "Rw4")) for line in lines(cin))   # under 0.1% of Cin's current
+    rb, _, _ = block_text("rb")
+    assert {"Rw1 g1 g1__b_n0 0.5", "Rw3 g1__b_n0 g1__b_t0 60", "Rw4 g1 g1__b_t0 2500"} <= lines(rb)
+    assert "X3 vb1 g1__b_t0 vss__v_t1 rhigh w=0.5u l=14u b=0" in lines(rb)
 
 
-def test_cut_refuses_a_device_on_a_foreign_named_net():
-    with pytest.raises(ModelError, match="xbank_d0"):
-        blocks.cut(NETLIST, "blk", lambda n, nets, m: n == "x2", ["dl"])
+def test_vcas_hub_is_m2s_gate_and_the_decoupling_has_the_route():
+    m2, _, _ = block_text("m2")
+    assert "X4 dl__d_t0 vcas s2__e_t0 vss__v_t0 sg13_lv_nmos" in m2
+    vcas, _, _ = block_text("vcas")
+    assert {"Rw17 vcas vcas__f_t1 0.8", "X12 vcas__f_t1 0 cap_cmim w=20u l=20u"} <= lines(vcas)
 
 
-def test_cut_with_nothing_chosen_fails():
-    with pytest.raises(ModelError):
-        blocks.cut(NETLIST, "blk", lambda n, nets, m: False, ["dl"])
+def test_wiring_keeps_only_what_no_block_takes():
+    ex, _, placed, _ = lna()
+    assert blocks.wiring(ex, ["rfg", "g1", "s1", "d1", "s2", "dl", "vcas"], set(placed)) == {
+        "d1-dl": pytest.approx(1e-15), "dl": pytest.approx(2e-15)}
+    assert placed["cw4"][1] == ["0", "dl__d_n0"]          # a poly body's capacitance, to ground
+
+
+def test_wire_groups_put_each_wire_in_one_block():
+    _, result, _, _ = lna()
+    groups = blocks.wire_groups(result)
+    assert (groups["rw1"], groups["rw3"], groups["rw7"], groups["rw12"], groups["rw13"]) == \
+        ("cin", "rb", "m1", "m2", "rsh")
+    assert groups["rw11"] in ("m2", "bank", "rsh", "buffer")        # the strap from the pin, shared
+
+
+def test_a_device_at_a_model_node_in_no_block_fails():
+    text = RC.replace("Rfloat0", "X15 d1__a_t0 vss__v_t0 cap_cmim w=2u l=2u\nRfloat0")
+    with pytest.raises(ModelError, match="X15"):
+        lna(text)
+
+
+def test_a_wire_in_no_block_fails():
+    text = RC.replace("Rfloat0", "Rw20 s1__a_x1 s1__a_x2 5\nRfloat0")   # an island of s1
+    with pytest.raises(ModelError, match="Rw20"):
+        lna(text)
+
+
+def test_a_terminal_without_its_wire_fails():
+    with pytest.raises(ModelError, match="d1__a_t0"):
+        lna(RC.replace("Rw5 d1 d1__a_t0 0.3\n", ""))
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("Rw5 d1 d1__a_t0 0.3", "Rw5 d1 d1__a_t0 abc", "Rw5"),
+    ("Rw5 d1 d1__a_t0 0.3", "Rw5 d1 d1__a_t0", "Rw5"),
+    ("Rw5 d1 d1__a_t0 0.3", "Rw5 d1 s1__a_t0 0.3", "two nets"),
+    ("Cw3 dl vss 2f", "Cw3 dl vss -2f", "Cw3"),
+])
+def test_garbled_lines_fail(old, new, match):
+    with pytest.raises(ModelError, match=match):
+        blocks.Extraction(RC.replace(old, new))
+
+
+def test_gates_on_two_sub_nodes_fail():
+    with pytest.raises(ModelError, match="M1"):
+        lna(RC.replace("X1 s1__a_t1 g1 d1__a_t0", "X1 s1__a_t1 g1__b_n0 d1__a_t0"))
 
 
 def test_a_hierarchical_netlist_fails():
     with pytest.raises(ModelError, match="flat"):
-        blocks.flat_lines(NETLIST + ".subckt other a b\n.ends other\n")
+        blocks.flat_lines(RC + ".subckt other a b\n.ends other\n")
 
 
-def test_wiring_sums_couplings_and_grounds_and_skips_owned_nets():
-    w = blocks.wiring(NETLIST, ["g1", "s1", "d1", "dl"], owned={"xbank_d0", "net_1_2"})
-    assert w == {"g1-d1": pytest.approx(2e-15), "d1": pytest.approx(1e-15), "dl": pytest.approx(5e-15),
-                 "g1": pytest.approx(7e-16)}
-
-
-def test_wiring_with_a_garbled_value_fails():
-    with pytest.raises(ModelError, match="Cw1"):
-        blocks.wiring(NETLIST.replace("Cw1 d1 vss 1e-15", "Cw1 d1 vss 1f5e"), ["d1"], owned=set())
+def test_capacitance_only_nets_are_their_own_hubs():
+    """A capacitance-only extraction: one node a net, no wires; the cut is the devices alone."""
+    text = "\n".join(line for line in RC.splitlines() if not line.startswith(("Rw", "Rfloat", "Cw")))
+    for old in ("d1__a_t0", "s1__a_t0", "s1__a_t1", "vss__v_t0", "vss__v_t1", "g1__b_t1", "rfg__c_t0", "g1__b_t0",
+                "dl__d_t0", "dl__d_t1", "dl__d_t2", "dl__d_t3", "vcas__f_t0", "vcas__f_t1", "s2__e_t0",
+                "vdd_rf__g_t0", "rfout__h_t0"):
+        text = text.replace(old, old.split("__")[0])
+    m1, names, _ = block_text("m1", text)
+    assert names == {"x0", "x1"} and "Rw" not in m1
+    assert "X0 d1 g1 s1 0 sg13_lv_nmos" in m1
 
 
 def test_uncovered_names_a_device_left_out():
-    assert blocks.uncovered(NETLIST, ["dl"], covered={"x2", "x5"}) == []
-    assert blocks.uncovered(NETLIST, ["dl"], covered={"x2"}) == ["X5"]
+    ex = blocks.Extraction(RC)
+    assert blocks.uncovered(ex, ["dl"], covered={"x4", "x5", "x6", "x7", "x9"}) == []
+    assert blocks.uncovered(ex, ["dl"], covered={"x4", "x5", "x6", "x9"}) == ["X7"]
 
 
 def test_admittance_from_runs_recovers_a_known_matrix():
