@@ -4,20 +4,26 @@ model's NF against the transistors' at 5.5 GHz after trim.
 1. Production trim (27 C, 1.2 V, the corner's process and passives), as the rf bench does.
 2. The whole circuit at the corner with the trimmed codes: its operating point (every block's
    terminal voltages), and the transistors' NF (.noise) and S21 (.ac) at 5.5 GHz.
-3. One deck of blocks cut from the extracted core ($SIGNOFF_NETLIST, python/wisla/blocks.py),
-   each held at those terminal voltages by DC sources: M1, M2 and Msf alone, the buffer (Msf, its
-   tail and Cout with their wiring), the bank at each of its 8 codes, Rb, Rsh, Cin and vcas's
-   decoupling. Three .ac runs at 5.5 GHz, each driving one port of every block, give each block's
-   admittance matrix Y = G + j w C; three .noise runs give the short-circuit drain noise of M1 and
-   M2 and the buffer's output noise. The wiring capacitors that belong to no block are summed at
-   the model's nodes from the extracted netlist.
+3. One deck of blocks cut from the corner's copy of the extracted core (its wire and via
+   resistors at the corner's scale; python/wisla/blocks.py), each with the part of the routes that
+   carries its current, held at those terminal voltages by DC sources at its ports (the pins, and
+   M1's and M2's gate sub-nodes for g1 and vcas): M1, M2 and Msf alone, the buffer (Msf, its tail
+   and Cout with their wiring), the bank at each of its 8 codes, Rb, Rsh, Cin and vcas's
+   decoupling. Three .ac runs at 5.5 GHz on KLU, each driving one port of every block, give each
+   block's admittance matrix Y = G + j w C; three .noise runs on Sparse, in a session beside them,
+   give the short-circuit drain noise of M1 and M2 and the buffer's output noise. The wiring
+   capacitors that no block takes are summed at the model's nodes. A device at one of the model's
+   nodes, or a wire resistor of their nets, in no block fails the bench.
 4. The model (python/wisla/model.py) at the trimmed bank code.
 
 Figures: nf_error_db (model minus transistors, row model_nf), the model's nf_db, s21_db, s11_db,
 input_q and share_TERM of F - 1 for every noise term; the transistors' nf_transistors_db and
 s21_transistors_db; M1's, M2's and Msf's gm, gds, Cgs, Cgd and drain-noise gamma; the node
 capacitances at d1, s2 and dl, the tank's R, C and resonance at the trimmed code; the buffer's gain
-and output noise; the noise parameters (fmin_db, rn_ohm, gamma_opt_mag, gamma_opt_deg). MOS form
+and output noise; the noise parameters (fmin_db, rn_ohm, gamma_opt_mag, gamma_opt_deg); the cut's
+sizes (block_wires, block_caps: the wire resistors and wiring capacitors in the blocks; wires_left:
+those away from the model's nodes, in none) and each block's route on each signal net as its
+devices draw it (route_BLOCK_NET_ohm, at the corner's wire scale). MOS form
 rfmode=0 with M1's gate resistance as an explicit element (cells/wisla.spice), as in the rf bench.
 The parameters are kept in the run folder as model_parameters.json.
 """
@@ -28,52 +34,29 @@ import os
 
 import numpy as np
 
-from fixture import BenchError, F0, board, deck, gate_resistance, main, op_values, record, run, setting, top_value, trim_codes
+from fixture import (BenchError, F0, board, deck, gate_resistance, main, op_values, record, run, run_sessions, setting,
+                     top_value, trim_codes)
 from wisla import blocks, model, noise, rawfile
 
 RM = 1.0   # ohm, noiseless: the sense resistor at a port whose short-circuit noise is read
 
-# The nets the blocks touch, and where each sits in the whole-circuit deck (wisla's ports of the
-# core are nodes of Xdut; the core's own nets are inside Xdut.Xcore).
-NET_PATH = {
-    "g1": "xdut.xcore.g1", "s1": "xdut.s1", "d1": "xdut.d1", "s2": "xdut.s2", "dl": "xdut.dl",
-    "rfg": "xdut.rfg", "vcas": "xdut.xcore.vcas", "vb1": "xdut.xcore.vb1", "vbsf": "xdut.xcore.vbsf",
-    "xbias_vcr": "xdut.xcore.xbias_vcr", "xbias_s2r": "xdut.xcore.xbias_s2r",
-}
 NOISE = "noise v(rfout) vs1 lin 3 5.45e9 5.55e9"
+# the DC levels the blocks' ports are held at, read from the whole circuit's operating point
+PORT_NETS = ("g1", "s1", "d1", "s2", "dl", "rfg", "vcas", "vb1", "vbsf", "xbias_vcr", "xbias_s2r", "xbuf_so")
+CORE_PINS = ("rfg", "s1", "d1", "s2", "dl", "rfout", "vdd_rf", "vdd", "vss", "iref")
 
 
-def is_mos(model_name):
-    return model_name in ("sg13_lv_nmos", "sg13_lv_pmos")
-
-
-def block_specs(groups):
-    """Each block: its devices, its ports (in the model's order first: the AC ports), its own nets,
-    the ports that carry AC, and the port whose short-circuit noise is read (or None)."""
-    g = lambda group: (lambda name, nets, mdl: groups.get(name) == group)  # noqa: E731
-    bank = lambda net: net.startswith("xbank_")  # noqa: E731
-    specs = {
-        # name: (devices, ports, own, ac ports, noise port)
-        "m1": (g("m1"), ["g1", "d1", "s1"], None, ["g1", "d1", "s1"], "d1"),
-        "m2": (g("m2"), ["vcas", "dl", "s2"], None, ["vcas", "dl", "s2"], "dl"),
-        "msf": (lambda name, nets, mdl: groups.get(name) == "buffer" and is_mos(mdl) and nets[1] == "dl",
-                ["dl", "vdd", "xbuf_so"], None, ["dl", "vdd", "xbuf_so"], "vdd"),
-        "buffer": (g("buffer"), ["dl", "rfout", "vbsf", "vdd"], lambda n: n.startswith("xbuf_") or n == "rfout",
-                   ["dl", "rfout"], "rfout"),
-        "cin": (lambda name, nets, mdl: mdl == "cap_cmim" and set(nets) == {"g1", "rfg"}, ["rfg", "g1"], None,
-                ["rfg", "g1"], None),
-        "rb": (g("rb"), ["g1", "vb1"], None, ["g1"], None),
-        "rsh": (g("rsh"), ["dl", "vdd_rf"], None, ["dl"], None),
-        # vcas's decoupling: XCC, the RC's resistor from the shunt, and the gates of the replica's
-        # M2 copy (drains at vb1)
-        "vcas": (lambda name, nets, mdl: "vcas" in nets and groups.get(name) != "m2",
-                 ["vcas", "xbias_vcr", "vb1", "xbias_s2r"], None, ["vcas"], None),
-    }
-    # the bank: its switched units and the fixed centring capacitor from dl to vss
-    in_bank = lambda name, nets, mdl: groups.get(name) == "bank" or (mdl == "cap_cmim" and set(nets) == {"dl", "vss"})  # noqa: E731
-    for code in range(8):
-        specs[f"bank{code}"] = (in_bank, ["dl", "tf0", "tf1", "tf2", "vdd"], bank, ["dl"], None)
-    return specs
+def net_paths(ex, hubs):
+    """Where each port net's DC level is read in the whole-circuit deck: a core pin is a node of
+    Xdut; another net is read inside Xdut.Xcore at its hub (g1, vcas) or at its own name (or first
+    sub-node) on the extraction."""
+    paths = {}
+    for net in PORT_NETS:
+        if net in CORE_PINS:
+            paths[net] = f"xdut.{net}"
+        else:
+            paths[net] = f"xdut.xcore.{hubs.get(net) or ex.dc_node(net)}"
+    return paths
 
 
 def dc_level(net, op, vdd, code=None):
@@ -87,21 +70,55 @@ def dc_level(net, op, vdd, code=None):
     return op[net]
 
 
-def blocks_deck(corner, netlist_text, op):
-    """The deck of every block at its terminal voltages, and what each block's sources are."""
+# name: (AC ports, the port whose short-circuit noise is read, or None)
+MEASURE = {
+    "m1": (["g1", "d1", "s1"], "d1"),
+    "m2": (["vcas", "dl", "s2"], "dl"),
+    "msf": (["dl", "vdd", "xbuf_so"], "vdd"),
+    "buffer": (["dl", "rfout"], "rfout"),
+    "cin": (["rfg", "g1"], None),
+    "rb": (["g1"], None),
+    "rsh": (["dl"], None),
+    "vcas": (["vcas"], None),
+    "bank": (["dl"], None),
+}
+
+
+def cuts(netlist_text):
+    """The blocks cut from the extraction: ({block: (subcircuit text, ports)}, the wiring
+    capacitances left at the model's nodes, the extraction, the hubs, and the cut's sizes)."""
+    ex = blocks.Extraction(netlist_text)
     groups = noise.extracted_groups(netlist_text)
-    lines, layout, owned, covered = [], {}, set(), set()
-    for name, (devices, ports, own, ac, noisy) in block_specs(groups).items():
-        own = own or (lambda net: False)
-        sub_name = f"blk_{name}"
-        code = int(name[4:]) if name.startswith("bank") else None
-        if name.startswith("bank") and code > 0:
-            sub_name = "blk_bank0"        # one cut of the bank, instanced at each code
-        else:
-            text, names, own_nets = blocks.cut(netlist_text, sub_name, devices, ports, own)
+    result, placed, hubs = blocks.lna_partition(ex, groups)
+    subckts, taken, wires = {}, set(), set()
+    for name, part in result.items():
+        text, _, caps = blocks.cut(ex, part, placed, hubs, f"blk_{name}")
+        subckts[name] = (text, part["block"].ports)
+        taken |= caps
+        wires |= part["wires"]
+    msf, msf_owner = blocks.partition(ex, [blocks.msf_block(groups)], hubs, blocks.ROUTED)
+    text, _, _ = blocks.cut(ex, msf["msf"], blocks.place_caps(ex, msf, msf_owner, hubs, blocks.SIGNAL), hubs,
+                            "blk_msf")
+    subckts["msf"] = (text, msf["msf"]["block"].ports)
+    sizes = {"block_wires": len(wires), "block_caps": len(taken),
+             "wires_left": sum(1 for w in ex.wires if w[0] not in wires)}
+    for name, part in result.items():     # each block's route on each signal net, as its devices draw it
+        for net, (_, ohms) in sorted(part["route_error"].items()):
+            if net in blocks.SIGNAL and ohms > 0:
+                sizes[f"route_{name}_{net}_ohm"] = ohms
+    return subckts, blocks.wiring(ex, model.SIGNAL_NODES, taken), ex, hubs, sizes
+
+
+def blocks_deck(corner, subckts, op):
+    """The deck of every block at its terminal voltages, and what each block's sources are."""
+    lines, layout = [], {}
+    instances = [(name, name) for name in subckts if name != "bank"] + [(f"bank{k}", "bank") for k in range(8)]
+    for name, sub in instances:
+        text, ports = subckts[sub]
+        if name == sub or name == "bank0":
             lines.append(text)
-            owned |= own_nets
-            covered |= names
+        ac, noisy = MEASURE[sub]
+        code = int(name[4:]) if sub == "bank" else None
         inst_nets, sources = [], {}
         for port in ports:
             node = f"{name}_{port}"
@@ -112,17 +129,15 @@ def blocks_deck(corner, netlist_text, op):
             else:
                 lines.append(f"V{name}_{port} {node} 0 dc {level} ac 0")
             sources[port] = f"v{name}_{port}".lower()
-        lines.append(f"X{name} {' '.join(inst_nets)} {sub_name}")
+        lines.append(f"X{name} {' '.join(inst_nets)} blk_{sub}")
         layout[name] = {"ports": ports, "ac": ac, "noise": noisy, "sources": sources}
-    left = blocks.uncovered(netlist_text, model.SIGNAL_NODES, covered)
-    if left:
-        raise BenchError(f"devices at the model's nodes are in no block: {', '.join(left)}")
-    return "\n".join(lines), layout, owned
+    return "\n".join(lines), layout
 
 
-def measure_blocks(corner, netlist_text, op):
-    """Each block's Y at 5.5 GHz (three .ac runs) and the noise ports' short-circuit densities."""
-    circuit, layout, owned = blocks_deck(corner, netlist_text, op)
+def measure_blocks(corner, subckts, op):
+    """Each block's Y at 5.5 GHz (three .ac runs, on KLU) and the noise ports' short-circuit
+    densities (.noise, on Sparse, in a second session beside it)."""
+    circuit, layout = blocks_deck(corner, subckts, op)
     ctl = []
     runs = max(len(b["ac"]) for b in layout.values())
     vectors = []
@@ -133,14 +148,18 @@ def measure_blocks(corner, netlist_text, op):
             for j, port in enumerate(b["ac"]):
                 ctl.append(f"alter @{b['sources'][port]}[acmag] = {1 if j == k else 0}")
         ctl += [f"ac lin 1 {F0} {F0}", f"write blocks_ac{k}.raw {' '.join(vectors)}"]
-    ctl += [f"alter @{b['sources'][p]}[acmag] = 0" for b in layout.values() for p in b["ac"]]
-    noisy = [name for name, b in layout.items() if b["noise"]]
-    for name in noisy:
-        port = layout[name]["noise"]
-        ctl += [f"noise v({name}_{port}) {layout[name]['sources'][layout[name]['ac'][0]]} lin 2 {F0} {F0 * 1.001}",
-                "setplot previous", f"write blocks_noise_{name}.raw onoise_spectrum"]
-    run(deck("model: blocks cut from the extracted core, at the corner's operating point", corner.header_path,
-             circuit, "\n".join(ctl), netlist="/dev/null", top=[]), corner.dir, "model_blocks")
+    nctl = []
+    for name, b in layout.items():
+        if b["noise"]:
+            nctl += [f"noise v({name}_{b['noise']}) {b['sources'][b['ac'][0]]} lin 2 {F0} {F0 * 1.001}",
+                     "setplot previous", f"write blocks_noise_{name}.raw onoise_spectrum"]
+    title = "model: blocks cut from the extracted core, at the corner's operating point"
+    run_sessions({
+        "model_blocks_ac": deck(title, corner.header_path, circuit, "\n".join(ctl), netlist="/dev/null", top=[],
+                                solver="klu"),
+        "model_blocks_noise": deck(title, corner.header_path, circuit, "\n".join(nctl), netlist="/dev/null", top=[],
+                                   solver="sparse"),
+    }, corner.dir, workers=2)
 
     result = {}
     plots = [rawfile.read_raw(corner.dir / f"blocks_ac{k}.raw") for k in range(runs)]
@@ -162,21 +181,21 @@ def measure_blocks(corner, netlist_text, op):
             # the port's voltage over the sense resistor in parallel with the block's own Y
             entry["s_sc"] = float(density ** 2 * abs(1 / RM + y[jn, jn]) ** 2)
         result[name] = entry
-    return result, owned
+    return result
 
 
-def transistors(corner, tb, tf):
-    """The whole circuit at the corner and codes: the operating point, NF and S21 at 5.5 GHz."""
+def transistors(corner, tb, tf, paths):
+    """The whole circuit at the corner and codes: the operating point at the blocks' port nets
+    (paths: {net: node in the deck}), NF and S21 at 5.5 GHz (one session on Sparse, for .noise)."""
+    names = sorted(paths) + ["icore"]
     lines = [*setting(corner.vdd, tb, tf), "op"]
-    for k, (net, path) in enumerate(sorted(NET_PATH.items())):
-        lines.append(record("op_v", k, f"v({path})"))
-    lines += [record("op_v", len(NET_PATH), "v(xdut.xcore.xbuf_so)"), "let icore = -i(vdd_rf)",
-              record("op_v", len(NET_PATH) + 1, "icore"),
+    for k, net in enumerate(sorted(paths)):
+        lines.append(record("op_v", k, f"v({paths[net]})"))
+    lines += ["let icore = -i(vdd_rf)", record("op_v", len(paths), "icore"),
               "alter @vs1[acmag] = 1", "alter @vs2[acmag] = 0", f"ac lin 1 {F0} {F0}", "write tr_ac.raw v(rfout)",
               NOISE, "setplot previous", "write tr_noise.raw inoise_spectrum"]
     values = op_values(run(deck("model: the transistors at the trimmed codes", corner.header_path, board(),
-                                "\n".join(lines)), corner.dir, "model_transistors"), "op_v")
-    names = sorted(NET_PATH) + ["xbuf_so", "icore"]
+                                "\n".join(lines), solver="sparse"), corner.dir, "model_transistors"), "op_v")
     if sorted(values) != list(range(len(names))):
         raise BenchError("the operating point did not give every terminal voltage")
     op = {name: values[k] for k, name in enumerate(names)}
@@ -198,11 +217,13 @@ def device_values(prefix, entry, temp_k):
             f"{prefix}_cgd_ff": -1e15 * c[0, 1], f"{prefix}_gamma": entry["s_sc"] / (4 * model.BOLTZMANN * temp_k * gm)}
 
 
-def parameters_at(corner, netlist_text, tb, tf):
+def parameters_at(corner, netlist_text, tb, tf, cut=None):
     """The transistors at the corner and codes, then the blocks at that operating point: the
-    model's parameters, the blocks' measurements, and the transistors' NF and S21."""
-    op, nf_tr, s21_tr = transistors(corner, tb, tf)
-    measured, owned = measure_blocks(corner, netlist_text, op)
+    model's parameters, the blocks' measurements, and the transistors' NF and S21. `cut` is
+    cuts(netlist_text), which a caller at several codes makes once."""
+    subckts, wiring_f, ex, hubs, sizes = cut or cuts(netlist_text)
+    op, nf_tr, s21_tr = transistors(corner, tb, tf, net_paths(ex, hubs))
+    measured = measure_blocks(corner, subckts, op)
     parameters = {
         "corner": corner.name, "temp_c": corner.temp, "vdd": corner.vdd, "tb": tb, "tf": tf, "f_hz": F0,
         "lg_h": top_value("XLg", "l"), "ls_h": top_value("XLs", "l"), "li_h": top_value("XLi", "l"),
@@ -214,7 +235,9 @@ def parameters_at(corner, netlist_text, tb, tf):
             **{name: measured[name] for name in ("cin", "rb", "rsh", "vcas")},
             "bank": {str(k): measured[f"bank{k}"] for k in range(8)},
         },
-        "wiring_f": blocks.wiring(netlist_text, model.SIGNAL_NODES, owned),
+        "wiring_f": wiring_f,
+        "hubs": hubs,
+        "cut": sizes,
         "operating_point": op,
     }
     return parameters, measured, nf_tr, s21_tr
@@ -253,6 +276,7 @@ def body(corner):
         "gamma_opt_mag": abs(nparams["gamma_opt"]), "gamma_opt_deg": math.degrees(cmath.phase(nparams["gamma_opt"])),
         "icore_ma": 1e3 * op["icore"],
         "tb_code": tb, "tf_code": tf, "mos_rfmode": 0,
+        **parameters["cut"],
     }
     return {k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in figures.items()}
 

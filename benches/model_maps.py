@@ -2,7 +2,8 @@
 
 At the corner, after the production trim: for every bias code tb = 0..15 (bank at its trimmed
 code), the transistors' operating point, NF and S21 at 5.5 GHz, and the block simulations at
-that operating point (benches/model.py); then the model over 4.5 to 6.5 GHz for every bank code
+that operating point (benches/model.py: the blocks cut once with their routes, on the corner's
+copy of the extraction); then the model over 4.5 to 6.5 GHz for every bank code
 tf = 0..7. So every one of the 128 code pairs has the model's NF and S21 against frequency and its
 S21 peak; the transistors stand beside the model at 5.5 GHz for each tb at the trimmed tf. At the
 trimmed pair, the model's noise parameters at 5.5 GHz (Fmin, Rn, the optimum source reflection in
@@ -19,7 +20,7 @@ import math
 import numpy as np
 
 from fixture import F0, main, trim_codes
-from model import parameters_at
+from model import cuts, parameters_at
 from wisla import model, peak
 from wisla.errors import PeakError
 
@@ -30,8 +31,9 @@ def body(corner):
     netlist_text = corner.netlist.read_text()
     tb_trim, tf_trim = trim_codes(corner)
     rows, summary, errors = [], [], {}
+    cut = cuts(netlist_text)           # the blocks and their routes, once for every bias code
     for tb in range(16):
-        parameters, _, nf_tr, s21_tr = parameters_at(corner, netlist_text, tb, tf_trim)
+        parameters, _, nf_tr, s21_tr = parameters_at(corner, netlist_text, tb, tf_trim, cut=cut)
         p = model.Parameters(parameters)
         icore = parameters["operating_point"]["icore"]
         for tf in range(8):

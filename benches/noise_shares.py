@@ -5,16 +5,24 @@ noise power over the band, divided by the 290 K source's 4kT0Rs over the same ba
 share of F - 1. Devices are grouped by where they sit: the four inductors, M1's gate resistance,
 Rb, M1, M2, Rsh, the bank, the buffer, the bias, the rest of the core (Cin, decoupling, dummies)
 and the board (trim-pin drivers, reference). On an extracted core, whose devices are renumbered,
-each device's group is read from the nets it connects (wisla.noise.extracted_groups).
-The shares add up to F - 1 (printed as f_minus_1 beside their sum, shares_sum). A kit resistor that makes no noise would make NF look
-better than it is: the bench fails if Rb or Rsh shows no share at all.
+each device's group is read from the base names of the nets it connects
+(wisla.noise.extracted_groups). On the core extracted with resistance each wire and via resistor
+(Rw...) is counted with the model's block that holds it (wisla.blocks.lna_partition and
+wire_groups: the block whose current through it is largest), so M1's share holds its drain and
+source routes, Rb's its route, and the two blocks whose devices make no noise of their own have a
+group for their routes: cin (rfg and g1 from Cin's plates to M1's gates) and vcas (M2's gates to
+the decoupling). A wire in no block (the bias and supply wiring away from the model's nodes) goes
+by its net (wisla.noise.wire_group). share_wires is every wire resistor's share together.
+The shares add up to F - 1 (printed as f_minus_1 beside their sum, shares_sum). A kit resistor
+that makes no noise would make NF look better than it is: the bench fails if Rb or Rsh shows no
+share at all; a device or wire of the summary that is not in the netlist fails too.
 """
 import re
 
 import numpy as np
 
 from fixture import VALUES, BenchError, board, deck, main, run, trim_codes
-from wisla import noise
+from wisla import blocks, noise
 
 F_LO, F_HI = 5.49e9, 5.51e9
 
@@ -23,6 +31,22 @@ GROUPS = [  # first match wins; names are lower-case device paths under xdut
     ("rb", r"\.xrb\."), ("m1", r"\.xstage\.xm1\."), ("m2", r"\.xstage\.xm2\."), ("rsh", r"\.xrsh\."),
     ("bank", r"\.xbank\."), ("buffer", r"\.xbuf\."), ("bias", r"\.xbias\."), ("board", r""),
 ]
+ROUTE_GROUPS = ("cin", "vcas")   # blocks whose routes make their only noise: groups of their own
+
+
+def extracted(netlist_text):
+    """{device or wire instance (lower case): group} of an extracted core."""
+    groups = noise.extracted_groups(netlist_text)
+    ex = blocks.Extraction(netlist_text)
+    if not ex.wires:
+        return groups, set()
+    result, _, _ = blocks.lna_partition(ex, groups)
+    owned = blocks.wire_groups(result)
+    for name, a, _, _, _ in ex.wires:
+        groups[name] = owned.get(name) or noise.wire_group(blocks.base(a))
+    for words, _ in ex.ties:
+        groups[words[0].lower()] = "core"
+    return groups, {w[0] for w in ex.wires}
 
 
 def body(corner):
@@ -35,22 +59,26 @@ def body(corner):
     if not total:
         raise BenchError("the noise summary holds no total")
     shares = {name: 0.0 for name, _ in GROUPS}
-    shares["core"] = 0.0
-    extracted = None
+    shares.update({name: 0.0 for name in ("core", *ROUTE_GROUPS)})
+    groups, wire_names, wires = None, set(), 0.0
     for device, share in noise.f_shares(noise.device_totals(summary), F_HI - F_LO).items():
-        flat = re.search(r"xdut\.xcore\.(x\d+)\.", "." + device)
+        flat = re.search(r"xdut\.xcore\.(x\d+)\.|xdut\.xcore\.(rw\d+|rfloat\d+)$", "." + device)
         if flat:  # an extracted core: devices are renumbered, so the block is read from their nets
-            if extracted is None:
-                extracted = noise.extracted_groups(corner.netlist.read_text())
-            if flat[1] not in extracted:
+            if groups is None:
+                groups, wire_names = extracted(corner.netlist.read_text())
+            name = flat[1] or flat[2]
+            if name not in groups:
                 raise BenchError(f"{device} is not a device of {corner.netlist}")
-            shares[extracted[flat[1]]] += share
+            shares[groups[name]] += share
+            if name in wire_names:
+                wires += share
         else:
             shares[next(name for name, pattern in GROUPS if re.search(pattern, "." + device))] += share
     for name in ("rb", "rsh"):
         if shares[name] <= 0:
             raise BenchError(f"{name} makes no noise in .noise: a silent kit resistor")
     figures = {f"share_{name}": value for name, value in shares.items()}
+    figures["share_wires"] = wires
     figures["shares_sum"] = sum(shares.values())
     figures["f_minus_1"] = noise.f_shares({"all": float(total[1])}, F_HI - F_LO)["all"]
     figures["nf_band_db"] = float(10 * np.log10(1 + figures["f_minus_1"]))

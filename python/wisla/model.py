@@ -32,6 +32,10 @@ solve, Y^T z = e_out):
 
 The parameters (device matrices, noise densities, block admittances, wiring capacitances) come
 from block simulations at the corner (benches/model.py); the equations above are the model's own.
+On the core extracted with resistance each block is cut with the routes that carry its current
+(python/wisla/blocks.py): the routes' resistance is in its Y, and their noise in its term (Twiss
+for a passive block; in the measured short-circuit noise of M1, M2 and the buffer), so the model
+needs no node inside a route; its nodes are the core's pins and M1's and M2's gate sub-nodes.
 """
 
 import json
