@@ -10,8 +10,10 @@ model's NF against the transistors' at 5.5 GHz after trim.
    M1's and M2's gate sub-nodes for g1 and vcas): M1, M2 and Msf alone, the buffer (Msf, its tail
    and Cout with their wiring), the bank at each of its 8 codes, Rb, Rsh, Cin and vcas's
    decoupling. Three .ac runs at 5.5 GHz on KLU, each driving one port of every block, give each
-   block's admittance matrix Y = G + j w C; three .noise runs on Sparse, in a session beside them,
-   give the short-circuit drain noise of M1 and M2 and the buffer's output noise. The wiring
+   block's admittance matrix Y = G + j w C; .noise runs on Sparse, in a session beside them,
+   give the short-circuit drain noise of M1, M2 and Msf, and four the buffer's noise at dl and rfout with
+   their correlation (from the densities of each port's voltage over its sense resistor, of their
+   sum and of the first plus j times the second). The wiring
    capacitors that no block takes are summed at the model's nodes. A device at one of the model's
    nodes, or a wire resistor of their nets, in no block fails the bench.
 4. The model (python/wisla/model.py) at the trimmed bank code.
@@ -39,6 +41,7 @@ from fixture import (BenchError, F0, board, deck, gate_resistance, main, op_valu
 from wisla import blocks, model, noise, rawfile
 
 RM = 1.0   # ohm, noiseless: the sense resistor at a port whose short-circuit noise is read
+QUAD_C = 1e-12   # F, the quadrature node's capacitor (the buffer's correlation)
 
 NOISE = "noise v(rfout) vs1 lin 3 5.45e9 5.55e9"
 # the DC levels the blocks' ports are held at, read from the whole circuit's operating point
@@ -70,17 +73,17 @@ def dc_level(net, op, vdd, code=None):
     return op[net]
 
 
-# name: (AC ports, the port whose short-circuit noise is read, or None)
+# name: (AC ports, the ports whose short-circuit noise is read: one, or two with their correlation)
 MEASURE = {
-    "m1": (["g1", "d1", "s1"], "d1"),
-    "m2": (["vcas", "dl", "s2"], "dl"),
-    "msf": (["dl", "vdd", "xbuf_so"], "vdd"),
-    "buffer": (["dl", "rfout"], "rfout"),
-    "cin": (["rfg", "g1"], None),
-    "rb": (["g1"], None),
-    "rsh": (["dl"], None),
-    "vcas": (["vcas"], None),
-    "bank": (["dl"], None),
+    "m1": (["g1", "d1", "s1"], ["d1"]),
+    "m2": (["vcas", "dl", "s2"], ["dl"]),
+    "msf": (["dl", "vdd", "xbuf_so"], ["vdd"]),
+    "buffer": (["dl", "rfout"], ["dl", "rfout"]),
+    "cin": (["rfg", "g1"], []),
+    "rb": (["g1"], []),
+    "rsh": (["dl"], []),
+    "vcas": (["vcas"], []),
+    "bank": (["dl"], []),
 }
 
 
@@ -124,12 +127,23 @@ def blocks_deck(corner, subckts, op):
             node = f"{name}_{port}"
             inst_nets.append(node)
             level = dc_level(port, op, corner.vdd, code)
-            if port == noisy:
+            if port in noisy:
                 lines += [f"V{name}_{port} {node}_m 0 dc {level} ac 0", f"R{name}_{port} {node}_m {node} {RM} noisy=0"]
             else:
                 lines.append(f"V{name}_{port} {node} 0 dc {level} ac 0")
             sources[port] = f"v{name}_{port}".lower()
         lines.append(f"X{name} {' '.join(inst_nets)} blk_{sub}")
+        if len(noisy) == 2:
+            # noiseless outputs whose .noise densities give the two ports' correlation: their sum,
+            # and the first plus kappa times the second, kappa = g / (j w C + 1/R), with g = w C and
+            # R = 1 / (w C) at 5.5 GHz (an RC node fed by a transconductance; kappa is read from the
+            # .ac runs)
+            a, b = (f"{name}_{port}" for port in noisy)
+            wc = 2 * math.pi * F0 * QUAD_C
+            lines += [f"B{name}_sum {name}_nsum 0 v = v({a}) + v({b})",
+                      f"G{name}_quad 0 {name}_nq {b} 0 {wc:.12g}", f"C{name}_quad {name}_nq 0 {QUAD_C}",
+                      f"R{name}_quad {name}_nq 0 {1 / wc:.12g} noisy=0",
+                      f"B{name}_quad {name}_nquad 0 v = v({a}) + v({name}_nq)"]
         layout[name] = {"ports": ports, "ac": ac, "noise": noisy, "sources": sources}
     return "\n".join(lines), layout
 
@@ -143,6 +157,8 @@ def measure_blocks(corner, subckts, op):
     vectors = []
     for name, b in layout.items():
         vectors += [f"i({b['sources'][p]})" for p in b["ac"]] + [f"v({name}_{p})" for p in b["ac"]]
+        if len(b["noise"]) == 2:
+            vectors.append(f"v({name}_nq)")
     for k in range(runs):
         for name, b in layout.items():
             for j, port in enumerate(b["ac"]):
@@ -150,9 +166,12 @@ def measure_blocks(corner, subckts, op):
         ctl += [f"ac lin 1 {F0} {F0}", f"write blocks_ac{k}.raw {' '.join(vectors)}"]
     nctl = []
     for name, b in layout.items():
-        if b["noise"]:
-            nctl += [f"noise v({name}_{b['noise']}) {b['sources'][b['ac'][0]]} lin 2 {F0} {F0 * 1.001}",
-                     "setplot previous", f"write blocks_noise_{name}.raw onoise_spectrum"]
+        outputs = {port: f"{name}_{port}" for port in b["noise"]}
+        if len(b["noise"]) == 2:
+            outputs.update(sum=f"{name}_nsum", quad=f"{name}_nquad")
+        for key, node in outputs.items():
+            nctl += [f"noise v({node}) {b['sources'][b['ac'][0]]} lin 2 {F0} {F0 * 1.001}",
+                     "setplot previous", f"write blocks_noise_{name}_{key}.raw onoise_spectrum"]
     title = "model: blocks cut from the extracted core, at the corner's operating point"
     run_sessions({
         "model_blocks_ac": deck(title, corner.header_path, circuit, "\n".join(ctl), netlist="/dev/null", top=[],
@@ -174,14 +193,47 @@ def measure_blocks(corner, subckts, op):
         y = blocks.admittance(v, i)
         w = 2 * math.pi * F0
         entry = {"g": y.real.tolist(), "c": (y.imag / w).tolist()}
-        if b["noise"]:
-            nz = rawfile.read_raw(corner.dir / f"blocks_noise_{name}.raw")
-            density = rawfile.vector(nz, "onoise_spectrum", plot_name="Noise Spectral Density Curves").real[0]
-            jn = b["ac"].index(b["noise"])
+        density = lambda key: noise_density(corner.dir / f"blocks_noise_{name}_{key}.raw")  # noqa: E731
+        if len(b["noise"]) == 1:
+            jn = b["ac"].index(b["noise"][0])
             # the port's voltage over the sense resistor in parallel with the block's own Y
-            entry["s_sc"] = float(density ** 2 * abs(1 / RM + y[jn, jn]) ** 2)
+            entry["s_sc"] = float(density(b["noise"][0]) * abs(1 / RM + y[jn, jn]) ** 2)
+        elif len(b["noise"]) == 2:
+            if b["noise"] != b["ac"]:
+                raise BenchError(f"block {name}: its two noise ports must be its AC ports")
+            kb = b["ac"].index(b["noise"][1])
+            kappa = rawfile.vector(plots[kb], f"v({name}_nq)")[0] / v[kb, kb]
+            c = correlation(density(b["noise"][0]), density(b["noise"][1]), density("sum"), density("quad"), kappa)
+            a = y + np.eye(2) / RM          # the ports' voltages over the sense resistors: (Y + G) v = i
+            c = a @ c @ a.conj().T
+            entry["s_ports"] = {"re": c.real.tolist(), "im": c.imag.tolist()}
+            entry["s_sc"] = float(c[1, 1].real)
         result[name] = entry
     return result
+
+
+def noise_density(path):
+    """The output noise power density (V^2/Hz) at 5.5 GHz, the first point of a .noise run."""
+    nz = rawfile.read_raw(path)
+    return float(rawfile.vector(nz, "onoise_spectrum", plot_name="Noise Spectral Density Curves").real[0]) ** 2
+
+
+def correlation(s_a, s_b, s_sum, s_quad, kappa):
+    """E[v v^H] of two noise voltages a and b from the densities of a, b, a + b and a + kappa b:
+        S_sum  = S_a + S_b + 2 Re(c),     S_quad = S_a + |kappa|^2 S_b + 2 Re(kappa* c),  c = E[a b*].
+    A kappa with no imaginary part gives no Im(c); a set of densities whose correlation is over
+    Cauchy-Schwarz's bound is not of one pair of voltages. Both fail."""
+    for value in (s_a, s_b, s_sum, s_quad):
+        if not (math.isfinite(value) and value >= 0):
+            raise BenchError(f"a noise density of {value!r}")
+    if not abs(kappa.imag) > 0.1 * abs(kappa):
+        raise BenchError(f"the quadrature output's ratio {kappa:.4g} is not in quadrature")
+    re = (s_sum - s_a - s_b) / 2
+    im = ((s_quad - s_a - abs(kappa) ** 2 * s_b) / 2 - kappa.real * re) / kappa.imag
+    ab = re + 1j * im
+    if abs(ab) ** 2 > s_a * s_b * (1 + 1e-3):
+        raise BenchError(f"the correlation {ab:.4g} is over the bound of the densities {s_a:.4g} and {s_b:.4g}")
+    return np.array([[s_a, ab], [np.conj(ab), s_b]])
 
 
 def transistors(corner, tb, tf, paths):
@@ -231,7 +283,7 @@ def parameters_at(corner, netlist_text, tb, tf, cut=None):
         "blocks": {
             "m1": {**measured["m1"], "s_id": measured["m1"]["s_sc"]},
             "m2": {**measured["m2"], "s_id": measured["m2"]["s_sc"]},
-            "buffer": {**measured["buffer"], "s_out": measured["buffer"]["s_sc"]},
+            "buffer": measured["buffer"],
             **{name: measured[name] for name in ("cin", "rb", "rsh", "vcas")},
             "bank": {str(k): measured[f"bank{k}"] for k in range(8)},
         },

@@ -144,7 +144,8 @@ def sample_parameters():
             "rb": one(1 / 46e3, 1e-15),
             "rsh": one(1 / 250, 5e-15),
             "vcas": one(1e-6, 2e-12),
-            "buffer": {"g": [[0, 0], [-0.012, 0.02]], "c": [[60e-15, 0], [0, 0.1e-12]], "s_out": 1e-21},
+            "buffer": {"g": [[0, 0], [-0.012, 0.02]], "c": [[60e-15, 0], [0, 0.1e-12]],
+                       "s_ports": {"re": [[2e-23, 1e-23], [1e-23, 1e-21]], "im": [[0, 3e-24], [-3e-24, 0]]}},
             "bank": {str(k): one(1e-4 * (1 + k), (200 + 40 * k) * 1e-15) for k in range(8)},
         },
         "wiring_f": {"g1": 20e-15, "d1-s1": 13e-15, "dl": 30e-15},
@@ -182,6 +183,8 @@ def test_node_capacitance_reads_the_device_and_wiring():
     (("lg_h",), -1e-9),
     (("temp_c",), None),
     (("wiring_f",), {"g2": 1e-15}),
+    (("blocks", "buffer", "s_ports"), None),
+    (("blocks", "buffer", "s_ports"), [[1e-22, 0], [0, 1e-22]]),
 ])
 def test_missing_or_garbled_parameter_fails(path, value):
     data = copy.deepcopy(sample_parameters())
@@ -217,3 +220,75 @@ def test_sweep_peaks_near_the_tank():
     freqs = np.linspace(3e9, 9e9, 61)
     nf, s21 = model.sweep(p, 0, freqs)
     assert np.isfinite(nf).all() and np.isfinite(s21).all()
+
+
+def buffer_noise(data, c):
+    data["blocks"]["buffer"]["s_ports"] = {"re": c.real.tolist(), "im": c.imag.tolist()}
+    return model.Parameters(data)
+
+
+def test_buffer_noise_correlated_at_both_ports():
+    """Currents at dl and out in a known ratio k, C = s [[1, k*], [k, |k|^2]] (C = E[i i^H]): the
+    ratio that cancels at the output makes no noise, its opposite four times dl's alone."""
+    data = sample_parameters()
+    net = model.lna(model.Parameters(data), 3)
+    z = net.transfer(2 * math.pi * F, "in", "out", 1 / 50, 1 / 50)
+    n_s = abs(z["in"]) ** 2 * 4 * model.BOLTZMANN * model.T0 / 50
+    s = 1e-22
+    share = lambda k: model.figures(buffer_noise(copy.deepcopy(data), s * np.array([[1, np.conj(k)], [k, abs(k) ** 2]])), 3)["shares"]["buffer"]  # noqa: E731
+    k = -z["dl"] / z["out"]
+    assert abs(k.imag) > 0.1 * abs(k)                      # a complex ratio: a conjugate slip shows
+    assert share(k) == pytest.approx(0.0, abs=1e-9 * share(-k))
+    assert share(-k) == pytest.approx(4 * abs(z["dl"]) ** 2 * s / n_s, rel=1e-9)
+    assert share(0) == pytest.approx(abs(z["dl"]) ** 2 * s / n_s, rel=1e-9)
+
+
+@pytest.mark.parametrize("re, im", [
+    ([[1e-22, 0], [0, -1e-22]], [[0, 0], [0, 0]]),          # a negative density
+    ([[1e-22, 2e-22], [2e-22, 1e-22]], [[0, 0], [0, 0]]),    # over Cauchy-Schwarz's bound
+    ([[1e-22, 0], [0, 1e-22]], [[0, 5e-23], [5e-23, 0]]),    # not Hermitian
+    ([[1e-22, 0], [0, 1e-22]], "abc"),
+])
+def test_garbled_buffer_noise_fails(re, im):
+    data = sample_parameters()
+    data["blocks"]["buffer"]["s_ports"] = {"re": re, "im": im}
+    with pytest.raises(ModelError, match="buffer.s_ports"):
+        model.Parameters(data)
+
+
+def model_bench():
+    """benches/model.py, loaded under another name than wisla.model."""
+    import importlib.util
+    import sys
+    from pathlib import Path
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    sys.path.insert(0, str(benches))
+    spec = importlib.util.spec_from_file_location("model_bench", benches / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("kappa", [(1 - 1j) / 2, 0.3 + 0.8j])
+def test_correlation_from_four_densities(kappa):
+    """Two voltages a = x + 2y, b = (0.5 - 1j) x + 3j z of unit, independent x, y, z: the densities of a,
+    b, a + b and a + kappa b give back E[a b*] = 0.5 + 1j, in both orders of the ports."""
+    bench = model_bench()
+    ca = np.array([1, 2, 0])
+    cb = np.array([0.5 - 1j, 0, 3j])
+    s = lambda v: float(np.sum(abs(v) ** 2))  # noqa: E731
+    c = bench.correlation(s(ca), s(cb), s(ca + cb), s(ca + kappa * cb), kappa)
+    assert c[0, 1] == pytest.approx(np.sum(ca * cb.conj()), rel=1e-12)
+    assert c[0, 1] == pytest.approx(0.5 + 1j, rel=1e-12) and c[1, 0] == pytest.approx(0.5 - 1j, rel=1e-12)
+    swapped = bench.correlation(s(cb), s(ca), s(ca + cb), s(cb + kappa * ca), kappa)
+    assert swapped[0, 1] == pytest.approx(0.5 - 1j, rel=1e-12)
+
+
+def test_correlation_of_impossible_densities_fails():
+    bench = model_bench()
+    with pytest.raises(bench.BenchError, match="bound"):
+        bench.correlation(1.0, 1.0, 4.0, 2.0, 0.5 - 0.5j)        # |a + b|^2 = 4 but |a + kappa b|^2 = 2
+    with pytest.raises(bench.BenchError, match="quadrature"):
+        bench.correlation(1.0, 1.0, 2.0, 1.0, 0.5 + 0j)
+    with pytest.raises(bench.BenchError, match="density"):
+        bench.correlation(1.0, float("nan"), 2.0, 1.0, 0.5 - 0.5j)

@@ -18,7 +18,9 @@ Each element is a small-signal admittance stamp, and each noisy element a named 
     a MOS device, terminals (g, d, s):      Y = G + j w C (quasi-static: G holds gm, gmb and gds,
       bulk at ground                        C the capacitances and transcapacitances), and its
                                             drain noise S_id between d and s
-    the buffer, ports (dl, rfout):          Y = G + j w C, and its short-circuit output noise S_o
+    the buffer, ports (dl, rfout):          Y = G + j w C, and its short-circuit noise currents at both
+                                            ports with their correlation, C = E[i i^H] (2 x 2): the
+                                            tank at Msf's gate sees the part at dl
 
 The source is an EMF e behind Rs, written as a Norton current e / Rs into the input node; Rs and
 the load RL are noiseless in the network, and the source's noise at T0 = 290 K is added by formula.
@@ -27,7 +29,8 @@ solve, Y^T z = e_out):
 
     S21  = 2 v_out / e = 2 z_in / Rs                                 (Rs = RL)
     N_s  = |z_in|^2 4 k T0 Re(Ys)                                    (the source's output noise)
-    N_k  = h_k^H S_k h_k,  h_k = z at term k's nodes                 (term k's output noise)
+    N_k  = h_k^H S_k h_k,  h_k = z at term k's nodes                 (term k's output noise;
+                                                                      S_k = E[i i^H]* = C^T)
     F    = 1 + sum_k N_k / N_s,  share_k = N_k / N_s                  (each term's share of F - 1)
 
 The parameters (device matrices, noise densities, block admittances, wiring capacitances) come
@@ -304,7 +307,7 @@ class Parameters:
             if name in ("m1", "m2"):
                 self.blocks[name]["s_id"] = _nonnegative(_number(block, "s_id", name), f"{name}.s_id")
             if name == "buffer":
-                self.blocks[name]["s_out"] = _nonnegative(_number(block, "s_out", name), "buffer.s_out")
+                self.blocks[name]["s_ports"] = _correlation(_field(block, "s_ports", name), 2, "buffer.s_ports")
         bank = _field(blocks, "bank", "blocks")
         if not isinstance(bank, dict) or sorted(bank) != [str(k) for k in range(8)]:
             raise ModelError(f"blocks.bank must hold codes 0 to 7, has {sorted(bank) if isinstance(bank, dict) else bank!r}")
@@ -352,8 +355,8 @@ def lna(p, tf):
     net.block("rsh", BLOCK_NODES["rsh"], b["rsh"]["g"], b["rsh"]["c"])
     net.block("bank", ("dl",), p.bank[tf]["g"], p.bank[tf]["c"])
     net.block("buffer", BLOCK_NODES["buffer"], b["buffer"]["g"], b["buffer"]["c"], passive=False)
-    s_out = b["buffer"]["s_out"]
-    net.noise("buffer", ("out",), lambda w: np.array([[s_out]], complex))
+    s_ports = b["buffer"]["s_ports"].conj()                       # E[i i^H] of (dl, out), as h^H S h takes it
+    net.noise("buffer", ("dl", "out"), lambda w: s_ports)
     for nodes, c in p.wiring.items():                             # the drawn wiring, noiseless
         net.capacitor(nodes[0], nodes[1] if len(nodes) == 2 else "0", c)
     return net
@@ -437,6 +440,25 @@ def _nonnegative(value, what):
     if not (math.isfinite(value) and value >= 0):
         raise ModelError(f"{what}: {value!r} is negative or not finite")
     return value
+
+
+def _correlation(value, n, what):
+    """A correlation matrix of noise currents, {"re": n x n, "im": n x n} in A^2/Hz: Hermitian,
+    with a non-negative diagonal and each correlation within Cauchy-Schwarz's bound."""
+    if not isinstance(value, dict):
+        raise ModelError(f"{what}: not a mapping of re and im")
+    m = _matrix(_field(value, "re", what), n, f"{what}.re") + 1j * _matrix(_field(value, "im", what), n, f"{what}.im")
+    scale = max(abs(m).max(), 1e-300)
+    if abs(m - m.conj().T).max() > 1e-6 * scale:
+        raise ModelError(f"{what}: not Hermitian")
+    d = m.diagonal().real
+    if (d < 0).any():
+        raise ModelError(f"{what}: a negative density on its diagonal")
+    for i in range(n):
+        for j in range(i + 1, n):
+            if abs(m[i, j]) ** 2 > d[i] * d[j] * (1 + 1e-6) + (1e-9 * scale) ** 2:
+                raise ModelError(f"{what}: correlation ({i}, {j}) over the bound of its densities")
+    return m
 
 
 def _matrix(value, n, what):
