@@ -1,8 +1,12 @@
 """noise_shares bench: each device's share of F - 1 at 5.5 GHz, trimmed codes.
 
-A .noise run over 5.49 to 5.51 GHz with a per-device summary; each device's input-referred
-noise power over the band, divided by the 290 K source's 4kT0Rs over the same band, is its
-share of F - 1. Devices are grouped by where they sit: the four inductors, M1's gate resistance,
+A .noise run at 5.5 GHz with per-device densities (a summary at its one point); each device's
+output noise density there, referred to the input by the run's gain
+(onoise_spectrum over inoise_spectrum) and divided by the 290 K source's 4kT0Rs, is its share of
+F - 1 (wisla.noise.density_shares). The densities at one frequency are read, not ngspice's
+integrals over the band: on the core extracted with resistance a wire resistor whose density
+falls to zero at one point of the band integrates to NaN there (and the total with it), as the
+planted fault rb_as_rppd's extraction showed at ss_bcs_hot. Devices are grouped by where they sit: the four inductors, M1's gate resistance,
 Rb, M1, M2, Rsh, the bank, the buffer, the bias, the rest of the core (Cin, decoupling, dummies)
 and the board (trim-pin drivers, reference). On an extracted core, whose devices are renumbered,
 each device's group is read from the base names of the nets it connects
@@ -21,10 +25,8 @@ import re
 
 import numpy as np
 
-from fixture import VALUES, BenchError, board, deck, main, run, trim_codes
-from wisla import blocks, noise
-
-F_LO, F_HI = 5.49e9, 5.51e9
+from fixture import F0, VALUES, BenchError, board, deck, main, run, trim_codes
+from wisla import blocks, noise, rawfile
 
 GROUPS = [  # first match wins; names are lower-case device paths under xdut
     ("lg", r"\.xlg\."), ("ls", r"\.xls\."), ("li", r"\.xli\."), ("ld", r"\.xld\."), ("rg_m1", r"\.rgm1$"),
@@ -49,19 +51,38 @@ def extracted(netlist_text):
     return groups, {w[0] for w in ex.wires}
 
 
+def densities(text):
+    """{device: output density at 5.5 GHz}, onoise_spectrum and inoise_spectrum there, from the
+    printed density plot of a one-point .noise run ('onoise_DEVICE = value' and its parts
+    onoise_DEVICE_PART). A missing total or a garbled value fails."""
+    values = {}
+    for name, value in re.findall(r"(?m)^onoise_(\S+) = (\S+)\s*$", text):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise BenchError(f"onoise_{name} = {value!r} is not a number") from None
+    f = re.search(r"(?m)^frequency = (\S+)\s*$", text)
+    inoise = re.search(r"(?m)^inoise_spectrum = (\S+)\s*$", text)
+    if not (f and inoise and "spectrum" in values):
+        raise BenchError("the noise densities hold no frequency, onoise_spectrum or inoise_spectrum")
+    if abs(float(f[1]) - F0) > 1.0:
+        raise BenchError(f"the noise densities are at {f[1]} Hz, not at 5.5 GHz")
+    total = values.pop("spectrum")
+    return values, total, float(inoise[1])
+
+
 def body(corner):
     tb, tf = trim_codes(corner)
-    control = "\n".join([f"noise v(rfout) vs1 lin 3 {F_LO:g} {F_HI:g} 1", f"print all > {VALUES}"])
-    text = run(deck("noise shares at 5.5 GHz", corner.header_path, board(tb=tb, tf=tf), control), corner.dir,
-               "noise_shares")
-    summary = {name.lower(): float(value) for name, value in re.findall(r"(?m)^inoise_total_(.+?) = (\S+)$", text)}
-    total = re.search(r"(?m)^inoise_total = (\S+)$", text)
-    if not total:
-        raise BenchError("the noise summary holds no total")
+    control = "\n".join([f"noise v(rfout) vs1 lin 1 {F0:g} {F0:g} 1", "setplot noise1", f"print all > {VALUES}"])
+    text = run(deck("noise shares at 5.5 GHz", corner.header_path, board(tb=tb, tf=tf), control, solver="sparse"),
+               corner.dir, "noise_shares")
+    onoise, onoise_total, inoise_total = densities(text)
+    if not onoise:
+        raise BenchError("the noise densities hold no device")
     shares = {name: 0.0 for name, _ in GROUPS}
     shares.update({name: 0.0 for name in ("core", *ROUTE_GROUPS)})
     groups, wire_names, wires = None, set(), 0.0
-    for device, share in noise.f_shares(noise.device_totals(summary), F_HI - F_LO).items():
+    for device, share in noise.density_shares(noise.device_totals(onoise), onoise_total, inoise_total).items():
         flat = re.search(r"xdut\.xcore\.(x\d+)\.|xdut\.xcore\.(rw\d+|rfloat\d+)$", "." + device)
         if flat:  # an extracted core: devices are renumbered, so the block is read from their nets
             if groups is None:
@@ -80,8 +101,8 @@ def body(corner):
     figures = {f"share_{name}": value for name, value in shares.items()}
     figures["share_wires"] = wires
     figures["shares_sum"] = sum(shares.values())
-    figures["f_minus_1"] = noise.f_shares({"all": float(total[1])}, F_HI - F_LO)["all"]
-    figures["nf_band_db"] = float(10 * np.log10(1 + figures["f_minus_1"]))
+    figures["f_minus_1"] = inoise_total ** 2 / (4 * noise.BOLTZMANN * 290.0 * 50.0)    # F - 1 at 5.5 GHz
+    figures["nf_db"] = float(10 * np.log10(1 + figures["f_minus_1"]))
     return figures
 
 

@@ -149,3 +149,69 @@ def test_device_totals_of_a_large_summary_keep_wires_apart():
     summary.update({f"r.xdut.xcore.rw{k}_thermal": 1.0 + k for k in range(3000)})
     totals = noise.device_totals(summary)
     assert len(totals) == 3000 and totals["r.xdut.xcore.rw12"] == 13.0
+
+
+def test_density_shares_of_a_matched_pad(tmp_path):
+    """Each arm of a matched 6 dB pad at 290 K from ngspice's per-device densities: the shares add
+    up to L - 1; the input arm's is r1 / 50 and the output arm's L times that (its noise reaches the
+    output undivided by the pad's loss), so the two arms are told apart."""
+    deck = (CASES / "pad_noise.sp").read_text().replace(".temp 27", ".temp 16.85")
+    deck = deck.replace("noise v(out) vs lin 3 5e9 6e9", "noise v(out) vs lin 3 5e9 6e9 1")
+    deck = deck.replace("write pad_noise.raw inoise_spectrum onoise_spectrum", "write pad_noise.raw all")
+    ngspice.run(deck, tmp_path, "pad_noise")
+    plot = next(p for p in read_raw(tmp_path / "pad_noise.raw") if "onoise_spectrum" in p.vectors)
+    onoise = {n[len("onoise_"):]: float(v[1].real) for n, v in plot.vectors.items()
+              if n.startswith("onoise_") and n != "onoise_spectrum"}
+    shares = noise.density_shares(noise.device_totals(onoise), float(plot.vectors["onoise_spectrum"][1].real),
+                                  float(plot.vectors["inoise_spectrum"][1].real))
+    loss = 10 ** 0.6
+    assert sum(shares.values()) == pytest.approx(loss - 1, rel=1e-3)
+    k = 10 ** 0.3
+    r1, r2 = 50 * (k - 1) / (k + 1), 2 * 50 * k / (k * k - 1)
+    # the first series arm sees the source's current divider: its share is r1 / 50
+    assert shares["r1"] == pytest.approx(r1 / 50, rel=1e-3)
+    assert shares["r3"] == pytest.approx(loss * r1 / 50, rel=1e-3)
+    assert shares["r2"] == pytest.approx(loss - 1 - (1 + loss) * r1 / 50, rel=1e-3) and r2 > 0
+
+
+def test_density_shares_refuse_nan_and_no_gain():
+    with pytest.raises(NoiseError, match="rw1026"):
+        noise.density_shares({"rw1026": float("nan")}, 1e-9, 1e-9)
+    with pytest.raises(NoiseError, match="zero"):
+        noise.density_shares({"r1": 1e-9}, 0.0, 1e-9)
+
+
+def noise_shares_bench():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import noise_shares
+    return noise_shares
+
+
+PRINTED = """frequency = 5.500000000e+09
+inoise_spectrum = 3.4000000000e-10
+onoise_n.xdut.xcore.x0.nsg13_lv_nmos = 2.0000000000e-09
+onoise_n.xdut.xcore.x0.nsg13_lv_nmos_flicker = 0.0000000000e+00
+onoise_n.xdut.xcore.x0.nsg13_lv_nmos_flicker = 1.0000000000e-12
+onoise_r.xdut.xcore.rw12 = 1.0000000000e-10
+onoise_spectrum = 1.7000000000e-09
+"""
+
+
+def test_printed_densities_are_read_at_5_5_ghz():
+    bench = noise_shares_bench()
+    values, total, inoise = bench.densities(PRINTED)
+    assert (total, inoise) == (1.7e-9, 3.4e-10)
+    assert noise.device_totals(values) == {"n.xdut.xcore.x0.nsg13_lv_nmos": 2e-9, "r.xdut.xcore.rw12": 1e-10}
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("frequency = 5.500000000e+09", "frequency = 5.490000000e+09", "not at 5.5 GHz"),
+    ("inoise_spectrum = 3.4000000000e-10\n", "", "inoise_spectrum"),
+    ("onoise_r.xdut.xcore.rw12 = 1.0000000000e-10", "onoise_r.xdut.xcore.rw12 = 1.0e-1x", "rw12"),
+])
+def test_printed_densities_missing_or_garbled_fail(old, new, match):
+    bench = noise_shares_bench()
+    with pytest.raises(bench.BenchError, match=match):
+        bench.densities(PRINTED.replace(old, new))

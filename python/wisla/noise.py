@@ -52,6 +52,22 @@ def device_totals(summary):
     return totals
 
 
+def density_shares(onoise, onoise_total, inoise_total, rs=50.0, t0=290.0):
+    """Each device's share of F - 1 at one frequency from a .noise run's spectral densities:
+    {name: output density (V/sqrt(Hz))} of each device's total, the output's total and the
+    input-referred total. With the gain G = onoise_total / inoise_total, device k's input-referred
+    density is onoise_k / G and its share (onoise_k / G)^2 / (4 k t0 rs); the input-referred total
+    gives F - 1 the same way. A density that is not a finite non-negative number fails."""
+    for name, value in [*onoise.items(), ("onoise_spectrum", onoise_total), ("inoise_spectrum", inoise_total)]:
+        if not (math.isfinite(value) and value >= 0):
+            raise NoiseError(f"noise density of {name} is {value!r}")
+    if not (onoise_total > 0 and inoise_total > 0):
+        raise NoiseError("the output's or the input's noise density is zero: no gain to refer to")
+    gain = onoise_total / inoise_total
+    source = 4 * BOLTZMANN * t0 * rs
+    return {name: (value / gain) ** 2 / source for name, value in onoise.items()}
+
+
 def f_shares(totals, bandwidth, rs=50.0, t0=290.0):
     """Each device's share of F - 1: its input-referred noise power over the band against the
     t0 source's 4 k t0 rs over the same band."""
