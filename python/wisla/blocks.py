@@ -243,12 +243,15 @@ def _reached(nodes, wires, start):
 
 
 class Block:
-    """One block's choice: devices (a predicate on instance, nets, model), ports in order, and a
-    predicate on the base names of its own nets."""
+    """One block's choice: devices (a predicate on instance, nets, model), ports in order, a
+    predicate on the base names of its own nets, the port nets whose whole wire network comes with
+    it (`whole`: a supply that only this block uses at RF, its decoupling in the block) and the
+    port nets that are DC ports for it though routed for others (`dc`)."""
 
-    def __init__(self, name, devices, ports, own=None):
+    def __init__(self, name, devices, ports, own=None, whole=(), dc=()):
         self.name, self.devices, self.ports = name, devices, [p.lower() for p in ports]
         self.own = own or (lambda net: False)
+        self.whole, self.dc = set(whole), set(dc)
 
 
 def partition(ex, blocks, hubs, routed):
@@ -289,8 +292,13 @@ def partition(ex, blocks, hubs, routed):
             nodes[net] = subs
             wires |= {w[0] for w in ex.wires_on.get(net, [])}
             shares.update({w[0]: 1.0 for w in ex.wires_on.get(net, [])})
-        for net in sorted({base(n) for _, nets, _, _ in chosen for n in nets} - own_nets):
-            if net not in routed:
+        whole = {base(n) for _, nets, _, _ in chosen for n in nets} & blk.whole
+        for net in whole:                                      # a port net that comes whole
+            nodes[net] = {n for n in ex.nodes if base(n) == net} | {hubs.get(net, net)}
+            wires |= {w[0] for w in ex.wires_on.get(net, [])}
+            shares.update({w[0]: 1.0 for w in ex.wires_on.get(net, [])})
+        for net in sorted({base(n) for _, nets, _, _ in chosen for n in nets} - own_nets - whole):
+            if net not in routed or net in blk.dc:
                 continue                                       # a DC port: every sub-node is the port
             hub = hubs.get(net, net)
             weights = {}
@@ -312,7 +320,7 @@ def partition(ex, blocks, hubs, routed):
                 raise ModelError(f"block {blk.name}: its route on {net} reads {mine:.4g} ohm against the whole "
                                  f"network's {full:.4g} ohm")
         result[blk.name] = {"devices": chosen, "nodes": nodes, "wires": wires, "inner": inner,
-                            "own": own_nets, "block": blk, "shares": shares}
+                            "own": own_nets, "whole": whole, "block": blk, "shares": shares}
     # a resistor of a signal net that no block's current reaches by NODE_SHARE goes, with its far
     # end, to the block whose current through it is largest of those that hold one of its ends
     for net in sorted(set(routed) - set(SUPPLIES)):
@@ -333,9 +341,10 @@ def partition(ex, blocks, hubs, routed):
             left = rest
     owner = {}
     for name, part in result.items():
-        for net in part["own"]:
+        for net in part["own"] | part["whole"]:
             for n in part["nodes"][net]:
-                owner[n] = name
+                if n != hubs.get(net, net) or net in part["own"]:
+                    owner[n] = name
     for net in sorted(routed):
         share = {}
         for name in result:
@@ -517,7 +526,7 @@ ROUTED = SIGNAL + SUPPLIES
 
 def lna_blocks(groups):
     """The model's blocks of the extracted core, from noise.extracted_groups' device groups:
-    M1, M2, the buffer (Msf, its tail and Cout), Cin, Rb, Rsh, vcas's decoupling (XCC, the RC's
+    M1, M2, the buffer (Msf, its tail, Cout, and Cdd with vdd's wiring), Cin, Rb, Rsh, vcas's decoupling (XCC, the RC's
     resistor from the shunt, and the gates of the replica's M2 copy, drains at vb1) and the bank
     (its switched units and the fixed centring capacitor from dl to vss). Ports in the model's
     order first."""
@@ -525,14 +534,17 @@ def lna_blocks(groups):
     return [
         Block("m1", g("m1"), ["g1", "d1", "s1"]),
         Block("m2", g("m2"), ["vcas", "dl", "s2"]),
-        Block("buffer", g("buffer"), ["dl", "rfout", "vbsf", "vdd"], own=lambda n: n.startswith("xbuf_")),
+        # the buffer with vdd's decoupling (Cdd) and vdd's whole network: Msf's drains are its only
+        # RF current on vdd, and it returns through Cdd as well as through the pin
+        Block("buffer", lambda name, nets, mdl: groups.get(name) == "buffer" or (mdl == "cap_cmim" and set(nets) == {"vdd", "vss"}),
+              ["dl", "rfout", "vbsf", "vdd"], own=lambda n: n.startswith("xbuf_"), whole=("vdd",)),
         Block("cin", lambda name, nets, mdl: mdl == "cap_cmim" and set(nets) == {"g1", "rfg"}, ["rfg", "g1"]),
         Block("rb", g("rb"), ["g1", "vb1"]),
         Block("rsh", g("rsh"), ["dl", "vdd_rf"]),
         Block("vcas", lambda name, nets, mdl: "vcas" in nets and groups.get(name) != "m2",
               ["vcas", "xbias_vcr", "vb1", "xbias_s2r"]),
         Block("bank", lambda name, nets, mdl: groups.get(name) == "bank" or (mdl == "cap_cmim" and set(nets) == {"dl", "vss"}),
-              ["dl", "tf0", "tf1", "tf2", "vdd"], own=lambda n: n.startswith("xbank_")),
+              ["dl", "tf0", "tf1", "tf2", "vdd"], own=lambda n: n.startswith("xbank_"), dc=("vdd",)),
     ]
 
 
