@@ -32,7 +32,6 @@ The parameters are kept in the run folder as model_parameters.json.
 import cmath
 import json
 import math
-import os
 
 import numpy as np
 

@@ -4,9 +4,9 @@ A .noise run at 5.5 GHz with per-device densities (a summary at its one point); 
 output noise density there, referred to the input by the run's gain
 (onoise_spectrum over inoise_spectrum) and divided by the 290 K source's 4kT0Rs, is its share of
 F - 1 (wisla.noise.density_shares). The densities at one frequency are read, not ngspice's
-integrals over the band: on the core extracted with resistance a wire resistor whose density
-falls to zero at one point of the band integrates to NaN there (and the total with it), as the
-planted fault rb_as_rppd's extraction showed at ss_bcs_hot. Devices are grouped by where they sit: the four inductors, M1's gate resistance,
+integrals over a band: on the planted fault rb_as_rppd's extraction at ss_bcs_hot, ngspice's
+integral over 5.49 to 5.51 GHz of one wire resistor's noise, and of the total, came out NaN.
+Devices are grouped by where they sit: the four inductors, M1's gate resistance,
 Rb, M1, M2, Rsh, the bank, the buffer, the bias, the rest of the core (Cin, decoupling, dummies)
 and the board (trim-pin drivers, reference). On an extracted core, whose devices are renumbered,
 each device's group is read from the base names of the nets it connects
@@ -26,7 +26,7 @@ import re
 import numpy as np
 
 from fixture import F0, VALUES, BenchError, board, deck, main, run, trim_codes
-from wisla import blocks, noise, rawfile
+from wisla import blocks, noise
 
 GROUPS = [  # first match wins; names are lower-case device paths under xdut
     ("lg", r"\.xlg\."), ("ls", r"\.xls\."), ("li", r"\.xli\."), ("ld", r"\.xld\."), ("rg_m1", r"\.rgm1$"),

@@ -16,18 +16,22 @@ to it:
     the part of the net's wire network that carries the block's current: 1 A drawn equally by
     each of the block's device terminals on the net and returned at the net's hub (the port's
     sub-node: the pin of a core port, M1's or M2's gate sub-node for g1 and vcas, ground for vss).
-    The sub-nodes through which at least NODE_SHARE of that current flows are the block's on
-    that net, and every resistor between two of them comes with the block. A trunk that several
-    blocks' currents share (the tank's strap from the dl pin) is thus in each of those blocks, each
-    carrying its own block's current; a resistor that no block's current reaches that much goes to
-    the block whose current through it is largest;
-  * on a port net without a route (a DC bias or a trim pin, held by a source in the block deck),
-    every sub-node is the port;
+    The sub-nodes through which at least NODE_SHARE of that current flows (each joined to the hub
+    by its largest-current wires) are the block's on that net, and every resistor between two of
+    them comes with the block; the cut route must read within ROUTE_TOLERANCE of the whole
+    network's resistance. A trunk that several blocks' currents share (the tank's strap from the
+    dl pin, the ground's) is thus in each of those blocks, each carrying its own block's current
+    (their coupling through it is left out); a resistor of a signal net that no block's current
+    reaches that much goes to the block, holding one of its ends, whose current through it is
+    largest;
+  * a supply that only one block uses at RF comes whole with that block (vdd and its decoupling
+    with the buffer); on a port net without a route (a DC bias or a trim pin, held by a source in
+    the block deck), every sub-node is the port;
   * each wiring capacitor goes to one block, by its ends' owners: a sub-node other than a hub is
-    owned by the block whose current through it is largest (the first in order of equals); the capacitor comes with a block
-    that owns one end when its other end is a node of that block's cut, a sub-node of one of its
-    ports (written as the port), or a net with no AC signal (written as ground). The rest are left
-    to `wiring`, summed at the model's nodes.
+    owned by the block whose current through it is largest (the first in order of equals); the
+    capacitor comes with the first owner of its ends whose cut can write both ends: a node of
+    the cut as itself, a sub-node of one of its ports as the port, a net with no AC signal as
+    ground. The rest are left to `wiring`, summed at the model's nodes.
 
 What no part here covers is an error: a device at one of the model's nodes in no block
 (`uncovered`) and a wire resistor of those nets in none (`unrouted`).
@@ -39,12 +43,11 @@ import numpy as np
 from scipy.sparse import csc_matrix
 from scipy.sparse.linalg import spsolve
 
-from .errors import ModelError
+from .errors import MeasureError, ModelError
 from .ngspice import spice_number
-from .errors import MeasureError
 
 NODE_SHARE = 0.001     # a sub-node is on a block's route when this much of its current passes it
-ROUTE_TOLERANCE = 0.02 # a cut route may leave out at most this part of the route's resistance
+ROUTE_TOLERANCE = 0.02  # a cut route may leave out at most this part of the route's resistance
 SUPPLIES = ("vss", "vdd", "vdd_rf")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -536,14 +539,16 @@ def lna_blocks(groups):
         Block("m2", g("m2"), ["vcas", "dl", "s2"]),
         # the buffer with vdd's decoupling (Cdd) and vdd's whole network: Msf's drains are its only
         # RF current on vdd, and it returns through Cdd as well as through the pin
-        Block("buffer", lambda name, nets, mdl: groups.get(name) == "buffer" or (mdl == "cap_cmim" and set(nets) == {"vdd", "vss"}),
+        Block("buffer", lambda name, nets, mdl: groups.get(name) == "buffer" or (mdl == "cap_cmim" and
+                                                                                set(nets) == {"vdd", "vss"}),
               ["dl", "rfout", "vbsf", "vdd"], own=lambda n: n.startswith("xbuf_"), whole=("vdd",)),
         Block("cin", lambda name, nets, mdl: mdl == "cap_cmim" and set(nets) == {"g1", "rfg"}, ["rfg", "g1"]),
         Block("rb", g("rb"), ["g1", "vb1"]),
         Block("rsh", g("rsh"), ["dl", "vdd_rf"]),
         Block("vcas", lambda name, nets, mdl: "vcas" in nets and groups.get(name) != "m2",
               ["vcas", "xbias_vcr", "vb1", "xbias_s2r"]),
-        Block("bank", lambda name, nets, mdl: groups.get(name) == "bank" or (mdl == "cap_cmim" and set(nets) == {"dl", "vss"}),
+        Block("bank", lambda name, nets, mdl: groups.get(name) == "bank" or (mdl == "cap_cmim" and
+                                                                              set(nets) == {"dl", "vss"}),
               ["dl", "tf0", "tf1", "tf2", "vdd"], own=lambda n: n.startswith("xbank_"), dc=("vdd",)),
     ]
 
