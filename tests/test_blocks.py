@@ -81,6 +81,16 @@ def test_vcas_hub_is_m2s_gate_and_the_decoupling_has_the_route():
     assert {"Rw17 vcas vcas__f_t1 0.8", "X12 vcas__f_t1 0 cap_cmim w=20u l=20u"} <= lines(vcas)
 
 
+def test_vdd_comes_whole_with_the_buffer_and_is_a_dc_port_of_the_bank():
+    buffer, names, _ = block_text("buffer")
+    assert "x16" in names and {"X16 vdd__i_t0 0 cap_cmim w=36.3u l=36.3u", "Rw21 vdd vdd__i_t0 0.2",
+                               "Rw22 vdd__i_t0 vdd__i_t1 5"} <= lines(buffer)
+    assert "X9 vdd dl__d_t3 xbuf_so 0 sg13_lv_nmos w=4u l=0.13u" in lines(buffer)
+    bank, names, _ = block_text("bank")
+    assert "X17 vdd xbank_d0 0 rhigh w=0.5u l=17u b=0" in lines(bank)      # vdd__i_t1 is the port
+    assert not any(line.startswith(("Rw21", "Rw22")) for line in lines(bank))
+
+
 def test_wiring_keeps_only_what_no_block_takes():
     ex, _, placed, _ = lna()
     assert blocks.wiring(ex, ["rfg", "g1", "s1", "d1", "s2", "dl", "vcas"], set(placed)) == {
