@@ -87,6 +87,9 @@ def table(lna, core, run_name):
         rows.append(f"| {what} | {source} | " + " | ".join(cells) + " |")
 
     each = lambda f: [f(c) for c in CORNERS]  # noqa: E731
+    for c in CORNERS:
+        if not lna.get("rf", c, "wire_resistors") > 0:
+            raise TableError(f"rf at {c} simulated no wire resistor: not the extraction with resistance")
     row("wire and via resistance against the extraction's typical figures (no row)", RC,
         each(lambda c: "x" + fmt(lna.get("rf", c, "wire_scale"), 2)))
     row("NF at 5.5 GHz, 290 K source, after trim (at most 3.8 dB)", RC,

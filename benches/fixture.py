@@ -7,9 +7,11 @@ levels above (cells/wisla.spice, cells/ind_q10.spice) and the board below, runs 
 $SIGNOFF_DIR and prints only figures.
 
 Every deck simulates a copy of signoff's netlist with its extracted wire and via resistors scaled
-to the corner's resistor corner and temperature (python/wisla/wires.py: the extraction writes
-typical figures at every corner); every bench prints that scale as wire_scale, and the number of
-resistors it scaled as wire_resistors (none on a schematic or capacitance-only netlist).
+to the corner's resistor corner, each with the metals' temperature coefficient, so that the deck's
+temperature moves them (python/wisla/wires.py: the extraction writes typical figures at every
+corner): the production trim at 27 C sees the corner's wires at 27 C. Every bench prints the scale
+at the corner's temperature as wire_scale, at the trim's 27 C as wire_scale_trim, and the number
+of resistors scaled as wire_resistors (none on a schematic or capacitance-only netlist).
 
 The board: vdd and vdd_rf from two sources at the corner's supply (the core current is
 vdd_rf's current), iref as 50 uA from vdd with a 1 Mohm output resistance, each trim pin
@@ -62,8 +64,8 @@ class Corner:
         global NETLIST
         self.netlist = self.dir / "cells_at_corner_wires.spice"
         try:
-            self.wire_scale, self.wire_resistors = wires.write_scaled(self.extracted, self.netlist, self.header,
-                                                                      self.temp)
+            self.wire_scale, self.wire_scale_trim, self.wire_resistors = wires.write_scaled(
+                self.extracted, self.netlist, self.header, self.temp)
         except MeasureError as error:
             raise BenchError(f"wire scale: {error}") from None
         NETLIST = self.netlist
@@ -401,7 +403,8 @@ def main(body):
     try:
         corner = Corner()
         figures = body(corner)
-        figures.update(wire_scale=float(corner.wire_scale), wire_resistors=corner.wire_resistors)
+        figures.update(wire_scale=float(corner.wire_scale), wire_scale_trim=float(corner.wire_scale_trim),
+                       wire_resistors=corner.wire_resistors)
         print_figures(figures)
     except Exception as error:  # every failure, the package's own errors included, fails the bench
         print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)

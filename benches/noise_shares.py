@@ -54,9 +54,11 @@ def extracted(netlist_text):
 def densities(text):
     """{device: output density at 5.5 GHz}, onoise_spectrum and inoise_spectrum there, from the
     printed density plot of a one-point .noise run ('onoise_DEVICE = value' and its parts
-    onoise_DEVICE_PART). A missing total or a garbled value fails."""
+    onoise_DEVICE_PART). A missing total, a garbled value or a name printed twice fails."""
     values = {}
     for name, value in re.findall(r"(?m)^onoise_(\S+) = (\S+)\s*$", text):
+        if name.lower() in values:
+            raise BenchError(f"onoise_{name} printed twice")
         try:
             values[name.lower()] = float(value)
         except ValueError:

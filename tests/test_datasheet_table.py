@@ -10,7 +10,7 @@ import datasheet_table as dt  # noqa: E402
 
 RF = ["nf_db", "nf_untrimmed_db", "s21_db", "s11_db", "s11_wide_db", "s22_db", "peak_offset_mhz",
       "peak_offset_untrimmed_mhz", "k_min", "delta_max", "zd1_max_ohm", "tb_code", "tf_code", "rg_m1_ohm",
-      "wire_scale"]
+      "wire_scale", "wire_resistors"]
 MODEL = ["nf_db", "s21_db", "nf_error_db", "input_q", "fmin_db", "rn_ohm", "gamma_opt_mag", "gamma_opt_deg"]
 DC = ["icore_error_pct", "icore_error_untrimmed_pct", "p_mw", "m1_vds_v"]
 
@@ -99,6 +99,13 @@ def test_a_run_without_the_wire_scale_fails(tmp_path):
     lna, core = fake_runs(tmp_path)
     write(lna, "rf", "fast_cold", {k: 1.0 for k in RF if k != "wire_scale"})
     with pytest.raises(SystemExit, match="rf at fast_cold printed no wire_scale"):
+        dt.main(["x", str(lna), str(core), "run", str(page(tmp_path))])
+
+
+def test_a_run_on_a_netlist_without_wires_fails(tmp_path):
+    lna, core = fake_runs(tmp_path)
+    write(lna, "rf", "slow_cold", {k: 1.0 for k in RF} | {"wire_resistors": 0})
+    with pytest.raises(SystemExit, match="rf at slow_cold simulated no wire resistor"):
         dt.main(["x", str(lna), str(core), "run", str(page(tmp_path))])
 
 

@@ -193,7 +193,7 @@ PRINTED = """frequency = 5.500000000e+09
 inoise_spectrum = 3.4000000000e-10
 onoise_n.xdut.xcore.x0.nsg13_lv_nmos = 2.0000000000e-09
 onoise_n.xdut.xcore.x0.nsg13_lv_nmos_flicker = 0.0000000000e+00
-onoise_n.xdut.xcore.x0.nsg13_lv_nmos_flicker = 1.0000000000e-12
+onoise_n.xdut.xcore.x0.nsg13_lv_nmos_thermal = 1.0000000000e-12
 onoise_r.xdut.xcore.rw12 = 1.0000000000e-10
 onoise_spectrum = 1.7000000000e-09
 """
@@ -210,6 +210,8 @@ def test_printed_densities_are_read_at_5_5_ghz():
     ("frequency = 5.500000000e+09", "frequency = 5.490000000e+09", "not at 5.5 GHz"),
     ("inoise_spectrum = 3.4000000000e-10\n", "", "inoise_spectrum"),
     ("onoise_r.xdut.xcore.rw12 = 1.0000000000e-10", "onoise_r.xdut.xcore.rw12 = 1.0e-1x", "rw12"),
+    ("onoise_r.xdut.xcore.rw12 = 1.0000000000e-10\n",
+     "onoise_r.xdut.xcore.rw12 = 1.0000000000e-10\nonoise_r.xdut.xcore.rw12 = 2.0000000000e-10\n", "twice"),
 ])
 def test_printed_densities_missing_or_garbled_fail(old, new, match):
     bench = noise_shares_bench()

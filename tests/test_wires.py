@@ -66,6 +66,27 @@ def test_scale_netlist_scales_wires_only():
     assert "X1 xr_body b vss rhigh w=0.5u l=14u" in lines
 
 
+def test_an_indented_resistor_is_scaled_too():
+    text, count = wires.scale_netlist(NETLIST.replace("Rw0 a", "  Rw0 a"), 2.0)
+    assert count == 2 and "Rw0 a a__label0xt1 5" in text.splitlines()
+
+
+def test_the_copy_moves_with_the_deck_temperature(tmp_path):
+    """ngspice itself: a wire written at 2 ohm with the hot coefficient reads 2 ohm at 27 C (the
+    trim's temperature) and 2 (1 + 0.0038 * 58) ohm at 85 C, in one session by `option temp`."""
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    text, _ = wires.scale_netlist(".subckt w a b\nRw0 a b 1\n.ends w\n", 2.0, wires.coefficient(85))
+    deck = tmp_path / "tc.sp"
+    deck.write_text("* wire tc\n" + text + "V1 p 0 1\nX1 p 0 w\n.control\nset num_threads=1\noption temp=27\nop\n"
+                    "print -i(v1)\noption temp=85\nop\nprint -i(v1)\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60).stdout
+    currents = [float(line.split("=")[1]) for line in out.splitlines() if line.strip().startswith("-i(v1)")]
+    assert currents == [pytest.approx(1 / 2.0, rel=1e-6), pytest.approx(1 / (2.0 * (1 + 0.0038 * 58)), rel=1e-6)]
+
+
 def test_a_capacitance_only_netlist_scales_nothing():
     text, count = wires.scale_netlist(".subckt c a\nC0 a 0 1f\n.ends c\n", 2.7)
     assert count == 0 and "C0 a 0 1f" in text
@@ -84,13 +105,20 @@ def test_unknown_corner_or_temperature_fails():
         wires.scale("res_typ", 400)
     with pytest.raises(wires.WireScaleError):
         wires.scale_netlist(NETLIST, 0)
+    with pytest.raises(wires.WireScaleError):
+        wires.scale_netlist(NETLIST, 1.0, tc1=-0.0038)
 
 
 def test_write_scaled(tmp_path):
     source, dest = tmp_path / "in.spice", tmp_path / "out.spice"
     source.write_text(NETLIST)
-    factor, count = wires.write_scaled(source, dest, HEADER.format(res="res_wcs", temp=85), 85)
-    assert count == 2 and factor == pytest.approx(wires.scale("res_wcs", 85))
-    assert f"Rw0 a a__label0xt1 {2.5 * factor:.6g}" in dest.read_text()
+    at_temp, at_trim, count = wires.write_scaled(source, dest, HEADER.format(res="res_wcs", temp=85), 85)
+    assert count == 2 and at_temp == pytest.approx(wires.scale("res_wcs", 85))
+    assert at_trim == pytest.approx(20 / 9)
+    # the passive factor in the value, the hot coefficient as tc1: the deck's temperature does the rest
+    assert f"Rw0 a a__label0xt1 {2.5 * 20 / 9:.6g} tc1=0.0038" in dest.read_text().splitlines()
+    at_temp, at_trim, _ = wires.write_scaled(source, dest, HEADER.format(res="res_bcs", temp=-40), -40)
+    assert at_trim == pytest.approx(15 / 18) and at_temp == pytest.approx(15 / 18 * (1 - 3400e-6 * 67))
+    assert f"Rw0 a a__label0xt1 {2.5 * 15 / 18:.6g} tc1=0.0034" in dest.read_text().splitlines()
     with pytest.raises(FileNotFoundError):
         wires.write_scaled(tmp_path / "missing.spice", dest, HEADER.format(res="res_wcs", temp=85), 85)

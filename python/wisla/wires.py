@@ -27,6 +27,11 @@ max/target 20/9 = 2.22 (Via1 to Via4) with worst-case passives, min/target 15/18
 (TopMetal1) with best-case ones. The section gives no temperature coefficient for contacts and
 vias; they take the metals' too, the larger one: 3800 ppm/K above T_REF and 3400 ppm/K below it.
 T_REF is 27 C, the kit models' nominal temperature (the section names no temperature of its own).
+
+The copy carries the passive factor in each resistor's value and the temperature coefficient as
+its tc1 (relative to ngspice's nominal 27 C), so that a deck's `.temp` or `option temp` moves the
+wires with the devices: the production trim at 27 C sees the corner's wires at 27 C, and the
+corner's own temperature sees scale() in full.
 """
 
 import pathlib
@@ -74,10 +79,15 @@ def passive_corner(header):
     return name
 
 
+def coefficient(temp):
+    """The metals' temperature coefficient whose factor is the larger at TEMP: the largest above
+    T_REF, the smallest below it."""
+    return max(TC.values()) if temp >= T_REF else min(TC.values())
+
+
 def temperature_factor(temp):
     """1 + tc (T - T_REF), with the larger of the metals' factors at that temperature."""
-    factors = [1 + tc * (temp - T_REF) for tc in TC.values()]
-    return max(factors)
+    return 1 + coefficient(temp) * (temp - T_REF)
 
 
 def scale(passive, temp):
@@ -92,16 +102,20 @@ def scale(passive, temp):
 def is_wire(line):
     """An extracted wire or via resistor: an R element between two nodes, not a poly resistor's
     floating-body tie (Magic's Rfloat, 1e15 ohm)."""
+    line = line.lstrip()
     return bool(re.match(r"(?i)R", line)) and not re.match(r"(?i)Rfloat", line)
 
 
-def scale_netlist(text, factor):
-    """The extracted netlist with every wire and via resistor multiplied by factor.
+def scale_netlist(text, factor, tc1=None):
+    """The extracted netlist with every wire and via resistor multiplied by factor, and given the
+    temperature coefficient tc1 (per kelvin from 27 C) when one is given.
 
     Returns (text, count). A resistor line that is not 'Rname node node value' with a number for
     its value fails: nothing is copied unscaled."""
     if not factor > 0:
         raise WireScaleError(f"a scale of {factor} is not a resistance factor")
+    if tc1 is not None and not 0 <= tc1 < 0.01:
+        raise WireScaleError(f"a temperature coefficient of {tc1} per kelvin is not a metal's")
     out, count = [], 0
     for line in text.splitlines():
         if is_wire(line):
@@ -115,16 +129,20 @@ def scale_netlist(text, factor):
             if not value > 0:
                 raise WireScaleError(f"resistor of {value} ohm: {line!r}")
             line = f"{words[0]} {words[1]} {words[2]} {value * factor:.6g}"
+            if tc1 is not None:
+                line += f" tc1={tc1:g}"
             count += 1
         out.append(line)
     return "\n".join(out) + "\n", count
 
 
 def write_scaled(source, dest, header, temp):
-    """Write the netlist SOURCE scaled to the corner of HEADER at TEMP to DEST.
+    """Write the netlist SOURCE scaled to the corner of HEADER to DEST: each wire and via resistor
+    at the passive factor, with the coefficient whose factor is the larger at TEMP as its tc1.
 
-    Returns (factor, count of resistors scaled)."""
-    factor = scale(passive_corner(header), temp)
-    text, count = scale_netlist(pathlib.Path(source).read_text(), factor)
+    Returns (scale at TEMP, scale at T_REF, count of resistors scaled)."""
+    passive = passive_corner(header)
+    at_temp = scale(passive, temp)
+    text, count = scale_netlist(pathlib.Path(source).read_text(), PASSIVE[passive], coefficient(temp))
     pathlib.Path(dest).write_text(text)
-    return factor, count
+    return at_temp, PASSIVE[passive], count
