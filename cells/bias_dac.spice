@@ -154,18 +154,23 @@ XPS4 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 *
 * ---- replica of the core, 1:5 in size: M2 copy over Li's DC drop over M1 copy ----
-* The copies stand in the bias row beside XRLI and XRLS (layout/wisla_core.py). On the core
-* extracted with resistance their own wiring adds about 10 ohm on each of s1r, d1r and s2r, and
-* the replica's return to the vss pin through the core's ground about 6 ohm, on top of XRLS and
-* XRLI: the replica's source sees about 26 ohm against the 5 x (2.42 + 0.41) = 14 ohm that would
-* copy M1's (Ls of 0.7 nH and the s1 route), so at 600 uA it set 15% too much core current
-* (core_dc, typical, untrimmed +14.8%). The capacitance-only extraction, which the long transients
-* and the mismatch runs simulate, has none of that wiring: there 24 units put the trim at tb = 8.
-* The feed is 23 units (575 uA), between the two: untrimmed +8.8% at typical on the extraction with
-* resistance (core_dc) and -6.5% at slow_cold on the capacitance-only one (dc bench), its trim at
-* tb = 10; 21 units centred the first (-0.6%) but put the second's trim at 12 to 15. A replica whose
-* wiring matched the core's would need its resistors beside the copies in the front row, where the
-* core has no room.
+* The copies stand in the bias row beside XRLI and XRLS, each drawn as one PCell of its units (6 and
+* 5 fingers) and wired as M2 and M1 are: every strip on Via1 and Via2 along its length into a bus,
+* each bus landing on its resistor's pad over the pad's width (layout/wisla_core.py). Their wiring on
+* the core extracted with resistance, typical wire figures: M1's copy's sources to XRLS 2.02 ohm and
+* XRLS's vss end to the vss pin 0.95 ohm (a Metal2 to Metal4 plate over the pad and a tower into the
+* TopMetal2 ground over it), 2.97 ohm beside the 5 x 0.40 = 1.98 ohm that copies M1's s1 route, so
+* XRLS takes the rest of 5 x (Ls's 2.42 + 0.40) = 14.1 ohm; the Li copy's wiring 2.07 + 2.19 = 4.25
+* ohm and XRLI the rest of 5 x (Li's 3.46 + d1's 0.58 + s2's 0.35) = 21.9 ohm. The copies' wiring
+* scales with the corner's wire figures (0.64 to 2.71 x) as M1's routes do; its 1 ohm over the copy
+* of s1 moves the core current by under 1.5% between wire corners.
+* vb1's feed comes down its own trunk onto the M2 copy's drains: no feed current runs on the track
+* between the taps that sense vb1 (the M1 copy's gates, Rb), which earlier set the core current 9%
+* high (design notes, failure 27).
+* The feed is 23 units (575 uA): the untrimmed core current on the extraction with resistance at
+* each corner's wire scale (core_dc; dc at ss_bcs_hot) is -1.5% typical, -0.1% slow_hot, -2.5%
+* slow_cold, -1.4% fast_cold, -3.6% ss_bcs_hot (trimmed there at tb = 9); 24 units would add
+* about +4.3% to each. The DAC spans -21.3% to +20.8% at ss_bcs_hot (codes bench).
 * Diode connection from the top of the replica cascode: vb1 = Vgs(M1 copy). The copy of M2
 * has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, and it stays
 * saturated only because vcas is held below vb1 + Vt (see vcas below): then M1's copy sees
@@ -176,13 +181,13 @@ XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XRLI s2r d1r vss rppd w=11.5u l=0.5u  ; 17.4 ohm, 5 x Li's 3.46 ohm DC (1 nH at Q 10); with its wiring about 36 ohm, see above
+XRLI s2r d1r vss rppd w=10.8u l=0.5u  ; 17.7 ohm (18.5 unextracted): with its 4.25 ohm of wiring, 5 x (Li's 3.46 ohm DC at 1 nH, Q 10, + d1's and s2's 0.93 ohm of route)
 XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R3 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R4 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R5 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
-XRLS s1r vss vss rppd w=19u l=0.5u  ; 10.5 ohm, 5 x the 2.07 ohm of a 0.6 nH Ls at Q 10; with its wiring, see above
+XRLS s1r vss vss rppd w=17.2u l=0.5u  ; 11.1 ohm (11.6 unextracted): with its 2.97 ohm of wiring, 5 x (Ls's 2.42 ohm DC at 0.7 nH, Q 10, + s1's 0.40 ohm of route)
 XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 2 pF: with the replica's 1/gm (about 100 ohm) a pole near 800 MHz; Rb (46 kohm) and g1 filter further
 *
 * ---- vbsf: diode of the tail's length, RC-filtered ----
