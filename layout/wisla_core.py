@@ -21,12 +21,17 @@ Via2 arrays along its length, one terminal's strips run on Metal2/Metal3 into a 
 device and the other's into a bus below, each bus Metal2 to Metal5 with every level filled with
 cuts (`tower`) and stacked up to TopMetal1/TopMetal2; the gate bars are fed from a tower column at
 each side. The RF nets are named lines of `build`, sized from the devices, so a resized device
-redraws its routes: s1, s2 straight down on TopMetal1; d1 and the tank (dl) on TopMetal2; g1, vcas,
-vbsf and so as TopMetal1 legs from the columns and busses into the MIMs above (Cin over M1, CC
-over M2, Cout over the buffer, CSF over CC); Cdrf at the right over Rsh. Ground: the front rails
-strapped Metal1 to Metal5 with towers to a TopMetal2 strip along the bottom edge, straps along both
-side edges and TopMetal2 strips over the upper half. Pins of the RF nets are on TopMetal1 or
-TopMetal2 at the core's edge (rfg on Metal5, the bottom plate of Cin, at the left edge).
+redraws its routes: s1, s2 and vdd (the follower's drain bus) straight down on TopMetal1; d1 and the
+tank (dl) on TopMetal2; g1, vcas, vbsf and so as TopMetal1 legs from the columns and busses into the
+MIMs above (Cin over M1, CC over M2, Cout over the buffer, CSF over CC; vbsf with TopMetal2 over
+its leg); rfout on TopMetal1 up to the top edge; Cdrf at the right over Rsh. Ground: the front
+rails strapped Metal1 to Metal5 with towers to TopMetal1 and a TopMetal2 strip along the bottom
+edge, which widens into a plane under the bank; a column at the right edge, a plane over the bias
+rows at the right, TopMetal2 over CC and three tied strips over the upper half, each part under
+30 um wide (Slt.c); every vss plate reaches it through towers beside it. Pins of the RF nets are on
+TopMetal1 or TopMetal2 at the core's edge (rfg on Metal5, the bottom plate of Cin, at the left edge).
+The bias replica's copies (bias_dac) are drawn as M1 and M2 are, their busses on their resistors'
+pads (`copy`, `join`).
 """
 import os
 import re
@@ -108,6 +113,18 @@ def take(pattern):
             raise ValueError(f"{d.name} placed twice")
         USED.add(d.name)
     return found
+
+
+def merged(devs):
+    """The repeated unit instances DEVS (one net list, one size, single fingers) drawn as one PCell of
+    as many fingers: the extraction gives one device a finger, as the netlist has, and LVS merges
+    both sides' parallel units alike."""
+    d0 = devs[0]
+    for d in devs:
+        if d.nets != d0.nets or (d.model, d.w, d.l, d.ng) != (d0.model, d0.w, d0.l, 1):
+            raise ValueError(f"{d.name}: not a unit of {d0.name} (nets, size or fingers differ)")
+    return Device(d0.name + f"..{len(devs)}", d0.model, d0.nets,
+                  {"w": f"{round(d0.w * len(devs), 6)}u", "l": f"{d0.l}u", "ng": str(len(devs))})
 
 
 def dummy(like, net="vss"):
@@ -268,6 +285,7 @@ class Row:
         self.ends = []          # (net, x, y1, y2, "strip" or "pad"[, width of the Metal2 vertical])
         self.top_y = self.bot_y = y
         self.items = []
+        self.pads = {}          # net -> pad box of a resistor terminal that its caller wires (res, own)
 
     def mos(self, dev, both=False):
         cell = pcell(dev)
@@ -311,14 +329,16 @@ class Row:
         self.x = x + bb.right / 1000 + self.gap
         return x
 
-    def rf(self, dev, up, cols="LR", both=False, short=False, gate="TopMetal1", top="TopMetal1", bottom="TopMetal1"):
+    def rf(self, dev, up, cols="LR", both=False, short=False, gate="TopMetal1", top="TopMetal1", bottom="TopMetal1", full=False, bars=(0.64, 0.64)):
         """An RF device: no track of the row. Every source/drain strip is carried up to Metal3 along
         its length (Via1 on the whole strip, Via2 on its half towards its bus); the strips of net UP
         run on Metal2 and Metal3 across the gate bar into a bus over the device's width above it,
-        the other terminal's into a bus below (see `bus`). The gate bars (two contacts on every finger
-        end, Metal1 0.64 um wide) are fed from a column at each side named in COLS, a tower from
+        the other terminal's into a bus below (see `bus`). The gate bars (contacts on every finger
+        end, under Metal1 as wide as the bar) are fed from a column at each side named in COLS, a tower from
         Metal1 to GATE over the height of both busses (SHORT: from the lower gate bar, so that the
-        lower bus can leave sideways under the column). Returns an Rf record."""
+        lower bus can leave sideways under the column). FULL: the lower bus's strips take Via2 and
+        Metal3 on their whole length too (M1's sources: s1's budget). BARS: the upper and lower gate
+        bars' widths, 0.64 um (two rows of contacts a finger end) or 0.98 um (three). Returns an Rf record."""
         cell = pcell(dev)
         bb = cell.bbox()
         xl = self.x + 0.5
@@ -330,8 +350,9 @@ class Row:
         polys = cell_boxes(cell, "GatPoly")
         fw, w = strips[0][3], bb.right / 1000
         down = s if up == d else d
-        yt = y + fw + 0.86 + 0.25                      # the upper bus's bottom, over the gate bar
-        yb = y - (0.86 if both else 0.0) - 0.25         # the lower bus's top
+        bu, bd = bars
+        yt = y + fw + 0.22 + bu + 0.25                 # the upper bus's bottom, over the gate bar
+        yb = y - (0.22 + bd if both else 0.0) - 0.25    # the lower bus's top
         r = Rf(dev, x, y, w, fw, up, down, g)
         r.bus_x = (x + strips[0][0] - 0.065, x + strips[-1][2] + 0.065)
         r.up_box = (r.bus_x[0], yt, r.bus_x[1], yt + BUS)
@@ -346,25 +367,27 @@ class Row:
                 box("Metal3", cx - 0.145, y + 0.4 * fw, cx + 0.145, yt)
                 via_array("Via2", cx - 0.095, y + 0.4 * fw + 0.05, cx + 0.095, y + fw - 0.06)
             else:
+                reach_up = fw if full else 0.6 * fw
                 box("Metal2", cx - 0.145, yb, cx + 0.145, y + fw)
-                box("Metal3", cx - 0.145, yb, cx + 0.145, y + 0.6 * fw)
-                via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, y + 0.6 * fw - 0.05)
-        # gate bars: poly 0.64 um wide with two rows of contacts on every finger, Metal1 over them
+                box("Metal3", cx - 0.145, yb, cx + 0.145, y + reach_up)
+                via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, y + reach_up - (0.06 if full else 0.05))
+        # gate bars: poly BARS wide with two or three rows of contacts on every finger, Metal1 over them
         px1, px2 = x + polys[0][0], x + polys[-1][2]
         mx1 = xl if "L" in cols else px1 - 0.1
         mx2 = x + w + 0.25 + GCOL if "R" in cols else px2 + 0.1
-        for ybar in [y + fw + 0.18] + ([y - 0.82] if both else []):
-            box("GatPoly", px1 - 0.1, ybar, px2 + 0.1, ybar + 0.64)
+        for ybar, bw in [(y + fw + 0.18, bu)] + ([(y - 0.18 - bd, bd)] if both else []):
+            box("GatPoly", px1 - 0.1, ybar, px2 + 0.1, ybar + bw)
             for (x1, _, x2, _) in polys:
                 c = x + (x1 + x2) / 2
-                for dy in (0.07, 0.41):
+                for dy in [0.07 + 0.34 * i for i in range(int((bw + 0.04) / 0.34 + 1e-6))]:
                     box("Cont", c - 0.08, ybar + dy, c + 0.08, ybar + dy + 0.16)
             lo = ybar + 0.04 if ybar > y else ybar - 0.04
-            box("Metal1", mx1, lo, mx2, lo + 0.64)
+            box("Metal1", mx1, lo, mx2, lo + bw)
         r.cols = []
         for side in cols:
             cx1 = xl if side == "L" else x + w + 0.25
-            col = (cx1, (y - 0.86 if both else y) if short else r.down_box[1], cx1 + GCOL, r.up_box[3])
+            low = max(r.down_box[1], y - 0.86 - 0.25 - BUS)   # a wider lower bar: clear of the rails' TopMetal1
+            col = (cx1, (y - 0.22 - bd if both else y) if short else low, cx1 + GCOL, r.up_box[3])
             r.cuts.setdefault("gate", []).append(tower(*col, "Metal1", gate))
             r.cols.append(col)
         r.cuts[up] = bus(*r.up_box, top)
@@ -375,9 +398,66 @@ class Row:
         self.x = (x + w + 0.25 + GCOL if "R" in cols else x + w) + 1.0 + self.gap
         return r
 
-    def res(self, dev, rot=0):
+    def copy(self, dev, down, up=None, gate="L", bus_h=1.2):
+        """A copy of an RF device in the bias replica (one PCell of its units, see `merged`), wired as
+        the RF devices are: every strip of net DOWN carries Via1 and Via2 along its whole length on
+        Metal2 and Metal3 into a bus under the device, and every strip of net UP likewise into a bus
+        over the gate bar; the caller joins each bus to its resistor's pad (`join`). Strips of any
+        other net reach their track as in `mos`. The gate bar on top is tapped at side GATE.
+        Returns {net: bus box}."""
+        cell = pcell(dev)
+        bb = cell.bbox()
+        x = self.x - bb.left / 1000
+        insert(cell, x, self.y)
+        d, g, s = dev.nets[:3]
+        strips = [b for b in cell_boxes(cell, "Metal1") if b[1] == 0 and b[3] > 0.2]
+        polys = cell_boxes(cell, "GatPoly")
+        fw, y = strips[0][3], self.y
+        bx = (x + strips[0][0] - 0.065, x + strips[-1][2] + 0.065)
+        busses = {down: (bx[0], y - 0.3 - bus_h, bx[1], y - 0.3)}
+        if up:
+            busses[up] = (bx[0], y + fw + 0.7, bx[1], y + fw + 0.7 + bus_h)
+        for k, (x1, _, x2, _) in enumerate(strips):
+            cx = x + (x1 + x2) / 2
+            net = s if k % 2 == 0 else d
+            if net not in busses:
+                self.ends.append((net, cx, y, y + fw, "strip"))
+                continue
+            b = busses[net]
+            lo, hi = min(b[1], y), max(b[3], y + fw)
+            box("Metal1", cx - 0.145, y, cx + 0.145, y + fw)
+            via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
+            box("Metal2", cx - 0.145, lo, cx + 0.145, hi)
+            box("Metal3", cx - 0.145, lo, cx + 0.145, hi)
+            via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
+        for b in busses.values():
+            box("Metal2", *b)
+            box("Metal3", *b)
+            via_array("Via2", b[0] + 0.05, b[1] + 0.05, b[2] - 0.05, b[3] - 0.05)
+        # the gate: poly bar with contacts on every finger over the strips, Metal1 bar, Via1 at side GATE
+        px1, px2 = x + polys[0][0], x + polys[-1][2]
+        xg = x - 0.6 if gate == "L" else x + bb.right / 1000 + 0.6
+        yb = y + fw + 0.18
+        box("GatPoly", px1 - 0.1, yb, px2 + 0.1, yb + 0.3)
+        for (x1, _, x2, _) in polys:
+            c1, c2 = x + x1, x + x2
+            n = max(1, int((c2 - c1 - 0.14 + 0.18) // 0.34))
+            o = (c1 + c2 - n * 0.16 - (n - 1) * 0.18) / 2
+            for i in range(n):
+                box("Cont", o + i * 0.34, yb + 0.07, o + i * 0.34 + 0.16, yb + 0.23)
+        box("Metal1", min(xg - 0.145, px1 - 0.1), yb + 0.02, max(xg + 0.145, px2 + 0.1), yb + 0.28)
+        via_array("Via1", xg - 0.095, yb + 0.055, xg + 0.095, yb + 0.245)
+        self.ends.append((g, xg, yb + 0.02, yb + 0.28, "pad"))
+        self.top_y = max([self.top_y, yb + 0.3] + [b[3] for b in busses.values()])
+        self.bot_y = min([self.bot_y, y + bb.bottom / 1000] + [b[1] for b in busses.values()])
+        self.items.append((dev, x, cell))
+        self.x = max(x + bb.right / 1000, xg + 0.145 if gate == "R" else 0.0) + self.gap
+        return busses
+
+    def res(self, dev, rot=0, own=()):
         """A resistor, turned ROT quarter turns (0: first terminal at the bottom, 2: at the top,
-        1 and 3: lying, terminals at the sides)."""
+        1 and 3: lying, terminals at the sides). The pads of the nets in OWN take no track: the
+        caller wires them (their boxes in self.pads)."""
         cell = pcell(dev)
         t = pya.Trans(rot, False, 0, 0)
         bb = cell.bbox().transformed(t)
@@ -394,6 +474,9 @@ class Row:
             else:
                 via_array("Via1", x1 + 0.055, y1 + 0.03, x2 - 0.055, y2 - 0.03)
             box("Metal2", x1, y1, x2, y2)
+            if net in own:
+                self.pads[net] = (x1, y1, x2, y2)
+                continue
             self.ends.append((net, (x1 + x2) / 2, y1, y2, "pad", max(0.29, min(x2 - x1, 1.0))))
         bb = cell.bbox().transformed(t)
         self.top_y = max(self.top_y, bb.top / 1000)
@@ -603,6 +686,16 @@ def leg(layer, x1, x2, y1, y2):
     box(layer, x1, min(y1, y2), x2, max(y1, y2))
 
 
+def join(bus, pad):
+    """A replica copy's bus joined to its resistor's pad on Metal2 and Metal3: the bus runs on to the
+    pad's far end, and a plate over the pad's width reaches from the bus to the pad, Via2 all over it."""
+    py1, py2 = min(bus[1], pad[1]), max(bus[3], pad[3])
+    for m in ("Metal2", "Metal3"):
+        box(m, min(bus[0], pad[0]), bus[1], max(bus[2], pad[2]), bus[3])
+        box(m, pad[0], py1, pad[2], py2)
+    via_array("Via2", pad[0] + 0.05, py1 + 0.05, pad[2] - 0.05, py2 - 0.05)
+
+
 def cut_out(lo, hi, holes):
     """The parts of lo..hi outside the (a, b) holes."""
     parts, x = [], lo
@@ -619,13 +712,9 @@ def cut_out(lo, hi, holes):
 
 Y_FRONT = 6.5 + BUS     # the front row's devices; its rails lie under the source busses, above y = 0.3
 VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and right edges (TM2.bR: not wider)
+VSS_PIN_X = 140.0       # the vss pin on the bottom plane under the bank (of 100, 118 and 140 um, the least worst ground)
 VSS_STRIP = 5.0         # the TopMetal2 ground strip along the bottom edge (not wider than 5 um: TM2.bR)
 TV_TOP = 3.7            # the rail towers' TopMetal1 and TopMetal2 end 1.64 um under the busses' TopMetal1
-
-
-# The replica's source and Li-copy nets carry its 600 uA between its copies and its resistors:
-# wide tracks, so that their drops stay a small part of what the replica copies.
-REPLICA_WIDE = {"Xbias.s1r": 1.5, "Xbias.d1r": 1.5, "Xbias.s2r": 1.5}
 
 
 def build():
@@ -641,7 +730,7 @@ def build():
     m1r, m2r = take(r"Xbias\.XM1R\d+"), take(r"Xbias\.XM2R\d+")
     for d in m1r[:2]:
         f.mos(dummy(d))
-    m1 = f.rf(take(r"Xstage\.XM1")[0], up="d1", both=True, gate="TopMetal1", top="TopMetal2")
+    m1 = f.rf(take(r"Xstage\.XM1")[0], up="d1", both=True, gate="TopMetal1", top="TopMetal2", full=True, bars=(0.98, 0.64))
     for d in m1r[2:]:
         f.mos(dummy(d))
     m2 = f.rf(take(r"Xstage\.XM2")[0], up="dl", gate="TopMetal1", top="TopMetal2")
@@ -666,10 +755,16 @@ def build():
     # ---- buffer: the tail (gate column on its left: vbsf rises between CC and Cout), then the follower
     # (gate columns both sides on TopMetal2: the tank's strap). Their so busses above go up to Cout.
     b = Row(x_f + 2.0, y_front, ext=(0.2, 2.5), strapped=True)
-    mt = b.rf(take(r"Xbuf\.XMtail")[0], up="Xbuf.so", cols="L", both=True, gate="TopMetal1", top="TopMetal1", bottom="Metal5")
+    mt = b.rf(take(r"Xbuf\.XMtail")[0], up="Xbuf.so", cols="L", both=True, gate="TopMetal1", top="TopMetal1", bottom="Metal5",
+              bars=(0.64, 0.98))
     x_vss_buf = b.x - b.gap / 2 - 0.2
-    msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="Metal5")
+    msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1")
     x_vdd_buf = msf.cols[1][2] + 0.8
+    # vdd: the follower's drain bus (under it) is the RF feed, stacked to TopMetal1 and straight down to
+    # the vdd pin at the edge (as s1 and s2); the bias's vdd leaves it on the trunk right of it
+    x1, x2 = msf.down_box[0] + 1.39, msf.down_box[2] - 1.39
+    tm_pin("vdd", "TopMetal1", x1, 0.0, x2, msf.down_box[3], ((x1 + x2) / 2, 1.0))
+    pins["vdd"] = ("TopMetal1", x1, x2)
     # the follower's drains (vdd bus below it) reach a vdd trunk right of its gate column
     for m in METALS[1:4]:
         box(m, msf.down_box[2] - 0.5, msf.down_box[1], x_vdd_buf + 0.6, msf.down_box[3])
@@ -784,12 +879,18 @@ def build():
                 tower(a1, 0.3, a2, y2, "Metal3", "Metal5")
     sx1, sx2 = straps[0][0], straps[-1][1]
     box("Metal5", sx1, 0.3, sx2, TV_TOP)                   # Metal5 over the gaps between the rails
-    for c1, c2 in cut_out(sx1, sx2, no_tm1 + no_tm2):
+    for c1, c2 in cut_out(sx1, sx2, no_tm1):          # TopMetal1 on under the TopMetal2 pins too
         if c2 - c1 >= 2.0:
-            tower(c1, 0.3, c2, TV_TOP, "Metal5", "TopMetal2")
+            tower(c1, 0.3, c2, TV_TOP, "Metal5", "TopMetal1")
+            for t1, t2 in cut_out(c1, c2, no_tm2):
+                if t2 - t1 >= 2.0:
+                    tower(t1, 0.3, t2, TV_TOP, "TopMetal1", "TopMetal2")
     for c1, c2 in cut_out(0.0, W, no_tm2):
         box("TopMetal2", c1, 0.0, c2, VSS_STRIP)
-    label("TopMetal2", "vss", x_vdd_buf, 2.5)        # mid-way along the strip (the worst route is shorter than from a corner)
+    # right of the tank's riser, under the landing (5 um clear of it: TM2.bR), the strip widens into a
+    # plane over the bank and its pull-ups, which a column at the right edge joins to the upper ground
+    box("TopMetal2", riser[1] + 2.0, 0.0, W, land[1] - 5.0)
+    label("TopMetal2", "vss", VSS_PIN_X, 2.5)
     y_top_front = max(f.y_top_edge, b.y_top_edge, r.y_top_edge, land[3], rsh_rf[3])
     front = {"f": f, "m1": m1, "m2": m2, "mt": mt, "msf": msf, "units": units, "land": land, "s": s}
 
@@ -829,17 +930,30 @@ def build():
     # ---- bias resistors, lying, in two rows
     x_cb1, x_cdd = 1.2, 42.0             # row A: CB1 at the left edge (its tap on the vb1 trunk), then Cdd
     T["vdd_cdd"] = x_cdd + 18.0          # the vdd trunk up to Cdd's top plate
+    # The replica (bias_dac): its copies of M2 and M1 each one PCell of their units, wired as M1 and
+    # M2 are (every strip on Via1 and Via2 along its length into a bus), each bus joined straight onto
+    # its resistor's pad over the pad's width: M2's copy's sources under it to XRLI's lower pad (s2r),
+    # M1's copy's drains over it to XRLI's upper pad (d1r) and its sources under it to XRLS's lower
+    # pad (s1r). XRLS's upper pad (vss) rises on a Metal2 to Metal4 plate to a tower into the
+    # TopMetal2 ground over it (below, after the MIMs), right of the vdd trunk of the buffer.
     q = Row(8.5, y, gap=1.6)
     q.res(take(r"XRb")[0], rot=1)
-    for d in m2r:
-        q.mos(d)
-    q.res(take(r"Xbias\.XRLI")[0], rot=0)
-    for d in m1r:
-        q.mos(d)
-    q.res(take(r"Xbias\.XRLS")[0], rot=2)
     q.res(take(r"Xbias\.XRR")[0], rot=1)
     q.res(take(r"Xbias\.XRSF")[0], rot=1)
-    q.finish(below=["Xbias.s2r"], wide=REPLICA_WIDE, to={"g1": [T["g1"]], "vb1": [T["vb1"]], "vcas": [T["vcas"], T["vcas_m2"]],
+    m2c = q.copy(merged(m2r), down="Xbias.s2r", gate="L")
+    # vb1 is a diode node: the feed (575 uA from the PMOS mirror) comes down its own trunk onto the
+    # track over the M2 copy's drains, so that no feed current runs along the track between them and
+    # the taps that sense vb1 (M1's copy's gates and Rb, M1's gate): a shared stretch of track carrying
+    # the feed offset M1's gate from its copy's (about 20 ohm of 0.3 um track, 11 mV: +9% core current)
+    T["vb1_feed"] = round((m2c["Xbias.s2r"][0] + m2c["Xbias.s2r"][2]) / 2, 2)
+    q.res(take(r"Xbias\.XRLI")[0], rot=0, own=("Xbias.s2r", "Xbias.d1r"))
+    m1c = q.copy(merged(m1r), down="Xbias.s1r", up="Xbias.d1r", gate="R")
+    q.skip(max(0.0, T["vdd_buf"] + 0.35 + 0.6 - q.x))      # XRLS's return plate clear of that trunk
+    q.res(take(r"Xbias\.XRLS")[0], rot=0, own=("Xbias.s1r", "vss"))
+    join(m2c["Xbias.s2r"], q.pads["Xbias.s2r"])
+    join(m1c["Xbias.d1r"], q.pads["Xbias.d1r"])
+    join(m1c["Xbias.s1r"], q.pads["Xbias.s1r"])
+    q.finish(to={"g1": [T["g1"]], "vb1": [T["vb1_feed"]], "vcas": [T["vcas"], T["vcas_m2"]],
                                        "iref": [TA["iref"]], "Xbias.ng": [tx["Xbias.ng"]],
                                        "Xbias.nsf": [TA["Xbias.nsf"]], "vbsf": [T["vbsf"]], "vss": [VSS_X[0]]})
     q2 = Row(8.5, q.y_top_edge + 2.6, gap=1.4)
@@ -876,7 +990,7 @@ def build():
             if (i, j) in grid:
                 d = grid[(i, j)]
                 row.mos(d if d else dummy(pmos_unit, "vdd"))
-        row.finish(order=["Xbias.pd"], to=present(row, {"Xbias.pd": [TA["Xbias.pd"]], "vb1": [T["vb1"]], "Xbias.nsf": [TA["Xbias.nsf"]],
+        row.finish(order=["Xbias.pd"], to=present(row, {"Xbias.pd": [TA["Xbias.pd"]], "vb1": [T["vb1"], T["vb1_feed"]], "Xbias.nsf": [TA["Xbias.nsf"]],
                                                         "vdd": [VDD_X[1], T["vdd_cdd"], T["vdd_buf"]]}))
         y = row.y_top_edge + 2.7       # the rail stacks clear the tracks below
     box("NWell", 8.5 - 3.2, y0 - 3.2, row.x_end() + 3.0, row.y_top_edge - 0.3)
@@ -918,14 +1032,19 @@ def build():
     ro = (cout.x + 6.0, cout.x + 18.0)
     ro_y = cout.tm1[3] + 1.64
     box("Metal5", ro[0], cout.m5[3] - 0.1, ro[1], ro_y + 2.6)
-    tower(ro[0], ro_y, ro[1], ro_y + 2.6, "Metal5", "TopMetal2")
-    tm_pin("rfout", "TopMetal2", ro[0], ro_y, ro[1], H, ((ro[0] + ro[1]) / 2, H - 1.0))
+    tower(ro[0], ro_y, ro[1], ro_y + 2.6, "Metal5", "TopMetal1")
+    tm_pin("rfout", "TopMetal1", ro[0], ro_y, ro[1], H, ((ro[0] + ro[1]) / 2, H - 1.0))
     pin("rfg", "Metal5", 0.0, y_b1 + 10.0, cin.m5[0] + 0.1, y_b1 + 14.0)
     # band 2: CSF over CC, its plate over the vbsf leg; CC's and CSF's vss plates joined by a Metal5 bridge
     y_b2 = y_b1 + 40.5
     csf = Mim(big["CSF"], mt.cols[0][2] + 0.3 - (cin.tm1[2] - cin.x), y_b2)
     covers(csf, mt.cols[0][0], mt.cols[0][2], "the vbsf leg")
+    box("Metal5", csf.m5[0] - 4.0, csf.m5[1], csf.m5[0] + 0.1, csf.m5[3])     # its vss plate left into a tower
+    tower(csf.m5[0] - 4.0, csf.m5[1] + 1.5, csf.tm1[0] - 1.64, csf.m5[3], "Metal5", "TopMetal2")
     leg("TopMetal1", mt.cols[0][0], mt.cols[0][2], mt.cols[0][3], csf.tm1[1] + 1.0)
+    # through band 1 the leg is TopMetal1 and TopMetal2 on a TopVia2 column (2 um clear of the tank's
+    # strap below, of CC's ground to its left and of the upper ground above)
+    tower(mt.cols[0][0], m2.up_box[3] + 2.1, mt.cols[0][2], cc.tm1[3] + 1.64 - 2.0, "TopMetal1", "TopMetal2")
     y_drop = (cc.m5[3] + y_b2 - 0.6) / 2             # vbsf down to RSF's track, between CC's and CSF's plates
     stack(T["vbsf"], y_drop, "Metal4", "TopMetal1", 0.42, 0.42)
     reach("vbsf", T["vbsf"], y_drop)
@@ -933,15 +1052,30 @@ def build():
     box("Metal5", bx1, cc.m5[3] - 0.1, bx2, csf.m5[1] + 0.1)
     tower(bx1, cc.tm1[3] + 1.64, min(bx2, mt.cols[0][0] - 1.64), csf.tm1[1] - 1.64, "Metal5", "TopMetal2")
     y_plane = cc.tm1[3] + 1.64
+    # the replica's return: XRLS's vss pad under a Metal2 to Metal4 plate (Via1 to Via3 over it all) up
+    # to a tower into the TopMetal2 ground, as wide as the pad
+    px1, py1, px2, py2 = q.pads["vss"]
+    for m in ("Metal2", "Metal3"):
+        box(m, px1, py1, px2, q.top_y)
+    box("Metal4", px1, py1, px2, max(y_plane + 2.6, q.top_y))
+    via_array("Via2", px1 + 0.05, py1 + 0.05, px2 - 0.05, q.top_y - 0.05)
+    via_array("Via3", px1 + 0.05, py1 + 0.05, px2 - 0.05, q.top_y - 0.05)
+    tower(px1, y_plane, px2, y_plane + 2.6, "Metal4", "TopMetal2")
     # over the bank: Cfix on the landing (its top plate down onto it); Cdrf in band 2 at the right edge,
     # over Rsh's vdd_rf leg, its plate out to the vdd_rf pin on the right edge
     cf = big["Cfix"]
     cfix = Mim(cf, (land[0] + land[2]) / 2 - cf.w / 2, land[3] + 1.2)
     box("TopMetal1", cfix.tm1[0], land[1], cfix.tm1[2], cfix.tm1[1] + 1.0)
-    box("Metal5", cfix.m5[2] - 0.1, cfix.m5[1], cfix.m5[2] + 4.0, cfix.m5[3])       # its vss plate to the ground
+    box("Metal5", cfix.m5[2] - 0.1, cfix.m5[1], cfix.m5[2] + 8.0, cfix.m5[3])       # its vss plate to the ground
     y_cv = land[3] + 2.0                            # clear of the landing's TopMetal2
-    tower(cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 4.0, cfix.m5[3], "Metal5", "TopMetal2")
-    box("TopMetal2", cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 4.0, y_plane + 1.0)
+    tower(cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 8.0, cfix.m5[3], "Metal5", "TopMetal2")
+    box("TopMetal2", cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 8.0, y_plane + 1.0)
+    # the ground over the bias rows at the right: Cfix's tower, the right column and the upper ground
+    # in one plane, clear of Cout's and Cfix's top plates
+    # (5 um under the upper ground, TM2.bR, with ties 10 um wide: no part of it wider than 30 um, Slt.c)
+    box("TopMetal2", cout.m5[2] + 2.0, cfix.m5[3] + 1.0, W, y_plane - 5.0)
+    for xt in (130.0, 165.0):
+        box("TopMetal2", xt - 5.0, y_plane - 5.0, xt + 5.0, y_plane)
     cdrf = Mim(big["Cdrf"], W - VSS_EDGE - 1.6 - big["Cdrf"].w, y_b2)
     covers(cdrf, rsh_rf[0], rsh_rf[2], "Rsh's vdd_rf end")
     box("TopMetal1", rsh_rf[0], rsh_rf[3], rsh_rf[2], cdrf.tm1[1] + 1.0)          # vdd_rf end into Cdrf's plate
@@ -964,8 +1098,20 @@ def build():
     n = 3
     hs = int((H - y_plane - 5.0 * (n - 1)) / n / 0.01) * 0.01       # on the grid; the last one ends at H
     for k in range(n):
-        for x1, x2 in cut_out(0.0, W, [(ro[0] - 5.0, ro[1] + 5.0)]):
-            box("TopMetal2", x1, y_plane + k * (hs + 5.0), x2, H if k == n - 1 else y_plane + k * (hs + 5.0) + hs)
+        box("TopMetal2", 0.0, y_plane + k * (hs + 5.0), W, H if k == n - 1 else y_plane + k * (hs + 5.0) + hs)
+        if k:                                       # ties 10 um wide across each gap, every 40 um
+            for xt in (20.0, 60.0, 100.0, 140.0, 180.0):
+                box("TopMetal2", xt - 5.0, y_plane + k * (hs + 5.0) - 5.0, xt + 5.0, y_plane + k * (hs + 5.0))
+    # band 1: TopMetal2 ground over CC (vcas's decoupling) from the upper ground down to 2 um over the
+    # tank's strap, clear of the vbsf leg; and at the right, over the bank and the bias rows, a column
+    # right of Rsh's dl tower from the upper ground down to the plane along the bottom edge
+    xm = (cc.m5[0] + mt.cols[0][0] - 2.0) / 2                 # two halves, 2 um apart: under 30 um wide (Slt.c)
+    box("TopMetal2", cc.m5[0], m2.up_box[3] + 2.1, xm - 1.0, y_plane)
+    box("TopMetal2", xm + 1.0, m2.up_box[3] + 2.1, mt.cols[0][0] - 2.0, y_plane)
+    box("TopMetal2", rsh_dl[2] + 2.0, land[1] - 5.0, W, y_plane)
+    # Cdrf's vss plate grows left into a tower to the ground over it
+    box("Metal5", cdrf.m5[0] - 4.0, cdrf.m5[1], cdrf.m5[0] + 0.1, cdrf.m5[3])
+    tower(cdrf.m5[0] - 4.0, cdrf.m5[1], cdrf.tm1[0] - 1.64, cdrf.m5[3] - 1.0, "Metal5", "TopMetal2")
     # Cdrf's vss plate grows over its top edge into a tower; where that ends in a gap between the
     # ground strips, it grows on into the strip above (TM2.bR)
     ct = cdrf.m5[3] + 3.0
@@ -981,8 +1127,6 @@ def build():
     box("TopMetal2", W - VSS_EDGE, 0.0, W, H)
     # supply pins at the bottom edge
     reach("vss", VSS_X[0], 0.35)
-    reach("vdd", VDD_X[1], 0.35)
-    label("Metal4", "vdd", VDD_X[1], 0.35)
     left = [d.name for d in DEVICES if d.name not in USED]
     if left:
         raise ValueError(f"devices not placed: {left}")
