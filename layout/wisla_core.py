@@ -756,7 +756,7 @@ def build():
     # (gate columns both sides on TopMetal2: the tank's strap). Their so busses above go up to Cout.
     b = Row(x_f + 2.0, y_front, ext=(0.2, 2.5), strapped=True)
     mt = b.rf(take(r"Xbuf\.XMtail")[0], up="Xbuf.so", cols="L", both=True, gate="TopMetal1", top="TopMetal1", bottom="Metal5",
-              bars=(0.64, 0.98))
+              bars=(0.98, 0.98))
     x_vss_buf = b.x - b.gap / 2 - 0.2
     msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1")
     x_vdd_buf = msf.cols[1][2] + 0.8
@@ -1012,7 +1012,7 @@ def build():
         if x_right_edge - x_left_edge < space - 1e-6:
             raise ValueError(f"{what}: {x_right_edge - x_left_edge:.2f} um, under {space}")
 
-    y_b1 = max(f.y_top_edge, b.y_top_edge) + 3.4
+    y_b1 = max(f.y_top_edge, b.y_top_edge - 0.34) + 3.4     # the tail's upper bar, 0.34 um wider, takes that from the 3.4 um gap
     cin = Mim(big["Cin"], 1.5, y_b1)
     cc = Mim(big["CC"], cin.m5[2] + 1.2, y_b1)
     cout = Mim(big["Cout"], mt.cols[0][2] + 1.64 - (cin.tm1[0] - cin.x), y_b1)
