@@ -321,6 +321,62 @@ def record(prefix, k, vector):
     return f"echo {prefix} {k} $&{vector} >> {VALUES}"
 
 
+def record_exact(prefix, k, vector):
+    """Control lines that append 'PREFIX_k = value' to the run's values file with every figure that
+    ngspice's print gives (numdgt 15), where `record`'s echo gives six: for a value that the session
+    compares (keep_nearest) and Python then compares again (exact_values), so that both compare the
+    same numbers."""
+    return ["set numdgt=15", f"let {prefix}_{k} = {vector}", f"print {prefix}_{k} >> {VALUES}"]
+
+
+def exact_values(text, prefix):
+    """Lines 'PREFIX_k = value' that `record_exact` wrote, as {k: value}; an unreadable line or a
+    repeated k fails."""
+    values = {}
+    for line in re.findall(rf"(?m)^{prefix}_.*$", text):
+        found = re.fullmatch(rf"{prefix}_(\d+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise BenchError(f"unreadable or empty value: {line!r}")
+        k = int(found[1])
+        if k in values:
+            raise BenchError(f"{prefix}_{k} printed twice")
+        try:
+            values[k] = float(found[2])
+        except ValueError:
+            raise BenchError(f"unreadable value: {line!r}") from None
+    return values
+
+
+# The session's own choice of a code, for a bench that must stay in one session (a mismatch sample
+# keeps its one draw): before the sweep, nearest_start(); after each code's value, keep_nearest();
+# after the sweep, at_kept_code() runs lines for the kept code alone, and record_kept() writes it,
+# for Python to check against its own choice (trim.bias_code on exact_values).
+def nearest_start():
+    """Control lines that open a sweep for the code nearest a target: none kept yet."""
+    return ["let kept_code = -1", "let kept_distance = 1e300"]
+
+
+def keep_nearest(code, vector, target):
+    """Control lines after a code's value (a vector of the current plot): the session keeps `code`
+    if the value lies strictly nearer `target` than every code before it. Codes swept in rising order
+    thus give ties to the lower code, as trim.bias_code does; a value 1e300 or more from it (or a NaN) is never kept."""
+    return [f"let nearest_distance = abs({vector} - ({float(target)!r}))", "if nearest_distance lt kept_distance",
+            "let kept_distance = nearest_distance", f"let kept_code = {int(code)}", "end"]
+
+
+def at_kept_code(codes, lines_for):
+    """Control lines that run lines_for(code) for the kept code alone (none if no code was kept)."""
+    lines = []
+    for code in codes:
+        lines += [f"if kept_code eq {int(code)}", *lines_for(code), "end"]
+    return lines
+
+
+def record_kept(prefix):
+    """A control line that writes the kept code as 'PREFIX 0 code' (-1 if none was kept)."""
+    return record(prefix, 0, "kept_code")
+
+
 def op_values(text, prefix):
     """Lines 'PREFIX k value' that `record` wrote, as {k: value}; a missing value or a repeated k fails."""
     values = {}

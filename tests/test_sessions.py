@@ -84,3 +84,73 @@ def test_operating_points_of_other_circuits_fail(tmp_path):
     fixture.run(session("sparse", "ac lin 3 1 3\nwrite ac.raw all"), tmp_path, "c")
     with pytest.raises(BenchError, match="not one real operating point"):
         fixture.check_same_op(tmp_path / "op_a.raw", tmp_path / "ac.raw")
+
+
+# A code sweep kept in the session: each code puts v1 at a level across 1 ohm, so that the current
+# is the level itself, exactly.
+SWEEP_CIRCUIT = "v1 top 0 dc 0\nr1 top 0 1\n"
+
+
+def sweep_deck(levels, target):
+    """A deck that sweeps codes 0..n-1 (v1 at levels[code]), keeps the nearest to target, then puts
+    v1 at the kept code's level and records its current as 'at_kept 0'."""
+    lines = [*fixture.nearest_start()]
+    for code, level in enumerate(levels):
+        lines += [f"alter v1 dc = {level!r}", "op", "let i1 = -i(v1)", *fixture.record_exact("swept", code, "i1"),
+                  *fixture.keep_nearest(code, "i1", target)]
+    lines += [fixture.record_kept("kept"),
+              *fixture.at_kept_code(range(len(levels)), lambda code: [f"alter v1 dc = {levels[code]!r}"]),
+              "op", "let i1 = -i(v1)", fixture.record("at_kept", 0, "i1")]
+    return "\n".join(["* sweep test", SWEEP_CIRCUIT, ".control", "set num_threads=1",
+                      *fixture.SOLVERS["klu"], *lines, ".endc", ".end", ""])
+
+
+def nearest(values, target):
+    return min(values, key=lambda code: (abs(values[code] - target), code))
+
+
+@pytest.mark.parametrize("levels, target, expected", [
+    ((0.1, 0.2, 0.35, 0.5, 0.6), 0.33, 2),      # rising
+    ((0.6, 0.5, 0.35, 0.2, 0.1), 0.33, 2),      # the same levels falling
+    ((0.1, 0.2, 0.35, 0.5, 0.6), 0.58, 4),      # nearest at the end
+    ((0.6, 0.5, 0.35, 0.2, 0.1), 0.58, 0),      # ... and at the start
+    ((0.25, 0.75, 0.5), 0.5, 2),                # exact
+])
+def test_the_session_keeps_the_nearest_code(tmp_path, levels, target, expected):
+    text = fixture.run(sweep_deck(levels, target), tmp_path, "sweep")
+    swept = fixture.exact_values(text, "swept")
+    assert swept == pytest.approx({code: level for code, level in enumerate(levels)}, rel=1e-15)
+    kept = fixture.op_values(text, "kept")[0]
+    assert kept == expected == nearest(swept, target)
+    assert fixture.op_values(text, "at_kept")[0] == pytest.approx(levels[expected], rel=1e-6)
+
+
+def test_a_tie_keeps_the_lower_code_in_either_order(tmp_path):
+    for levels in ((0.25, 0.75), (0.75, 0.25)):
+        text = fixture.run(sweep_deck(levels, 0.5), tmp_path, "tie")
+        assert fixture.op_values(text, "kept")[0] == 0
+        assert fixture.op_values(text, "at_kept")[0] == pytest.approx(levels[0])
+    # two codes 0.25 from the target: the lower one, as trim.bias_code rules
+    text = fixture.run(sweep_deck((0.9, 0.25, 0.75), 0.5), tmp_path, "tie2")
+    assert fixture.op_values(text, "kept")[0] == 1 == nearest(fixture.exact_values(text, "swept"), 0.5)
+
+
+def test_no_code_kept_runs_nothing_at_it(tmp_path):
+    text = fixture.run(sweep_deck((0.1, 0.2), 1e301), tmp_path, "none")
+    assert fixture.op_values(text, "kept")[0] == -1
+    assert fixture.op_values(text, "at_kept")[0] == pytest.approx(0.2)   # still at the last code's level
+
+
+def test_exact_values_keep_every_figure_and_fail_on_garbage(tmp_path):
+    text = fixture.run(sweep_deck((1 / 3, 2 / 3), 0.0), tmp_path, "digits")
+    assert fixture.exact_values(text, "swept")[0] == pytest.approx(1 / 3, rel=1e-14)
+    assert fixture.op_values(text, "kept")[0] == 0
+    with pytest.raises(BenchError, match="unreadable"):
+        fixture.exact_values("swept_0 = \n", "swept")
+    with pytest.raises(BenchError, match="unreadable"):
+        fixture.exact_values("swept_0 = 1.2.3e-3\n", "swept")
+    with pytest.raises(BenchError, match="unreadable"):
+        fixture.exact_values("swept_x = 1e-3\n", "swept")
+    with pytest.raises(BenchError, match="printed twice"):
+        fixture.exact_values("swept_0 = 1e-3\nswept_0 = 2e-3\n", "swept")
+    assert fixture.exact_values("other_0 = 1e-3\n", "swept") == {}
