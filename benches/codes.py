@@ -9,23 +9,27 @@ do not:
   tb_step_min_ratio, tb_step_max_ratio   smallest and largest of the 15 steps over their mean
   tf_high_pct, tf_low_pct   tank resonance at codes 0 and 7 against the mid-scale (codes 3 and 4)
   tf_step_min_ratio, tf_step_max_ratio   the 7 falling steps over their mean
+The codes are shared among fixture.SESSIONS sessions side by side (codes_0, ...), on KLU, each
+operating point straight from gmin stepping (fixture.SOLVERS).
 """
 import numpy as np
 
-from fixture import (DEFAULT_TB, DEFAULT_TF, BenchError, board, deck, icore_at, ind_q10_r, main, op_values, run, setting,
-                     top_value)
+from fixture import (DEFAULT_TB, DEFAULT_TF, SESSIONS, BenchError, board, deck, icore_at, ind_q10_r, main, op_values,
+                     run_sessions, setting, top_value)
 from wisla import peak, rawfile, sparams
 
 
 def body(corner):
-    lines = []
-    for code in range(16):
-        lines += icore_at(corner.vdd, code, DEFAULT_TF, "icore", code)
-    for code in range(8):
-        lines += [*setting(corner.vdd, DEFAULT_TB, code), "ac lin 301 3e9 9e9",
-                  f"write tank{code}.raw v(xdut.dl) v(xdut.d1) v(xdut.s2)"]
-    log = run(deck("trim ranges", corner.header_path, board(), "\n".join(lines)), corner.dir, "codes")
-    icore = op_values(log, "icore")
+    decks = {}
+    for k in range(SESSIONS):
+        lines = []
+        for code in range(16)[k::SESSIONS]:
+            lines += icore_at(corner.vdd, code, DEFAULT_TF, "icore", code)
+        for code in range(8)[k::SESSIONS]:
+            lines += [*setting(corner.vdd, DEFAULT_TB, code), "ac lin 301 3e9 9e9",
+                      f"write tank{code}.raw v(xdut.dl) v(xdut.d1) v(xdut.s2)"]
+        decks[f"codes_{k}"] = deck("trim ranges", corner.header_path, board(), "\n".join(lines), solver="klu")
+    icore = op_values("".join(run_sessions(decks, corner.dir).values()), "icore")
     if sorted(icore) != list(range(16)):
         raise BenchError("not every tb code gave a current")
     li = top_value("XLi", "l")
