@@ -14,6 +14,7 @@ Figures (the core current is the vdd_rf pin's current):
   startup_peak_ratio      the largest core current after the reference arrives over the final one
   step_overshoot          the core current's overshoot after the 5 % step, over the step
   step_settle_ns          until the core current stays within a tenth of the step of its end value
+Both sessions (startup_op, startup) run on KLU and go straight to gmin stepping (fixture.SOLVERS).
 """
 from fixture import BenchError, board, deck, main, op_values, record, run
 from wisla import rawfile, settle
@@ -35,12 +36,13 @@ def powered_board():
 
 def body(corner):
     values = run(deck("operating point with the supplies at DC", corner.header_path, board(),
-                      "\n".join(["op", "let icore = -i(vdd_rf)", record("op_icore", 0, "icore")])), corner.dir, "startup_op")
+                      "\n".join(["op", "let icore = -i(vdd_rf)", record("op_icore", 0, "icore")]), solver="klu"),
+                 corner.dir, "startup_op")
     i_op = op_values(values, "op_icore").get(0)
     if i_op is None or i_op <= 0:
         raise BenchError(f"the operating point gave no core current ({i_op})")
     run(deck("power-up and a reference step", corner.header_path, powered_board(),
-             "\n".join(["save i(vdd_rf)", f"tran 1n {T_END:g} 0 2n", "write startup.raw i(vdd_rf)"])),
+             "\n".join(["save i(vdd_rf)", f"tran 1n {T_END:g} 0 2n", "write startup.raw i(vdd_rf)"]), solver="klu"),
         corner.dir, "startup")
     plots = rawfile.read_raw(corner.dir / "startup.raw")
     t, icore = rawfile.vector(plots, "time").real, -rawfile.vector(plots, "i(vdd_rf)").real
