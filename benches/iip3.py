@@ -5,7 +5,8 @@ the operating point and the spectrum is taken over 100 ns (549 and 551 periods o
 of their 20 MHz difference) after 5 ns of settling. IIP3 = Pin + (P_tone - P_IM3)/2 with the
 output tone and IM3 powers averaged over the two sides. Figures: iip3_dbm (at -30 dBm per tone),
 iip3_m25_dbm (at -25 dBm), the output tone and IM3 levels, and im3_slope_db_per_db between the
-two levels (3 for a clean cubic).
+two levels (3 for a clean cubic). Every session runs on KLU and goes straight to gmin stepping for
+its operating point (fixture.SOLVERS).
 """
 import concurrent.futures
 
@@ -22,8 +23,8 @@ def two_tone(corner, tb, tf, p_dbm, name):
     amplitude = available_amplitude(p_dbm)
     source = "\n".join([f"Vs1 p1 pm 0 sin(0 {amplitude:.6g} {F1:g})", f"Vs1b pm 0 0 sin(0 {amplitude:.6g} {F2:g})"])
     control = "\n".join(["save v(rfout)", "tran 2p 106n 5n 2p", f"write {name}.raw v(rfout)"])
-    run(deck(f"two-tone at {p_dbm} dBm a tone", corner.header_path, board(tb=tb, tf=tf, source=source), control),
-        corner.dir, name, timeout_s=2400)  # about 15 min on the extracted core
+    run(deck(f"two-tone at {p_dbm} dBm a tone", corner.header_path, board(tb=tb, tf=tf, source=source), control,
+             solver="klu"), corner.dir, name, timeout_s=2400)  # 53,000 steps: 13 to 15 min at typical, R and C
     plots = rawfile.read_raw(corner.dir / f"{name}.raw")
     t, v = rawfile.vector(plots, "time").real, rawfile.vector(plots, "v(rfout)").real
     return iip3.two_tone(t, v, F1, F2)
