@@ -5,10 +5,13 @@ is fed through the 50 ohm source at 1 ns, at the trimmed codes and the four extr
 (tb 0 or 15 with tf 0 or 7). ring_ratio is the largest peak-to-peak output swing in the last
 2 ns of a 10 ns window after the edge over the largest in its first 2 ns: a settling circuit
 reads well under 1, an oscillating one near or above 1. The worst of the five pairs is printed.
+Each transient starts from its own operating point; the pairs are shared among fixture.SESSIONS
+sessions side by side (kick_0, ...), on KLU, each operating point straight from gmin stepping
+(fixture.SOLVERS).
 """
 import numpy as np
 
-from fixture import EXTREME_PAIRS, BenchError, board, deck, main, run, setting, trim_codes
+from fixture import EXTREME_PAIRS, SESSIONS, BenchError, board, deck, main, run_sessions, setting, trim_codes
 from wisla import rawfile, sparams
 
 EDGE = 1e-9
@@ -25,11 +28,15 @@ def body(corner):
     tb, tf = trim_codes(corner)
     pairs = [(tb, tf), *EXTREME_PAIRS]
     source = "Vs1 p1 0 pulse(0 0.05 1n 100p 100p 1 2)"
-    lines = []
-    for i, (b, f) in enumerate(pairs):
-        lines += [*setting(corner.vdd, b, f), "tran 2p 11n 0 2p", f"write kick{i}.raw v(rfout)"]
-    run(deck("kick at five code pairs", corner.header_path, board(source=source), "\n".join(["save v(rfout)", *lines])),
-        corner.dir, "kick")
+    decks = {}
+    for k in range(SESSIONS):
+        lines = ["save v(rfout)"]
+        for i in range(len(pairs))[k::SESSIONS]:
+            b, f = pairs[i]
+            lines += [*setting(corner.vdd, b, f), "tran 2p 11n 0 2p", f"write kick{i}.raw v(rfout)"]
+        decks[f"kick_{k}"] = deck("kick at code pairs", corner.header_path, board(source=source), "\n".join(lines),
+                                  solver="klu")
+    run_sessions(decks, corner.dir)
     ratios = []
     for i in range(len(pairs)):
         plots = rawfile.read_raw(corner.dir / f"kick{i}.raw")
