@@ -26,8 +26,8 @@ Each names in its comment lines the bench, the corner, the codes, the netlist (e
 schematic, read from signoff's netlist) and the MOS form.
 
 The ngspice sessions (decks and logs in the run folder) run side by side, at most fixture.SESSIONS at
-once: trim_bias_<k> and trim_frequency_<k> (the codes shared among them), rf_figures_ac<k> (the .ac
-runs, KLU) and rf_figures_noise (the .noise runs, Sparse).
+once: trim_bias_<k> and trim_frequency_<k> (the codes shared among them), then rf_figures_noise (the
+.noise runs, Sparse) beside rf_figures_ac<k> (the .ac runs, KLU, the pairs shared among the rest).
 """
 import pathlib
 
@@ -68,15 +68,17 @@ def write_nf_csv(path, f, nf, comment_lines):
 def measure(corner, pairs, noisy):
     """Both .ac runs for every pair, band sweep and .noise for the noisy ones, in sessions side by side.
 
-    `noisy` maps a pair's index to its .noise sweep. The .ac runs go on KLU, the pairs shared among
-    SESSIONS sessions (rf_figures_ac0, ...); the .noise runs on Sparse in a session of their own
-    (rf_figures_noise). Each noisy pair's operating point is written by both (op_ac<i>.raw and
-    op_noise<i>.raw) and must agree (check_same_op), so that NF and S belong to one bias.
+    `noisy` maps a pair's index to its .noise sweep. The .noise runs go on Sparse in a session of their
+    own (rf_figures_noise), started first; the .ac runs on KLU, the pairs shared among the other
+    SESSIONS - 1 sessions (rf_figures_ac0, ...), so that all run at once (at typical on the core
+    extracted with resistance: the .noise session 10 s, three pairs of .ac runs 19 s, alone on the machine).
+    Each noisy pair's operating point is written by both (op_ac<i>.raw and op_noise<i>.raw) and must
+    agree (check_same_op), so that NF and S belong to one bias.
     """
-    decks = {}
-    for k in range(SESSIONS):
+    decks, ac_sessions = {"rf_figures_noise": None}, max(1, SESSIONS - 1)
+    for k in range(ac_sessions):
         lines = []
-        for i in range(len(pairs))[k::SESSIONS]:
+        for i in range(len(pairs))[k::ac_sessions]:
             tb, tf = pairs[i]
             lines += setting(corner.vdd, tb, tf)
             if i in noisy:
