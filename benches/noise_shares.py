@@ -84,6 +84,7 @@ def body(corner):
     shares = {name: 0.0 for name, _ in GROUPS}
     shares.update({name: 0.0 for name in ("core", *ROUTE_GROUPS)})
     groups, wire_names, wires = None, set(), 0.0
+    own = {"rb": 0.0, "rsh": 0.0}   # the kit resistor's own noise, without the wires of its group
     for device, share in noise.density_shares(noise.device_totals(onoise), onoise_total, inoise_total).items():
         flat = re.search(r"xdut\.xcore\.(x\d+)\.|xdut\.xcore\.(rw\d+|rfloat\d+)$", "." + device)
         if flat:  # an extracted core: devices are renumbered, so the block is read from their nets
@@ -95,13 +96,19 @@ def body(corner):
             shares[groups[name]] += share
             if name in wire_names:
                 wires += share
+            elif groups[name] in own:
+                own[groups[name]] += share
         else:
-            shares[next(name for name, pattern in GROUPS if re.search(pattern, "." + device))] += share
+            group = next(name for name, pattern in GROUPS if re.search(pattern, "." + device))
+            shares[group] += share
+            if group in own:
+                own[group] += share
     for name in ("rb", "rsh"):
-        if shares[name] <= 0:
+        if own[name] <= 0:
             raise BenchError(f"{name} makes no noise in .noise: a silent kit resistor")
     figures = {f"share_{name}": value for name, value in shares.items()}
     figures["share_wires"] = wires
+    figures["share_rb_device"] = own["rb"]
     figures["shares_sum"] = sum(shares.values())
     figures["f_minus_1"] = inoise_total ** 2 / (4 * noise.BOLTZMANN * 290.0 * 50.0)    # F - 1 at 5.5 GHz
     figures["nf_db"] = float(10 * np.log10(1 + figures["f_minus_1"]))
