@@ -13,7 +13,9 @@ single-thread sessions).
 Figures: base_nf_db, base_s21_db, and for each route over budget ROUTE_ohm (typical wire figures),
 ROUTE_resistors (how many were scaled), ROUTE_s21_back_db (the S21 that the route's resistance
 costs: S21 with it at 0.1% less the base) and ROUTE_nf_back_db (the base NF less NF with it at
-0.1%). The table goes to route_costs.md in the run folder. Any rf run that fails fails the bench.
+0.1%). Each run trims as production does, so a cost holds any code that the route moves: the
+table gives each run's codes. The table goes to route_costs.md in the run folder. Any rf run that
+fails fails the bench.
 """
 import os
 import pathlib
@@ -59,7 +61,7 @@ def figures(stdout):
         found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if found:
             values[found[1]] = float(found[2])
-    for name in ("nf_db", "s21_db"):
+    for name in ("nf_db", "s21_db", "tb_code", "tf_code"):
         if name not in values:
             raise CostError(f"the rf bench printed no {name}")
     return values
@@ -105,16 +107,18 @@ def main():
     out = {"base_nf_db": base["nf_db"], "base_s21_db": base["s21_db"]}
     corner = os.environ["SIGNOFF_CORNER"]
     table = [f"| route | budget | extracted, R and C (typical wires) | resistors at 0.1% (share of its power) | "
-             f"S21 at {corner} with it at 0.1% | S21 back | NF with it at 0.1% | NF back |",
-             "|---|---|---|---|---|---|---|---|",
-             f"| (none: the base) | - | - | - | {base['s21_db']:.2f} dB | - | {base['nf_db']:.3f} dB | - |"]
+             f"S21 at {corner} with it at 0.1% | S21 back | NF with it at 0.1% | NF back | trimmed tb, tf |",
+             "|---|---|---|---|---|---|---|---|---|",
+             f"| (none: the base) | - | - | - | {base['s21_db']:.2f} dB | - | {base['nf_db']:.3f} dB | - | "
+             f"{base['tb_code']:.0f}, {base['tf_code']:.0f} |"]
     for name, (route, ohm, names, share) in over.items():
         got = results[name]
         back_s21, back_nf = got["s21_db"] - base["s21_db"], base["nf_db"] - got["nf_db"]
         out.update({f"{name}_ohm": ohm, f"{name}_resistors": len(names),
                     f"{name}_s21_back_db": back_s21, f"{name}_nf_back_db": back_nf})
         table.append(f"| {name} | {route.budget:g} ohm | {ohm:.3f} ohm | {len(names)} ({share:.3f}) | "
-                     f"{got['s21_db']:.2f} dB | {back_s21:+.2f} dB | {got['nf_db']:.3f} dB | {back_nf:+.3f} dB |")
+                     f"{got['s21_db']:.2f} dB | {back_s21:+.2f} dB | {got['nf_db']:.3f} dB | {back_nf:+.3f} dB | "
+                     f"{got['tb_code']:.0f}, {got['tf_code']:.0f} |")
     (here / "route_costs.md").write_text("\n".join(table) + "\n")
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

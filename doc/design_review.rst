@@ -5,12 +5,14 @@ One row per finding of the reviews of this design: the review of the plan (R1 to
 second review of the first cut (S1), the review of the first cut with its runs (T1 to T7), and
 two readings of the bias change by a fresh reader who had only the specification and the change
 (B1 to B10 on the first version of the new vcas, K1 to K9 on the second), the review of the drawn
-core (U1 to U6), and a fresh reader's review of the change that judges the RF rows on the extraction
-with resistance (V1 to V8). Each row gives the
+core (U1 to U6), a fresh reader's review of the change that judges the RF rows on the extraction
+with resistance (V1 to V8), the review of that landing (W1 to W5), and a fresh reader's review of
+the change to one extraction at each corner's wire scale (X1 to X9). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it
-with its figure. "Extracted" figures are from the sign-off benches on the drawn core's
-capacitance extraction (``signoff run signoff/wisla.toml``, the run named in the README's results
-table); "schematic" figures are from the cells as written, on the runs named.
+with its figure. "Extracted" figures in rows R to U are from the sign-off benches on the drawn
+core's capacitance extraction, as signoff/wisla.toml then had it; from W1 on, every sign-off figure
+is on the extraction with resistance at the corner's wire scale (``signoff run
+signoff/wisla.toml``, the run named in the README's results table); "schematic" figures are from the cells as written, on the runs named.
 
 Review of the plan
 ------------------
@@ -453,3 +455,160 @@ and ran one script against the route measure; no simulation.
      - None: with the routes as drawn the RF devices' DC drops are about 1 mV (3 mA in 0.41 ohm
        on s1); Msf's drain supply (24 ohm, 0.12 V) is listed with its route.
      - Design notes, the routes.
+
+Review of the landing of the R-and-C RF rows (W1 to W5)
+-------------------------------------------------------
+
+The review of the landing that judged the RF rows on the extraction with resistance; it reported an
+independent cross-check (ngspice .sp and .noise on the top cell with its own production trim, on
+the same extraction) within 0.03 dB of the rf bench. That review numbered its rows V1 to V5; they
+are W1 to W5 here, since V1 to V8 above are an earlier review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - W1 The bias and mismatch rows judge a netlist without the replica's wiring
+     - core_current (30 seeds), trim_tb_samples, m1_headroom, the codes, the transients and the
+       model's blocks simulated the capacitance-only extraction, where the replica's source wiring
+       (about 26 ohm against 14) is absent: the trim at tb 9 to 10 against 5 to 6 on the drawn
+       core, the untrimmed core current -3.8% at typical against +9.0% with R and C.
+     - serious
+     - One extraction: signoff/wisla.toml's core is extracted with resistance and every bench of
+       the LNA simulates it; the second configuration is folded in. The replica redrawn to copy
+       the core (design notes, failure 30): its wiring 2.0 to 2.2 ohm a net, XRLS and XRLI sized
+       to 5 x (Ls + s1) and 5 x (Li + d1 + s2), its return through a tower into the TopMetal2
+       ground 0.95 ohm from the vss pin (not at the pin itself).
+     - signoff run signoff/wisla.toml (the dc bench's 30 seeds at slow_hot, slow_cold and
+       fast_cold, rows core_current and trim_tb_samples); core_dc (row icore_untrimmed): untrimmed
+       -1.5% typical, -0.1% slow_hot, -2.5% slow_cold, -1.4% fast_cold, -3.6% ss_bcs_hot (design
+       notes, failure 30); the README's results table.
+   * - W2 The wire-corner stand-in is not built
+     - The extraction writes typical wire and via figures at every corner; with every resistor
+       scaled by 1.5 the slow_hot S21 reads 13.12 dB and the trim tb 4; by 2.2, 12.51 dB and tb 2:
+       the replica's wiring moved the bias three codes.
+     - serious
+     - python/wisla/wires.py: every bench simulates a copy scaled to the corner (the process
+       specification's maximum or minimum over typical, the larger of the layers' factors, the
+       metals' temperature coefficient as each wire's tc1 so that the trim at 27 C sees 27 C
+       wires): x1.00, x2.71, x1.72, x0.64, x1.02 at the five corners; each bench prints
+       wire_scale. The tool row wire_resistance_corners stays in signoff/pending. With the replica
+       of W1 the trim sits at tb 7 to 9 at every crossing, x0.64 to x2.71.
+     - tests/test_wires.py (the factors both ways, a mismatch header, garbled lines, ngspice moving
+       one wire with the deck's temperature); every bench's wire_scale; make crossings at 266dab7.
+   * - W3 M1's headroom misses at two crossings, unlisted
+     - On R and C, M1's Vds read 0.282 V and 0.284 V at slow MOS, -40 C, 1.08 V, under the 0.3 V
+       row, which ran only on the capacitance-only extraction.
+     - serious
+     - m1_headroom is judged on R and C at each corner's wire scale (one extraction); make
+       crossings prints M1's Vds (the dc bench's m1_vds_v) at every crossing. With the replica of
+       W1 the trim no longer falls to low codes, and the crossings read 0.319 V and 0.323 V there.
+     - signoff run signoff/wisla.toml, row m1_headroom; make crossings at 266dab7 (the design
+       notes, the crossings).
+   * - W4 Claims and comments
+     - The datasheet's pin table gave the bank +5% to -5% (the codes bench read -3.94 to -4.67% at
+       the low end); lna_stage's comments cited Lg 3.85 nH, Ls 0.6 nH and a 2.5 ohm gate; XRLS
+       copied a 0.6 nH Ls; cap_bank's on-branch Q of 26 left out its units' routes.
+     - lesser
+     - The pin table gives the bank's reach as the codes bench measures it; lna_stage cites Lg 3.3
+       and Ls 0.7 nH, the 0.31 ohm element and s2's 170 fF; XRLS and XRLI are sized to today's Ls
+       and Li with their wiring; cap_bank gives the switch's Q of 26 and about 17 with the units'
+       routes.
+     - Read against the cells and the codes bench's figures in the run named in the README.
+   * - W5 The wider cascode's tank, bank reach and replica headroom
+     - M2 near 600 um adds about 270 fF of drain capacitance to a 665 fF tank, lowers M2's Vgs by
+       about 0.12 V (the replica's cascode copy near triode at fast MOS, 85 C, 1.32 V) and leaves
+       the bank's reach varying 1.19 times over the corners.
+     - serious
+     - Open: the fix goes with the wider cascode (the tank's budget first, then M2, Ld, Rsh, the
+       bank, the replica's cascode copy with its own headroom); the tank's and the bank's routes
+       are redrawn with it.
+     - signoff/pending, interstage_at_band and bank_high; the tank's and bank's route rows.
+
+Review of the change to one extraction at each corner's wire scale (X1 to X9)
+-----------------------------------------------------------------------------
+
+One fresh reader, given only the specification and the change (one extraction with resistance for
+every bench, the wire scale, the noise grouping and the model's blocks cut with their routes, the
+route costs, and the replica's redraw as it then stood), read the files the change touches and
+ran scripts against the project's functions and ngspice through the fixture, one session at a
+time, on one extraction of the core before the replica's redraw; no signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - X1 The production trim sees wires at the corner's temperature
+     - The copy carried the corner's temperature in its values while the trim runs at 27 C: at
+       slow_cold the trim picked tb 3 and the core read -2.19%; with the wires at 27 C, tb 2 and
+       -5.64% (outside 4%); at slow_hot tb 1 and tf 0, the bank's rail.
+     - serious
+     - Each wire's value carries the passive factor and its tc1 the metals' coefficient, so that
+       the deck's temperature moves it (design notes, failure 32).
+     - tests/test_wires.py (ngspice on one wire at 27 and 85 C in one session, the copy's tc1 both
+       sides of 27 C); benches print wire_scale_trim.
+   * - X2 Rb's noise group counts its ground wires
+     - Rb's group held 362 wire resistors (360 on vss, Rb's bulk tie); with Rb's own density at 0
+       on the test extraction, share_rb read 3e-4 and the silent-resistor guard did not fire.
+     - lesser
+     - The guard judges the kit resistor's own noise, without its group's wires; noise_shares
+       prints share_rb_device beside share_rb. The group keeps its wires (the row's share is
+       Rb's whole: 0.00028 of slow_cold's 0.00374 in the reader's run).
+     - noise_shares at every corner (share_rb_device); not a unit test.
+   * - X3 The route walk can go upstream
+     - One terminal, one node, then 2000 parallel legs each under the share threshold to the pin:
+       the route reads 1.001 ohm, yet the cut fails with "no wire path".
+     - lesser
+     - None this round: it fails loudly, never passes wrongly; the walk to lower potential is the
+       fix if an extraction ever shows it.
+     - The reader's case, not a project test.
+   * - X4 Capacitor placement depends on the order of a capacitor's ends
+     - Swapping every wiring capacitor's ends moved 59 (28.9 fF) between blocks; 40 (21.1 fF) from
+       dl to the bank's or the buffer's nodes are written as dl to ground.
+     - lesser
+     - Open: the model within 0.01 dB of the transistors in NF at every corner (model_nf) holds
+       with it; the order-free placement is the fix.
+     - The model bench (row model_nf).
+   * - X5 No wire resistors was never an error
+     - A capacitance-only netlist at worst-case passives printed wire_scale 2.71 and the table
+       named it "extracted, R and C"; an indented resistor line was left unscaled.
+     - lesser
+     - The results table fails when the rf bench scaled no wire resistor; an indented line is
+       scaled.
+     - tests/test_datasheet_table.py, tests/test_wires.py.
+   * - X6 The wire scale's worst is picked one way only
+     - The larger factor everywhere: x0.64 at fast_cold where the kit's minima allow 0.34 (the top
+       vias) to 0.60 (Metal1); x2.71 at slow_hot against Metal1's 1.47.
+     - remark
+     - None: the extraction names no resistor by layer; the larger factor is the bound for NF and
+       S21. The low side for the stability and match rows is not run.
+     - None.
+   * - X7 A noise density printed twice was overwritten
+     - The test's own input printed one name twice with two values, and passed.
+     - remark
+     - A name printed twice fails.
+     - tests/test_noise.py.
+   * - X8 Route costs and route rows stay at typical wires
+     - The routes bench reads signoff's netlist; each route-cost run re-trims, so a cost holds any
+       code it moves.
+     - remark
+     - None for the rows (the budgets are at typical figures, as the architecture gives them);
+       the route-cost table notes that each run re-trims.
+     - make route-costs.
+   * - X9 The replica copies a fixed Ls and Li
+     - XRLS and XRLI follow the kit resistor's corner and their wiring the wire scale; Ls and Li
+       are lumped at a fixed Q of 10.
+     - remark
+     - None: the lumped inductors are the specification's (Q of 10); the replica copies them at
+       typical.
+     - core_dc and dc at every corner.

@@ -29,7 +29,8 @@ def test_a_resistor_written_twice_fails():
         rc.scaled_copy(KNOWN + "Rw0 dl dl__n1 1\n", ["Rw0"])
 
 
-def test_figures_need_nf_and_s21():
-    assert rc.figures("nf_db = 2.5\ns21_db = 12.25\n") == {"nf_db": 2.5, "s21_db": 12.25}
+def test_figures_need_nf_s21_and_the_codes():
+    printed = "nf_db = 2.5\ns21_db = 12.25\ntb_code = 9\ntf_code = 5\n"
+    assert rc.figures(printed) == {"nf_db": 2.5, "s21_db": 12.25, "tb_code": 9, "tf_code": 5}
     with pytest.raises(rc.CostError, match="s21_db"):
-        rc.figures("nf_db = 2.5\n")
+        rc.figures(printed.replace("s21_db = 12.25\n", ""))
