@@ -351,38 +351,43 @@ and Cdd.
 
 ## The crossings
 
-Run: `make crossings` at commit a6e7fad (each block's shortest bench, nominal without mismatch
-samples, at each crossing; the core extracted, R and C: the redrawn routes, the re-centred Lg, Ls,
-Ld, Rsh, Cfix and replica feed, the DAC's fixed share of 26 units and XPD 37.2 um). Trim at 27 C and 1.2 V with the crossing's process and passives,
-codes held. All 18 runs ended; every rf row of benches/crossings/crossings.toml is met at each
-crossing (the dc and codes figures below are read against signoff/wisla.toml's rows, which that
-file does not carry).
+Run: `make crossings` at commit 266dab7 (each block's shortest bench, nominal without mismatch
+samples, at each crossing; the core extracted with resistance, every wire and via resistor at the
+crossing's wire scale; the replica redrawn to copy the core, failure 30). Trim at 27 C and 1.2 V
+with the crossing's process and passives (and their wires at 27 C), codes held. All 18 runs ended;
+the codes bench's run at fast MOS, worst-case passives, -40 C exits 1 on the row bank_high alone
+(+6.52%). Every figure is from the extraction with resistance.
 
-| crossing | NF | S21 | worst S11 | trimmed tb, tf | core current after trim | M1's Vds |
-|---|---|---|---|---|---|---|
-| slow MOS, typical passives, -40 C, 1.08 V | 1.86 dB | 14.5 dB | -11.6 dB | 6, 3 | -0.4% | 0.282 V |
-| fast MOS, best-case passives, 85 C, 1.08 V | 2.91 dB | 12.5 dB | -11.8 dB | 5, 5 | -0.2% | 0.364 V |
-| slow MOS, best-case passives, 85 C, 1.08 V | 2.93 dB | 12.3 dB | -11.6 dB | 6, 5 | -0.6% | 0.332 V |
-| slow MOS, best-case passives, -40 C, 1.08 V | 1.91 dB | 13.9 dB | -11.3 dB | 6, 5 | -0.7% | 0.284 V |
-| fast MOS, worst-case passives, 85 C, 1.32 V | 2.75 dB | 14.3 dB | -11.5 dB | 5, 1 | **+3.83%** | 0.427 V |
-| fast MOS, worst-case passives, -40 C, 1.32 V | 1.80 dB | 15.6 dB | -10.8 dB | 5, 1 | +1.9% | 0.403 V |
+| crossing | wire scale | NF | S21 | worst S11 | trimmed tb, tf | core current after trim; untrimmed | M1's Vds |
+|---|---|---|---|---|---|---|---|
+| slow MOS, typical passives, -40 C, 1.08 V | x0.77 | 1.82 dB | 14.9 dB | -11.8 dB | 9, 3 | -2.1%; -4.8% | 0.319 V |
+| fast MOS, best-case passives, 85 C, 1.08 V | x1.02 | 2.86 dB | 12.8 dB | -12.1 dB | 8, 5 | -0.6%; -0.6% | 0.378 V |
+| slow MOS, best-case passives, 85 C, 1.08 V (ss_bcs_hot) | x1.02 | 2.88 dB | 12.6 dB | -12.0 dB | 9, 5 | -1.0%; -3.6% | 0.362 V |
+| slow MOS, best-case passives, -40 C, 1.08 V | x0.64 | 1.85 dB | 14.3 dB | -11.7 dB | 9, 5 | -2.8%; -5.5% | 0.323 V |
+| fast MOS, worst-case passives, 85 C, 1.32 V | x2.71 | 2.86 dB | 13.9 dB | -12.2 dB | 7, 2 | **+3.80%**; +6.8% | 0.431 V |
+| fast MOS, worst-case passives, -40 C, 1.32 V | x1.72 | 1.84 dB | 15.5 dB | -11.3 dB | 7, 2 | -0.9%; +2.0% | 0.412 V |
 
-The DAC spans -22.0 to -22.8% and +20.8 to +23.1% at every crossing (codes bench; rows dac_low and
-dac_high met); the bank +5.50 to +6.57% and -3.94 to -4.67%. Findings:
-- Slow MOS with best-case passives at 85 C and 1.08 V still has the lowest S21 (12.3 dB) and the
-  highest NF (2.93 dB): it stays the kept corner ss_bcs_hot of signoff/wisla.toml and
-  wisla_rc.toml. Fast MOS with best-case passives at 85 C and 1.08 V is next (12.5 dB, 2.91 dB).
-  Both meet the rows (S21 at least 11 dB) and miss the 13 dB margin target.
-- Fast MOS with worst-case passives at 85 C and 1.32 V drifts +3.83% after trim with no mismatch
-  (+3.96% with the DAC's fixed share at 27 units, +3.1% before the routes were redrawn): the trim's half step and mismatch can take it past 4%.
-  It stays in signoff/pending (core_current_crossing) with this figure. The untrimmed error there
-  is +13.9%: the replica's feed rises with temperature and supply, and the s1 copy in the replica
-  (U2) does not reach that.
-- The bank reaches +6.57% at fast MOS, worst-case passives, -40 C and +6.53% at 85 C, over the
-  6.5% guard of bank_high, as slow_cold does in CI (signoff/pending, bank_high). Both crossings
-  trim to tf = 1, one code from the rail: the tank with worst-case passives sits low, and the bank
-  spends its reach on it. The bank is re-sized with the tank of the wider cascode (review U5).
-- The trim ends at no rail: tb 5 to 6, tf 1 to 5.
+The DAC spans -21.2 to -21.9% and +20.8 to +21.8% at every crossing (codes bench; rows dac_low and
+dac_high met); the bank +5.45 to +6.52% and -3.90 to -4.65%. Least Rollett K 11.1 (fast, worst-case,
+-40 C); the S21 peak within 48 MHz of 5.5 GHz after trim. Findings:
+- Slow MOS with best-case passives at 85 C and 1.08 V still has the lowest S21 (12.6 dB) and the
+  highest NF (2.88 dB): it stays the kept corner ss_bcs_hot of signoff/wisla.toml. Fast MOS with
+  best-case passives at 85 C and 1.08 V is next (12.8 dB, 2.86 dB). Both meet the rows (S21 at
+  least 11 dB) and miss the 13 dB margin target.
+- M1's Vds is at least 0.319 V at every crossing (0.282 and 0.284 V at the two slow, -40 C crossings
+  before the replica was redrawn, design review W3): no crossing stands under the 0.3 V row.
+- Fast MOS with worst-case passives at 85 C and 1.32 V drifts +3.80% after trim with no mismatch
+  (+3.83% before the replica was redrawn): the trim's half step and mismatch can take it past 4%.
+  It stays in signoff/pending (core_current_crossing) with this figure. Its untrimmed error fell from
+  +13.9% to +6.8% with the replica's copy of the core's wiring; the drift from the trim condition
+  is the replica feed's with temperature and supply, which the redraw does not touch.
+- The bank reaches +6.52% at fast MOS, worst-case passives, -40 C, over the 6.5% guard of
+  bank_high (signoff/pending, bank_high); both fast, worst-case crossings trim to tf = 2. The bank
+  is re-sized with the tank of the wider cascode (review W5).
+- The untrimmed core current lies within 5% of 3.0 mA at four crossings; at slow MOS with best-case
+  passives at -40 C it reads -5.5%, and at the fast, worst-case, 85 C crossing +6.8% (the margin
+  target is 5%); the trim takes both.
+- The trim ends at no rail: tb 7 to 9, tf 2 to 5.
 
 ## Schematic against extracted (review R5)
 
