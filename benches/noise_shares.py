@@ -54,10 +54,16 @@ def extracted(netlist_text):
 def densities(text):
     """{device: output density at 5.5 GHz}, onoise_spectrum and inoise_spectrum there, from the
     printed density plot of a one-point .noise run ('onoise_DEVICE = value' and its parts
-    onoise_DEVICE_PART). A missing total, a garbled value or a name printed twice fails."""
+    onoise_DEVICE_PART). A missing total, a garbled value or a device's total printed twice fails;
+    a part may repeat (the kit's PSP devices print two sources named _flicker), and the parts are
+    not summed (wisla.noise.device_totals keeps the totals)."""
     values = {}
-    for name, value in re.findall(r"(?m)^onoise_(\S+) = (\S+)\s*$", text):
-        if name.lower() in values:
+    printed = re.findall(r"(?m)^onoise_(\S+) = (\S+)\s*$", text)
+    names = {name.lower() for name, _ in printed}
+    for name, value in printed:
+        key = name.lower()
+        part = any(key[:k] in names for k, ch in enumerate(key) if ch == "_" and k > 0)
+        if key in values and not part:
             raise BenchError(f"onoise_{name} printed twice")
         try:
             values[name.lower()] = float(value)

@@ -176,3 +176,13 @@ def test_admittance_of_dependent_runs_fails():
         blocks.admittance([[1, 2], [1, 2]], [[1, 2], [3, 4]])
     with pytest.raises(ModelError):
         blocks.admittance([[1, 0], [0, float("nan")]], [[1, 0], [0, 1]])
+
+
+def test_a_wire_with_its_temperature_coefficient_is_cut_with_it():
+    from wisla import blocks as b
+    text = ".subckt c a\nRw0 a a__n1 2.0 tc1=0.0038\nC0 a 0 1f\n.ends c\n"
+    ex = b.Extraction(text)
+    assert ex.wires[0][3] == 2.0 and ex.wires[0][4][4] == "tc1=0.0038"
+    for bad in ("Rw0 a a__n1 2.0 tc2=0.1", "Rw0 a a__n1 2.0 tc1=x", "Rw0 a a__n1 2.0 1 2"):
+        with pytest.raises(b.ModelError):
+            b.Extraction(text.replace("Rw0 a a__n1 2.0 tc1=0.0038", bad))

@@ -193,7 +193,7 @@ PRINTED = """frequency = 5.500000000e+09
 inoise_spectrum = 3.4000000000e-10
 onoise_n.xdut.xcore.x0.nsg13_lv_nmos = 2.0000000000e-09
 onoise_n.xdut.xcore.x0.nsg13_lv_nmos_flicker = 0.0000000000e+00
-onoise_n.xdut.xcore.x0.nsg13_lv_nmos_thermal = 1.0000000000e-12
+onoise_n.xdut.xcore.x0.nsg13_lv_nmos_flicker = 1.0000000000e-12
 onoise_r.xdut.xcore.rw12 = 1.0000000000e-10
 onoise_spectrum = 1.7000000000e-09
 """

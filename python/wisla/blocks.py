@@ -81,8 +81,19 @@ def device_nets(words):
     return [w.lower() for w in words[1:at - 1]], words[at - 1].lower()
 
 
-def _value(words, what):
-    if len(words) != 4:
+def _value(words, what, tc=False):
+    """The value of an 'Xname node node value' line; with tc, a wire resistor that the benches'
+    corner copy wrote may carry its temperature coefficient as a fifth word, tc1=NUMBER, which the
+    cut keeps (the line is written into the block as it is)."""
+    if tc and len(words) == 5:
+        found = re.fullmatch(r"(?i)tc1=(\S+)", words[4])
+        try:
+            spice_number(found[1]) if found else None
+        except MeasureError:
+            found = None
+        if not found:
+            raise ModelError(f"unreadable {what} line: {' '.join(words)!r}")
+    elif len(words) != 4:
         raise ModelError(f"unreadable {what} line: {' '.join(words)!r}")
     try:
         value = spice_number(words[3])
@@ -106,7 +117,7 @@ class Extraction:
             elif kind == "r" and name.startswith("rfloat"):
                 self.ties.append((words, words[1].lower()))      # a poly body's 1e15 tie to ground
             elif kind == "r":
-                value = _value(words, "wire resistor")
+                value = _value(words, "wire resistor", tc=True)
                 self.wires.append((name, words[1].lower(), words[2].lower(), value, words))
             else:
                 value = _value(words, "wiring capacitor")
@@ -456,7 +467,7 @@ def cut(ex, part, placed, hubs, sub_name):
         if ea is None or eb is None:
             raise ModelError(f"block {blk.name}: wire {words[0]} ends outside its cut")
         if ea != eb:
-            body.append(" ".join([words[0], ea, eb, words[3]]))
+            body.append(" ".join([words[0], ea, eb, *words[3:]]))
     for words, n in ex.ties:
         if where(n) not in (None, "0"):
             body.append(" ".join([words[0], where(n), "0", words[3]]))
