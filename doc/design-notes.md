@@ -309,45 +309,57 @@ reads -3.50%; at the six crossings, extracted with R and C, -22.0 to -22.8% and 
 
 ## The routes
 
-Run: wisla.routes on the core extracted with resistance (`signoff extract` with `parasitics =
-"rc"`, the layout as committed with note 27, 4,500 to 4,700 resistors; Magic's resistance
-extraction of one layout varies by about 4% in resistor count between runs), the routes bench's
-measure: from each pin or capacitor plate to all the fingers of a device, each finger drawing an
-equal share of the current. The kit's figures: 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut,
-1.1 ohm a TopVia2 cut, 15 ohm a poly contact, 110 mohm/sq Metal1, 88 mohm/sq Metal2 to Metal5,
-18 mohm/sq TopMetal1, 11 mohm/sq TopMetal2. How each RF route is drawn (layout/wisla_core.py):
-every source and drain strip of M1, M2, Msf and the tail has Via1 along its whole length and Via2
-on half of it into a 5 um bus (Metal2 to Metal5, every via level filled: ten Via2 to Via4 cuts and
-two TopVia2 cuts across), stacked to TopMetal1 and TopMetal2; gates on 0.64 um Metal1 bars with
-two contacts a finger end, fed from 2.1 um tower columns (two TopVia1 cuts across). The per-level
-tally of cuts and squares was made for the routes named below only; the others are measured on the
-extraction alone.
+Run: wisla.routes on the core extracted with resistance (`signoff extract
+signoff/wisla_core.toml wisla_core`, the layout at 266dab7 with the second redraw; about 7,000
+resistors; Magic's resistance extraction of one layout varies by a few percent in resistor count
+between runs), the routes bench's measure: from each pin or capacitor plate to all the fingers of a
+device, each finger drawing an equal share of the current, at the extraction's typical wire figures
+(the budgets' own). The kit's figures: 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 1.1 ohm a
+TopVia2 cut, 15 ohm a poly contact, 17 ohm a diffusion contact, 110 mohm/sq Metal1, 88 mohm/sq
+Metal2 to Metal5, 18 mohm/sq TopMetal1, 11 mohm/sq TopMetal2. Every source and drain strip of M1,
+M2, Msf and the tail has Via1 along its whole length into a 5 um bus (Metal2 to Metal5, every via
+level filled), stacked to TopMetal1 and TopMetal2; gates on Metal1 bars fed from tower columns.
 
-| route | drawn as | kit figures | extracted, R and C | budget |
-|---|---|---|---|---|
-| tank: dl to M2's drains | 15 drain strips, each a Via1 and Via2 column (2 to 3 ohm a strip), into the drain bus; the bus's TopVia2, 2 x 5 cuts, 0.11 ohm; TopMetal2 strap | about 0.3 ohm | 0.51 ohm | 0.2 (over) |
-| tank: dl to Msf's gates | one TopVia2 cut across each gate column, 96 poly contacts (0.16 ohm) | - | 0.68 ohm | 0.2 (over) |
-| tank: dl to the bank's plates | the bank's Metal5 landing and its riser | - | 0.24 ohm | 0.2 (over) |
-| tank: dl to Cfix | Cfix's plate brought down onto the landing | - | 0.19 ohm | 0.2 |
-| tank: dl to Rsh, vdd_rf to Rsh | a 4 um pad tower, then 25 um of TopMetal1 and TopMetal2 | - | 1.95, 1.82 ohm | 0.2 (over) |
-| tank: vdd_rf to Cdrf | Cdrf's plate on TopMetal1 to the edge | - | 0.02 ohm | 0.2 |
-| vss to the tail, the bank's switches, the caps | rails strapped Metal1 to Metal5, towers to a 5 um TopMetal2 strip at the bottom edge, 5 um straps up both edges | - | 0.42 to 1.03 ohm | 0.1 (over) |
-| s1 | 13 source strips into the bus under M1, TopMetal1 straight down to the pin | about 0.31 ohm | 0.41 ohm | 0.3 (over) |
-| g1 | Cin over M1, two gate columns, the bars, 100 poly contacts (15 ohm each, 0.15 ohm in parallel) | - | 0.52 ohm | 0.5 (over) |
-| d1, s2 | drain bus on TopMetal2 to the pin; source bus, TopMetal1 to the pin | - | 0.58, 0.35 ohm | 1 |
-| vcas | CC over M2, gate columns into its plate | - | 0.77 ohm | 1 |
-| buffer: so to Msf, so to the tail, rfout | Cout over the buffer, both so busses up to its plate; rfout on TopMetal2 to the top edge | - | 0.45, 0.57, 0.41 ohm | 1 |
-| buffer: vbsf | a 47 um TopMetal1 leg, one gate column | - | 1.36 ohm | 1 (over) |
-| buffer: vdd to Msf's drains | the general vdd routing: trunks and single-cut stacks | - | 23.6 ohm | 1 (over) |
-| bank: switch-side plates to the switches | one small stack a unit | - | 20.0, 10.0, 5.0 ohm (bits 0, 1, 2) | 1 (over) |
-| rfg to Cin | Metal5 at the left edge | - | 0.05 ohm | 1 |
+What each route over its budget costs: `make route-costs` at 4440340, the rf bench at ss_bcs_hot
+(the lowest S21 of the crossings; wires x1.02) on a scratch copy of the extraction with that
+route's own resistors (the fewest that dissipate 99% of its power in its measure) at 0.1%, against
+the same bench on the extraction as it is (S21 12.62 dB, NF 2.883 dB, trim tb 9, tf 5; every copy
+trimmed to the same codes). "Back" is what the route's resistance costs: S21 with it at 0.1% less
+the base, and the base NF less NF with it at 0.1%.
 
-The routes over their budgets stand in signoff/pending with these figures. Before the redraw
-(note 24) the same routes read 4.7 to 75 ohm. What the misses cost was not measured route by route;
-the whole circuit's figures on this extraction are in the README. The next round: more TopVia2 cuts
-on the drain bus and the gate columns, Rsh's pads on the tank's strap, the vss pin where the ground
-strips meet the edge straps, the bank's plates on via arrays, and Msf's drains on an RF bus to vdd
-and Cdd.
+| route | drawn as (second redraw where named) | before the second redraw | extracted, R and C | budget | S21 back | NF back |
+|---|---|---|---|---|---|---|
+| tank: dl to M2's drains | 15 drain strips, each a Via1 and Via2 column, into the drain bus; TopVia2 2 x 5; TopMetal2 strap | 0.51 | 0.508 | 0.2 (over) | +0.03 dB | +0.003 dB |
+| tank: dl to Msf's gates | one TopVia2 cut across each gate column, 96 poly contacts | 0.68 | 0.680 | 0.2 (over) | +0.07 dB | +0.008 dB |
+| tank: dl to the bank's plates | the bank's Metal5 landing and its riser | 0.24 | 0.235 | 0.2 (over) | +0.05 dB | +0.004 dB |
+| tank: dl to Cfix | Cfix's plate brought down onto the landing | 0.19 | 0.186 | 0.2 | - | - |
+| tank: dl to Rsh | a 4 um pad tower, then 25 um of TopMetal1 and TopMetal2 | 1.95 | 1.944 | 0.2 (over) | +0.04 dB | +0.003 dB |
+| tank: vdd_rf to Rsh | the same pad tower at Rsh's vdd_rf end | 1.82 | 1.815 | 0.2 (over) | -0.03 dB | -0.002 dB |
+| tank: vdd_rf to Cdrf | Cdrf's plate on TopMetal1 to the edge | 0.02 | 0.021 | 0.2 | - | - |
+| vss to the tail | TopMetal2 planes under 30 um wide (the bottom plane under the bank, a right column, a plane over the right bias rows, CC's in two halves), the rail towers up to TopMetal1 under the pins, the vss pin at x 140 on the bottom plane; the tail's fingers reach their strips through 12 to 24 ohm each in the extraction | 0.70 | 0.610 | 0.1 (over) | +0.03 dB | +0.000 dB |
+| vss to the bank's switches | the same ground; the switches' fingers' own contact resistance | 0.42 | 0.354 | 0.1 (over) | +0.03 dB | +0.001 dB |
+| vss to Cfix | the same ground; Cfix's tower 7.7 um wide (98 TopVia1, 18 TopVia2) | 0.78 | 0.233 | 0.1 (over) | +0.02 dB | -0.002 dB |
+| vss to Cdrf | the same; Cdrf's plate grown into a tower (177 TopVia1, 25 TopVia2) | 0.47 | 0.105 | 0.1 (over) | +0.02 dB | -0.000 dB |
+| vss to CC, CSF, CB1, Cdd | the same; CSF's plate grown into a tower (126 TopVia1, 18 TopVia2) | 1.03, 1.03, 0.93, 0.90 | 0.198, 0.155, 0.194, 0.152 | 0.1 (over) | +0.02 dB each | +0.000 dB each |
+| s1 | Via2 and Metal3 along the whole of each of M1's 13 source strips (10 Via2 a strip), a bus of 270 cuts a level, 55 TopVia1, a 10.3 um TopMetal1 leg to the pin; about 0.24 ohm is the extraction's resistance from each finger to its strip | 0.41 | 0.396 | 0.3 (over) | +0.05 dB | +0.025 dB |
+| g1 | Cin over M1, two gate columns, M1's upper gate bar 0.98 um with three contact rows (75 contacts) | 0.52 | 0.467 | 0.5 | - | - |
+| d1, s2 | drain bus on TopMetal2 to the pin; source bus, TopMetal1 to the pin | 0.58, 0.35 | 0.586, 0.348 | 1 | - | - |
+| vcas | CC over M2, gate columns into its plate | 0.77 | 0.772 | 1 | - | - |
+| buffer: so to Msf, so to the tail, rfout | Cout over the buffer; rfout on TopMetal1 from Cout's plate tower to the top edge | 0.45, 0.57, 0.41 | 0.448, 0.579, 0.269 | 1 | - | - |
+| buffer: vbsf | both tail gate bars 0.98 um with three contact rows (96 contacts), TopMetal2 over the 38 um TopMetal1 leg on a TopVia2 column (19 cuts); Magic reduces vbsf to two resistors | 1.36 | 1.121 | 1 (over) | +0.00 dB | +0.001 dB |
+| buffer: vdd to Msf's drains | Msf's drain bus (Metal2 to Metal5, 260 cuts a level) up to TopMetal1 (55 TopVia1), a 9.8 um TopMetal1 leg straight down to the vdd pin at the bottom edge (was the general vdd routing: trunks and single-cut stacks) | 23.5 | 0.437 | 1 | - | - |
+| bank: switch-side plates to the switches (bits 0, 1, 2) | one small stack a unit | 20.0, 10.0, 5.0 | 19.97, 10.00, 5.01 | 1 (over) | +0.02, +0.01, +0.09 dB | +0.002, +0.000, +0.008 dB |
+| rfg to Cin | Metal5 at the left edge | 0.05 | 0.053 | 1 | - | - |
+
+Each over-budget route alone gives back at most 0.09 dB of S21 and 0.025 dB of NF at the kept
+crossing. All the routes together cost more: the landing's review reported 0.84 dB of S21 and 0.15
+dB of NF at ss_bcs_hot with every extracted resistor at 0.1%, on the layout before the second
+redraw (not re-run here). The ground, s1 and vbsf stay over their budgets
+after two redraws: much of what is left is the extraction's resistance from each finger to its
+strip (the kit's contact figures) and Magic's reduction of a net to few nodes (vss reads 0.086 ohm at
+the pin's node alone, whatever the label's place), not drawn metal. The tank's and the bank's
+routes are redrawn with the tank of the wider cascode (review W5). The routes over their budgets
+stand in signoff/pending with these figures.
 
 ## The crossings
 
