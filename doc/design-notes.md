@@ -5,8 +5,9 @@ that the plan asks for, simulated in ngspice 45 on the IHP SG13G2 kit's models (
 M1's gate resistance an explicit element). Each figure names its run and its source: the schematic
 (the cells as written), the core extracted with capacitance only ("C only": every sign-off bench
 simulated it from the first drawn core until note 24, and signoff/wisla.toml's benches still do),
-or the core extracted with resistance and capacitance ("R and C": signoff/wisla_rc.toml's rf bench
-and signoff/wisla_core.toml's benches, from note 24 on). Where a figure of an older note says
+or the core extracted with resistance and capacitance ("R and C": the second configuration's rf
+bench and signoff/wisla_core.toml's benches from note 24 on, and every bench of signoff/wisla.toml,
+each corner at its own wire scale, from note 29 on). Where a figure of an older note says
 "extracted" alone, it is C only. Failures 1 to 8 are from the first cut, on the schematic, with the
 sizes of that time.
 
@@ -307,6 +308,87 @@ and +20.6 to +21.3% at the five corners (dac_low and dac_high met), and slow_col
 reads -3.50%; at the six crossings, extracted with R and C, -22.0 to -22.8% and +20.8 to +23.1%
 (the crossings).
 
+**29. The bias and mismatch rows judged a netlist without the replica's wiring (review W1).** Run:
+the clean-clone CI run of d92a998, where the rf bench was judged on the extraction with resistance
+but the dc bench (30 seeds), the codes, the transients and the model's blocks on the
+capacitance-only one: the trim sat at tb 9 to 10 on C only against 5 to 6 with R and C, and the
+untrimmed core current read -3.8% at typical on C only against +9.0% with R and C (core_dc).
+Cause: two extractions of one layout; the replica's source wiring (about 26 ohm against the 14 ohm
+that would copy M1's, failure 27) was in one and not the other, so the mismatch rows judged a bias
+that the drawn part does not have. Fix: one extraction, with resistance, for every bench of the
+LNA (signoff/wisla.toml; the second configuration folded into it), and the replica redrawn to copy
+the core (failure 30). The recorded comparison of the two extractions at typical stays below ("One
+extraction").
+
+**30. The replica's wiring was not a copy of the core's (review W1, W2).** Run: core_dc at the four
+locked corners and the dc bench at ss_bcs_hot (no mismatch), R and C at each corner's wire scale,
+at ca2b03c: untrimmed core current +9.05% typical, +15.32% slow_hot, +14.28% slow_cold, +5.80%
+fast_cold, +5.65% ss_bcs_hot; the wires scaled by 2.2 would move the trim by three codes. Causes:
+the copies of M1 and M2 reached XRLS and XRLI through about 10 ohm a net and returned through the
+core's ground (about 6 ohm to the vss pin), where M1's current leaves by s1 and the external Ls;
+XRLS still copied a 0.6 nH Ls; and the replica's 575 uA feed came down the left-edge trunk onto
+the 0.3 um vb1 track and ran about 85 um (26 ohm) along it past Rb's tap to the M2 copy's drains,
+so M1's gate sat about 11 mV above its copy's (an operating-point print after the copies were first
+redrawn still read +9.5% typical and +27.0% slow_hot). Fix (layout/wisla_core.py,
+cells/bias_dac.spice): each copy one PCell of its units (5 and 6 fingers), every strip on Via1 and
+Via2 columns into a bus that lands across its resistor's pad; XRLS's return through a tower
+straight up into the TopMetal2 ground (0.95 ohm from the vss pin, the pad's single Via1 row
+included; not at the pin itself, where the ground has no room); the feed on a trunk of its own onto
+the M2 copy's drains. The replica's wiring is now 2.02 ohm (copy to XRLS), 0.95 ohm (XRLS to the
+pin), 2.07 ohm (d1r), 2.19 ohm (s2r), on the routes bench's measure. XRLS 17.2 um (11.1 ohm
+extracted) and XRLI 10.8 um (17.7 ohm) take the rest of 5 x (Ls's 2.42 + s1's 0.40 ohm) = 14.1 ohm
+and 5 x (Li's 3.46 + d1's 0.58 + s2's 0.35 ohm) = 21.9 ohm. Feed kept at 23 units (24 moves every
+corner by about +4.3%). Untrimmed core current, same runs: -1.53% typical, -0.13% slow_hot, -2.47%
+slow_cold, -1.38% fast_cold, -3.65% ss_bcs_hot; with the copies' wiring scaled as the core's, the
+replica now tracks the wire corners (the trim at tb 7 to 9 at every crossing, the crossings).
+
+**31. The wire and via resistance was typical at every corner (review W2).** Run: the dc bench at
+slow_cold (no mismatch) on the extraction with resistance, its wires scaled by 1.72 (the first cut
+of the stand-in, before failure 30's replica): M1's Vds 0.258 V after trim, untrimmed +14.3%, trim
+at tb 3. Cause: signoff's extraction writes Magic's typical wire and via figures at every corner
+with no temperature coefficient (signoff/pending, the tool row wire_resistance_corners), so the
+benches judged every corner on typical wires. Fix (python/wisla/wires.py, benches/fixture.py):
+each bench simulates a copy of the extraction with every wire and via resistor scaled to the
+corner: the process specification's maximum over typical with worst-case passives, minimum over
+typical with best-case ones ("SG13G2 Process Specification", sections 2.13 and 2.14), the larger
+factor of all layers since the extraction names no resistor by layer (20/9 of a Via1 to Via4 cut;
+15/18 of TopMetal1), times the metals' temperature coefficient (3800 ppm/K above 27 C, 3400 below):
+x1.00 typical, x2.71 slow_hot, x1.72 slow_cold, x0.64 fast_cold, x1.02 ss_bcs_hot. Every bench
+prints wire_scale, wire_scale_trim and wire_resistors. The routes bench stays at the typical
+figures of its budgets.
+
+**32. The production trim saw the corner's wires at the corner's temperature (review X1).** Run: a
+fresh reader's scripts on the stand-in's first cut, slow_cold: the trim picked tb 3 and the core
+read -2.19% at -40 C with the wires at x1.72 (their figure at -40 C), against tb 2 and -5.64% with
+the wires at their 27 C figure (x2.22), outside the core_current row's 4%; at slow_hot the trim
+went to tb 1 and tf 0, the bank's rail. Cause: the copy carried the corner's temperature in its
+values, while the trim runs at 27 C (`.temp 27`, or `option temp` within the dc bench's session).
+Fix: each wire's value carries the passive factor alone and its tc1 the coefficient (relative to
+ngspice's 27 C), so that a deck's temperature moves the wires with the devices; a test runs
+ngspice on one wire at 27 and 85 C in one session (tests/test_wires.py).
+
+**33. The model and the noise grouping found no M1 on the extraction with resistance.** Run: the
+model and noise_shares benches at typical on signoff/wisla.toml with `parasitics = "rc"`:
+"NoiseError: the extracted netlist holds no device of M1". Cause: devices and blocks were matched by
+whole net names, and the extraction with resistance splits each net into Magic's sub-nodes
+(s1__label0xt10) joined by wire resistors. Fix (python/wisla/noise.py, blocks.py): devices grouped
+by their nets' base names; each block cut with the wires that carry its own current from its ports'
+hubs (the pins, M1's and M2's gate sub-nodes) to its devices, each wiring capacitor in one block; a
+device or a wire resistor at the model's nodes in no block fails the bench, and so does a cut route
+more than 2% off the whole net's resistance. Met on the way: a block deck's operating point failed
+on a sub-node kept for its 1% share but joined only through wires each under it (Magic's reduced
+networks are dense meshes): every kept sub-node is now joined to its hub along its largest-current
+wires and the share threshold is 0.1%; the model's buffer noise was a third low (0.033 against
+0.051 of F - 1), since it was read at rfout with dl at AC ground while the buffer's routes put noise
+at dl: the buffer's noise is now taken at both its ports with their correlation, from four .noise
+runs (0.0515 against 0.0517); the model's S21 fell with the wire scale faster than the
+transistors' (+0.21 dB at fast_cold, -0.12 dB at slow_hot), since the buffer's vdd route went only
+to the pin in its cut where Cdd decouples it nearer: the buffer's block takes Cdd and vdd's whole
+network (now -0.02 to +0.13 dB); ngspice's integral of one wire resistor's noise over 5.49 to 5.51
+GHz read NaN on the planted fault's extraction: the shares are each device's density at 5.5 GHz,
+referred to the input by the run's gain; and the noise summary of 31,000 lines took 67 s in Python
+(every name compared with every other): a prefix lookup.
+
 ## The routes
 
 Run: wisla.routes on the core extracted with resistance (`signoff extract
@@ -401,6 +483,24 @@ dac_high met); the bank +5.45 to +6.52% and -3.90 to -4.65%. Least Rollett K 11.
   target is 5%); the trim takes both.
 - The trim ends at no rail: tb 7 to 9, tf 2 to 5.
 
+## One extraction: capacitance only against resistance, at typical
+
+The sign-off simulates only the core extracted with resistance since note 29. The one recorded
+comparison of the two extractions of one layout (the layout of a6e7fad, before the replica's
+redraw), at typical, from the clean-clone CI run of d92a998 (its results table: the rf bench on
+each extraction, the model bench and core_dc):
+
+| figure at typical | extracted, C only | extracted, R and C |
+|---|---|---|
+| NF at 5.5 GHz after trim | 2.29 dB | 2.36 dB |
+| S21 at 5.5 GHz after trim | 14.9 dB | 14.2 dB |
+| trimmed codes tb, tf | 9, 4 | 5, 3 |
+| untrimmed core current | -3.8% (dc bench) | +9.0% (core_dc) |
+| the model's NF (blocks from the C-only extraction) | 2.26 dB | - |
+
+The capacitance-only netlist hid 0.07 dB of NF, 0.7 dB of S21 and, through the replica's wiring,
+four codes of the bias trim.
+
 ## Schematic against extracted (review R5)
 
 Run: `signoff sim signoff/wisla.toml rf noise_shares --corner typical --schematic` against the
@@ -460,14 +560,22 @@ signoff/pending (interstage_at_band) with the best figure above.
 
 ## The model against the transistors
 
-On the core with the redrawn routes, at typical: the model 2.26 dB and S21 15.0 dB (parameters from
-blocks of the capacitance-only extraction; model bench in the clean-clone CI run of d92a998); the
-transistors on the same C-only extraction 2.29 dB and 14.9 dB (model_nf -0.037 dB); the transistors
-on the extraction with resistance 2.36 dB and 14.2 dB (rf bench of signoff/wisla_rc.toml in the same
-run). The model is thus 0.10 dB under the R-and-C
-transistors in NF and 0.8 dB over them in S21: the routes' resistance, which its blocks do not
-carry (signoff/pending, model_on_rc). The figures below are of the core before its routes were
-redrawn.
+The model's blocks are cut from the core extracted with resistance at the corner's wire scale, each
+with the wires that carry its own current (failure 33). Run: the model and noise_shares benches at
+typical at 10ddf5e (`signoff sim signoff/wisla.toml model noise_shares --corner typical`): the
+model 2.308 dB against the transistors' 2.307 dB (model_nf +0.001 dB), S21 14.68 against 14.56 dB,
+input Q 1.40. Shares of F - 1, model (total 0.701) and the transistors' .noise (noise_shares,
+each device's density at 5.5 GHz, 0.701): Lg 0.236 and 0.236, M1 0.138 and 0.142, M2 0.107 and
+0.104, Rsh 0.068 and 0.068, Ld 0.053 and 0.053, buffer 0.041 and 0.041, Ls 0.018 and 0.018, Li
+0.011 and 0.011, Cin's route 0.008 and 0.005, Rb 0.006 and 0.006, M1's gate element 0.006 and
+0.006, bank 0.006 and 0.005, vcas 0.002 and 0.003; the wire resistors together 0.020 of the
+transistors' F - 1, counted in the groups that hold them. At the five corners the model bench's
+figures are in the README's results table (model_nf in every corner's column). Left out of the
+model on purpose: coupling between blocks through shared route trunks (the ground, the dl strap near
+the pin), capacitors at trunk nodes (summed at the pins), and M1's induced gate noise. On the
+capacitance-only extraction (the clean-clone CI run of d92a998) the model read 2.26 dB against those
+transistors' 2.29 dB and 0.8 dB over the R-and-C transistors in S21: the routes, which its blocks
+then did not carry. The figures below are of the core before its RF routes were redrawn.
 
 Run: the model bench (signoff sim signoff/wisla.toml model, each corner alone) on the extracted
 core at fbfc61f, and `make model-maps` at the same commit. NF at 5.5 GHz after trim, model minus
@@ -485,14 +593,12 @@ parameters at each corner: the bench's run folder, model_parameters.json.
 
 ## Noise shares (R4, R10)
 
-Run: the noise_shares bench (a .noise over 5.49 to 5.51 GHz with the per-device summary, trimmed
-codes) on the extracted core, in the clean-clone CI run of the README's results. Shares of F - 1 at
-typical, 0.705 (NF 2.32 dB): Lg 0.275, M1 0.127, M2 0.071, Rsh 0.067, M1's gate resistance 0.052,
-buffer 0.039, Ld 0.039, Ls 0.017, Rb 0.009, Li 0.007, bank 0.002, the rest of the core (Cin,
-decoupling, dummies) 0.001, bias (vb1, vbsf, vcas) 0.0003. At slow_hot F - 1 is 0.881 (Lg 0.329,
-M1 0.168, M2 0.093, Rsh 0.081, gate resistance 0.062, buffer 0.055, Ld 0.052, Rb 0.010); at the
-kept crossing ss_bcs_hot 0.933 (Rb 0.015, the worst, against the row's 0.03); about 0.52 to 0.54
-at the cold corners. Against the first cut on the schematic (F - 1 0.729 at typical), Lg's share
-fell with its value (4.7 to 3.85 nH) and the gate resistance's rose with its own (0.81 to 2.5 ohm). The
-kit's rhigh (Rb) and rppd (Rsh) make thermal noise in .noise: the bench fails if either shows none.
-CI runs it at every corner through the project's row rb_noise.
+Run: the noise_shares bench at typical at 10ddf5e (a one-point .noise at 5.5 GHz, each device's
+output density referred to the input by the run's gain, at the trimmed codes), on the core
+extracted with resistance: F - 1 0.701 (NF 2.307 dB): Lg 0.236, M1 0.142, M2 0.104, Rsh 0.068,
+Ld 0.053, buffer 0.041, Ls 0.018, Li 0.011, Rb 0.006 (its kit resistor alone 0.0064), M1's gate
+element 0.006, the bank 0.005, Cin's route 0.005, vcas's route 0.003, the rest of the core (dummies,
+decoupling) 0.001, bias (vb1, vbsf, vcas) 0.0009; the wire resistors, each counted with the block
+that holds it, 0.020 in all. Rb's share at every corner is in the README's results table (row
+rb_noise, at most 0.03). The kit's rhigh (Rb) and rppd (Rsh) make thermal noise in .noise: the bench
+fails if either resistor itself shows none (its group's wires are not counted for that).
