@@ -30,20 +30,24 @@ set by production trim; a source follower drives 50 ohm.
 Lg, Ls, Li and Ld are lumped inductors with a Q of 10 at 5.5 GHz (`cells/ind_q10.spice`), outside
 the drawn core; M1's gate resistance (Rg) is an explicit element beside them, since every NF and S
 figure uses the MOS form rfmode=0: 0.31 ohm, the gate fingers' poly, which no extraction sees, on
-the core extracted with resistance (which carries the rest of the gate's path itself), and 0.83
-ohm, the whole drawn gate, on the capacitance-only extraction. Everything else is the drawn core
-`wisla_core`.
+the core extracted with resistance (which carries the rest of the gate's path itself); 0.83 ohm,
+the whole drawn gate, on a netlist without wire resistors (the schematic). Everything else is the
+drawn core `wisla_core`.
 
 ![layout of wisla_core](doc/layout.png)
 
 The drawn core (`layout/wisla_core.py`, the kit's PCells joined by metal): 200 x 150 um,
-30 000 um^2; 172 devices of the netlist. The RF devices (M1, M2, the buffer) have a via column on
+30 000 um^2; 173 devices of the netlist. The RF devices (M1, M2, the buffer) have a via column on
 every source and drain strip into 5 um busses stacked to TopMetal1 and TopMetal2; Cin stands over
 M1, vcas's decoupling over M2, Cout over the buffer, the bank and Cfix over the bank's switches;
-the RF pins are on TopMetal1 and TopMetal2 at their routes' width; a TopMetal2 ground runs along
-the bottom edge and up both sides. Each RF route's resistance, measured on the extraction with
-resistance (the routes bench, signoff/wisla_core.toml), and its budget are in the design notes
-(the routes); the routes over budget are in signoff/pending.
+the RF pins are on TopMetal1 and TopMetal2 at their routes' width (the vdd pin under the
+follower's drain bus, the vss pin on the bottom ground plane under the bank); the ground is
+TopMetal2 planes, each under 30 um wide, along the bottom, up the right edge and over the bias
+rows. The bias replica's copies of M1 and M2 stand beside their resistors (XRLS, XRLI) on via
+arrays, and the replica returns through a tower into the TopMetal2 ground, so that its wiring is
+a copy of the core's at every wire corner. Each RF route's resistance, measured on the extraction
+with resistance (the routes bench, signoff/wisla_core.toml), its budget and what it costs are in
+the design notes (the routes); the routes over budget are in signoff/pending.
 
 ## What is in it
 
@@ -51,10 +55,10 @@ resistance (the routes bench, signoff/wisla_core.toml), and its budget are in th
 |---|---|
 | `cells/` | SPICE written by hand, one block a file (bias_dac's repeated unit lines were first typed out by a throwaway script): `lna_stage`, `bias_dac`, `cap_bank`, `sf_buffer`, the core `wisla_core`, `ind_q10` and the top `wisla` (pins: rfin rfout vdd_rf vdd vss iref tb0..tb3 tf0..tf2) |
 | `layout/` | `wisla_core.py`, the KLayout script that draws the core from the kit's PCells (`make layout` writes build/gds/wisla_core.gds; the GDS is never committed), and `plot.py`, which draws doc/layout.png from it |
-| `benches/` | the command benches that signoff runs (rf, dc, iip3, function, kick, codes, noise_shares, startup and model on the whole circuit; core_dc, routes and rules on the core), their shared board (`fixture.py`), the crossings' configuration (`crossings/`, `make crossings`), the model's trim maps (`model_maps.py` and `maps/`, `make model-maps`), the datasheet's plots and table (`datasheet_plots.py`, `datasheet_table.py`), the interstage inductor study (`li_study.py`, `make li-study`) and the block benches of bias_dac and cap_bank (`blocks/`, `make blocks`); all but the first run outside CI |
-| `python/wisla/` | measurement and trim code: ngspice raw files, S-parameters from two .ac runs, Touchstone, NF at 290 K, noise shares, Rollett K and delta, the S21 peak fit, the production trim, IIP3, step responses, the two layout rules measured on the GDS, and the route resistances read from the extraction with resistance (`routes.py`); the noise and gain model (`model.py`) and the blocks it cuts from the extracted core (`blocks.py`) |
+| `benches/` | the command benches that signoff runs (rf, dc, iip3, function, kick, codes, noise_shares, startup and model on the whole circuit; core_dc, routes and rules on the core), their shared board (`fixture.py`), the crossings' configuration (`crossings/`, `make crossings`), the route costs (`route_costs.py` and `route_costs/`, `make route-costs`), the model's trim maps (`model_maps.py` and `maps/`, `make model-maps`), the datasheet's plots and table (`datasheet_plots.py`, `datasheet_table.py`), the interstage inductor study (`li_study.py`, `make li-study`) and the block benches of bias_dac and cap_bank (`blocks/`, `make blocks`); all but the first run outside CI |
+| `python/wisla/` | measurement and trim code: ngspice raw files, S-parameters from two .ac runs, Touchstone, NF at 290 K, noise shares, Rollett K and delta, the S21 peak fit, the production trim, IIP3, step responses, the two layout rules measured on the GDS, the route resistances read from the extraction with resistance and the resistors that carry each (`routes.py`), the wire and via resistance scaled to each corner (`wires.py`); the noise and gain model (`model.py`) and the blocks it cuts from the extracted core (`blocks.py`) |
 | `tests/` | the measurement code's tests (pytest), their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | `wisla.toml` (the whole LNA, kind models, on the core extracted with capacitance only: the locked rows, the transients, the mismatch runs and the model), `wisla_rc.toml` (the same LNA on the core extracted with resistance: the RF rows at the specification's limits), `wisla_core.toml` (the drawn core, kind analog, extracted with resistance: DRC, LVS, the untrimmed core current, the route budgets, two of the kit's rules), the locked limits `wisla.limits.toml`, and `pending` |
+| `signoff/` | `wisla.toml` (the whole LNA, kind models, on the core extracted with resistance, each bench at its corner's wire scale: the locked rows, the project's own rows, the transients, the mismatch runs, the model and the planted circuit faults), `wisla_core.toml` (the drawn core, kind analog, extracted with resistance: DRC, LVS, the untrimmed core current, the route budgets, two of the kit's rules), the locked limits `wisla.limits.toml`, and `pending` |
 | `doc/` | `datasheet.md`; `design-notes.md` (each design failure with cause and fix; the crossings; schematic against extracted; the Li study; the model against the transistors; noise shares), `design_review.rst` (the review table: every finding, its failing case, severity, fix and the run that covers it); the plots `sparams.png`, `nf.png`, `trim_maps.png`, `layout.png`, `li_study.png`; `records/` (the trim maps and noise parameters from `make model-maps`) |
 
 An integrator's view: the netlist is `cells/wisla.spice` with the cells it instantiates, and the
@@ -70,12 +74,11 @@ vdd into the pin, brought up after the supply (the start-up bench's order). The 
 The datasheet (doc/datasheet.md) gives the pins, operating conditions, every figure with its
 source and run, the trim procedure and maps, the noise parameters, the curves and the drawn core.
 The table below is the same as the datasheet's, generated by benches/datasheet_table.py from the
-figures that the whole CI run printed (signoff's run folders build/signoff/wisla,
-build/signoff/wisla_core and build/signoff/wisla_rc). Each row names its source: **extracted, R
-and C** (the transistors, with the drawn core extracted with resistance and capacitance: the RF
-rows are judged on it), **extracted, C only** (the same with the capacitance-only extraction, which
-the transients, the mismatch runs and the model's blocks use) or **model** (the noise and gain model
-beside them). The
+figures that the whole CI run printed (signoff's run folders build/signoff/wisla and
+build/signoff/wisla_core). Each row names its source: **extracted, R and C** (the transistors, with
+the drawn core extracted with resistance and capacitance, every wire and via resistor at the
+corner's figure: the first row gives the scale; every row is judged on it) or **model** (the noise
+and gain model, its blocks cut from the same netlist). The
 corners: typical (tt, 27 C, 1.2 V), slow_hot (ss, wcs passives, 85 C, 1.08 V), slow_cold (ss,
 wcs, -40 C, 1.08 V), fast_cold (ff, bcs, -40 C, 1.32 V) and the kept crossing ss_bcs_hot (ss, bcs
 passives, 85 C, 1.08 V).
@@ -162,17 +165,18 @@ The tests, the measurement code's tests and then `signoff run` on every configur
     make setup check
 
 One bench at one corner while working: `signoff sim signoff/wisla.toml rf --corner slow_hot` (the
-capacitance-only extraction, seconds) or `signoff sim signoff/wisla_rc.toml rf --corner slow_hot`
-(the extraction with resistance, where the RF rows are judged: the extraction takes about 1
-minute, the rf bench about 1 minute on three single-thread sessions side by side).
+core extracted with resistance, its wires scaled to the corner: the extraction takes about 45 s,
+the rf bench about 1 minute on three single-thread sessions side by side; the design notes give
+each bench's time).
 The whole of CI (`bash .ci/run`, empty HOME, a clean clone of d92a998) took 20 minutes (1210 s)
 on this 8-core machine in the results' run, alone on the machine. The main job (`make typical`, its ten benches side by
 side, one a core, after `make setup build`) took 11.3 minutes (678 s) alone on this 8-core machine at
 23066e0, every bench ending without error.
-Outside CI: `make crossings`, `make li-study`, `make blocks`, `make doc/layout.png`, `make
+Outside CI: `make crossings`, `make route-costs` (each over-budget route's cost in S21 and NF at
+ss_bcs_hot), `make li-study`, `make blocks`, `make doc/layout.png`, `make
 model-maps` (the model's trim maps and noise parameters, recorded in doc/records/, and
 doc/trim_maps.png), `make touchstone` (the rf bench at every corner on the extraction with resistance; Touchstone and
 NF files in build/touchstone/) and then `make plots` (doc/sparams.png, doc/nf.png). After a whole run, the
 results tables of the datasheet and of this page are written by `python3
-benches/datasheet_table.py build/signoff/wisla build/signoff/wisla_core build/signoff/wisla_rc "RUN"
-doc/datasheet.md README.md`.
+benches/datasheet_table.py build/signoff/wisla build/signoff/wisla_core "RUN" doc/datasheet.md
+README.md`.
