@@ -9,12 +9,11 @@ as pins. The four inductors (Lg, Ls, Li, Ld) are outside the drawn core, in the 
 SoC's top metal; this datasheet takes them as lumped inductors of Q 10 at 5.5 GHz.
 
 Every figure below names its source: **extracted, R and C** (the transistors, with the drawn core
-extracted with resistance and capacitance, so every route's wire and via resistance, and the
-lumped inductors), **extracted, C only** (the same with the capacitance-only extraction, which the
-long transients, the mismatch runs and the model's block simulations use), **schematic** (the
-transistors with the hand-written cells and no drawn capacitance) or **model** (the noise and gain
-model, python/wisla/model.py, with its parameters from block simulations of the C-only extraction
-at the same corner), and the run that made it.
+extracted with resistance and capacitance, so every route's wire and via resistance, each scaled to
+the corner's wire figure, and the lumped inductors), **schematic** (the transistors with the
+hand-written cells and no drawn capacitance) or **model** (the noise and gain model,
+python/wisla/model.py, with its parameters from block simulations of the same extraction at the
+same corner), and the run that made it.
 
 ## Pins
 
@@ -27,11 +26,11 @@ at the same corner), and the run that made it.
 | vss | ground | 0 V | |
 | iref | in | 50 uA from vdd into the pin (sits near 0.58 V at typical) | the SoC's reference current, 1 Mohm output resistance or more; brought up after the supply |
 | tb0..tb3 | in | static CMOS, 0 or vdd | bias code: core current from -20% (0) to +20% (15) about its middle, 16 steps; default 8 |
-| tf0..tf2 | in | static CMOS, 0 or vdd | bank code: drain tank from +5% (0) to -5% (7) in frequency; default 4 |
+| tf0..tf2 | in | static CMOS, 0 or vdd | bank code: drain tank from +5.4 to +6.5% (0) down to -3.9 to -4.7% (7) in frequency about its middle (codes bench at the six crossings, make crossings at 266dab7, extracted, R and C; the specification's +-5% is open, signoff/pending); default 4 |
 
 External parts (the integrator's): Lg 3.3 nH from rfin to the core's rfg (with M1's gate
-resistance in the top level: 0.31 ohm, the fingers' poly, with the core extracted with resistance;
-0.83 ohm, the whole drawn gate, with the capacitance-only extraction), Ls 0.7 nH from s1 to ground,
+resistance in the top level: 0.31 ohm, the fingers' poly, with the core extracted with resistance,
+which carries the rest of the gate's path; 0.83 ohm, the whole drawn gate, on the schematic), Ls 0.7 nH from s1 to ground,
 Li 1.0 nH from d1 to s2, Ld 1.26 nH from dl to vdd_rf, each Q 10 at 5.5 GHz (cells/wisla.spice,
 cells/ind_q10.spice). The netlist for the SoC's simulations is cells/wisla.spice with the cells it
 instantiates; the drawn core extracted with resistance comes from `signoff extract
@@ -105,15 +104,17 @@ The model's column beside the extracted one, at 5.5 GHz after trim:
 All NF and S figures use the MOS form rfmode=0 (no gate resistance or non-quasi-static effect in
 the device), with M1's gate resistance computed from the drawn gate as an explicit element. The
 untrimmed codes are tb = 8, tf = 4. K and |delta| are the worst over the trimmed and four extreme
-code pairs ((0, 0), (0, 7), (15, 0), (15, 7)); |delta| stays below 1 by 0.005 at worst, and K is
-above 25 everywhere. S22 has no row in the specification; it lies between about -6 and -8 dB in
-the band, since the source follower's output is not matched to 50 ohm beyond its own 1/gm.
+code pairs ((0, 0), (0, 7), (15, 0), (15, 7)); |delta| stays below 1 by about 0.005 at worst, and K
+is far above 1 (its least at each corner is in the table). S22 has no row in the specification; it
+lies between about -6 and -8 dB in the band, since the source follower's output is not matched to
+50 ohm beyond its own 1/gm.
 
 ![S-parameters](sparams.png)
 
 ![NF against frequency](nf.png)
 
-The curves are the rf bench's on the extracted core at the trimmed codes (`make touchstone`, then
+The curves are the rf bench's on the core extracted with resistance, at each corner's wire scale
+and the trimmed codes (`make touchstone`, then
 `make plots`; the commit is in each plot's title). Touchstone files, one a corner at the trimmed
 codes from 0.1 to 20.1 GHz in 50 MHz steps, are written by `make touchstone` into build/touchstone/
 (not kept in the repository).
@@ -174,32 +175,41 @@ decoupling, the tank (Ld, Rsh, the bank at its code) and the buffer's two-port w
 noise, into 50 ohm. Every noise source is a named term, and the model prints each one's share of
 F - 1. The device form rfmode=0 carries no induced gate noise, and neither do the transistors'
 figures, so the model has none. The model bench (CI, every corner) trims as production does,
-cuts the blocks from the capacitance-only extracted netlist, simulates them at the corner's operating point,
-runs the model, and runs the transistors' .noise in the same bench; the row model_nf holds the
-difference within 0.5 dB. Shares of F - 1 at typical, model against the transistors' noise
+cuts the blocks from the core extracted with resistance at the corner's wire scale, each block with
+the wires that carry its own current (the routes' resistance and noise are in the blocks), takes
+the buffer's noise at both its ports with their correlation, simulates the blocks at the corner's
+operating point, runs the model, and runs the transistors' .noise in the same bench; the row
+model_nf holds the difference within 0.5 dB. Shares of F - 1 at typical, model against the transistors' noise
 summary (noise_shares bench), in the results' run: see the design notes (the model).
 
 ## The interstage inductor
 
 Li (1.0 nH) sits between M1's drain and the cascode's source. In this design it does not resonate
-the cascode node at the band: the node holds about 98 fF, which 8.5 nH would resonate at 5.5 GHz,
+the cascode node at the band: the node (M2's source, its drain at AC ground) holds about 170 fF on
+the core extracted with resistance, which 1 nH resonates near 12 GHz and about 4.9 nH would at
+5.5 GHz,
 and every attempt at a resonant Li (a cascode twice as wide, more current, a wider M1) misses S21
 and the bound on M1's drain impedance that keeps Cgd1's Miller share small (best: S21 10.9 dB
 against 11, |Z_d1| 163 against 80 ohm, schematic, typical). At 1.0 nH Li keeps M1's drain load
-near 55 ohm in band and costs about 0.05 dB of NF and 0.7 dB of S21 against a short (the Li study,
+near 65 ohm in band (the results table) and costs about 0.05 dB of NF and 0.7 dB of S21 against a short (the Li study,
 `make li-study`, schematic). This stands as an open item of the specification (interstage_at_band).
 
 ## The drawn core
 
-200 x 150 um (30 000 um^2), the inductors outside; 172 devices of the netlist. The RF devices have
+200 x 150 um (30 000 um^2), the inductors outside; 173 devices of the netlist. The RF devices have
 a via column on every source and drain strip into 5 um busses stacked to TopMetal1 and TopMetal2;
-Cin stands over M1, vcas's decoupling over M2, Cout over the buffer; a TopMetal2 ground runs along
-the bottom edge and up both sides. The routes' resistances on the extraction with resistance, each
-against its budget, are in the design notes (the routes): the tank's routes read 0.02 to 1.9 ohm
-(budget 0.2), the ground's 0.4 to 1.0 ohm (0.1), s1 0.41 ohm (0.3), M1's gate 0.52 ohm (0.5), d1,
-s2, vcas and the buffer's RF routes 0.35 to 0.77 ohm (1), the bank's switch-side plates 5 to 20 ohm
-and Msf's drain supply 24 ohm; those over budget stand open. DRC clean and LVS matched in the core
-configuration's run (the README names it).
+Cin stands over M1, vcas's decoupling over M2, Cout over the buffer; the ground is TopMetal2
+planes, each under 30 um wide, along the bottom (the vss pin on it under the bank), up the right
+edge and over the bias rows; the vdd pin lies under the follower's drain bus. The bias replica's
+copies of M1 and M2 stand beside their resistors and return into the TopMetal2 ground, so that its
+wiring copies the core's at every wire corner. The routes' resistances on the extraction with
+resistance (typical wire figures), each against its budget and with what it costs at ss_bcs_hot,
+are in the design notes (the routes): the tank's routes read 0.02 to 1.9 ohm (budget 0.2), the
+ground's 0.11 to 0.61 ohm (0.1), s1 0.40 ohm (0.3), M1's gate 0.47 ohm (0.5), d1, s2, vcas, Msf's
+drain supply and the buffer's RF routes 0.27 to 0.77 ohm (1), vbsf 1.12 ohm (1) and the bank's
+switch-side plates 5 to 20 ohm (1); those over budget stand open, each giving back at most 0.09 dB
+of S21 and 0.025 dB of NF at ss_bcs_hot when taken to 0.1% of its value (make route-costs). DRC
+clean and LVS matched in the core configuration's run (the README names it).
 
 ![Layout of the drawn core](layout.png)
 
@@ -207,8 +217,10 @@ configuration's run (the README names it).
 
 What signoff/pending lists stands open, each with its best figure: a resonant interstage inductor
 (above); the core current at the crossing of fast MOS with worst-case passives at 85 C and 1.32 V
-(+3.83% after trim with no mismatch, against 4%: make crossings at a6e7fad, extracted, R and C); the
-routes over their budgets (the drawn core, above); the extraction's wire resistance, which is
-typical at every corner (a limit of the sign-off's extraction); the model judged against the C-only
-transistors only; and the specification's later work, the mixer behind the buffer and the
-switchable low-gain mode, not built.
+(+3.80% after trim with no mismatch, against 4%: make crossings at 266dab7, extracted, R and C at
+that crossing's wire scale); the bank's reach at code 0 over its 6.5% guard at the fast,
+worst-case, -40 C crossing and the low end short of -5%; the routes over their budgets (the drawn
+core, above); the extraction's wire resistance, which is typical at every corner and which the
+benches scale to each corner themselves (a limit of the sign-off's extraction); and the
+specification's later work, the mixer behind the buffer and the switchable low-gain mode, not
+built.
