@@ -51,12 +51,13 @@ check: test signoff
 # The main job: every bench at one corner (default typical), side by side, one a core (JOBS, the
 # machine's cores by default), each in its own run folder build/typical/BENCH with its log
 # build/typical/BENCH.txt, on the core extracted with resistance at the corner's wire scale
-# (signoff/wisla.toml). Prints each bench's figures; a failed bench fails the target.
+# (signoff/wisla.toml), nominal (no mismatch samples: the dc bench's 30 seeds are CI's, at the slow
+# and fast corners). Prints each bench's figures; a failed bench fails the target.
 JOBS ?= $(shell nproc)
 typical: build
 	@rm -rf build/typical && mkdir -p build/typical
 	@for b in $(BENCHES); do echo $$b; done | \
-	  xargs -P $(JOBS) -I{} sh -c 'signoff sim signoff/wisla.toml {} --corner $(CORNER) -j 1 --out build/typical/{} \
+	  xargs -P $(JOBS) -I{} sh -c 'signoff sim signoff/wisla.toml {} --corner $(CORNER) -j 1 --samples 0 --out build/typical/{} \
 	    > build/typical/{}.txt 2>&1 || { echo "{} at $(CORNER) failed (build/typical/{}.txt)"; exit 255; }'
 	@for b in $(BENCHES); do echo "== $$b at $(CORNER)"; grep -v '^row ' build/typical/$$b.txt; done
 

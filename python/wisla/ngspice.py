@@ -1,8 +1,6 @@
 """Running ngspice in batch mode and reading the values its deck printed."""
 
-import os
 import re
-import signal
 import subprocess
 from pathlib import Path
 
@@ -44,7 +42,10 @@ def run(deck_text, folder, name, timeout_s=600):
 
     The environment passes through (SPICE_USERINIT_DIR, ...). The log is also
     kept as folder/name.log. Raises SimulationError on a non-zero exit, on a
-    log line matching ERROR_PATTERNS, or when timeout_s passes.
+    log line matching ERROR_PATTERNS, or when timeout_s passes. ngspice stays in
+    the bench's process group (it starts no children of its own), so that a
+    sign-off time-out that ends the bench's group ends its simulations too
+    (in a session of their own they ran on for an hour after one).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -54,13 +55,13 @@ def run(deck_text, folder, name, timeout_s=600):
     try:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                 stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, start_new_session=True)
+                                stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     try:
         out, _ = proc.communicate(timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        os.killpg(proc.pid, signal.SIGKILL)
+        proc.kill()
         out, _ = proc.communicate()
         log_path.write_bytes(out)
         raise SimulationError(f"{deck}: ngspice still running after {timeout_s} s; "
