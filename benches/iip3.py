@@ -24,7 +24,7 @@ def two_tone(corner, tb, tf, p_dbm, name):
     source = "\n".join([f"Vs1 p1 pm 0 sin(0 {amplitude:.6g} {F1:g})", f"Vs1b pm 0 0 sin(0 {amplitude:.6g} {F2:g})"])
     control = "\n".join(["save v(rfout)", "tran 2p 106n 5n 2p", f"write {name}.raw v(rfout)"])
     run(deck(f"two-tone at {p_dbm} dBm a tone", corner.header_path, board(tb=tb, tf=tf, source=source), control,
-             solver="klu"), corner.dir, name, timeout_s=2400)  # 53,000 steps: 13 to 15 min at typical, R and C
+             solver="klu"), corner.dir, name, timeout_s=2400)  # 53,000 steps of 11 to 21 ms: 10 to 19 min, R and C
     plots = rawfile.read_raw(corner.dir / f"{name}.raw")
     t, v = rawfile.vector(plots, "time").real, rawfile.vector(plots, "v(rfout)").real
     return iip3.two_tone(t, v, F1, F2)
