@@ -389,6 +389,42 @@ GHz read NaN on the planted fault's extraction: the shares are each device's den
 referred to the input by the run's gain; and the noise summary of 31,000 lines took 67 s in Python
 (every name compared with every other): a prefix lookup.
 
+**34. On the extraction with resistance the whole-circuit benches took 3 to 90 minutes each at
+typical, and kick and iip3 could not finish.** Run: dc, codes, function, kick, startup and iip3 at
+typical on one saved netlist of the extraction with resistance (7,071 wire resistors, wire scale
+1.0), timed with /usr/bin/time and with ngspice's rusage after each analysis. Where the time went:
+each operating point 7.2 s (156 Sparse iterations, the first 100 in the plain Newton run that
+never converges); each .ac point 20 ms; each transient step 83 ms (two iterations, 33 ms of each
+in Sparse's factorisation). At a 2 ps step function takes 5,008 steps, kick 5,514 a pair for five
+pairs in one session (35 min, so fixture.run stopped it at 15 min), and iip3 53,000 a level (88 min
+of CPU, stopped by signoff at 30 min; its ngspice sessions, in a process session of their own, ran
+on after the bench was stopped). startup takes 4,594 steps; dc solved 33 operating points a sample.
+Fix, as in note 25: every session on KLU with noopiter (an operating point 0.44 s in 60
+iterations; an .ac point 6 ms; a transient step 11.5 ms alone, 14 to 20 ms on a loaded machine:
+2.9 ms of device evaluation for 566 PSP instances and 2.5 ms of KLU refactorisation an iteration);
+codes and kick share their work among three sessions side by side; dc's session keeps the trimmed
+code itself (fixture.keep_nearest, on currents printed to 16 figures and checked against
+trim.bias_code) and solves 19 operating points instead of 33; rf's .noise session starts beside two
+.ac sessions; ngspice now runs in the bench's process group. Nothing of the extraction was dropped;
+windows, tones and steps are unchanged. On one netlist, old code against new (CPU, then wall):
+
+| bench at typical | old | new | figures, new against old |
+|---|---|---|---|
+| dc, one session | 178 s, 2:58 | 11.4 s, 11.4 s | the same to six digits; M1's Vds within 2e-6 V |
+| dc, one slow_cold sample | 310 s, 5:22 | 18.8 s, 18.7 s | the same but 1e-6 V |
+| codes | 252 s, 4:15 | 39 s, 15.5 s | currents within one count of the sixth digit |
+| function | 528 s, 9:18 | 119 s, 1:42 | gain 14.1568 dB both |
+| startup | 433 s, 7:14 | 83 s, 1:24 | settling, peak and step the same; the final error and the overshoot at their numerical floor |
+| kick | 2,033 s, 35:12 | 406 s, 2:54 | the same 5,514 time points a pair, waveforms within 0.4 uV of a 12 mV peak |
+| iip3 | about 88 min of CPU a level | 1,762 s, 15:56 | IIP3 -8.5135 dBm and slope 3.0495 both |
+| rf | 75 s, 32 s | 74 s, 30 s | the same |
+| model, noise_shares | failed (note 33) | 42 s, 29 s; 28 s, 19 s | - |
+
+iip3 stays the longest: 53,000 steps of at least 11 ms a level, and the locked tones (5.49 and 5.51
+GHz) need the 100 ns window. A 4 ps step took 8.5 min and moved IIP3 by +0.034 dB, so the 2 ps step
+stays; `make typical` is therefore bound by iip3 (README, the main job's time), and every other
+bench at typical takes under 4 minutes of wall.
+
 ## The routes
 
 Run: wisla.routes on the core extracted with resistance (`signoff extract
