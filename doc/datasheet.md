@@ -140,31 +140,30 @@ to 5 with R and C and 2 to 6 with C only: no code is at a rail, and there is non
 ![Trim maps](trim_maps.png)
 
 The trim maps (`make model-maps`, recorded in doc/records/ as summary_CORNER.csv, made at commit
-fbfc61f, on the core as drawn before its RF routes were redrawn, extracted C only; not re-run on
-this core): left, the core current against tb at each corner's own temperature and supply, from the
+2b44fe2, on the core extracted with resistance at each corner's wire scale): left, the core current against tb at each corner's own temperature and supply, from the
 extracted core's operating point; right, the model's S21 peak against tf at the trimmed tb. The
 same records hold, for all 128 code pairs, the model's NF and S21 at 5.5 GHz, and for each tb at
-the trimmed tf the transistors' NF beside the model's: the model is within 0.06 dB of the
+the trimmed tf the transistors' NF beside the model's: the model is within 0.007 dB of the
 transistors at every tb and corner there.
 
 ## Noise parameters, for the package match
 
 From the model at the trimmed codes, 5.5 GHz, referred to the rfin pin with Lg inside
-(`make model-maps` at fbfc61f, doc/records/noise_parameters_CORNER.csv: the core before its RF
-routes were redrawn, parameters from its C-only extraction, not re-run on this core; the model
-bench prints the same figures for the core as it is in every CI run, in the results table above):
+(`make model-maps` at 2b44fe2, doc/records/noise_parameters_CORNER.csv: the model's blocks cut
+from the core extracted with resistance at each corner's wire scale; the model bench prints the
+same figures in every CI run, in the results table above):
 
 | corner | Fmin | Rn | optimum source reflection (50 ohm) |
 |---|---|---|---|
-| typical | 1.97 dB | 22.2 ohm | 0.34 at 10 deg |
-| slow_hot | 2.38 dB | 27.0 ohm | 0.33 at 12 deg |
-| slow_cold | 1.52 dB | 16.7 ohm | 0.35 at 9 deg |
-| fast_cold | 1.59 dB | 17.0 ohm | 0.34 at 8 deg |
-| ss_bcs_hot | 2.51 dB | 27.8 ohm | 0.31 at 14 deg |
+| typical | 2.18 dB | 18.8 ohm | 0.22 at 14 deg |
+| slow_hot | 2.80 dB | 24.4 ohm | 0.20 at 16 deg |
+| slow_cold | 1.74 dB | 14.5 ohm | 0.23 at 11 deg |
+| fast_cold | 1.73 dB | 14.3 ohm | 0.23 at 11 deg |
+| ss_bcs_hot | 2.76 dB | 23.8 ohm | 0.20 at 20 deg |
 
-A 50 ohm source is 0.25 to 0.32 dB from Fmin (the model's NF at 50 ohm against its Fmin): the
-match is set for S11 (the model's input Q about 1.5 at typical) rather than for the noise optimum,
-which lies near 100 ohm (the reflection 0.34 at 10 deg is about 100 + j13 ohm).
+A 50 ohm source is 0.11 to 0.13 dB from Fmin (the model's NF at 50 ohm against its Fmin): the
+match is set for S11 (the model's input Q about 1.4 at typical) rather than for the noise optimum,
+which lies near 77 ohm (the reflection 0.22 at 14 deg is about 77 + j9 ohm).
 
 ## The noise and gain model
 
