@@ -6,9 +6,9 @@
 * Its top plate (first terminal) at g1, its bottom plate, with the plate's capacitance to the
 * substrate, at rfg, where the 50 ohm source and Lg drive it.
 XCin g1 rfg cap_cmim w=36.3u l=36.3u
-* Rb: rhigh, 0.5 x 14 um, about 46 kohm. Its noise share of F - 1 goes as |Zsrc|^2/(Rs*Rb): 0.009
-* at typical, 0.015 at worst (ss_bcs_hot), on the extracted core (noise_shares bench), against the
-* plan's 0.03; its body capacitance at g1 is under 1 fF.
+* Rb: rhigh, 0.5 x 14 um, about 46 kohm. Its noise share of F - 1 goes as |Zsrc|^2/(Rs*Rb): 0.006
+* at typical, about 0.012 at worst (ss_bcs_hot), on the core extracted with resistance
+* (noise_shares bench), against the plan's 0.03; its body capacitance at g1 is under 1 fF.
 XRb g1 vb1 vss rhigh w=0.5u l=14u
 Xstage g1 s1 d1 s2 dl vcas vss lna_stage
 Xbias iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd vss bias_dac
