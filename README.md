@@ -168,10 +168,12 @@ One bench at one corner while working: `signoff sim signoff/wisla.toml rf --corn
 core extracted with resistance, its wires scaled to the corner: the extraction takes about 45 s,
 the rf bench about 1 minute on three single-thread sessions side by side; the design notes give
 each bench's time).
-The whole of CI (`bash .ci/run`, empty HOME, a clean clone of d92a998) took 20 minutes (1210 s)
-on this 8-core machine in the results' run, alone on the machine. The main job (`make typical`, its ten benches side by
-side, one a core, after `make setup build`) took 11.3 minutes (678 s) alone on this 8-core machine at
-23066e0, every bench ending without error.
+The whole of CI (`bash .ci/run`, empty HOME, a clean clone) took {{CI_TIME}} on this 8-core machine in the
+results' run, alone on the machine. The main job (`make typical`, its nine benches side by side,
+one a core, nominal, after `make setup build`) took 16.2 minutes (974 s) alone on this 8-core
+machine at 44b4317, every bench ending without error: eight benches ended within 3.6 minutes, and
+iip3's two transients of 53,000 steps each took the rest (the 5-minute aim is missed; design notes,
+failure 34, and signoff/pending, main_job_time).
 Outside CI: `make crossings`, `make route-costs` (each over-budget route's cost in S21 and NF at
 ss_bcs_hot), `make li-study`, `make blocks`, `make doc/layout.png`, `make
 model-maps` (the model's trim maps and noise parameters, recorded in doc/records/, and
