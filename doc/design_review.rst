@@ -487,7 +487,9 @@ are W1 to W5 here, since V1 to V8 above are an earlier review's.
      - signoff run signoff/wisla.toml (the dc bench's 30 seeds at slow_hot, slow_cold and
        fast_cold, rows core_current and trim_tb_samples); core_dc (row icore_untrimmed): untrimmed
        -1.5% typical, -0.1% slow_hot, -2.5% slow_cold, -1.4% fast_cold, -3.6% ss_bcs_hot (design
-       notes, failure 30); the README's results table.
+       notes, failure 30); the README's results table. On the drawn part the mismatch row misses at
+       slow_cold (-4.53%, 3 of 90 samples past 4%: the supply drift of failure 9, which the
+       replica's excess wiring had offset; design notes, failure 35; signoff/pending).
    * - W2 The wire-corner stand-in is not built
      - The extraction writes typical wire and via figures at every corner; with every resistor
        scaled by 1.5 the slow_hot S21 reads 13.12 dB and the trim tb 4; by 2.2, 12.51 dB and tb 2:

@@ -425,6 +425,23 @@ GHz) need the 100 ns window. A 4 ps step took 8.5 min and moved IIP3 by +0.034 d
 stays; `make typical` is therefore bound by iip3 (README, the main job's time), and every other
 bench at typical takes under 4 minutes of wall.
 
+**35. On the extraction with resistance the core current missed 4% at slow_cold in 3 of 90 samples.**
+Run: the clean-clone CI run of 6e0f3e9 (`signoff run signoff/wisla.toml`, the core extracted with
+resistance at each corner's wire scale, the replica of failure 30): row core_current, -4.53% at
+slow_cold sample 13 (trim condition 2.958 mA, -1.41%; at -40 C and 1.08 V 2.864 mA), -4.01% and
+-4.00% in samples 10 and 30, the other 87 from -3.84 to +1.59%; on the capacitance-only extraction
+the worst had been -3.50%. Cause, from the dc bench at slow_cold with no mismatch (`signoff sim ...
+dc --corner slow_cold --samples 0`, and with `--at vdd=1.2` and `--at temp=27`): the trimmed core
+current drifts -2.47% from the trim condition, -1.04% from the temperature alone and -1.33% from
+the supply alone, so the trim's half step (1.45%) and the samples' own drift (up to -0.7% more)
+pass 4%. The supply's share is failure 9's: the PMOS mirror's replica branch has vdd - vb1 across
+it, which falls with the supply, while its diode does not. The capacitance-only netlist had hidden
+part of it behind the replica's excess wiring, whose drop offset it. Not fixed in this round: three
+attempts at the bias's supply drift are recorded (failure 9) and the replica now copies the core;
+the row stands in signoff/pending with this figure. Next: the replica's branch with its own supply
+rejection (a cascoded or regulated PMOS feed within the 1.08 V headroom) goes with the replica's
+cascode copy of the wider cascode (review W5).
+
 ## The routes
 
 Run: wisla.routes on the core extracted with resistance (`signoff extract
