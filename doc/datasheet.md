@@ -215,7 +215,9 @@ clean and LVS matched in the core configuration's run (the README names it).
 ## Open items
 
 What signoff/pending lists stands open, each with its best figure: a resonant interstage inductor
-(above); the core current at the crossing of fast MOS with worst-case passives at 85 C and 1.32 V
+(above); the core current after trim at slow_cold under mismatch (-4.53% at worst, 3 of 90 samples
+past the 4% row: the bias's supply drift, design notes, failure 35); the core current at the
+crossing of fast MOS with worst-case passives at 85 C and 1.32 V
 (+3.80% after trim with no mismatch, against 4%: make crossings at 266dab7, extracted, R and C at
 that crossing's wire scale); the bank's reach at code 0 over its 6.5% guard at the fast,
 worst-case, -40 C crossing and the low end short of -5%; the routes over their budgets (the drawn
