@@ -356,7 +356,8 @@ with resistance as well. Figures marked "R and C" are from the core extracted wi
        extraction. The model's agreement stays judged on the C-only extraction (pending,
        model_on_rc), and the extraction's wire figures are typical at every corner (pending,
        tool row wire_resistance_corners).
-     - signoff run signoff/wisla_rc.toml; the results tables' source column.
+     - signoff run signoff/wisla_rc.toml (folded into signoff/wisla.toml since W1, where every
+       row is judged on that extraction); the results tables' source column.
    * - U4 The technique is within reach
      - A trial with M2 of 600 um and Li of 2.0 nH resonates the cascode node at 5.5 GHz with NF
        2.33 / 2.70 dB, S21 13.9 / 13.5 dB, \|Z_d1\| 75 ohm (schematic with the extraction's

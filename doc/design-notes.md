@@ -229,7 +229,7 @@ cut), M1's gate reached Cin through one Via2 cut and a 40 um Metal4 trunk 0.7 um
 decoupling and coupling capacitors stood 40 to 90 um from their devices; the benches all simulated
 the capacitance-only extraction, which carries none of it. Fix: the RF routes redrawn with a
 budget each (below, "The routes"), the RF rows judged on the extraction with resistance
-(signoff/wisla_rc.toml, the same rows at the specification's limits under that configuration's
+(signoff/wisla_rc.toml, since folded into signoff/wisla.toml by note 29; the same rows at the specification's limits under that configuration's
 names), the routes measured on it with budgets as rows (signoff/wisla_core.toml, now extracted
 with resistance too, so that its core_dc bench sees each pin's DC drop).
 
