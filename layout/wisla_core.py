@@ -233,6 +233,12 @@ def cell_boxes(cell, layer):
                    for b in (s.bbox() for s in cell.shapes(ly.layer(*LAYERS[layer])).each())})
 
 
+def terminals(cell):
+    """A MOS PCell's source and drain strips (its Metal1 boxes from the bottom edge, taller than
+    0.2 um) and its poly fingers, left to right as the PCell lists them."""
+    return [b for b in cell_boxes(cell, "Metal1") if b[1] == 0 and b[3] > 0.2], cell_boxes(cell, "GatPoly")
+
+
 def insert(cell, x, y):
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
 
@@ -293,8 +299,7 @@ class Row:
         x = self.x - bb.left / 1000
         insert(cell, x, self.y)
         d, g, s = dev.nets[:3]
-        strips = [b for b in cell_boxes(cell, "Metal1") if b[1] == 0 and b[3] > 0.2]
-        polys = cell_boxes(cell, "GatPoly")
+        strips, polys = terminals(cell)
         fw, y = strips[0][3], self.y
         for k, (x1, _, x2, _) in enumerate(strips):
             cx = x + (x1 + x2) / 2
@@ -346,8 +351,7 @@ class Row:
         y = self.y
         insert(cell, x, y)
         d, g, s = dev.nets[:3]
-        strips = [b for b in cell_boxes(cell, "Metal1") if b[1] == 0 and b[3] > 0.2]
-        polys = cell_boxes(cell, "GatPoly")
+        strips, polys = terminals(cell)
         fw, w = strips[0][3], bb.right / 1000
         down = s if up == d else d
         bu, bd = bars
@@ -410,8 +414,7 @@ class Row:
         x = self.x - bb.left / 1000
         insert(cell, x, self.y)
         d, g, s = dev.nets[:3]
-        strips = [b for b in cell_boxes(cell, "Metal1") if b[1] == 0 and b[3] > 0.2]
-        polys = cell_boxes(cell, "GatPoly")
+        strips, polys = terminals(cell)
         fw, y = strips[0][3], self.y
         bx = (x + strips[0][0] - 0.065, x + strips[-1][2] + 0.065)
         busses = {down: (bx[0], y - 0.3 - bus_h, bx[1], y - 0.3)}
