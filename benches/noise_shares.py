@@ -18,8 +18,10 @@ group for their routes: cin (rfg and g1 from Cin's plates to M1's gates) and vca
 the decoupling). A wire in no block (the bias and supply wiring away from the model's nodes) goes
 by its net (wisla.noise.wire_group). share_wires is every wire resistor's share together.
 The shares add up to F - 1 (printed as f_minus_1 beside their sum, shares_sum). A kit resistor
-that makes no noise would make NF look better than it is: the bench fails if Rb or Rsh shows no
-share at all; a device or wire of the summary that is not in the netlist fails too.
+that makes no noise would make NF look better than it is: the bench fails if Rb's or Rsh's kit
+resistor itself shows no share (the wires of its group, Rb's bulk tie to ground among them, are not
+counted for that; share_rb_device is Rb's own); a device or wire of the summary that is not in the
+netlist fails too.
 """
 import re
 
