@@ -1,13 +1,14 @@
 """codes bench: the trim ranges and bit order, on transistors at the corner.
 
-The bias DAC: the core current for all 16 tb codes (tf = 4); the bank: the drain tank's resonance
+The bias DAC: the core current for all 16 tb codes (tf = 3); the bank: the drain tank's resonance
 for all 8 tf codes (tb = 8), from the tank's response v(dl) over the current into the cascode
 (Li's current), .ac 3 to 9 GHz, peak by the parabola fit. An exhaustive trim search finds a
 working code even where the DAC's bits are swapped or the bank's reach is short; these figures
 do not:
   tb_low_pct, tb_high_pct   Icore at codes 0 and 15 against the mid-scale (codes 7 and 8)
   tb_step_min_ratio, tb_step_max_ratio   smallest and largest of the 15 steps over their mean
-  tf_high_pct, tf_low_pct   tank resonance at codes 0 and 7 against the mid-scale (codes 3 and 4)
+  tf_high_pct, tf_low_pct   tank resonance at codes 0 and 7 against the default code 3 (fixture.DEFAULT_TF),
+                            from which the bank reaches +-5% (three units off, four more on)
   tf_step_min_ratio, tf_step_max_ratio   the 7 falling steps over their mean
 The codes are shared among fixture.SESSIONS sessions side by side (codes_0, ...), on KLU, each
 operating point straight from gmin stepping (fixture.SOLVERS).
@@ -42,18 +43,18 @@ def body(corner):
         resonance[code] = peak.s21_peak(f, 20 * np.log10(z))
     i = np.array([icore[k] for k in range(16)])
     r = np.array([resonance[k] for k in range(8)])
-    i_mid, r_mid = (i[7] + i[8]) / 2, (r[3] + r[4]) / 2
+    i_mid, r_default = (i[7] + i[8]) / 2, r[DEFAULT_TF]
     i_steps, r_steps = np.diff(i), -np.diff(r)
     return {
         "tb_low_pct": float(100 * (i[0] / i_mid - 1)),
         "tb_high_pct": float(100 * (i[15] / i_mid - 1)),
         "tb_step_min_ratio": float(sparams.worst(i_steps / i_steps.mean(), "min")),
         "tb_step_max_ratio": float(sparams.worst(i_steps / i_steps.mean(), "max")),
-        "tf_high_pct": float(100 * (r[0] / r_mid - 1)),
-        "tf_low_pct": float(100 * (r[7] / r_mid - 1)),
+        "tf_high_pct": float(100 * (r[0] / r_default - 1)),
+        "tf_low_pct": float(100 * (r[7] / r_default - 1)),
         "tf_step_min_ratio": float(sparams.worst(r_steps / r_steps.mean(), "min")),
         "tf_step_max_ratio": float(sparams.worst(r_steps / r_steps.mean(), "max")),
-        "tank_mid_ghz": float(r_mid / 1e9),
+        "tank_default_ghz": float(r_default / 1e9),
     }
 
 

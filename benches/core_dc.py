@@ -1,7 +1,7 @@
 """core_dc bench: the untrimmed core current of the drawn core, against its 3.0 mA target.
 
 One operating point at the corner's temperature and supply, with the trim pins at the untrimmed
-codes (tb = 8, tf = 4), on the netlist that signoff supplies (the extracted wisla_core in the
+codes (tb = 8, tf = 3), on the netlist that signoff supplies (the extracted wisla_core in the
 analog configuration), inside the top level and the board of fixture.py. The DAC spans -20% to
 +20% of its middle, so an untrimmed error inside that range is within the trim's reach.
 Figures: icore_untrimmed_error_pct and icore_untrimmed_ma.

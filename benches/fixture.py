@@ -31,7 +31,8 @@ import numpy as np  # noqa: E402
 
 from wisla import MeasureError, model, ngspice, peak, rawfile, trim, wires  # noqa: E402
 
-DEFAULT_TB, DEFAULT_TF = 8, 4          # the untrimmed codes: the DAC's and the bank's middles
+DEFAULT_TB, DEFAULT_TF = 8, 3          # the untrimmed codes: the DAC's middle and the bank's default (three
+                                       # units down to code 0, four up to code 7: +-5% in frequency each way)
 ICORE_TARGET = 3.0e-3                  # the bias trim's aim, A
 EXTREME_PAIRS = [(0, 0), (0, 7), (15, 0), (15, 7)]
 F0 = 5.5e9
@@ -394,7 +395,7 @@ def op_values(text, prefix):
 
 
 def trim_bias(corner):
-    """Production step 1: at 27 C and 1.2 V, Icore for tb = 0..15 at tf = 4; the nearest to target.
+    """Production step 1: at 27 C and 1.2 V, Icore for tb = 0..15 at tf = 3; the nearest to target.
 
     The sixteen codes are shared among SESSIONS sessions (trim_bias_0, ...) that run side by side.
     """

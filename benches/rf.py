@@ -16,7 +16,12 @@ resistance as an explicit element, printed beside):
   k_min, delta_max Rollett K and |delta| from 0.1 to 20 GHz, at the trimmed and four extreme code pairs
   zd1_max_ohm      worst |Z_d1| (M1's drain load: v(d1) over Li's current) from 5.15 to 5.85 GHz
   re_zin_core_min_ohm  least real part looking into the core at rfg, 0.1 to 20 GHz, all five pairs
-and the untrimmed figures (default codes tb = 8, tf = 4) under their own names; the untrimmed NF
+  s2_c_ff          the cascode node's capacitance at 5.5 GHz, trimmed codes: a quiet test current of
+                   1 A (ac) into s2 with M2's drain held at AC ground (1 F from dl to vss, no DC
+                   effect) and the input quiet, less the current that leaves s2 through Li, over
+                   v(s2); C = Im(Y)/w (the capacitance that the technique resonates)
+  s2_resonance_ghz 1/(2 pi sqrt(Li C)): where Li resonates that capacitance (row interstage_at_band)
+and the untrimmed figures (default codes tb = 8, tf = 3) under their own names; the untrimmed NF
 comes from a 3-point .noise sweep around 5.5 GHz (5.45, 5.5, 5.55 GHz).
 
 Files in the run folder ($SIGNOFF_DIR) for the datasheet (make touchstone, make plots):
@@ -35,12 +40,17 @@ import numpy as np
 
 from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, SESSIONS, board, check_same_op, deck, ind_q10_r, main,
                      gate_resistance, run_sessions, s21_of, setting, top_value, trim_codes)
+from wisla import node as wisla_node
 from wisla import noise, peak, rawfile, sparams, trim
 
 WIDE = "ac lin 401 0.1e9 20.1e9"      # 50 MHz steps: 5.15, 5.25, 5.5, 5.75, 5.85 GHz are points
 BAND = "ac lin 201 4.5e9 6.5e9"       # 10 MHz steps for the S21 peak
 NOISE_WIDE = "noise v(rfout) vs1 lin 21 4.5e9 6.5e9"   # 100 MHz steps: 5.5 GHz is a point (trimmed codes)
 NOISE = "noise v(rfout) vs1 lin 3 5.45e9 5.55e9"       # NF at 5.5 GHz alone (untrimmed codes)
+NODE = "ac lin 15 5.15e9 5.85e9"      # 50 MHz steps: 5.5 GHz is a point
+# The s2 probe: a test current into the cascode node and M2's drain held at AC ground, added to the
+# board (ngspice names the top level's nodes inside Xdut xdut.NODE).
+S2_PROBE = ["Iprobe_s2 0 xdut.s2 dc 0 ac 1", "Cprobe_dl xdut.dl 0 1"]
 
 
 def netlist_kind(path):
@@ -76,6 +86,11 @@ def measure(corner, pairs, noisy):
     agree (check_same_op), so that NF and S belong to one bias.
     """
     decks, ac_sessions = {"rf_figures_noise": None}, max(1, SESSIONS - 1)
+    tb, tf = pairs[0]
+    decks["rf_s2_node"] = deck("the cascode node s2 at the trimmed codes, M2's drain at AC ground", corner.header_path,
+                               "\n".join([board(tb, tf), *S2_PROBE]),
+                               "\n".join([*setting(corner.vdd, tb, tf), "alter @vs1[acmag] = 0", NODE,
+                                          "write s2_node.raw v(xdut.s2) v(xdut.d1)"]), solver="klu")
     for k in range(ac_sessions):
         lines = []
         for i in range(len(pairs))[k::ac_sessions]:
@@ -150,6 +165,10 @@ def body(corner):
             write_nf_csv(corner.dir / f"nf_{corner.name}.csv", f_nf, nf, [
                 f"Wisla LNA noise figure, {about}",
                 "290 K source, noiseless port resistors, by formula; written by benches/rf.py"])
+    node = rawfile.read_raw(corner.dir / "s2_node.raw")
+    f = rawfile.vector(node, "frequency").real
+    c_s2 = wisla_node.capacitance(f, 1.0, rawfile.vector(node, "v(xdut.s2)"), rawfile.vector(node, "v(xdut.d1)"),
+                                  2j * np.pi * f * li + ind_q10_r(li), F0)
     trimmed, untrimmed = result[0], result[1]
     figures = {
         "nf_db": trimmed["nf_db"],
@@ -162,6 +181,8 @@ def body(corner):
         "delta_max": sparams.worst(delta_all, "max"),
         "zd1_max_ohm": trimmed["zd1_max_ohm"],
         "re_zin_core_min_ohm": sparams.worst(rez_all, "min"),
+        "s2_c_ff": c_s2 * 1e15,
+        "s2_resonance_ghz": wisla_node.resonance(li, c_s2) / 1e9,
         "nf_untrimmed_db": untrimmed["nf_untrimmed_db"],
         "s21_untrimmed_db": untrimmed["s21_untrimmed_db"],
         "s11_untrimmed_db": untrimmed["s11_untrimmed_band_db"],

@@ -1,4 +1,4 @@
-"""startup bench: power-up and a reference step, on transistors at the corner (codes tb = 8, tf = 4).
+"""startup bench: power-up and a reference step, on transistors at the corner (codes tb = 8, tf = 3).
 
 The bias holds two loops: the replica's diode connection (vb1 through M1's and M2's copies) and
 the vcas shunt (the shunt NMOS and its diode-connected level shift). Neither has a state without
