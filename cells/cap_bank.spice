@@ -42,7 +42,7 @@
 .subckt cap_bank dl tf0 tf1 tf2 vdd vss
 
 * ---- bit 0: one unit ----
-XC0a  d0 dl  cap_cmim w=4.7u l=4.7u
+XC0a  d0 dl  cap_cmim w=4.9u l=4.9u
 XM0a  d0 g0 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 * pull-up: four segments in series (see above)
 XRd0a d0 p0a vss rhigh w=0.5u l=17u
@@ -52,8 +52,8 @@ XRd0d p0c vdd vss rhigh w=0.5u l=17u
 XRg0  tf0 g0 vss rhigh w=0.5u l=6.8u
 
 * ---- bit 1: two units ----
-XC1a  d1 dl  cap_cmim w=4.7u l=4.7u
-XC1b  d1 dl  cap_cmim w=4.7u l=4.7u
+XC1a  d1 dl  cap_cmim w=4.9u l=4.9u
+XC1b  d1 dl  cap_cmim w=4.9u l=4.9u
 XM1a  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM1b  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XRd1a d1 p1a vss rhigh w=0.5u l=17u
@@ -63,10 +63,10 @@ XRd1d p1c vdd vss rhigh w=0.5u l=17u
 XRg1  tf1 g1 vss rhigh w=0.5u l=6.8u
 
 * ---- bit 2: four units ----
-XC2a  d2 dl  cap_cmim w=4.7u l=4.7u
-XC2b  d2 dl  cap_cmim w=4.7u l=4.7u
-XC2c  d2 dl  cap_cmim w=4.7u l=4.7u
-XC2d  d2 dl  cap_cmim w=4.7u l=4.7u
+XC2a  d2 dl  cap_cmim w=4.9u l=4.9u
+XC2b  d2 dl  cap_cmim w=4.9u l=4.9u
+XC2c  d2 dl  cap_cmim w=4.9u l=4.9u
+XC2d  d2 dl  cap_cmim w=4.9u l=4.9u
 XM2a  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM2b  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM2c  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
