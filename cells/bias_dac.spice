@@ -175,42 +175,30 @@ XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 * has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, and it stays
 * saturated only because vcas is held below vb1 + Vt (see vcas below): then M1's copy sees
 * vcas - Vgs(M2 copy) - the Li and Ls drops, as M1 does, at every supply.
-XM2R1 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u  ; M2 copy: 36 fingers of 4 um against M2's 180 (1:5)
-XM2R2 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R7 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R8 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R9 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R10 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R11 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R12 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R13 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R14 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R15 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R16 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R17 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R18 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R19 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R20 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R21 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R22 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R23 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R24 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R25 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R26 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R27 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R28 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R29 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R30 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R31 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R32 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R33 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R34 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R35 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R36 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R1 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u  ; M2 copy: 24 fingers of 4 x 0.25 um against M2's 120 (1:5)
+XM2R2 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R7 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R8 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R9 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R10 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R11 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R12 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R13 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R14 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R15 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R16 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R17 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R18 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R19 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R20 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R21 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R22 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R23 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R24 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XRLI s2r d1r vss rppd w=10.8u l=0.5u  ; 17.7 ohm (18.5 unextracted): with its 4.25 ohm of wiring, 5 x (Li's 3.46 ohm DC at 1 nH, Q 10, + d1's and s2's 0.93 ohm of route)
 XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u

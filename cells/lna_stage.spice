@@ -17,5 +17,5 @@ XM1 d1 g1 s1 vss sg13_lv_nmos w=100u l=0.13u ng=25
 * node s2 (M2's source, its drain at AC ground) holds about 170 fF on the core extracted with
 * resistance: 1 nH of Li resonates that near 12 GHz, not in band; Li = 1 nH is kept for the |Z_d1|
 * bound (design notes, the interstage inductor; signoff/pending, interstage_at_band).
-XM2 dl vcas s2 vss sg13_lv_nmos w=720u l=0.13u ng=180
+XM2 dl vcas s2 vss sg13_lv_nmos w=480u l=0.25u ng=120
 .ends lna_stage

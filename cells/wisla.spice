@@ -8,7 +8,7 @@
 * Lg: series gate inductor; with Ls it resonates the input capacitance at 5.5 GHz. 3.3 nH and Ls
 * 0.7 nH were centred on the core extracted with resistance (design notes, failure 26): a scratch
 * sweep of both at typical, then the five corners; worst S11 -11.6 to -12.0 dB from 5.25 to 5.75 GHz.
-XLg rfin rgm1 ind_q10 l=3.26n
+XLg rfin rgm1 ind_q10 l=3.24n
 * RgM1: M1's gate resistance, explicit because every NF and S figure uses the MOS form rfmode=0
 * (no gate resistance in the device). From the drawn gate (layout/wisla_core.py): 25 fingers of
 * 4 x 0.13 um contacted at both ends, 3 ohm/sq (the kit card's rshg), 3*4/(12*0.13)/25 = 0.31 ohm
@@ -30,6 +30,6 @@ XLi d1 s2 ind_q10 l=1.55n
 * trimmed bank code at 1 with worst-case passives and 5 with best-case ones on the core extracted
 * with resistance (a scratch sweep), and at 2 and 6 on the capacitance-only extraction (rf bench),
 * whose tank sits about a code higher: no code to spare at the ends (design notes, failure 26).
-XLd dl vdd_rf ind_q10 l=1.06n
+XLd dl vdd_rf ind_q10 l=1.27n
 Xcore rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla_core
 .ends wisla

@@ -18,7 +18,7 @@ Xbuf dl rfout vbsf vdd vss sf_buffer
 * parallel at 1.26 nH) the tank's parallel resistance is near 190 ohm. 250 ohm (4 x 3.5 um) left
 * S21 at 12.4 dB at typical on the core extracted with resistance, about 11 dB at the kept
 * crossing; 350 ohm gives 14.1 dB at typical and 12.1 dB there (design notes, failure 26).
-XRsh dl vdd_rf vss rppd w=4u l=18u
+XRsh dl vdd_rf vss rppd w=4u l=14u
 * Local supply decoupling: 3.8 pF on vdd_rf (the tank's AC ground), 2.0 pF on vdd.
 XCdrf vdd_rf vss cap_cmim w=50u l=50u
 XCdd vdd vss cap_cmim w=36.3u l=36.3u
