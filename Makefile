@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 BENCHES := dc codes function kick noise_shares startup rf iip3 model
 CORNER ?= typical
 
-.PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study model-maps route-costs
+.PHONY: all setup build layout test signoff check typical headers blocks clean crossings li-study model-maps route-costs tank-budget
 
 all: check
 
@@ -93,6 +93,17 @@ route-costs: build
 	signoff sim benches/route_costs/route_costs.toml route_costs --corner ss_bcs_hot -j 1 --samples 0 \
 	  --out build/route_costs > build/route_costs.txt 2>&1 || { cat build/route_costs.txt; exit 1; }
 	@grep -v '^row ' build/route_costs.txt; cat build/route_costs/spec/route_costs/ss_bcs_hot/route_costs.md
+
+# The drain tank's budget (outside CI): its capacitance and resistance at dl part by part
+# (benches/tank.py) at typical and at ss_bcs_hot, where S21 is lowest, each in its own folder;
+# the tables in build/tank/CORNER/spec/tank/CORNER/tank_CORNER.md.
+TANK_CORNERS := typical ss_bcs_hot
+tank-budget: build
+	@mkdir -p build/tank
+	@for c in $(TANK_CORNERS); do \
+	  signoff sim benches/tank/tank.toml tank --corner $$c -j 1 --samples 0 --out build/tank/$$c > build/tank/$$c.txt 2>&1 \
+	    || { cat build/tank/$$c.txt; exit 1; }; \
+	  grep -v '^row ' build/tank/$$c.txt; cat build/tank/$$c/spec/tank/$$c/tank_$$c.md; done
 
 # The interstage inductor study (outside CI): NF, S21, S11, |Z_d1|, Re(Zin) and K against Li at
 # typical and slow_hot, each point re-matched and re-trimmed; build/li_study/*.csv, doc/li_study.png.

@@ -26,8 +26,8 @@ import re
 import numpy as np
 
 from fixture import (DEFAULT_TF, F0, ROOT, BenchError, board, deck, ind_q10_r, main, run, run_sessions, setting,
-                     spice_number, top_value, trim_bias)
-from wisla import node, rawfile, sparams
+                     top_value, trim_bias)
+from wisla import MeasureError, ngspice, node, rawfile, sparams
 
 W0 = 2 * math.pi * F0
 SWEEP = "ac lin 15 5.15e9 5.85e9"
@@ -55,7 +55,10 @@ def wiring_capacitance(netlist, net="dl"):
     for line in netlist.splitlines():
         words = line.split()
         if len(words) >= 4 and words[0][0] in "Cc" and any(w == net or w.startswith(net + "__") for w in words[1:3]):
-            total += spice_number(words[3])
+            try:
+                total += ngspice.spice_number(words[3], units=("", "f"))
+            except MeasureError:
+                raise BenchError(f"unreadable capacitor: {line!r}") from None
     return total
 
 

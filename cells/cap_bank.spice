@@ -1,7 +1,9 @@
 * cap_bank: 3-bit binary trim of the drain tank at dl (tf0 the LSB, 1:2:4 units).
 * Code k = 4*tf2 + 2*tf1 + tf0 adds k units of capacitance from dl to vss, so the tank
-* frequency falls with rising code; with Ld = 1.26 nH the S21 peak of the whole circuit, on the core
-* extracted with resistance, moves about 70 MHz a code at typical, and typical trims to code 2 or 3.
+* frequency falls with rising code. The default code is 3: three units down to code 0 and four up to
+* code 7 reach +5% and -5% of the tank's frequency inside the 6.5% guards (rows bank_high and
+* bank_low, the codes bench from the default code), which needs a unit step of 3.10 to 3.60% of the
+* tank's capacitance at every corner.
 *
 * One unit is a MIM cap Cu from dl to a switch drain and an NMOS switch from that drain to
 * vss. Bit k repeats the unit 2^k times (no m=, so every unit keeps its own mismatch draw and
@@ -13,17 +15,18 @@
 *
 * Sizing (IHP SG13G2; sg13_lv_nmos at l=0.13u, 2.5 um fingers: 10 um of width gives Ron
 * about 65 ohm at typical and 90 ohm at slow_hot, Cd off about 5.7 fF with Vds=vdd):
-* - Cu = 4.2 x 4.2 um cap_cmim, 27.1 fF at typical (the kit's card: 1.5 fF/um^2 and 0.04 fF/um
-*   of edge). 4.8 um units (35 fF) gave the trim a code to spare at each end but took the tank's
-*   reach at code 0 to +7.6 to +8.5%, past the bank_high row's 6.5% (design notes, failure 12);
-*   5.0 um also broke TM1.b over the switch row.
+* - Cu = 4.9 x 4.9 um cap_cmim, 36.8 fF at typical (the kit's card: 1.5 fF/um^2 and 0.04 fF/um
+*   of edge), about 30 fF of step with its off residue, 3.4% of the tank's capacitance at the default
+*   code (about 790 fF with no fixed capacitor; tank bench). With the tank mostly MOS and wiring
+*   capacitance, the unit's share moves with the MIM's corner: the reach from code 3 reads +5.1 to
+*   +6.4% over the corners (codes bench). 4.2 um units, sized for the tank of the 120 um cascode,
+*   reached only +3.95/-2.96% on the wider cascode's tank.
 * - W = 22 um (ng=8, 2.75 um fingers) a unit: Ron about 41 ohm at slow_hot against the
-*   unit's 1070 ohm reactance at 5.5 GHz, an on-branch Q near 26 from the switch alone (hand
-*   figures); with the unit's own route from its switch-side plate to its switch, about 20 ohm at
-*   typical wire figures (routes bench, route_bank_sw0; bits 1 and 2 read 10 and 5 ohm for two and
-*   four units in parallel), about 61 ohm in all and a Q near 17; seven units on then load dl
-*   with about 2.7 kohm in parallel. Effective off Cd about 9 fF (Cd/Cu near
-*   0.33, gate floating): off residue about 7 fF a unit.
+*   unit's 786 ohm reactance at 5.5 GHz, an on-branch Q near 19 from the switch alone (hand
+*   figures), less with the unit's own route from its switch-side plate to its switch (budget
+*   1 ohm, routes bench, route_bank_sw0..2); the three units on at the default code load dl with
+*   about 6 kohm in parallel (tank bench). Effective off Cd about 9 fF (Cd/Cu near 0.24, gate
+*   floating): off residue about 7 fF a unit.
 * - Pull-up 200 kohm a bit, drawn as four rhigh 0.5 x 17 um segments in series: one long
 *   resistor would put half its substrate capacitance (about 3 fF) on the drain, which
 *   does not scale 1:2:4 and spoils the binary steps; segments leave about 1 fF there.
@@ -31,13 +34,12 @@
 *   it is above 20 kohm parallel; its noise at dl is 0.2% of the tank's at 5.5 GHz.
 * - Gate feed 20 kohm (rhigh 0.5 x 6.8 um) a bit: far above the gate's reactance at
 *   5.5 GHz, so the gate floats at RF; charging time about 3 ns, irrelevant for static trim.
-* - Cfix = 12.5 x 12.5 um, 236 fF at typical: fixed MIM from dl to vss that sets the centre,
-*   re-centred on the core extracted with resistance with Ld = 1.26 nH (design notes, failure 26;
-*   15 um before, when the tank's wiring was lighter).
+* - No fixed capacitor: the wide cascode's drain (about 400 fF) and dl's wiring load the tank past
+*   what Ld's Q allows; Cfix (12.5 um, 236 fF), sized for the 120 um cascode, is gone.
 * MIM orientation: the bottom plate (MINUS) of each unit is at dl, where its parasitic to
 * substrate is a fixed capacitance, not at the switch drain, where it would add to the off
-* residue; the fixed cap has its bottom plate at vss.
-* MIM total about 280 um^2 (units 123, fixed 156).
+* residue.
+* MIM total about 170 um^2 (seven units).
 
 .subckt cap_bank dl tf0 tf1 tf2 vdd vss
 

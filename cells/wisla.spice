@@ -5,9 +5,11 @@
 * Includes neither wisla_core nor ind_q10: a deck includes the core's netlist first, then this.
 * Ports: rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2
 .subckt wisla rfin rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 rg_m1=0.83 rg_m1_poly=0.31
-* Lg: series gate inductor; with Ls it resonates the input capacitance at 5.5 GHz. 3.3 nH and Ls
-* 0.7 nH were centred on the core extracted with resistance (design notes, failure 26): a scratch
-* sweep of both at typical, then the five corners; worst S11 -11.6 to -12.0 dB from 5.25 to 5.75 GHz.
+* Lg: series gate inductor; with Ls it resonates the input capacitance at 5.5 GHz. 3.24 nH and Ls
+* 0.7 nH were centred with the resonant Li: for each Ls of a short list the Lg that gives the least
+* worst S11 from 5.25 to 5.75 GHz follows from one simulation of the impedance after Lg (Lg is in
+* series and carries no DC); Ls 0.7 nH (0.45 Li, over the 0.35 Li that keeps Re(Zin) positive)
+* trades S11 against the gain that more Ls costs.
 XLg rfin rgm1 ind_q10 l=3.24n
 * RgM1: M1's gate resistance, explicit because every NF and S figure uses the MOS form rfmode=0
 * (no gate resistance in the device). From the drawn gate (layout/wisla_core.py): 25 fingers of
@@ -21,15 +23,16 @@ XLg rfin rgm1 ind_q10 l=3.24n
 RgM1 rgm1 rfg {rg_m1}
 * Ls: source degeneration; wT*Ls with the Miller share sets the real part of the input to 50 ohm.
 XLs s1 vss ind_q10 l=0.7n
-* Li: the interstage inductor from M1's drain to the cascode's source (the design's technique).
-* 1.0 nH keeps |Z_d1| near 55 ohm in band (limit 80 ohm) and Re(Zin) positive to 20 GHz. It does
-* not resonate the cascode node at the band (about 98 fF, 8.5 nH would): the Li study and its
-* three attempts are in the design notes.
+* Li: the interstage inductor from M1's drain to the cascode's source (the design's technique). It
+* resonates the cascode node s2 (about 530 fF with M2's drain at AC ground, M2 480 um) at the band:
+* 1.55 nH puts the resonance at 5.5 to 5.7 GHz over the corners (rf bench, s2_resonance_ghz; row
+* interstage_at_band, 5.2 to 5.8 GHz), |Z_d1| under 75 ohm (bound 80) and Re(Zin) positive to 20 GHz.
+* A Li that resonated d1's capacitance instead would leave M1's drain near 500 ohm and the stage
+* unstable through Cgd1 (design notes, the Li study).
 XLi d1 s2 ind_q10 l=1.55n
-* Ld: the drain load, resonated by the drain capacitance and the bank at 5.5 GHz. 1.26 nH puts the
-* trimmed bank code at 1 with worst-case passives and 5 with best-case ones on the core extracted
-* with resistance (a scratch sweep), and at 2 and 6 on the capacitance-only extraction (rf bench),
-* whose tank sits about a code higher: no code to spare at the ends (design notes, failure 26).
+* Ld: the drain load, resonated by the tank at dl (M2's drain, Msf's gate, the bank, dl's wiring;
+* no fixed capacitor: tank bench) at 5.5 GHz with the bank at its default code tf = 3. 1.27 nH; its
+* loss (about 440 ohm in parallel) is the tank's largest.
 XLd dl vdd_rf ind_q10 l=1.27n
 Xcore rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla_core
 .ends wisla

@@ -14,10 +14,11 @@ Xstage g1 s1 d1 s2 dl vcas vss lna_stage
 Xbias iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd vss bias_dac
 Xbank dl tf0 tf1 tf2 vdd vss cap_bank
 Xbuf dl rfout vbsf vdd vss sf_buffer
-* Rsh: rppd, 4 x 5 um, about 350 ohm, across the load inductor: with Ld's own loss (435 ohm
-* parallel at 1.26 nH) the tank's parallel resistance is near 190 ohm. 250 ohm (4 x 3.5 um) left
-* S21 at 12.4 dB at typical on the core extracted with resistance, about 11 dB at the kept
-* crossing; 350 ohm gives 14.1 dB at typical and 12.1 dB there (design notes, failure 26).
+* Rsh: rppd, 4 x 14 um, about 0.9 kohm, across the load inductor: it sets the tank's Q with Ld's
+* loss (about 440 ohm in parallel at 1.27 nH) and M2's output. With the resonant Li the tank needs
+* its resistance for gain: 4 x 10 um gave S21 13.4 dB and NF 2.98 dB at slow_hot, 4 x 14 um 14.0 and
+* 2.94 dB, 4 x 18 um 14.3 and 2.92 dB with |Z_d1| 74.5 ohm against 72.9 (bound 80; scratch copies
+* of the extraction with the wider M2's fingers; design notes, the tank with the resonant Li).
 XRsh dl vdd_rf vss rppd w=4u l=14u
 * Local supply decoupling: 3.8 pF on vdd_rf (the tank's AC ground), 2.0 pF on vdd.
 XCdrf vdd_rf vss cap_cmim w=50u l=50u
