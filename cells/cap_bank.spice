@@ -15,12 +15,14 @@
 *
 * Sizing (IHP SG13G2; sg13_lv_nmos at l=0.13u, 2.5 um fingers: 10 um of width gives Ron
 * about 65 ohm at typical and 90 ohm at slow_hot, Cd off about 5.7 fF with Vds=vdd):
-* - Cu = 4.9 x 4.9 um cap_cmim, 36.8 fF at typical (the kit's card: 1.5 fF/um^2 and 0.04 fF/um
-*   of edge), about 30 fF of step with its off residue, 3.4% of the tank's capacitance at the default
-*   code (about 790 fF with no fixed capacitor; tank bench). With the tank mostly MOS and wiring
-*   capacitance, the unit's share moves with the MIM's corner: the reach from code 3 reads +5.1 to
-*   +6.4% over the corners (codes bench). 4.2 um units, sized for the tank of the 120 um cascode,
-*   reached only +3.95/-2.96% on the wider cascode's tank.
+* - Cu = 4.75 x 4.75 um cap_cmim, 34.6 fF at typical (the kit's card: 1.5 fF/um^2 and 0.04 fF/um
+*   of edge), about 28 fF of step with its off residue, near 3.4% of the tank's capacitance at the
+*   default code. The reach follows the unit's share of the tank, and the MIM's corner (+-10%, the
+*   kit's cap_wcs and cap_bcs) moves the unit while the MOS and wiring share of the tank moves
+*   another way: with no fixed MIM the reach from code 3 spread 1.32 times over the corners and
+*   crossings (+4.63% at ss_bcs_hot to +6.12% at fast MOS, worst-case passives, -40 C, units of 4.3
+*   um), wider than the 5 to 6.5% window allows (1.30). Cfix below puts MIM into the tank so that it
+*   tracks the units better: 1.28 times with 8 um, 1.26 with 10 um, at the cost of a smaller Ld.
 * - W = 22 um (ng=8, 2.75 um fingers) a unit: Ron about 41 ohm at slow_hot against the
 *   unit's 786 ohm reactance at 5.5 GHz, an on-branch Q near 19 from the switch alone (hand
 *   figures), less with the unit's own route from its switch-side plate to its switch (budget
@@ -34,17 +36,19 @@
 *   it is above 20 kohm parallel; its noise at dl is 0.2% of the tank's at 5.5 GHz.
 * - Gate feed 20 kohm (rhigh 0.5 x 6.8 um) a bit: far above the gate's reactance at
 *   5.5 GHz, so the gate floats at RF; charging time about 3 ns, irrelevant for static trim.
-* - No fixed capacitor: the wide cascode's drain (about 400 fF) and dl's wiring load the tank past
-*   what Ld's Q allows; Cfix (12.5 um, 236 fF), sized for the 120 um cascode, is gone.
+* - Cfix = 8 x 8 um, 97 fF at typical: fixed MIM from dl to vss. It is not for centring (Ld is) but
+*   for the reach's spread: about 30% of the tank is then MIM (units and Cfix), and the reach from
+*   code 3 reads +5.01 to +6.47% and -5.01 to -6.25% at the corners and crossings run (codes bench,
+*   scratch copies of the extraction with the wider cascode's fingers; design notes, the bank).
 * MIM orientation: the bottom plate (MINUS) of each unit is at dl, where its parasitic to
 * substrate is a fixed capacitance, not at the switch drain, where it would add to the off
-* residue.
-* MIM total about 170 um^2 (seven units).
+* residue; the fixed cap has its bottom plate at vss.
+* MIM total about 222 um^2 (seven units 158, fixed 64).
 
 .subckt cap_bank dl tf0 tf1 tf2 vdd vss
 
 * ---- bit 0: one unit ----
-XC0a  d0 dl  cap_cmim w=4.9u l=4.9u
+XC0a  d0 dl  cap_cmim w=4.75u l=4.75u
 XM0a  d0 g0 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 * pull-up: four segments in series (see above)
 XRd0a d0 p0a vss rhigh w=0.5u l=17u
@@ -54,8 +58,8 @@ XRd0d p0c vdd vss rhigh w=0.5u l=17u
 XRg0  tf0 g0 vss rhigh w=0.5u l=6.8u
 
 * ---- bit 1: two units ----
-XC1a  d1 dl  cap_cmim w=4.9u l=4.9u
-XC1b  d1 dl  cap_cmim w=4.9u l=4.9u
+XC1a  d1 dl  cap_cmim w=4.75u l=4.75u
+XC1b  d1 dl  cap_cmim w=4.75u l=4.75u
 XM1a  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM1b  d1 g1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XRd1a d1 p1a vss rhigh w=0.5u l=17u
@@ -65,10 +69,10 @@ XRd1d p1c vdd vss rhigh w=0.5u l=17u
 XRg1  tf1 g1 vss rhigh w=0.5u l=6.8u
 
 * ---- bit 2: four units ----
-XC2a  d2 dl  cap_cmim w=4.9u l=4.9u
-XC2b  d2 dl  cap_cmim w=4.9u l=4.9u
-XC2c  d2 dl  cap_cmim w=4.9u l=4.9u
-XC2d  d2 dl  cap_cmim w=4.9u l=4.9u
+XC2a  d2 dl  cap_cmim w=4.75u l=4.75u
+XC2b  d2 dl  cap_cmim w=4.75u l=4.75u
+XC2c  d2 dl  cap_cmim w=4.75u l=4.75u
+XC2d  d2 dl  cap_cmim w=4.75u l=4.75u
 XM2a  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM2b  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
 XM2c  d2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=8
@@ -78,6 +82,9 @@ XRd2b p2a p2b vss rhigh w=0.5u l=17u
 XRd2c p2b p2c vss rhigh w=0.5u l=17u
 XRd2d p2c vdd vss rhigh w=0.5u l=17u
 XRg2  tf2 g2 vss rhigh w=0.5u l=6.8u
+
+* ---- fixed MIM share of the tank (see above) ----
+XCfix dl vss cap_cmim w=8u l=8u
 
 * ---- fixed centring cap (see above) ----
 

@@ -31,8 +31,8 @@ XLs s1 vss ind_q10 l=0.7n
 * unstable through Cgd1 (design notes, the Li study).
 XLi d1 s2 ind_q10 l=1.55n
 * Ld: the drain load, resonated by the tank at dl (M2's drain, Msf's gate, the bank, dl's wiring;
-* no fixed capacitor: tank bench) at 5.5 GHz with the bank at its default code tf = 3. 1.27 nH; its
-* loss (about 440 ohm in parallel) is the tank's largest.
-XLd dl vdd_rf ind_q10 l=1.27n
+* Cfix; tank bench) so that the trim picks the bank's default code tf = 3 at typical. 1.08 nH; its
+* loss (about 370 ohm in parallel) is the tank's largest.
+XLd dl vdd_rf ind_q10 l=1.08n
 Xcore rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla_core
 .ends wisla
