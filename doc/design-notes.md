@@ -442,6 +442,43 @@ the row stands in signoff/pending with this figure. Next: the replica's branch w
 rejection (a cascoded or regulated PMOS feed within the 1.08 V headroom) goes with the replica's
 cascode copy of the wider cascode (review W5).
 
+**36. A 600 um cascode at minimum length put |Z_d1| over its 80 ohm bound.**
+Run: scratch copies of the core extracted with resistance at ec4df00 (the 120 um cascode's layout)
+with each of M2's and its copy's fingers repeated to the new width, run through the benches' own
+fixture (rf, codes, tank) at typical, slow_hot and ss_bcs_hot; not committed, since the layout of the
+wider cascode came after. M2 600 um in 150 fingers at 0.13 um: the cascode node s2 held 468 fF (M2's
+drain at AC ground; rf bench, s2_c_ff), Li 1.79 nH resonated it at 5.50 GHz (5.47 to 5.68 GHz over
+the three corners), NF 2.20 dB and S21 14.2 dB at typical, but |Z_d1| read 82.5 ohm (82.2 at slow_hot,
+81.8 at ss_bcs_hot). Cause: the cascode's input is not 1/gm2: at 0.13 um the tank's impedance
+comes back through M2's low intrinsic gain, so s2 looks like 45 to 55 ohm of resistance, and
+Li's own reactance (62 ohm at 5.5 GHz) adds to it. Fix: a smaller Li with more capacitance on
+s2 to resonate: 720 um and Li 1.5 nH read |Z_d1| 75 ohm.
+
+**37. The 720 um cascode at minimum length left S21 at 12.4 dB at slow_hot.**
+Run: as failure 36, 720 um in 180 fingers at 0.13 um, Li 1.5 nH, Ld 1.06 nH, Rsh 4 x 9 um: S21 14.1
+dB at typical, 12.4 at slow_hot and 12.6 at ss_bcs_hot (the margin target is 13 dB everywhere); Rsh 4
+x 18 um gave 13.3 dB at slow_hot with |Z_d1| 78.3 ohm. Cause, from the tank bench (benches/tank.py,
+the same scratch netlist, typical): the tank held 789 fF (M2's drain 407, dl's wiring 166, the bank
+at code 3 138, Msf's gate 77) and 153 ohm, whose largest loss after Ld's 370 ohm was 336 ohm left
+over once Rsh, the bank and the buffer are counted: M2's output. M2 alone with its source at AC
+ground draws 3.40 mS at 0.13 um, 3.04 mS at 0.18 um and 2.55 mS at 0.25 um (3 mA, typical), and its
+Vgs at 3 mA is no higher at the longer length (the halo implant). Fix: M2 480 um at 0.25 um (120
+fingers): s2 holds 527 fF (Li 1.55 nH resonates it at 5.57 GHz), the tank 658 fF and 184 ohm at
+Rsh 4 x 18 um, S21 16.6 dB at typical; with Rsh 4 x 14 um S21 14.0 dB and NF 2.94 dB at slow_hot,
+|Z_d1| 73 ohm.
+
+**38. With no fixed MIM in the tank the bank's reach spread wider than its window.**
+Run: codes bench (reach from the default code 3) on the scratch netlists of failure 37 at the five
+corners and the five crossings of benches/crossings/crossings.toml. With 4.9 um units and no Cfix
+the reach read +6.26% (ss_bcs_hot) to +8.18% (fast MOS, worst-case passives, -40 C): 1.31 times;
+4.3 um units +4.63 to +6.12% (1.32 times). The window (+5 to +6.5%, the same down) allows 1.30.
+Cause: with the cascode's drain and the wiring most of the tank, the units' share follows the
+MIM's corner (+-10%) while the MOS share moves the other way. Fix: a fixed MIM back in the tank
+(Cfix 8 um, 97 fF), so that about 30% of it is MIM: 1.28 times with 8 um (1.26 with 10 um, which
+costs Ld more), and units of 4.75 um centre the reach: +5.01 to +6.47% and -5.01 to -6.25% over
+the corners and crossings run, inside the window with little to spare (the drawn core's figures
+are in the bank section below).
+
 ## The routes
 
 Run: wisla.routes on the core extracted with resistance (`signoff extract
