@@ -19,7 +19,16 @@ model's NF against the transistors' at 5.5 GHz after trim.
 4. The model (python/wisla/model.py) at the trimmed bank code.
 
 Figures: nf_error_db (model minus transistors, row model_nf), the model's nf_db, s21_db, s11_db,
-input_q and share_TERM of F - 1 for every noise term; the transistors' nf_transistors_db and
+input_q and share_TERM of F - 1 for every noise term; the design's closed forms (wisla.model's
+header) on the same parameters beside them: nf_closed_db, s21_closed_db, q_in_closed,
+c_in_closed_ff (1/(w0^2 (Lg + Ls))), ft_closed_ghz (gm1 / C_in), ls_closed_nh (the Ls that the
+closed form's Re(Z_in) = Rs asks for) and re_zin_closed_ohm (wT Ls + losses at the design's Ls)
+beside the network's re_zin_ohm, gm_in_closed_ms beside gm_in_ms (M1's drain current per volt of
+EMF), cascode_t_closed beside cascode_t (the share of it in M2's drain), rp_closed_ohm beside
+z_dl_ohm (|v_dl / i_d2|) and asf (the buffer's |v_out / v_dl|), so that S21 = 2 gm_in T z_dl asf
+factor by factor; the cascode node's transfer and s2 leak at Li = 0 and at the Li that resonates
+C_s2 (cascode_t_li0_closed, cascode_t_res_s2_closed, s2_leak_*_closed, li_res_s2_closed_nh); and
+closed_share_TERM (loop, rb, m1, m2, tank, buffer); the transistors' nf_transistors_db and
 s21_transistors_db; M1's, M2's and Msf's gm, gds, Cgs, Cgd and drain-noise gamma; the node
 capacitances at d1, s2 and dl, the tank's R, C and resonance at the trimmed code; the buffer's gain
 and output noise; the noise parameters (fmin_db, rn_ohm, gamma_opt_mag, gamma_opt_deg); the cut's
@@ -302,6 +311,7 @@ def body(corner):
     (corner.dir / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
     p = model.Parameters(parameters)
     fig = model.figures(p, tf)
+    closed = model.closed_forms(p, tf)
     nparams = model.noise_parameters(p, tf)
     temp_k = model.kelvin(corner.temp)
     buf = np.array(measured["buffer"]["g"]) + 2j * math.pi * F0 * np.array(measured["buffer"]["c"])
@@ -314,6 +324,29 @@ def body(corner):
         "s21_transistors_db": s21_tr,
         "s11_db": fig["s11_db"],
         "input_q": fig["input_q"],
+        # the design's closed forms (wisla.model, module header) beside the network's own figures
+        "nf_closed_db": closed["nf_db"],
+        "s21_closed_db": closed["s21_db"],
+        "q_in_closed": closed["q_in"],
+        "c_in_closed_ff": 1e15 * closed["c_in_f"],
+        "ft_closed_ghz": closed["wt"] / (2 * math.pi * 1e9),
+        "ls_closed_nh": 1e9 * closed["ls_h"],
+        "re_zin_closed_ohm": closed["re_ohm"],
+        "re_zin_ohm": fig["zin"].real,
+        "gm_in_closed_ms": 1e3 * closed["gm_s"],
+        "gm_in_ms": 1e3 * fig["gm_in_s"],
+        "cascode_t_closed": closed["cascode_t"],
+        "cascode_t": fig["cascode_t"],
+        "cascode_t_li0_closed": closed["cascode_t_li0"],
+        "cascode_t_res_s2_closed": closed["cascode_t_res_s2"],
+        "li_res_s2_closed_nh": 1e9 * closed["li_res_s2_h"],
+        "s2_leak_closed": closed["s2_leak"],
+        "s2_leak_li0_closed": closed["s2_leak_li0"],
+        "s2_leak_res_s2_closed": closed["s2_leak_res_s2"],
+        "rp_closed_ohm": closed["rp_ohm"],
+        "z_dl_ohm": fig["z_dl_ohm"],
+        "asf": fig["asf"],
+        **{f"closed_share_{name}": value for name, value in closed["shares"].items()},
         **{f"share_{name}": value for name, value in fig["shares"].items()},
         "f_minus_1": sum(fig["shares"].values()),
         **device_values("m1", measured["m1"], temp_k),

@@ -25,7 +25,7 @@ def ideal_stage(f, c, gm):
 def test_ideal_stage_matches_its_closed_form(c, gm):
     lg0, ls0, worst0 = match.minimax_series_rlc(c, gm / c)
     lg, ls, worst, at_edge = match.best_match(F, ideal_stage(F, c, gm), rg=0.0, q=math.inf)
-    assert ls == pytest.approx(ls0, rel=2e-3) and lg == pytest.approx(lg0, rel=2e-3)
+    assert ls == pytest.approx(ls0, rel=2e-3, abs=0) and lg == pytest.approx(lg0, rel=2e-3, abs=0)
     assert worst == pytest.approx(worst0, abs=0.01) and not at_edge
 
 
@@ -35,8 +35,8 @@ def test_closed_form_by_hand():
     lg, ls, worst = match.minimax_series_rlc(c, wt)
     x_e = (W2 - W1) / (c * W1 * W2)
     assert x_e == pytest.approx(17.57, abs=0.01)
-    assert ls * wt == pytest.approx(math.hypot(50, x_e)) and ls * wt == pytest.approx(53.0, abs=0.05)
-    assert lg + ls == pytest.approx(1 / (c * W1 * W2))
+    assert ls * wt == pytest.approx(math.hypot(50, x_e), abs=0) and ls * wt == pytest.approx(53.0, abs=0.05)
+    assert lg + ls == pytest.approx(1 / (c * W1 * W2), abs=0)
     assert worst == pytest.approx(-15.36, abs=0.01)
     # the single-frequency match (Rs and resonance at 5.5 GHz) is worse over the band
     w0 = 2 * math.pi * 5.5e9
@@ -53,7 +53,7 @@ def test_losses_and_gate_resistance_move_the_match():
     assert ls_q < ls_l * 0.95
     # the lossy best match, checked in closed form: the real part at 5.5 GHz is near R*
     z = match.input_impedance(F, y, lg_q, ls_q, 2.0)
-    assert z[10].real == pytest.approx(math.hypot(50, (W2 - W1) / (c * W1 * W2)), rel=0.03)
+    assert z[10].real == pytest.approx(math.hypot(50, (W2 - W1) / (c * W1 * W2)), rel=0.03, abs=0)
 
 
 def test_swapped_ports_give_another_answer():
@@ -88,7 +88,7 @@ def test_input_impedance_of_the_ideal_stage():
 def test_best_point_on_the_range_edge_is_flagged():
     """A stage so fast that Ls would be below the search range."""
     lg, ls, _, at_edge = match.best_match(F, ideal_stage(F, 150e-15, 20.0), rg=0.0, q=math.inf)
-    assert at_edge and ls == pytest.approx(match.LS_RANGE[0])
+    assert at_edge and ls == pytest.approx(match.LS_RANGE[0], abs=0)
 
 
 @pytest.mark.parametrize("bad", ["nan", "shape", "band"])

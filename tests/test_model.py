@@ -172,7 +172,7 @@ def test_node_capacitance_reads_the_device_and_wiring():
     p = model.Parameters(sample_parameters())
     fig = model.figures(p, 0)
     # at d1: M1's Cgd and Cdb, the wiring to s1; Li is left out
-    assert fig["c_d1_f"] == pytest.approx(49e-15 + 40e-15 + 13e-15, rel=1e-9)
+    assert fig["c_d1_f"] == pytest.approx(49e-15 + 40e-15 + 13e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("path, value", [
@@ -292,3 +292,163 @@ def test_correlation_of_impossible_densities_fails():
         bench.correlation(1.0, 1.0, 2.0, 1.0, 0.5 + 0j)
     with pytest.raises(bench.BenchError, match="density"):
         bench.correlation(1.0, float("nan"), 2.0, 1.0, 0.5 - 0.5j)
+
+
+# ---- the design's closed forms, each against the network on a circuit where it holds ----
+
+W0 = 2 * math.pi * F
+
+
+def test_input_loop_closed_forms():
+    """Lg + Ls = 4 nH resonates 209.3 fF at 5.5 GHz; Q_in = 1/(2 w0 Rs C_in) is the network's Q of
+    a series loop whose resistance equals Rs."""
+    assert model.input_capacitance(4e-9) == pytest.approx(209.34e-15, rel=1e-4, abs=0)
+    assert model.input_q(200e-15) == pytest.approx(1 / (2 * W0 * 50 * 200e-15), rel=1e-12, abs=0)
+    assert model.input_q(200e-15) == pytest.approx(1.4469, rel=1e-4, abs=0)
+    for l_h in (2e-9, 6e-9):
+        net = rlc(r=50.0, l_h=l_h)
+        assert model.input_q(model.input_capacitance(l_h)) == pytest.approx(net.input_q(F, "in", "out"), rel=1e-3, abs=0)
+    assert model.degeneration(2 * math.pi * 20e9, 10.0) == pytest.approx(40 / (2 * math.pi * 20e9), abs=0)
+    with pytest.raises(ModelError):
+        model.input_capacitance(0.0)
+
+
+def ideal_stage(temp_k, gamma, gm, c, wt_scale=1.0, lg_loss=False, rb=None):
+    """The inductively degenerated stage: lossless Ls = Rs/wT (less Lg's loss), Lg + Ls = 1/(w0^2 C),
+    an ideal device (Cgs, gm, drain noise 4 k T gamma gm), the drain into the 50 ohm load."""
+    wt = gm / c
+    r_lg = 0.0
+    l_total = 1 / (W0 ** 2 * c)
+    if lg_loss:
+        r_lg = model.ind_r(l_total)                    # about Lg's Q 10 loss
+    ls = model.degeneration(wt, r_lg)
+    net = model.Network(temp_k)
+    net.inductor("lg", "in", "g", l_total - ls, r=r_lg)
+    net.inductor("ls", "s", "0", ls, r=0.0)
+    g = [[0, 0, 0], [gm, 0, -gm], [-gm, 0, gm]]
+    cm = [[c, 0, -c], [0, 0, 0], [-c, 0, c]]
+    net.mos("m1", "g", "d", "s", g, cm, 4 * model.BOLTZMANN * temp_k * gamma * gm)
+    if rb:
+        net.resistor("rb", "g", "0", rb)
+    return net, wt, r_lg, l_total - ls
+
+
+@pytest.mark.parametrize("temp_k, gamma, gm, c", [(model.T0, 0.8, 0.03, 150e-15), (358.15, 1.3, 0.02, 250e-15)])
+def test_degenerated_stage_noise_factor(temp_k, gamma, gm, c):
+    net, wt, _, _ = ideal_stage(temp_k, gamma, gm, c)
+    r = net.solve(F, "in", "d")
+    assert r["zin"] == pytest.approx(50.0, abs=1e-6)                     # Re = wT Ls, X = 0
+    closed = model.nf_degenerated(gamma, gm, wt, temp_k=temp_k)
+    assert r["shares"]["m1"] == pytest.approx(closed, rel=1e-6, abs=0)
+    assert closed == pytest.approx(gamma * gm * 50 * (W0 * c / gm) ** 2 * temp_k / model.T0, rel=1e-12, abs=0)
+    # Gm = wT / (2 w0 Rs): the drain current per EMF
+    v = net.voltages(W0, "in", "d", 1 / 50, 1 / 50)
+    assert abs(gm * (v["g"] - v["s"])) == pytest.approx(wt / (2 * W0 * 50), rel=1e-6, abs=0)
+
+
+def test_loop_loss_and_gate_shunt_shares():
+    net, wt, r_lg, lg = ideal_stage(model.T0, 0.8, 0.03, 150e-15, lg_loss=True, rb=40e3)
+    shares = net.solve(F, "in", "d")["shares"]
+    assert shares["lg"] == pytest.approx(model.loop_loss_share(r_lg), rel=1e-6, abs=0)
+    assert model.loop_loss_share(5.0, temp_k=358.15) == pytest.approx(0.1 * 358.15 / 290, abs=0)
+    z_source = 50 + r_lg + 1j * W0 * lg
+    assert shares["rb"] == pytest.approx(model.shunt_share(40e3, z_source), rel=0.02, abs=0)
+    assert shares["rb"] != pytest.approx(model.shunt_share(40e3, 50 + r_lg), rel=0.5, abs=0)
+
+
+def cascode_net(c_d1, c_s2, gs2, li, gds1=0.0, r_li=0.0, s_n2=0.0):
+    """An ideal current g v(in) into d1 (C_d1, gds1), Li to s2 (C_s2), M2's channel: the current
+    gs2 v(s2) that leaves s2 (a conductance to ground) arrives at out (its drain), into 50 ohm, so
+    the channel's current out of the drain falls as v(s2) rises; M2's noise from drain to source."""
+    net = model.Network(model.T0)
+    net.vccs("0", "d1", "in", "0", 0.01)
+    net.capacitor("d1", "0", c_d1)
+    if gds1:
+        net.resistor("gds1", "d1", "0", 1 / gds1, noisy=False)
+    net.inductor("li", "d1", "s2", li, r=r_li)
+    net.capacitor("s2", "0", c_s2)
+    net.resistor("gs2", "s2", "0", 1 / gs2, noisy=False)
+    net.vccs("0", "out", "s2", "0", gs2)
+    if s_n2:
+        net.noise("m2", ("out", "s2"), lambda w: np.array([[s_n2, -s_n2], [-s_n2, s_n2]], complex))
+    return net
+
+
+def network_t(net, gs2):
+    v = net.voltages(W0, "in", "out", 1 / 50, 1 / 50)
+    return gs2 * v["s2"] / (0.01 * v["in"])
+
+
+@pytest.mark.parametrize("li, gds1, r_li", [(1e-9, 0.0, 0.0), (2.5e-9, 2e-3, 1.7), (4e-9, 1e-3, 0.0)])
+def test_cascode_transfer_against_the_network(li, gds1, r_li):
+    c_d1, c_s2, gs2 = 120e-15, 180e-15, 0.032
+    net = cascode_net(c_d1, c_s2, gs2, li, gds1, r_li)
+    t = model.cascode_transfer(gs2, gs2 + 1j * W0 * c_s2, gds1 + 1j * W0 * c_d1, 1j * W0 * li + r_li)
+    assert t == pytest.approx(network_t(net, gs2), rel=1e-9, abs=0)
+
+
+def test_cascode_transfer_known_answers():
+    c_d1, c_s2, gs2 = 120e-15, 180e-15, 0.032
+    y_s2, y_d1 = gs2 + 1j * W0 * c_s2, 1j * W0 * c_d1
+    # Li = 0: one node, the leak w (C_d1 + C_s2) / gs2 in phase quadrature
+    t0 = model.cascode_transfer(gs2, y_s2, y_d1, 0)
+    assert t0 == pytest.approx(gs2 / (gs2 + 1j * W0 * (c_d1 + c_s2)), rel=1e-12, abs=0)
+    assert abs(1 / t0 - 1) == pytest.approx(W0 * (c_d1 + c_s2) / gs2, rel=1e-12, abs=0)
+    # Li resonating C_s2: gs2 / (gs2 (1 - C_d1/C_s2) + j w C_s2)
+    li = 1 / (W0 ** 2 * c_s2)
+    t = model.cascode_transfer(gs2, y_s2, y_d1, 1j * W0 * li)
+    assert t == pytest.approx(gs2 / (gs2 * (1 - c_d1 / c_s2) + 1j * W0 * c_s2), rel=1e-9, abs=0)
+    # the pi's own resonance: T = -C_s2 / C_d1, real
+    li = (1 / c_d1 + 1 / c_s2) / W0 ** 2
+    t = model.cascode_transfer(gs2, y_s2, y_d1, 1j * W0 * li)
+    assert t == pytest.approx(-c_s2 / c_d1, rel=1e-9, abs=0)
+    # the s2 capacitance's share with Li = 0 is near w C_s2 / gs2 (here 0.19)
+    assert abs(1j * W0 * c_s2 * t0 / gs2) == pytest.approx(W0 * c_s2 / gs2, rel=0.05, abs=0)
+
+
+@pytest.mark.parametrize("li", [1e-9, 3e-9])
+def test_cascode_noise_fraction_against_the_network(li):
+    c_d1, c_s2, gs2, s_n2 = 120e-15, 180e-15, 0.032, 4e-22
+    net = cascode_net(c_d1, c_s2, gs2, li, gds1=1.5e-3, s_n2=s_n2)
+    z = net.transfer(W0, "in", "out", 1 / 50, 1 / 50)
+    n = net.output_noise(W0, z)["m2"]
+    frac = model.cascode_noise_fraction(gs2, gs2 + 1j * W0 * c_s2, 1.5e-3 + 1j * W0 * c_d1, 1j * W0 * li)
+    assert n == pytest.approx(s_n2 * abs(frac) ** 2 * 50 ** 2, rel=1e-9, abs=0)
+
+
+def test_s21_and_tank_share_closed_forms():
+    """in: 50 ohm (noiseless), so v_in = e/2 and Gm = g_a/2; a tank Rp at resonance; a buffer of
+    g_b into 50 ohm, Asf = 50 g_b: S21 = 2 Gm Rp Asf, and Rp's share 4 k T / Rp over |Gm|^2 4 k T0 Rs."""
+    g_a, g_b, rp, l_h = 0.04, 0.01, 300.0, 1.2e-9
+    net = model.Network(model.T0)
+    net.resistor("rin", "in", "0", 50.0, noisy=False)
+    net.vccs("0", "x", "in", "0", g_a)
+    net.resistor("rp", "x", "0", rp)
+    net.inductor("ld", "x", "0", l_h, r=0.0)
+    net.capacitor("x", "0", 1 / (W0 ** 2 * l_h))
+    net.vccs("0", "out", "x", "0", g_b)
+    r = net.solve(F, "in", "out")
+    assert abs(r["s21"]) == pytest.approx(model.s21_closed(g_a / 2, 1.0, rp, 50 * g_b), rel=1e-9, abs=0)
+    assert r["shares"]["rp"] == pytest.approx(model.output_share(4 * model.BOLTZMANN * model.T0 / rp, g_a / 2),
+                                              rel=1e-9, abs=0)
+    assert abs(r["s21"]) != pytest.approx(model.s21_closed(g_a, 1.0, rp, 50 * g_b), rel=0.1, abs=0)
+
+
+def test_chain_factors_give_the_solved_s21():
+    p = model.Parameters(sample_parameters())
+    fig = model.figures(p, 3)
+    product = 2 * fig["gm_in_s"] * fig["cascode_t"] * fig["z_dl_ohm"] * fig["asf"]
+    assert 20 * math.log10(product) == pytest.approx(fig["s21_db"], abs=1e-9)
+
+
+def test_closed_forms_on_the_lna():
+    p = model.Parameters(sample_parameters())
+    c = model.closed_forms(p, 3)
+    assert c["c_in_f"] == pytest.approx(model.input_capacitance(3.85e-9 + 0.6e-9), abs=0)
+    assert c["q_in"] == pytest.approx(model.input_q(c["c_in_f"]), abs=0)
+    assert c["wt"] == pytest.approx(0.027 / c["c_in_f"], abs=0)
+    assert set(c["shares"]) == {"loop", "rb", "m1", "m2", "tank", "buffer"}
+    assert 10 ** (c["nf_db"] / 10) - 1 == pytest.approx(sum(c["shares"].values()), rel=1e-9, abs=0)
+    assert c["s21_db"] == pytest.approx(20 * math.log10(2 * c["gm_s"] * c["cascode_t"] * c["rp_ohm"] * c["asf"]), abs=0)
+    # the cascode's transfer at Li = 0 from the sample's node admittances: gs2 = gm2 + gds2
+    assert c["cascode_t_li0"] < 1 and c["s2_leak_li0"] > 0

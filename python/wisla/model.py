@@ -35,6 +35,43 @@ solve, Y^T z = e_out):
 
 The parameters (device matrices, noise densities, block admittances, wiring capacitances) come
 from block simulations at the corner (benches/model.py); the equations above are the model's own.
+
+The design's closed forms (closed_forms, beside the network that solves the same chain): each is
+the textbook form of one stage, evaluated on the same parameters, so that the bench can print
+what the design's hand analysis predicts beside what the network gives.
+
+  Input network (series loop Rs, Lg, Rg, C_in, Ls at resonance):
+      Lg + Ls = 1 / (w0^2 C_in)          so C_in = 1 / (w0^2 (Lg + Ls)), the design's own
+      Q_in    = 1 / (2 w0 Rs C_in)        the loaded Q with Re(Z_in) = Rs (Rs + Re = 2 Rs)
+      Re(Z_in) = wT Ls + R_Lg + Rg + R_Ls = Rs,   wT = gm1 / C_in
+      Gm      = i_d1 / e = gm1 Q_in = wT / (2 w0 Rs)             (M1's drain current per EMF)
+  Degenerated stage's noise factor (Razavi, RF Microelectronics, the inductively degenerated
+  stage; M1's induced gate noise left out, as the network leaves it out): at match the drain
+  noise current i_d returns half through Ls (i_out = i_d (1 - wT Ls / 2 Rs) = i_d / 2), so
+      F_M1 - 1 = gamma gm1 Rs (w0 / wT)^2 (T / T0),     gamma = S_id / (4 k T gm1)
+  (gamma is the measured one, the classic gamma/alpha), and each loss in the loop adds
+      R / Rs (T / T0) (R_Lg, Rg, R_Ls),   Rb at the gate: |Rs + R_Lg + Rg + j w0 Lg|^2 / (Rb Rs) (T / T0).
+  Cascode node (M1's drain d1 of admittance y_d1 = gds1 + j w C_d1, Li, M2's source s2 of
+  admittance y_s2 = gs2 + j w C_s2, gs2 = gm2 + gmb2 + gds2, M2's drain at AC ground): the share of
+  M1's drain current that reaches M2's channel is
+      T = gs2 / (y_s2 (1 + y_d1 Z_Li) + y_d1)
+  and the s2 capacitance takes |j w C_s2 T / gs2| of it. With Li = 0 (d1 and s2 one node)
+      T = gs2 / (gs2 + j w (C_d1 + C_s2)),   s2's share |w C_s2 / gs2| for w C << gs2.
+  A series Li does not change the split at s2 (j w C_s2 : gs2 whatever Li is); it changes what
+  reaches s2, through the pi section C_d1, Li, C_s2 (gds1 left out in these two lines):
+      Li resonating C_s2 (w0^2 Li C_s2 = 1):        T = gs2 / (gs2 (1 - C_d1/C_s2) + j w C_s2)
+      the pi's own resonance (w0^2 Li = 1/C_d1 + 1/C_s2):  T = -C_s2 / C_d1, real: the leak's phase
+                                                     is gone, and M2's noise with it, at a high |Z_d1|
+  so resonating C_s2 alone removes the s2 leak only as far as the pi's current gain
+  1/(1 - C_d1/C_s2) makes it up; with C_d1 << C_s2 the leak stays |w C_s2 / gs2|.
+  M2's noise reaches the output as i_n2 (y_src / (gs2 + y_src)), y_src = j w C_s2 + y_d1 / (1 + y_d1 Z_Li):
+      F_M2 - 1 = S_id2 |y_src / (gs2 + y_src)|^2 / (4 k T0 Rs |Gm T|^2)
+  Tank and buffer: Rp = 1 / Re(Y_dl + 1/Z_Ld), Asf = |y21 / (y22 + 1/RL)| of the buffer, and
+      S21 = 2 Gm T Rp Asf
+      F_tank - 1 = (T / T0) / (Rp Rs |Gm T|^2),   F_buf - 1 = S_v,buf / (4 k T0 Rs |Gm T Rp Asf|^2)
+  with S_v,buf the buffer's output noise voltage with dl at AC ground.
+figures() gives the network's own factors of the same chain (M1's drain current per EMF, |T|, the
+tank's |v_dl / i_d2| and |v_out / v_dl|), whose product is the solved S21 / 2.
 On the core extracted with resistance each block is cut with the routes that carry its current
 (python/wisla/blocks.py): the routes' resistance is in its Y, and their noise in its term (Twiss
 for a passive block; in the measured short-circuit noise of M1, M2 and the buffer), so the model
@@ -182,6 +219,18 @@ class Network:
         except np.linalg.LinAlgError:
             raise ModelError(f"the network is singular at {w / 2 / math.pi:.6g} Hz") from None
         return {node: z[i] for i, node in enumerate(self.nodes)} | {"0": 0j}
+
+    def voltages(self, w, inp, out, ys, yl):
+        """Every node's voltage for an EMF of 1 V behind the source admittance ys at inp (its Norton
+        current ys), the load yl at out."""
+        y = self.matrix(w, extra=[(inp, ys), (out, yl)])
+        i = np.zeros(len(self.nodes), complex)
+        i[self._index(inp)] = ys
+        try:
+            v = np.linalg.solve(y, i)
+        except np.linalg.LinAlgError:
+            raise ModelError(f"the network is singular at {w / 2 / math.pi:.6g} Hz") from None
+        return {node: v[k] for k, node in enumerate(self.nodes)} | {"0": 0j}
 
     def output_noise(self, w, z):
         """{term: N_k}: each term's noise power density at the output, h^H S h."""
@@ -376,6 +425,8 @@ def figures(p, tf, f=F0):
     return {
         "nf_db": result["nf_db"],
         "s21_db": 20 * math.log10(abs(result["s21"])),
+        "zin": zin,
+        **chain(p, net, f),
         "s11_db": 20 * math.log10(abs((zin - Z0) / (zin + Z0))),
         "input_q": net.input_q(f, "in", "out"),
         "shares": {name: result["shares"].get(name, 0.0) for name in TERMS},
@@ -384,6 +435,18 @@ def figures(p, tf, f=F0):
         "tank_c_f": caps["dl"],
         "tank_f0_hz": 1 / (2 * math.pi * math.sqrt(p.l["ld"] * caps["dl"])),
     }
+
+
+def chain(p, net, f=F0):
+    """The network's own factors of S21 / 2 at f: M1's drain current per EMF (gm_in), the share of
+    it in M2's drain (cascode_t), the tank's |v_dl / i_d2| (z_dl) and the buffer's |v_out / v_dl|."""
+    w = 2 * math.pi * f
+    v = net.voltages(w, "in", "out", 1 / Z0, 1 / Z0)
+    current = lambda name: (p.blocks[name]["g"] + 1j * w * p.blocks[name]["c"])[1] @ np.array(  # noqa: E731
+        [v[n] for n in BLOCK_NODES[name]])
+    i_d1, i_d2 = current("m1"), current("m2")
+    return {"gm_in_s": abs(i_d1), "cascode_t": abs(i_d2 / i_d1), "z_dl_ohm": abs(v["dl"] / i_d2),
+            "asf": abs(v["out"] / v["dl"])}
 
 
 def sweep(p, tf, freqs):
@@ -400,6 +463,112 @@ def sweep(p, tf, freqs):
 def noise_parameters(p, tf, f=F0):
     """Fmin, Rn and the optimum source reflection (50 ohm) at f, bank code tf."""
     return lna(p, tf).noise_parameters(f, "in", "out")
+
+
+# ---- the design's closed forms (module header) ----
+
+def input_capacitance(l_total, f0=F0):
+    """C_in = 1 / (w0^2 (Lg + Ls)): the capacitance that the input loop resonates at f0."""
+    _positive(l_total, "Lg + Ls")
+    return 1 / ((2 * math.pi * f0) ** 2 * l_total)
+
+
+def input_q(c_in, rs=Z0, f0=F0):
+    """Q_in = 1 / (2 w0 Rs C_in): the matched loop's Q (Re(Z_in) = Rs)."""
+    _positive(c_in, "C_in")
+    return 1 / (2 * 2 * math.pi * f0 * rs * c_in)
+
+
+def degeneration(wt, losses, rs=Z0):
+    """The Ls that makes Re(Z_in) = wT Ls + losses equal to Rs: Ls = (Rs - losses) / wT."""
+    _positive(wt, "wT")
+    return (rs - losses) / wt
+
+
+def nf_degenerated(gamma, gm, wt, rs=Z0, f0=F0, temp_k=T0):
+    """F - 1 of the matched degenerated stage's drain noise, induced gate noise left out:
+    gamma gm Rs (w0 / wT)^2 (T / T0)."""
+    _positive(wt, "wT")
+    return gamma * gm * rs * (2 * math.pi * f0 / wt) ** 2 * temp_k / T0
+
+
+def loop_loss_share(r, rs=Z0, temp_k=T0):
+    """F - 1 of a resistance r in series in the input loop: r / Rs (T / T0)."""
+    return r / rs * temp_k / T0
+
+
+def shunt_share(r_shunt, z_source, rs=Z0, temp_k=T0):
+    """F - 1 of a resistor from the gate to ground behind the source side z_source (Rs, Lg, Rg in
+    series): its noise current makes a loop voltage i_n z_source, so |z_source|^2 / (R Rs) (T / T0)."""
+    _positive(r_shunt, "shunt resistance")
+    return abs(z_source) ** 2 / (r_shunt * rs) * temp_k / T0
+
+
+def cascode_transfer(gs2, y_s2, y_d1, z_li):
+    """T: the share of M1's drain current that reaches M2's channel through y_d1 (at d1), Li (z_li)
+    and y_s2 (at s2, gs2 its channel's part): T = gs2 / (y_s2 (1 + y_d1 z_li) + y_d1)."""
+    return gs2 / (y_s2 * (1 + y_d1 * z_li) + y_d1)
+
+
+def cascode_noise_fraction(gs2, y_s2, y_d1, z_li):
+    """The share of M2's drain noise current that reaches the output: y_src / (gs2 + y_src), with
+    y_src = (y_s2 - gs2) + y_d1 / (1 + y_d1 z_li), the admittance at s2 beside M2's channel."""
+    y_src = (y_s2 - gs2) + y_d1 / (1 + y_d1 * z_li)
+    return y_src / (gs2 + y_src)
+
+
+def output_share(s_out, gm_total, rs=Z0):
+    """F - 1 of an output noise current density s_out (A^2/Hz) against the source's, |Gm|^2 4 k T0 Rs
+    (gm_total: the output current per EMF)."""
+    return s_out / (abs(gm_total) ** 2 * 4 * BOLTZMANN * T0 * rs)
+
+
+def s21_closed(gm, t, rp, asf):
+    """S21 = 2 Gm T Rp Asf (magnitude): the EMF's gain is twice the output voltage."""
+    return 2 * abs(gm * t) * rp * abs(asf)
+
+
+def closed_forms(p, tf, f=F0):
+    """The design's closed forms on the model's parameters at bank code tf (module header)."""
+    net = lna(p, tf)
+    w, t = 2 * math.pi * f, p.temp_k
+    m1, m2, buf = p.blocks["m1"], p.blocks["m2"], p.blocks["buffer"]
+    gm1 = m1["g"][1, 0]                                       # drain current per gate voltage
+    gs2 = -m2["g"][1, 2]                                      # M2's drain current per source voltage
+    c_in = input_capacitance(p.l["lg"] + p.l["ls"], f)
+    q_in, wt = input_q(c_in, Z0, f), gm1 / c_in
+    r = {name: ind_r(p.l[name]) for name in ("lg", "ls", "li", "ld")}
+    losses = r["lg"] + p.rg + r["ls"]
+    gm = wt / (2 * w * Z0)
+    y_s2, y_d1 = net.self_admittance("s2", f), net.self_admittance("d1", f)
+    z_li = lambda li: 1j * w * li + ind_r(li)  # noqa: E731
+    t_li = cascode_transfer(gs2, y_s2, y_d1, z_li(p.l["li"]))
+    li_res = 1 / (w ** 2 * (y_s2.imag / w))
+    y_dl = net.self_admittance("dl", f) + 1 / (1j * w * p.l["ld"] + r["ld"])
+    rp = 1 / y_dl.real
+    ybuf = buf["g"] + 1j * w * buf["c"]
+    asf = abs(ybuf[1, 0] / (ybuf[1, 1] + 1 / Z0))
+    s_v_buf = buf["s_ports"][1, 1].real / abs(ybuf[1, 1] + 1 / Z0) ** 2
+    g_out = gm * t_li
+    transfers = {"": t_li, "_li0": cascode_transfer(gs2, y_s2, y_d1, 0),
+                 "_res_s2": cascode_transfer(gs2, y_s2, y_d1, z_li(li_res))}
+    shares = {
+        "loop": loop_loss_share(losses, Z0, t),
+        "rb": shunt_share(1 / p.blocks["rb"]["g"][0, 0], Z0 + r["lg"] + p.rg + 1j * w * p.l["lg"], Z0, t),
+        "m1": nf_degenerated(m1["s_id"] / (4 * BOLTZMANN * t * gm1), gm1, wt, Z0, f, t),
+        "m2": output_share(m2["s_id"] * abs(cascode_noise_fraction(gs2, y_s2, y_d1, z_li(p.l["li"]))) ** 2, g_out),
+        "tank": output_share(4 * BOLTZMANN * t / rp, g_out),
+        "buffer": output_share(s_v_buf / rp ** 2 / asf ** 2, g_out),
+    }
+    return {
+        "c_in_f": c_in, "q_in": q_in, "wt": wt, "ls_h": degeneration(wt, losses), "re_ohm": wt * p.l["ls"] + losses,
+        "gm_s": gm, "li_res_s2_h": li_res,
+        **{f"cascode_t{key}": abs(tk) for key, tk in transfers.items()},
+        **{f"s2_leak{key}": abs(y_s2.imag * tk / gs2) for key, tk in transfers.items()},   # |j w C_s2 T / gs2|
+        "rp_ohm": rp, "asf": asf, "shares": shares,
+        "nf_db": 10 * math.log10(1 + sum(shares.values())),
+        "s21_db": 20 * math.log10(s21_closed(gm, t_li, rp, asf)),
+    }
 
 
 # ---- checks ----
