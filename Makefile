@@ -94,10 +94,20 @@ route-costs: build
 	  --out build/route_costs > build/route_costs.txt 2>&1 || { cat build/route_costs.txt; exit 1; }
 	@grep -v '^row ' build/route_costs.txt; cat build/route_costs/spec/route_costs/ss_bcs_hot/route_costs.md
 
-# The interstage inductor study (outside CI): NF, S21, S11, |Z_d1|, Re(Zin) and K against Li at
-# typical and slow_hot, each point re-matched and re-trimmed; build/li_study/*.csv, doc/li_study.png.
-li-study:
-	$(PYTHON) benches/li_study.py
+# The interstage inductor study (outside CI): NF, S21, S11, |Z_d1|, Re(Zin) and K for Li short,
+# 1 nH, resonating the cascode node and resonating M1's drain node, each re-matched and re-trimmed,
+# on the core extracted with resistance at each corner's wire scale (benches/li_study/li_study.toml
+# adds the bench to signoff/wisla.toml). One corner after the other (the bench runs two ngspice
+# at once); each corner's table is printed, and doc/li_study.png drawn from both.
+LI_STUDY_CORNERS := typical slow_hot
+li-study: build
+	@mkdir -p build/li_study
+	@for c in $(LI_STUDY_CORNERS); do \
+	  signoff sim benches/li_study/li_study.toml li_study --corner $$c -j 1 --samples 0 --out build/li_study/run_$$c \
+	    > build/li_study/$$c.txt 2>&1 || { cat build/li_study/$$c.txt; exit 1; }; \
+	  cat build/li_study/run_$$c/spec/li_study/$$c/li_study_$$c.md || exit 1; echo; done
+	$(PYTHON) benches/li_study.py --plot doc/li_study.png "make li-study at $$(git describe --always --dirty), core extracted with R and C at each corner's wire scale." \
+	  $(foreach c,$(LI_STUDY_CORNERS),build/li_study/run_$(c)/spec/li_study/$(c)/li_study_$(c).csv)
 
 # The model's trim maps and noise parameters (outside CI): benches/model_maps.py at every corner
 # of signoff/wisla.toml, two at a time, each in its own folder. The full maps (NF and S21 over 4.5
