@@ -36,6 +36,11 @@ solve, Y^T z = e_out):
 The parameters (device matrices, noise densities, block admittances, wiring capacitances) come
 from block simulations at the corner (benches/model.py); the equations above are the model's own.
 
+On the core extracted with resistance each block is cut with the routes that carry its current
+(python/wisla/blocks.py): the routes' resistance is in its Y, and their noise in its term (Twiss
+for a passive block; in the measured short-circuit noise of M1, M2 and the buffer), so the model
+needs no node inside a route; its nodes are the core's pins and M1's and M2's gate sub-nodes.
+
 The design's closed forms (closed_forms, beside the network that solves the same chain): each is
 the textbook form of one stage, evaluated on the same parameters, so that the bench can print
 what the design's hand analysis predicts beside what the network gives.
@@ -45,37 +50,35 @@ what the design's hand analysis predicts beside what the network gives.
       Q_in    = 1 / (2 w0 Rs C_in)        the loaded Q with Re(Z_in) = Rs (Rs + Re = 2 Rs)
       Re(Z_in) = wT Ls + R_Lg + Rg + R_Ls = Rs,   wT = gm1 / C_in
       Gm      = i_d1 / e = gm1 Q_in = wT / (2 w0 Rs)             (M1's drain current per EMF)
-  Degenerated stage's noise factor (Razavi, RF Microelectronics, the inductively degenerated
-  stage; M1's induced gate noise left out, as the network leaves it out): at match the drain
-  noise current i_d returns half through Ls (i_out = i_d (1 - wT Ls / 2 Rs) = i_d / 2), so
+  Degenerated stage's noise factor (the classic result, e.g. Razavi, RF Microelectronics, low-noise
+  amplifiers: the inductively degenerated common-source stage), M1's induced gate noise left out
+  as the network leaves it out: at match the drain noise current i_d returns half through Ls
+  (i_out = i_d (1 - wT Ls / 2 Rs) = i_d / 2), so
       F_M1 - 1 = gamma gm1 Rs (w0 / wT)^2 (T / T0),     gamma = S_id / (4 k T gm1)
   (gamma is the measured one, the classic gamma/alpha), and each loss in the loop adds
       R / Rs (T / T0) (R_Lg, Rg, R_Ls),   Rb at the gate: |Rs + R_Lg + Rg + j w0 Lg|^2 / (Rb Rs) (T / T0).
   Cascode node (M1's drain d1 of admittance y_d1 = gds1 + j w C_d1, Li, M2's source s2 of
   admittance y_s2 = gs2 + j w C_s2, gs2 = gm2 + gmb2 + gds2, M2's drain at AC ground): the share of
   M1's drain current that reaches M2's channel is
-      T = gs2 / (y_s2 (1 + y_d1 Z_Li) + y_d1)
-  and the s2 capacitance takes |j w C_s2 T / gs2| of it. With Li = 0 (d1 and s2 one node)
-      T = gs2 / (gs2 + j w (C_d1 + C_s2)),   s2's share |w C_s2 / gs2| for w C << gs2.
+      T_c = gs2 / (y_s2 (1 + y_d1 Z_Li) + y_d1)
+  and the s2 capacitance takes |j w C_s2 T_c / gs2| of it. With Li = 0 (d1 and s2 one node)
+      T_c = gs2 / (gs2 + j w (C_d1 + C_s2)),   s2's share |w C_s2 / gs2| for w C << gs2.
   A series Li does not change the split at s2 (j w C_s2 : gs2 whatever Li is); it changes what
   reaches s2, through the pi section C_d1, Li, C_s2 (gds1 left out in these two lines):
-      Li resonating C_s2 (w0^2 Li C_s2 = 1):        T = gs2 / (gs2 (1 - C_d1/C_s2) + j w C_s2)
-      the pi's own resonance (w0^2 Li = 1/C_d1 + 1/C_s2):  T = -C_s2 / C_d1, real: the leak's phase
+      Li resonating C_s2 (w0^2 Li C_s2 = 1):        T_c = gs2 / (gs2 (1 - C_d1/C_s2) + j w C_s2)
+      the pi's own resonance (w0^2 Li = 1/C_d1 + 1/C_s2):  T_c = -C_s2 / C_d1, real: the leak's phase
                                                      is gone, and M2's noise with it, at a high |Z_d1|
   so resonating C_s2 alone removes the s2 leak only as far as the pi's current gain
   1/(1 - C_d1/C_s2) makes it up; with C_d1 << C_s2 the leak stays |w C_s2 / gs2|.
-  M2's noise reaches the output as i_n2 (y_src / (gs2 + y_src)), y_src = j w C_s2 + y_d1 / (1 + y_d1 Z_Li):
-      F_M2 - 1 = S_id2 |y_src / (gs2 + y_src)|^2 / (4 k T0 Rs |Gm T|^2)
+  M2's noise reaches the output as i_n2 y_src / (gs2 + y_src), y_src = j w C_s2 + y_d1 / (1 + y_d1 Z_Li):
+      F_M2 - 1 = S_id2 |y_src / (gs2 + y_src)|^2 / (4 k T0 Rs |Gm T_c|^2)
   Tank and buffer: Rp = 1 / Re(Y_dl + 1/Z_Ld), Asf = |y21 / (y22 + 1/RL)| of the buffer, and
-      S21 = 2 Gm T Rp Asf
-      F_tank - 1 = (T / T0) / (Rp Rs |Gm T|^2),   F_buf - 1 = S_v,buf / (4 k T0 Rs |Gm T Rp Asf|^2)
+      S21 = 2 Gm T_c Rp Asf
+      F_tank - 1 = (T / T0) / (Rp Rs |Gm T_c|^2),   F_buf - 1 = S_v,buf / (4 k T0 Rs |Gm T_c Rp Asf|^2)
   with S_v,buf the buffer's output noise voltage with dl at AC ground.
-figures() gives the network's own factors of the same chain (M1's drain current per EMF, |T|, the
-tank's |v_dl / i_d2| and |v_out / v_dl|), whose product is the solved S21 / 2.
-On the core extracted with resistance each block is cut with the routes that carry its current
-(python/wisla/blocks.py): the routes' resistance is in its Y, and their noise in its term (Twiss
-for a passive block; in the measured short-circuit noise of M1, M2 and the buffer), so the model
-needs no node inside a route; its nodes are the core's pins and M1's and M2's gate sub-nodes.
+  (T is the temperature throughout, T_c the cascode's transfer.) figures() gives the network's own
+  factors of the same chain (M1's drain current per EMF, |T_c|, the tank's |v_dl / i_d2| and the
+  buffer's |v_out / v_dl|), whose product is the solved |S21| / 2.
 """
 
 import json
