@@ -279,7 +279,8 @@ def plot(png, paths, note):
     import matplotlib.pyplot as plt
     data = read_rows(paths)
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
-    for (key, title, limit), ax in zip((("nf_db", "NF at 5.5 GHz (dB)", 3.8), ("s21_db", "S21 at 5.5 GHz (dB)", 11)), axes):
+    panels = (("nf_db", "NF at 5.5 GHz (dB)", 3.8), ("s21_db", "S21 at 5.5 GHz (dB)", 11))
+    for (key, title, limit), ax in zip(panels, axes):
         for corner, rows in data.items():
             rows = sorted(rows, key=lambda r: r["li_nh"])
             ax.plot([r["li_nh"] for r in rows], [r[key] for r in rows], "o-", ms=4, label=corner)

@@ -307,7 +307,8 @@ def test_input_loop_closed_forms():
     assert model.input_q(200e-15) == pytest.approx(1.4469, rel=1e-4, abs=0)
     for l_h in (2e-9, 6e-9):
         net = rlc(r=50.0, l_h=l_h)
-        assert model.input_q(model.input_capacitance(l_h)) == pytest.approx(net.input_q(F, "in", "out"), rel=1e-3, abs=0)
+        q = net.input_q(F, "in", "out")
+        assert model.input_q(model.input_capacitance(l_h)) == pytest.approx(q, rel=1e-3, abs=0)
     assert model.degeneration(2 * math.pi * 20e9, 10.0) == pytest.approx(40 / (2 * math.pi * 20e9), abs=0)
     with pytest.raises(ModelError):
         model.input_capacitance(0.0)
