@@ -16,7 +16,9 @@ holds Cgd1's loop through the input as well as M1's drain and wiring capacitance
      and Ls in place (Ls's DC drop moves the bias) until the pair in place reads within 0.1 dB of
      the best that its own run predicts (the minimax is flat there), at most 6 runs;
   2. trim as production does (27 C, 1.2 V): bias code nearest 3 mA at tf 4, then the bank code whose
-     S21 peak lies nearest 5.5 GHz; the match is redone at the new codes until they hold (3 rounds);
+     S21 peak lies nearest 5.5 GHz; the match is redone at the new codes until they hold (3 rounds).
+     The table gives the core current at the trim condition at the chosen code: a Ls of several nH
+     drops tens of mV of M1's bias (its Q-10 resistance), past what the DAC's top code restores;
   3. figures at the corner's temperature and supply, at the trimmed codes (as the rf bench measures
      them, there at five code pairs): NF at 5.5 GHz (290 K source), S21 at 5.5 GHz, worst S11 from
      5.25 to 5.75 GHz, worst |Z_d1| = |v(d1) / Li's current| from 5.15 to 5.85 GHz (the rf
@@ -108,7 +110,9 @@ class Case:
         """The production trim (fixture.trim_codes's rule, one session at a time) on this copy."""
         header = self.corner.trim_path
         lines = [x for code in range(16) for x in icore_at(trim.TRIM_VDD, code, DEFAULT_TF, "trim_icore", code)]
-        tb = trim.bias_code(op_values(self.run("trim_bias", lg, ls, lines, header), "trim_icore"), ICORE_TARGET)
+        currents = op_values(self.run("trim_bias", lg, ls, lines, header), "trim_icore")
+        tb = trim.bias_code(currents, ICORE_TARGET)
+        self.icore = currents[tb]
         lines = [x for code in range(8) for x in
                  [*setting(trim.TRIM_VDD, tb, code), BAND, f"write trim_tf{code}.raw v(rfout)"]]
         self.run("trim_frequency", lg, ls, lines, header, tb=tb)
@@ -198,6 +202,7 @@ class Case:
             raise BenchError(f"{self.name}: the match predicted a worst S11 of {predicted:.2f} dB, the figures' run "
                              f"reads {measured:.2f} dB")
         return {"li_nh": self.li * 1e9, "lg_nh": lg * 1e9, "ls_nh": ls * 1e9, "tb": codes[0], "tf": codes[1],
+                "icore_trim_ma": self.icore * 1e3,
                 **figures, "match_runs": runs, "match_at_edge": int(at_edge)}
 
 
@@ -217,10 +222,10 @@ def node_caps(corner, lg, ls, li, codes):
     return caps
 
 
-COLUMNS = ("li_nh", "lg_nh", "ls_nh", "tb", "tf", "nf_db", "s21_db", "s11_db", "zd1_max_ohm", "zd1_node_max_ohm",
+COLUMNS = ("li_nh", "lg_nh", "ls_nh", "tb", "tf", "icore_trim_ma", "nf_db", "s21_db", "s11_db", "zd1_max_ohm", "zd1_node_max_ohm",
            "re_zin_min_ohm",
            "k_min", "match_runs", "match_at_edge")
-HEAD = ("case", "Li nH", "Lg nH", "Ls nH", "tb", "tf", "NF dB", "S21 dB", "worst S11 dB", "worst \\|Z_d1\\| ohm",
+HEAD = ("case", "Li nH", "Lg nH", "Ls nH", "tb", "tf", "Icore at trim mA", "NF dB", "S21 dB", "worst S11 dB", "worst \\|Z_d1\\| ohm",
         "worst \\|Z\\| at d1 ohm", "least Re(Zin) ohm", "least K", "match runs", "match at range edge")
 
 

@@ -2,6 +2,7 @@
 loop, the table and the plot's input."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -132,7 +133,7 @@ class Corner:
     name, wire_scale = "typical", 1.0
 
 
-ROW = {"li_nh": 1.0, "lg_nh": 3.3, "ls_nh": 0.7, "tb": 9, "tf": 3, "nf_db": 2.31, "s21_db": 14.5, "s11_db": -13.6,
+ROW = {"li_nh": 1.0, "lg_nh": 3.3, "ls_nh": 0.7, "tb": 9, "tf": 3, "icore_trim_ma": 3.01, "nf_db": 2.31, "s21_db": 14.5, "s11_db": -13.6,
        "zd1_node_max_ohm": 120.0,
        "zd1_max_ohm": 56.0, "re_zin_min_ohm": 12.0, "k_min": 1.8, "match_runs": 3, "match_at_edge": 0}
 
@@ -142,6 +143,8 @@ def test_table_has_a_row_a_case_in_order():
     text = li_study.table(Corner(), rows, {"s2": 178e-15, "d1": 147e-15})
     lines = [line for line in text.splitlines() if line.startswith("| ")]
     assert len(lines) == 3 and lines[1].startswith("| short | 0.001 |") and lines[2].startswith("| li1n | 1 |")
+    cells = [len(re.findall(r"(?<!\\)\|", line)) for line in lines]          # unescaped bars
+    assert cells == [len(li_study.COLUMNS) + 2] * 3
     assert "C_s2 178.0 fF, C_d1 147.0 fF" in text
 
 
