@@ -98,13 +98,19 @@ def _grid_worst(fb, yb, rg, ls_values, lg_values, q, rs):
     return out
 
 
+def in_band(f, band=BAND):
+    """The frequencies inside the band (its edges included, to a part in 1e9)."""
+    f = np.asarray(f, dtype=float)
+    return (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+
+
 def best_match(f, y, rg, band=BAND, q=Q_IND, rs=RS, ls_range=LS_RANGE, lg_range=LG_RANGE):
     """(lg, ls, worst S11 in dB, at_edge): the least worst S11 over the band for the core's Y.
 
     at_edge: the best point lies on the edge of the search range (the match wants more than it
     allows). At least two band points are needed."""
     f, y = _checked(f, y)
-    inside = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    inside = in_band(f, band)
     if inside.sum() < 2:
         raise MatchError(f"fewer than two frequencies from {band[0]:.4g} to {band[1]:.4g} Hz")
     fb, yb = f[inside], y[inside]
