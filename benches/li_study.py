@@ -292,6 +292,7 @@ def plot(png, paths, note):
             for r in rows:
                 ax.annotate(r["case"], (r["li_nh"], r[key]), fontsize=6, xytext=(3, 3), textcoords="offset points")
         ax.axhline(limit, color="r", lw=0.8)
+        ax.margins(x=0.1, y=0.15)
         ax.set_xlabel("Li (nH)", fontsize=8)
         ax.set_title(title, fontsize=9)
         ax.tick_params(labelsize=7)
