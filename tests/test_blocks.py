@@ -94,7 +94,7 @@ def test_vdd_comes_whole_with_the_buffer_and_is_a_dc_port_of_the_bank():
 def test_wiring_keeps_only_what_no_block_takes():
     ex, _, placed, _ = lna()
     assert blocks.wiring(ex, ["rfg", "g1", "s1", "d1", "s2", "dl", "vcas"], set(placed)) == {
-        "d1-dl": pytest.approx(1e-15), "dl": pytest.approx(2e-15)}
+        "d1-dl": pytest.approx(1e-15, rel=1e-9, abs=0), "dl": pytest.approx(2e-15, rel=1e-9, abs=0)}
     assert placed["cw4"][1] == ["0", "dl__d_n0"]          # a poly body's capacitance, to ground
 
 

@@ -23,13 +23,13 @@ def probe(c_node, g_node, l_branch, r_branch, z_far=0.0):
 
 def test_known_capacitance_with_the_branch_taken_out():
     v, v_far, z_b = probe(470e-15, 0.04, 1.5e-9, 5.2, z_far=30 + 20j)
-    assert node.capacitance(F, 1.0, v, v_far, z_b, 5.5e9) == pytest.approx(470e-15, rel=1e-9)
+    assert node.capacitance(F, 1.0, v, v_far, z_b, 5.5e9) == pytest.approx(470e-15, rel=1e-9, abs=0)
 
 
 def test_two_capacitances_in_both_orders_are_told_apart():
     small, large = probe(300e-15, 0.02, 1.5e-9, 5.2), probe(600e-15, 0.02, 1.5e-9, 5.2)
-    assert node.capacitance(F, 1.0, *small, 5.5e9) == pytest.approx(300e-15, rel=1e-9)
-    assert node.capacitance(F, 1.0, *large, 5.5e9) == pytest.approx(600e-15, rel=1e-9)
+    assert node.capacitance(F, 1.0, *small, 5.5e9) == pytest.approx(300e-15, rel=1e-9, abs=0)
+    assert node.capacitance(F, 1.0, *large, 5.5e9) == pytest.approx(600e-15, rel=1e-9, abs=0)
 
 
 def test_branch_left_in_is_caught():

@@ -31,8 +31,8 @@ def test_the_tail_by_its_gate():
 
 def test_wiring_capacitance_sums_dl_alone():
     """2.5 fF and 1.5 fF touch dl; 7 fF is on s2 and 9 fF on a net whose name only begins with dl."""
-    assert tank.wiring_capacitance(NETLIST) == pytest.approx(4.0e-15)
-    assert tank.wiring_capacitance(NETLIST, "s2") == pytest.approx(7.0e-15)
+    assert tank.wiring_capacitance(NETLIST) == pytest.approx(4.0e-15, rel=1e-9, abs=0)
+    assert tank.wiring_capacitance(NETLIST, "s2") == pytest.approx(7.0e-15, rel=1e-9, abs=0)
 
 
 def test_a_garbled_value_fails():
