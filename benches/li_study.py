@@ -40,7 +40,8 @@ import numpy as np
 
 from fixture import (DEFAULT_TF, F0, ICORE_TARGET, ROOT, BenchError, board, deck, gate_resistance, icore_at, ind_q10_r,
                      main, op_values, run, s21_of, setting, top_value)
-from wisla import match, noise, peak, rawfile, sparams, trim
+from wisla import MeasureError, match, noise, peak, rawfile, sparams, trim
+from wisla import node as wisla_node
 
 WIDE = "ac lin 401 0.1e9 20.1e9"              # 50 MHz steps, as the rf bench
 BAND = "ac lin 201 4.5e9 6.5e9"               # the production trim's sweep
@@ -55,19 +56,20 @@ PROBES = ("rfg", "s1", "d1", "s2")
 
 
 def li_for_resonance(c, f0=F0):
-    """L = 1 / ((2 pi f0)^2 C); C must be positive."""
-    if not (math.isfinite(c) and c > 0):
-        raise BenchError(f"no resonant inductance for C = {c!r} F (the node is not capacitive)")
-    return 1 / ((2 * math.pi * f0) ** 2 * c)
+    """L = 1 / ((2 pi f0)^2 C) (wisla.node); C must be positive."""
+    try:
+        return wisla_node.resonant_inductance(c, f0)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def node_capacitance(f, i_test, v_node, v_far, z_branch, f0=F0):
-    """C at f0 of a node without one branch (to v_far through z_branch): Im((i - i_branch)/v) / w."""
-    v_node, v_far, z_branch = (np.asarray(x, dtype=complex) for x in (v_node, v_far, z_branch))
-    if not (np.isfinite(v_node).all() and np.isfinite(v_far).all()) or (np.abs(v_node) == 0).any():
-        raise BenchError("node admittance: a NaN, an infinity or a zero node voltage")
-    y = (i_test - (v_node - v_far) / z_branch) / v_node
-    return sparams.value_at(f, np.imag(y) / (2 * np.pi * np.asarray(f, dtype=float)), f0)
+    """C at f0 of a node without one branch (to v_far through z_branch), as the rf bench measures s2
+    (wisla.node.capacitance); a node that is not capacitive, dead or garbled fails."""
+    try:
+        return wisla_node.capacitance(f, i_test, v_node, v_far, z_branch, f0)
+    except MeasureError as error:
+        raise BenchError(f"node admittance: {error}") from None
 
 
 def study_copy(text, li, extra=()):

@@ -40,9 +40,14 @@ def test_node_capacitance_without_the_branch():
     v_far = np.array([10 - 4j, 12 - 3j, 14 - 2j])
     v = (1 + v_far / z) / (y_true + 1 / z)
     assert li_study.node_capacitance(f, 1.0, v, v_far, z) == pytest.approx(100e-15, rel=1e-9, abs=0)
-    assert li_study.node_capacitance(f, 1.0, v, v_far, -z) != pytest.approx(100e-15, rel=0.1, abs=0)
-    # the near and far nodes swapped give another value
-    assert li_study.node_capacitance(f, 1.0, v_far, v, z) != pytest.approx(100e-15, rel=0.1, abs=0)
+    # the branch's current with the wrong sign, or the near and far nodes swapped, give another value
+    # or no capacitance at all (an error)
+    for args in ((v, v_far, -z), (v_far, v, z)):
+        try:
+            wrong = li_study.node_capacitance(f, 1.0, *args)
+        except BenchError:
+            continue
+        assert wrong != pytest.approx(100e-15, rel=0.1, abs=0)
 
 
 @pytest.mark.parametrize("v", [np.zeros(3), np.array([1, math.nan, 1])])

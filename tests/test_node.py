@@ -81,3 +81,12 @@ def test_resonance_known_and_factor_two():
         node.resonance(0.0, 534e-15)
     with pytest.raises(MeasureError):
         node.resonance(1e-9, -1e-15)
+
+
+def test_resonant_inductance_known_and_bad():
+    assert node.resonant_inductance(837.3e-15, 5.5e9) == pytest.approx(1.0e-9, rel=1e-4, abs=0)
+    assert node.resonant_inductance(75e-15, 5.5e9) == pytest.approx(2 * node.resonant_inductance(150e-15, 5.5e9),
+                                                                    rel=1e-12, abs=0)
+    for c in (0.0, -1e-15, math.nan, math.inf):
+        with pytest.raises(MeasureError):
+            node.resonant_inductance(c, 5.5e9)

@@ -33,6 +33,13 @@ def capacitance(f, i_test, v_node, v_far, z_branch, f0):
 
 def resonance(l, c):
     """Where an inductance l resonates a capacitance c: 1/(2 pi sqrt(l c)), Hz."""
-    if not (l > 0 and c > 0):
+    if not (math.isfinite(l) and math.isfinite(c) and l > 0 and c > 0):
         raise MeasureError(f"no resonance of L = {l!r} H with C = {c!r} F")
     return 1 / (2 * math.pi * math.sqrt(l * c))
+
+
+def resonant_inductance(c, f0):
+    """The inductance that resonates a capacitance c at f0: 1/((2 pi f0)^2 c), H."""
+    if not (math.isfinite(c) and c > 0):
+        raise MeasureError(f"no resonant inductance for C = {c!r} F (the node is not capacitive)")
+    return 1 / ((2 * math.pi * f0) ** 2 * c)
