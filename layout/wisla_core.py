@@ -20,11 +20,13 @@ RF devices (M1, M2, the follower and its tail; Row.rf) take no track: every stri
 Via2 arrays along its length, one terminal's strips run on Metal2/Metal3 into a bus above the
 device and the other's into a bus below, each bus Metal2 to Metal5 with every level filled with
 cuts (`tower`) and stacked up to TopMetal1/TopMetal2; the gate bars are fed from a tower column at
-each side. The RF nets are named lines of `build`, sized from the devices, so a resized device
-redraws its routes: s1, s2 and vdd (the follower's drain bus) straight down on TopMetal1; d1 and the
-tank (dl) on TopMetal2; g1, vcas, vbsf and so as TopMetal1 legs from the columns and busses into the
-MIMs above (Cin over M1, CC over M2, Cout over the buffer, CSF over CC; vbsf with TopMetal2 over
-its leg); rfout on TopMetal1 up to the top edge; Cdrf at the right over Rsh. Ground: the front
+each side. The cascode M2 is two such halves of even finger counts, the upper mirrored over the
+lower so that one drain bus between them takes every drain strip (`cascode`). The RF nets are named
+lines of `build`, sized from the devices, so a resized device redraws its routes: s1, s2 and vdd
+(the follower's drain bus) straight down on TopMetal1; d1 and the tank (dl) on TopMetal2; g1, vbsf
+and so as TopMetal1 legs from the columns and busses into the MIMs above (Cin over M1, Cout over
+the buffer, CSF over CC; vbsf with TopMetal2 over its leg), vcas as a TopMetal1 bar over M2's
+columns with a leg into CC over M2; rfout on TopMetal1 up to the top edge; Cdrf at the right over Rsh. Ground: the front
 rails strapped Metal1 to Metal5 with towers to TopMetal1 and a TopMetal2 strip along the bottom
 edge, which widens into a plane under the bank; a column at the right edge, a plane over the bias
 rows at the right, TopMetal2 over CC and three tied strips over the upper half, each part under
@@ -243,6 +245,17 @@ def insert(cell, x, y):
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
 
 
+def drawn_into(cell, fn, *args, **kwargs):
+    """FN's shapes and instances drawn into CELL instead of the top cell (a half that is then placed
+    mirrored)."""
+    global top
+    saved, top = top, cell
+    try:
+        return fn(*args, **kwargs)
+    finally:
+        top = saved
+
+
 # ---------------------------------------------------------------- rows and trunks
 W, H = 200.0, 150.0          # the core's budget
 CONN = {}       # net -> [(x, y)]: points on Metal4 that the net's vertical trunk at x joins
@@ -270,7 +283,7 @@ class Rf:
 def bus(x1, y1, x2, y2, hi):
     """A source/drain bus: Metal2 to Metal5 over the device's width with every via level filled,
     and the layers up to HI inset 1.64 um at both ends (clear of the gate columns' TopMetal1)."""
-    cuts = tower(x1, y1, x2, y2, "Metal2", "Metal5")
+    cuts = tower(x1, y1, x2, y2, "Metal2", hi if METALS.index(hi) < METALS.index("Metal5") else "Metal5")
     if METALS.index(hi) > METALS.index("Metal5"):
         cuts.update(tower(x1 + 1.39, y1, x2 - 1.39, y2, "Metal5", hi))
     return cuts
@@ -334,7 +347,8 @@ class Row:
         self.x = x + bb.right / 1000 + self.gap
         return x
 
-    def rf(self, dev, up, cols="LR", both=False, short=False, gate="TopMetal1", top="TopMetal1", bottom="TopMetal1", full=False, bars=(0.64, 0.64)):
+    def rf(self, dev, up, cols="LR", both=False, short=False, gate="TopMetal1", top="TopMetal1", bottom="TopMetal1", full=False, bars=(0.64, 0.64),
+           split=None, col_top=None, draw_cols=True, up_bus=True, down_h=BUS):
         """An RF device: no track of the row. Every source/drain strip is carried up to Metal3 along
         its length (Via1 on the whole strip, Via2 on its half towards its bus); the strips of net UP
         run on Metal2 and Metal3 across the gate bar into a bus over the device's width above it,
@@ -343,7 +357,14 @@ class Row:
         Metal1 to GATE over the height of both busses (SHORT: from the lower gate bar, so that the
         lower bus can leave sideways under the column). FULL: the lower bus's strips take Via2 and
         Metal3 on their whole length too (M1's sources: s1's budget). BARS: the upper and lower gate
-        bars' widths, 0.64 um (two rows of contacts a finger end) or 0.98 um (three). Returns an Rf record."""
+        bars' widths, 0.64 um (two rows of contacts a finger end) or 0.98 um (three). SPLIT (a fraction
+        of the finger): the strips of net UP take Via1, Metal2 and Metal3 only over the part of their
+        length above it, the other terminal's only below it, so that the two nets' Metal2 never run
+        side by side over the channel (the tank's own capacitance; the current runs the rest of the
+        way on the strip's Metal1). COL_TOP: the columns' top (default the upper bus's); DRAW_COLS
+        False: the bars reach the columns' places but the columns are another device's (a mirrored
+        half); UP_BUS False: the upper bus is another device's; DOWN_H: the lower bus's height (a
+        BOTTOM under Metal5 leaves out the levels above it). Returns an Rf record."""
         cell = pcell(dev)
         bb = cell.bbox()
         xl = self.x + 0.5
@@ -360,10 +381,25 @@ class Row:
         r = Rf(dev, x, y, w, fw, up, down, g)
         r.bus_x = (x + strips[0][0] - 0.065, x + strips[-1][2] + 0.065)
         r.up_box = (r.bus_x[0], yt, r.bus_x[1], yt + BUS)
-        r.down_box = (r.bus_x[0], yb - BUS, r.bus_x[1], yb)
+        r.down_box = (r.bus_x[0], yb - down_h, r.bus_x[1], yb)
         for k, (x1, _, x2, _) in enumerate(strips):
             cx = x + (x1 + x2) / 2
             rising = (s if k % 2 == 0 else d) == up
+            if split is not None:
+                ys = y + round(split * fw / 0.005) * 0.005
+                if rising:
+                    box("Metal1", cx - 0.145, ys, cx + 0.145, y + fw)
+                    via_array("Via1", cx - 0.095, ys + 0.06, cx + 0.095, y + fw - 0.06)
+                    box("Metal2", cx - 0.145, ys, cx + 0.145, yt)
+                    box("Metal3", cx - 0.145, ys, cx + 0.145, yt)
+                    via_array("Via2", cx - 0.095, ys + 0.06, cx + 0.095, y + fw - 0.06)
+                else:
+                    box("Metal1", cx - 0.145, y, cx + 0.145, ys)
+                    via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, ys - 0.06)
+                    box("Metal2", cx - 0.145, yb, cx + 0.145, ys)
+                    box("Metal3", cx - 0.145, yb, cx + 0.145, ys)
+                    via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, ys - 0.06)
+                continue
             box("Metal1", cx - 0.145, y, cx + 0.145, y + fw)
             via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
             if rising:
@@ -391,10 +427,12 @@ class Row:
         for side in cols:
             cx1 = xl if side == "L" else x + w + 0.25
             low = max(r.down_box[1], y - 0.86 - 0.25 - BUS)   # a wider lower bar: clear of the rails' TopMetal1
-            col = (cx1, (y - 0.22 - bd if both else y) if short else low, cx1 + GCOL, r.up_box[3])
-            r.cuts.setdefault("gate", []).append(tower(*col, "Metal1", gate))
+            col = (cx1, (y - 0.22 - bd if both else y) if short else low, cx1 + GCOL, r.up_box[3] if col_top is None else col_top)
+            if draw_cols:
+                r.cuts.setdefault("gate", []).append(tower(*col, "Metal1", gate))
             r.cols.append(col)
-        r.cuts[up] = bus(*r.up_box, top)
+        if up_bus:
+            r.cuts[up] = bus(*r.up_box, top)
         r.cuts[down] = bus(*r.down_box, bottom)
         self.top_y = max(self.top_y, r.up_box[3])
         self.bot_y = min(self.bot_y, r.down_box[1])
@@ -713,6 +751,66 @@ def cut_out(lo, hi, holes):
     return parts
 
 
+S2_STRAP = 2.0          # the cascode's s2 strap at its left: the upper half's source bus down to the lower's
+
+
+def cascode(row, dev):
+    """The cascode M2 as two Row.rf halves of even finger counts (sources at both ends of each, every
+    drain strip shared by two fingers), the upper half mirrored over the lower so that both put their
+    drain strips into one bus between them: the tank's only Metal2 to Metal5 wiring (a bus of each
+    half's own would double its capacitance to the sources and the gates). Strips split at half the
+    finger: drains take Via1 to Metal3 on the upper half of their length, sources on the lower, so
+    that no dl Metal2 runs beside an s2 one over the channel.
+    The lower half's gate columns (from its device's bottom, so that its source bus runs on under
+    them) rise past the upper half's gate bar to a TopMetal1 bar that joins their tops 1.64 um over
+    the drain bus's TopMetal1: vcas's leg into CC's plate leaves that bar (see build). The upper
+    half's source bus is Metal2 and Metal3 only (vcas's Metal4 trunk and CC's Metal5 pass over it)
+    and reaches the lower's bus on a strap at the left, Metal2 and Metal3 over its whole height and
+    Metal4 and Metal5 up to the columns' top. Returns (the lower half's Rf record, whose up_box is
+    the drain bus and down_box the s2 bus; the vcas bar's box)."""
+    if dev.ng % 2:
+        raise ValueError(f"{dev.name}: {dev.ng} fingers; the mirrored halves need an even count")
+    fw_unit = dev.w / dev.ng
+    n_low = 2 * ((dev.ng + 3) // 4)          # the larger half below, both even
+    halves = [Device(f"{dev.name}.{k}", dev.model, dev.nets, {"w": f"{round(fw_unit * n, 6)}u", "l": f"{dev.l}u", "ng": str(n)})
+              for k, n in (("a", n_low), ("b", dev.ng - n_low))]
+    if halves[1].ng < 2:
+        raise ValueError(f"{dev.name}: {dev.ng} fingers do not make two halves")
+    strap_x = row.x
+    row.x += S2_STRAP + 0.25 - 0.5                  # the left column 0.25 um right of the strap
+    x0, y = row.x, row.y
+    fw = terminals(pcell(halves[0]))[0][0][3]
+    bar = 0.64
+    yt = y + fw + 0.22 + bar + 0.25                 # the drain bus's bottom (Row.rf)
+    yc = round((yt + BUS / 2) / 0.005) * 0.005      # the mirror line: the drain bus's middle
+    vbar = (yt + BUS + 1.64, yt + BUS + 1.64 + 1.75)    # vcas's bar: TM1.b over the bus's TopMetal1, TM1.a wide
+    low = row.rf(halves[0], up="dl", short=True, gate="TopMetal1", top="TopMetal2", bottom="TopMetal1", split=0.5,
+                 col_top=vbar[1])
+    sub = ly.create_cell("wisla_m2_upper")
+    up = drawn_into(sub, Row(x0, y).rf, halves[1], up="dl", short=True, gate="TopMetal1", draw_cols=False, up_bus=False,
+                    bottom="Metal3", split=0.5, down_h=3.0)
+    top.insert(pya.CellInstArray(sub.cell_index(), pya.Trans(0, True, 0, um(2 * yc))))
+
+    def mirror(b):
+        return (b[0], 2 * yc - b[3], b[2], 2 * yc - b[1])
+    ub = mirror(up.down_box)                        # the upper half's s2 bus
+    # the upper half's gate bar (Metal1 over the bar, Row.rf's) on to the lower's right column
+    ybar = y + fw + 0.18 + 0.04
+    ux2 = up.x + up.w + 0.25
+    if ux2 < low.cols[1][0]:
+        box("Metal1", ux2 - 0.5, 2 * yc - ybar - bar, low.cols[1][2], 2 * yc - ybar)
+    # s2: the strap at the left, the lower bus on under the left column into it, the upper bus over it
+    sx1, sx2 = strap_x, strap_x + S2_STRAP
+    tower(sx1, low.down_box[1], sx2, vbar[1], "Metal2", "Metal5")       # each part's cuts its own (no two arrays overlap)
+    tower(sx1, vbar[1], sx2, ub[3], "Metal2", "Metal3")
+    tower(sx2, low.down_box[1], low.down_box[0], low.down_box[3], "Metal2", "Metal5")
+    tower(sx2, ub[1], ub[0], ub[3], "Metal2", "Metal3")
+    # vcas: the columns' tops joined on TopMetal1
+    vb = (low.cols[0][0], vbar[0], low.cols[1][2], vbar[1])
+    box("TopMetal1", *vb)
+    return low, vb
+
+
 Y_FRONT = 6.5 + BUS     # the front row's devices; its rails lie under the source busses, above y = 0.3
 VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and right edges (TM2.bR: not wider)
 VSS_PIN_X = 140.0       # the vss pin on the bottom plane under the bank (of 100, 118 and 140 um, the least worst ground)
@@ -723,22 +821,17 @@ TV_TOP = 3.7            # the rail towers' TopMetal1 and TopMetal2 end 1.64 um u
 def build():
     y_front = Y_FRONT
     T = {"vb1": 2.4, "vcas": 3.6}   # trunks at the left edge
-    # ---- front: M1 with its replica copies (gate on both ends of every finger), M2 with its copies.
-    # M1 and M2 are drawn by Row.rf: sources into a bus below (s1, s2: pins straight down on
-    # TopMetal1), drains into a bus above (d1 on TopMetal2 to its pin; dl into the tank's strap).
-    # The replica's copies stand in the bias row beside their resistors (XRLI, XRLS), so that the
-    # copies' own routes stay short against what they copy; here dummies of their size keep M1's
-    # and M2's surroundings.
+    # ---- front: M1 (gate on both ends of every finger) and the cascode M2, both drawn by Row.rf:
+    # sources into a bus below (s1, s2: pins straight down on TopMetal1), drains into a bus above
+    # (d1 on TopMetal2 to its pin; dl into the tank's strap). M2 is two halves of even finger counts
+    # (`cascode`), the upper one mirrored over the lower, so that one drain bus between them takes
+    # every drain strip. The replica's copies stand in the bias row beside their resistors (XRLI,
+    # XRLS), so that the copies' own routes stay short against what they copy; M1's and M2's gate
+    # columns stand between them and their neighbours.
     f = Row(8.0, y_front, ext=(2.5, 1.3), strapped=True)
     m1r, m2r = take(r"Xbias\.XM1R\d+"), take(r"Xbias\.XM2R\d+")
-    for d in m1r[:2]:
-        f.mos(dummy(d))
     m1 = f.rf(take(r"Xstage\.XM1")[0], up="d1", both=True, gate="TopMetal1", top="TopMetal2", full=True, bars=(0.98, 0.64))
-    for d in m1r[2:]:
-        f.mos(dummy(d))
-    m2 = f.rf(take(r"Xstage\.XM2")[0], up="dl", gate="TopMetal1", top="TopMetal2")
-    for d in m2r:
-        f.mos(dummy(d))
+    m2, m2_vcas = cascode(f, take(r"Xstage\.XM2")[0])
     x_f = f.x_end()
     vcas_x = (m2.cols[1][0] + m2.cols[1][2]) / 2       # M2's gate rises on a Metal4 trunk here to the
     reach("vcas", vcas_x, m2.cols[1][3] - 0.4)         # bias row's vcas track (its copies' gates)
@@ -786,8 +879,13 @@ def build():
     slots = [2, 1, 2, 0, 2, 1, 2]                 # bit of each slot: symmetric about bit 0's unit
     unit_w, sw_unit = uc[0][0].w, sw[0][0]
     sw_w = pcell(sw_unit).bbox().width() / 1000
-    # the row sits lower than the front row so that its rail lies with theirs, under the ground strip
-    s = Row(x_vdd_buf + 1.8, b.rail_box[3] + 0.08 + 0.88, gap=max(1.4, unit_w + 0.87 - sw_w), ext=(0.3, 0.5), strapped=True)
+    # the row sits lower than the front row so that its rail lies with theirs, under the ground strip;
+    # the units' Metal5 plate starts 0.6 um right of Cout's (placed over the tail, below)
+    gap = max(1.4, unit_w + 0.87 - sw_w)
+    cout_w = next(d for d in DEVICES if d.name == "Xbuf.XCout").w
+    cout_m5 = mt.cols[0][2] + 1.64 - 0.46 + cout_w + 0.6      # Cout's bottom plate's right edge (Mim)
+    s = Row(max(x_vdd_buf + 1.8, cout_m5 + 1.2 - 1.5 * sw_w - gap + unit_w / 2), b.rail_box[3] + 0.08 + 0.88,
+            gap=gap, ext=(0.3, 0.5), strapped=True)
     s.mos(dummy(sw_unit))
     cap_x, caps = [], []
     for k in slots:
@@ -807,16 +905,19 @@ def build():
     for u in units:
         u.top("B", unit_w / 2)
     # the units' bottom plates (dl) on one Metal5 plate, which grows upwards into the tank's landing:
-    # TopVia1 over its width under TopMetal1 (Cfix's top plate brought down), 1.64 um over the units' plates
+    # TopVia1 over its width under TopMetal1, 1.64 um over the units' plates
     unit_tm1_top = max(u.tm1[3] for u in units)
     land = (cap_x[0] - unit_w / 2 - 0.6, unit_tm1_top + 1.64, cap_x[-1] + unit_w / 2 + 0.6, unit_tm1_top + 1.64 + 3.0)
     bank_m5 = (land[0], y_caps - 0.6, land[2], land[3])
     box("Metal5", *bank_m5)
     # the tank's strap (TopMetal2): from M2's drain bus over the buffer (the follower's gate columns) to a
-    # riser over the bank's first dummy, up to the landing; the dl pin drops from it between tail and follower
+    # riser over the bank's first dummy, up to the landing; the dl pin drops from it between tail and follower.
+    # Over M2 it is the drain bus's own TopMetal2 (none over the s2 bus: tank capacitance); it widens
+    # from M2's right column on
     y_band = VSS_STRIP + 5.0          # 5 um over the ground strip (TM2.bR: the strap is wider than 5 um)
     riser = (s.x0 + 0.2, s.x0 + 0.2 + min(4.0, cap_x[0] - unit_w / 2 - 1.0 - s.x0))
-    box("TopMetal2", m2.up_box[0] + 1.39, y_band, riser[1], m2.up_box[3])
+    box("TopMetal2", m2.up_box[0] + 1.39, m2.up_box[1], m2.cols[1][2], m2.up_box[3])
+    box("TopMetal2", m2.cols[1][0], y_band, riser[1], m2.up_box[3])
     box("TopMetal2", riser[0], y_band, riser[1], land[3])
     box("TopMetal2", riser[0], land[1], land[2] - 1.0, land[3])
     tower(riser[1] + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
@@ -1001,11 +1102,10 @@ def build():
     # ---- MIMs. Band 1, over the bias rows, each RF capacitor over its device: Cin over M1 (g1 rises
     # from M1's gate columns into its top plate), CC over M2 (vcas likewise), Cout over the buffer (so
     # from both so busses); vbsf rises between CC and Cout into CSF (band 2, over CC). Over the bank:
-    # its units, the landing, Cfix (top plate brought down to the landing), Rsh, Cdrf. Row A under the
+    # its units, the landing, Rsh, Cdrf. Row A under the
     # top edge: CB1 and Cdd. Every vss plate reaches the TopMetal2 ground over band 2 and row A.
     big = {n: take(p)[0] for n, p in [("Cin", r"XCin"), ("Cdd", r"XCdd"), ("Cdrf", r"XCdrf"), ("CB1", r"Xbias\.XCB1"),
-                                      ("CSF", r"Xbias\.XCSF"), ("CC", r"Xbias\.XCC"), ("Cout", r"Xbuf\.XCout"),
-                                      ("Cfix", r"Xbank\.XCfix")]}
+                                      ("CSF", r"Xbias\.XCSF"), ("CC", r"Xbias\.XCC"), ("Cout", r"Xbuf\.XCout")]}
 
     def covers(cap, x1, x2, what):
         if not (cap.tm1[0] <= x1 and x2 <= cap.tm1[2]):
@@ -1021,10 +1121,14 @@ def build():
     cout = Mim(big["Cout"], mt.cols[0][2] + 1.64 - (cin.tm1[0] - cin.x), y_b1)
     clear(cc.tm1[2], mt.cols[0][0], "CC's top plate to the vbsf column")
     clear(cout.m5[2], land[0], "Cout's to the bank's Metal5", 0.6)
-    for cap, dev in ((cin, m1), (cc, m2)):         # g1 and vcas: a leg from each gate column into the plate
-        for col in dev.cols:
-            covers(cap, col[0], col[2], dev.dev.name + "'s gate column")
-            leg("TopMetal1", col[0], col[2], col[3], cap.tm1[1] + 1.0)
+    for col in m1.cols:                             # g1: a leg from each gate column into the plate
+        covers(cin, col[0], col[2], m1.dev.name + "'s gate column")
+        leg("TopMetal1", col[0], col[2], col[3], cin.tm1[1] + 1.0)
+    # vcas: from the bar over M2's columns into CC's plate, as wide as the two overlap
+    vx1, vx2 = max(cc.tm1[0], m2_vcas[0]), min(cc.tm1[2], m2_vcas[2])
+    if vx2 - vx1 < 10.0:
+        raise ValueError(f"{cc.dev.name}'s top plate meets M2's vcas bar over {vx2 - vx1:.2f} um only")
+    leg("TopMetal1", vx1, vx2, m2_vcas[1], cc.tm1[1] + 1.0)
     for dev in (mt, msf):                           # so: a leg from each so bus into Cout's plate
         x1, x2 = dev.up_box[0] + 1.39, dev.up_box[2] - 1.39
         covers(cout, x1, x2, dev.dev.name + "'s so bus")
@@ -1064,19 +1168,11 @@ def build():
     via_array("Via2", px1 + 0.05, py1 + 0.05, px2 - 0.05, q.top_y - 0.05)
     via_array("Via3", px1 + 0.05, py1 + 0.05, px2 - 0.05, q.top_y - 0.05)
     tower(px1, y_plane, px2, y_plane + 2.6, "Metal4", "TopMetal2")
-    # over the bank: Cfix on the landing (its top plate down onto it); Cdrf in band 2 at the right edge,
-    # over Rsh's vdd_rf leg, its plate out to the vdd_rf pin on the right edge
-    cf = big["Cfix"]
-    cfix = Mim(cf, (land[0] + land[2]) / 2 - cf.w / 2, land[3] + 1.2)
-    box("TopMetal1", cfix.tm1[0], land[1], cfix.tm1[2], cfix.tm1[1] + 1.0)
-    box("Metal5", cfix.m5[2] - 0.1, cfix.m5[1], cfix.m5[2] + 8.0, cfix.m5[3])       # its vss plate to the ground
-    y_cv = land[3] + 2.0                            # clear of the landing's TopMetal2
-    tower(cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 8.0, cfix.m5[3], "Metal5", "TopMetal2")
-    box("TopMetal2", cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 8.0, y_plane + 1.0)
-    # the ground over the bias rows at the right: Cfix's tower, the right column and the upper ground
-    # in one plane, clear of Cout's and Cfix's top plates
+    # Cdrf in band 2 at the right edge, over Rsh's vdd_rf leg, its plate out to the vdd_rf pin on the right edge.
+    # The ground over the bias rows at the right: the right column and the upper ground in one plane,
+    # clear of Cout's top plate, 5 um over the landing's and Rsh's TopMetal2 (TM2.bR)
     # (5 um under the upper ground, TM2.bR, with ties 10 um wide: no part of it wider than 30 um, Slt.c)
-    box("TopMetal2", cout.m5[2] + 2.0, cfix.m5[3] + 1.0, W, y_plane - 5.0)
+    box("TopMetal2", cout.m5[2] + 2.0, max(land[3], rsh_dl[3]) + 5.0, W, y_plane - 5.0)
     for xt in (130.0, 165.0):
         box("TopMetal2", xt - 5.0, y_plane - 5.0, xt + 5.0, y_plane)
     cdrf = Mim(big["Cdrf"], W - VSS_EDGE - 1.6 - big["Cdrf"].w, y_b2)
