@@ -495,6 +495,58 @@ class Row:
         self.x = max(x + bb.right / 1000, xg + 0.145 if gate == "R" else 0.0) + self.gap
         return busses
 
+    def switch(self, dev, bus_h, tm1_w):
+        """A bank switch whose drain (net d, the unit's switch-side plate) leaves on a bus over it, as the
+        RF devices do: every drain strip carries Via1 and Via2 along its length on Metal2 and Metal3
+        across the gate bar into a bus BUS_H um tall over the device's width, Metal2 to Metal5 with
+        every via level filled, and TopVia1 under a TopMetal1 box TM1_W um wide centred on it, which
+        the unit's plate comes down onto. The sources reach the rail and the gate its track as in
+        `mos` (the gate's Metal2 rises beside the bus); the bus joins the drain's track above it (the
+        pull-up). Returns (bus box, TopMetal1 box)."""
+        cell = pcell(dev)
+        bb = cell.bbox()
+        x = self.x - bb.left / 1000
+        insert(cell, x, self.y)
+        d, g, s = dev.nets[:3]
+        strips, polys = terminals(cell)
+        fw, y = strips[0][3], self.y
+        yb = y + fw + 0.18                               # the gate bar
+        bus = (x + strips[0][0] - 0.065, yb + 0.28 + 0.25, x + strips[-1][2] + 0.065, yb + 0.28 + 0.25 + bus_h)
+        for k, (x1, _, x2, _) in enumerate(strips):
+            cx = x + (x1 + x2) / 2
+            if (s if k % 2 == 0 else d) != d:
+                self.ends.append((s, cx, y, y + fw, "strip"))
+                continue
+            box("Metal1", cx - 0.145, y, cx + 0.145, y + fw)
+            via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
+            box("Metal2", cx - 0.145, y, cx + 0.145, bus[1])
+            box("Metal3", cx - 0.145, y, cx + 0.145, bus[1])
+            via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
+        tower(*bus, "Metal2", "Metal5")
+        cx = (bus[0] + bus[2]) / 2
+        tm1 = (cx - tm1_w / 2, bus[1], cx + tm1_w / 2, bus[3])
+        box("TopMetal1", *tm1)
+        via_array("TopVia1", tm1[0] + 0.42, tm1[1] + 0.42, tm1[2] - 0.42, tm1[3] - 0.42)
+        self.ends.append((d, cx, bus[1], bus[3], "pad"))
+        # the gate: poly bar with contacts on every finger, Metal1 bar, Via1 at its left
+        px1, px2 = x + polys[0][0], x + polys[-1][2]
+        xg = x - 0.6
+        box("GatPoly", px1 - 0.1, yb, px2 + 0.1, yb + 0.3)
+        for (x1, _, x2, _) in polys:
+            c1, c2 = x + x1, x + x2
+            n = max(1, int((c2 - c1 - 0.14 + 0.18) // 0.34))
+            o = (c1 + c2 - n * 0.16 - (n - 1) * 0.18) / 2
+            for i in range(n):
+                box("Cont", o + i * 0.34, yb + 0.07, o + i * 0.34 + 0.16, yb + 0.23)
+        box("Metal1", xg - 0.145, yb + 0.02, px2 + 0.1, yb + 0.28)
+        via_array("Via1", xg - 0.095, yb + 0.055, xg + 0.095, yb + 0.245)
+        self.ends.append((g, xg, yb + 0.02, yb + 0.28, "pad"))
+        self.top_y = max(self.top_y, bus[3])
+        self.bot_y = min(self.bot_y, y + bb.bottom / 1000)
+        self.items.append((dev, x, cell))
+        self.x = x + bb.right / 1000 + self.gap
+        return bus, tm1
+
     def res(self, dev, rot=0, own=()):
         """A resistor, turned ROT quarter turns (0: first terminal at the bottom, 2: at the top,
         1 and 3: lying, terminals at the sides). The pads of the nets in OWN take no track: the
@@ -886,24 +938,31 @@ def build():
     cout_m5 = mt.cols[0][2] + 1.64 - 0.46 + cout_w + 0.6      # Cout's bottom plate's right edge (Mim)
     s = Row(max(x_vdd_buf + 1.8, cout_m5 + 1.2 - 1.5 * sw_w - gap + unit_w / 2), b.rail_box[3] + 0.08 + 0.88,
             gap=gap, ext=(0.3, 0.5), strapped=True)
+    # each switch's drain bus (`switch`) is its unit's landing: the unit's plate comes straight down on
+    # TopMetal1 as wide as the plate onto the bus's TopVia1 array (TM1.b between neighbours)
     s.mos(dummy(sw_unit))
-    cap_x, caps = [], []
+    cap_x, caps, sw_tm1 = [], [], []
+    unit_tm1 = unit_w - 2 * 0.46                  # the unit's top plate (cmim PCell: 0.46 um inside the MIM)
     for k in slots:
-        x = s.mos(sw[k].pop(0))
-        cap_x.append(x + sw_w / 2)                # each unit cap over its switch
+        sbus, stm1 = s.switch(sw[k].pop(0), 3.0, min(sw_w + 0.13, sw_w + gap - 1.64 - 0.02))
+        cap_x.append((sbus[0] + sbus[2]) / 2)     # each unit cap over its switch
         caps.append(uc[k].pop(0))
+        sw_tm1.append(stm1)
     s.mos(dummy(sw_unit))
     x_s = s.x_end()
     gx = {k: x_s + 3.0 + 12.0 * k for k in range(3)}   # gate feed trunks, over the resistor row
     dx = {k: x_s + 3.0 + 12.0 * k + 1.2 for k in range(3)}
     s.finish(order=["Xbank.d2", "Xbank.d1", "Xbank.d0"],
-             to={**{f"Xbank.d{k}": [cx for cx, c in zip(cap_x, caps) if c.nets[0] == f"Xbank.d{k}"] + [dx[k]] for k in range(3)},
+             to={**{f"Xbank.d{k}": [dx[k]] for k in range(3)},
                  **{f"Xbank.g{k}": [gx[k]] for k in range(3)}, "vss": [x_s + 1.0]})
     T["vss_bank"] = x_s + 1.0
-    y_caps = s.y_top_edge + 3.2
+    y_caps = s.y_top_edge + 1.2                   # the bank's Metal5 plate (dl) 0.6 um over the tracks
     units = [Mim(c, cx - unit_w / 2, y_caps) for cx, c in zip(cap_x, caps)]
-    for u in units:
-        u.top("B", unit_w / 2)
+    for u, stm1 in zip(units, sw_tm1):
+        x1, x2 = max(u.tm1[0], stm1[0]), min(u.tm1[2], stm1[2])
+        if x2 - x1 < LEAST_W["TopMetal1"]:
+            raise ValueError(f"{u.dev.name}: its plate meets its switch's bus over {x2 - x1:.2f} um only")
+        leg("TopMetal1", x1, x2, stm1[1], u.tm1[1] + 1.0)
     # the units' bottom plates (dl) on one Metal5 plate, which grows upwards into the tank's landing:
     # TopVia1 over its width under TopMetal1, 1.64 um over the units' plates
     unit_tm1_top = max(u.tm1[3] for u in units)
@@ -912,12 +971,12 @@ def build():
     box("Metal5", *bank_m5)
     # the tank's strap (TopMetal2): from M2's drain bus over the buffer (the follower's gate columns) to a
     # riser over the bank's first dummy, up to the landing; the dl pin drops from it between tail and follower.
-    # Over M2 it is the drain bus's own TopMetal2 (none over the s2 bus: tank capacitance); it widens
-    # from M2's right column on
+    # Over M2 it covers the lower half down to y_band too (TopMetal2 far over the device and the s2
+    # bus's TopMetal1 edge: about 2 fF; the drain bus's own 5 um of TopMetal2 alone read 0.11 ohm of
+    # route_tank_m2's 0.25)
     y_band = VSS_STRIP + 5.0          # 5 um over the ground strip (TM2.bR: the strap is wider than 5 um)
     riser = (s.x0 + 0.2, s.x0 + 0.2 + min(4.0, cap_x[0] - unit_w / 2 - 1.0 - s.x0))
-    box("TopMetal2", m2.up_box[0] + 1.39, m2.up_box[1], m2.cols[1][2], m2.up_box[3])
-    box("TopMetal2", m2.cols[1][0], y_band, riser[1], m2.up_box[3])
+    box("TopMetal2", m2.up_box[0] + 1.39, y_band, riser[1], m2.up_box[3])
     box("TopMetal2", riser[0], y_band, riser[1], land[3])
     box("TopMetal2", riser[0], land[1], land[2] - 1.0, land[3])
     tower(riser[1] + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
