@@ -496,13 +496,14 @@ class Row:
         return busses
 
     def switch(self, dev, bus_h, tm1_w):
-        """A bank switch whose drain (net d, the unit's switch-side plate) leaves on a bus over it, as the
-        RF devices do: every drain strip carries Via1 and Via2 along its length on Metal2 and Metal3
-        across the gate bar into a bus BUS_H um tall over the device's width, Metal2 to Metal5 with
-        every via level filled, and TopVia1 under a TopMetal1 box TM1_W um wide centred on it, which
-        the unit's plate comes down onto. The sources reach the rail and the gate its track as in
-        `mos` (the gate's Metal2 rises beside the bus); the bus joins the drain's track above it (the
-        pull-up). Returns (bus box, TopMetal1 box)."""
+        """A bank switch whose drain (net d, the unit's switch-side plate) leaves on a bus, as the RF
+        devices do: every drain strip carries Via1 and Via2 along its length on Metal2 and Metal3, and
+        the bus, Metal2 to Metal5 with every via level filled and TopVia1 under a TopMetal1 box TM1_W um
+        wide centred on it (which the unit's plate comes down onto), lies over the device's upper part
+        and its gate bar (no Via1 on the sources or the bar there) and reaches BUS_H um over the bar:
+        the drain strips' cuts go straight up into it. The sources take Via1 on their lower 1.2 um
+        only, to the rail as in `mos`; the gate its track (its Metal2 rises beside the bus); the bus
+        joins the drain's track above it (the pull-up). Returns (bus box, TopMetal1 box)."""
         cell = pcell(dev)
         bb = cell.bbox()
         x = self.x - bb.left / 1000
@@ -511,7 +512,7 @@ class Row:
         strips, polys = terminals(cell)
         fw, y = strips[0][3], self.y
         yb = y + fw + 0.18                               # the gate bar
-        bus = (x + strips[0][0] - 0.065, yb + 0.28 + 0.25, x + strips[-1][2] + 0.065, yb + 0.28 + 0.25 + bus_h)
+        bus = (x + strips[0][0] - 0.065, y + 1.2 + 0.25, x + strips[-1][2] + 0.065, yb + 0.28 + 0.25 + bus_h)
         for k, (x1, _, x2, _) in enumerate(strips):
             cx = x + (x1 + x2) / 2
             if (s if k % 2 == 0 else d) != d:
@@ -521,7 +522,7 @@ class Row:
             via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
             box("Metal2", cx - 0.145, y, cx + 0.145, bus[1])
             box("Metal3", cx - 0.145, y, cx + 0.145, bus[1])
-            via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
+            via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, bus[1] - 0.25)     # clear of the bus's own Via2
         tower(*bus, "Metal2", "Metal5")
         cx = (bus[0] + bus[2]) / 2
         tm1 = (cx - tm1_w / 2, bus[1], cx + tm1_w / 2, bus[3])
