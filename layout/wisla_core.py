@@ -867,6 +867,7 @@ def cascode(row, dev):
 Y_FRONT = 6.5 + BUS     # the front row's devices; its rails lie under the source busses, above y = 0.3
 VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and right edges (TM2.bR: not wider)
 VSS_PIN_X = 140.0       # the vss pin on the bottom plane under the bank (of 100, 118 and 140 um, the least worst ground)
+LAND_H = 6.0            # the bank's landing: three rows of TopVia2 under the tank's TopMetal2
 VSS_STRIP = 5.0         # the TopMetal2 ground strip along the bottom edge (not wider than 5 um: TM2.bR)
 TV_TOP = 3.7            # the rail towers' TopMetal1 and TopMetal2 end 1.64 um under the busses' TopMetal1
 
@@ -967,7 +968,7 @@ def build():
     # the units' bottom plates (dl) on one Metal5 plate, which grows upwards into the tank's landing:
     # TopVia1 over its width under TopMetal1, 1.64 um over the units' plates
     unit_tm1_top = max(u.tm1[3] for u in units)
-    land = (cap_x[0] - unit_w / 2 - 0.6, unit_tm1_top + 1.64, cap_x[-1] + unit_w / 2 + 0.6, unit_tm1_top + 1.64 + 3.0)
+    land = (cap_x[0] - unit_w / 2 - 0.6, unit_tm1_top + 1.64, cap_x[-1] + unit_w / 2 + 0.6, unit_tm1_top + 1.64 + LAND_H)
     bank_m5 = (land[0], y_caps - 0.6, land[2], land[3])
     box("Metal5", *bank_m5)
     # the tank's strap (TopMetal2): from M2's drain bus over the buffer (the follower's gate columns) to a
@@ -976,11 +977,14 @@ def build():
     # bus's TopMetal1 edge: about 2 fF; the drain bus's own 5 um of TopMetal2 alone read 0.11 ohm of
     # route_tank_m2's 0.25)
     y_band = VSS_STRIP + 5.0          # 5 um over the ground strip (TM2.bR: the strap is wider than 5 um)
-    riser = (s.x0 + 0.2, s.x0 + 0.2 + min(4.0, cap_x[0] - unit_w / 2 - 1.0 - s.x0))
+    # The riser spans from the follower's right gate column (dl's own TopMetal2) to the bank's first
+    # unit; the landing's TopMetal1 stays 1.64 um clear of Cout's top plate (placed over the tail, below)
+    riser = (msf.cols[1][0], s.x0 + 0.2 + min(4.0, cap_x[0] - unit_w / 2 - 1.0 - s.x0))
+    cout_tm1 = cout_m5 - 0.6 - 0.46               # Cout's top plate's right edge (cmim: 0.46 um inside)
     box("TopMetal2", m2.up_box[0] + 1.39, y_band, riser[1], m2.up_box[3])
     box("TopMetal2", riser[0], y_band, riser[1], land[3])
     box("TopMetal2", riser[0], land[1], land[2] - 1.0, land[3])
-    tower(riser[1] + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
+    tower(max(riser[1], cout_tm1) + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
     dlx = (mt.x + mt.w + msf.cols[0][0]) / 2 - 2.0
     pins["dl"] = ("TopMetal2", dlx, dlx + 4.0)
     layer, x1, x2 = pins["dl"]
