@@ -348,7 +348,7 @@ class Row:
         return x
 
     def rf(self, dev, up, cols="LR", both=False, short=False, gate="TopMetal1", top="TopMetal1", bottom="TopMetal1", full=False, bars=(0.64, 0.64),
-           split=None, col_top=None, draw_cols=True, up_bus=True, down_h=BUS):
+           split=None, col_top=None, draw_cols=True, up_bus=True, down_h=BUS, dense=False, full_up=False):
         """An RF device: no track of the row. Every source/drain strip is carried up to Metal3 along
         its length (Via1 on the whole strip, Via2 on its half towards its bus); the strips of net UP
         run on Metal2 and Metal3 across the gate bar into a bus over the device's width above it,
@@ -356,7 +356,7 @@ class Row:
         end, under Metal1 as wide as the bar) are fed from a column at each side named in COLS, a tower from
         Metal1 to GATE over the height of both busses (SHORT: from the lower gate bar, so that the
         lower bus can leave sideways under the column). FULL: the lower bus's strips take Via2 and
-        Metal3 on their whole length too (M1's sources: s1's budget). BARS: the upper and lower gate
+        Metal3 on their whole length too (M1's sources: s1's budget), FULL_UP the upper bus's strips. BARS: the upper and lower gate
         bars' widths, 0.64 um (two rows of contacts a finger end) or 0.98 um (three). SPLIT (a fraction
         of the finger): the strips of net UP take Via1, Metal2 and Metal3 only over the part of their
         length above it, the other terminal's only below it, so that the two nets' Metal2 never run
@@ -364,7 +364,8 @@ class Row:
         way on the strip's Metal1). COL_TOP: the columns' top (default the upper bus's); DRAW_COLS
         False: the bars reach the columns' places but the columns are another device's (a mirrored
         half); UP_BUS False: the upper bus is another device's; DOWN_H: the lower bus's height (a
-        BOTTOM under Metal5 leaves out the levels above it). Returns an Rf record."""
+        BOTTOM under Metal5 leaves out the levels above it). DENSE: the bars' contacts at their least
+        pitch along the whole bar, not one a finger (the follower's gate: dl). Returns an Rf record."""
         cell = pcell(dev)
         bb = cell.bbox()
         xl = self.x + 0.5
@@ -403,9 +404,10 @@ class Row:
             box("Metal1", cx - 0.145, y, cx + 0.145, y + fw)
             via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
             if rising:
+                reach_down = 0.0 if full_up else 0.4 * fw
                 box("Metal2", cx - 0.145, y, cx + 0.145, yt)
-                box("Metal3", cx - 0.145, y + 0.4 * fw, cx + 0.145, yt)
-                via_array("Via2", cx - 0.095, y + 0.4 * fw + 0.05, cx + 0.095, y + fw - 0.06)
+                box("Metal3", cx - 0.145, y + reach_down, cx + 0.145, yt)
+                via_array("Via2", cx - 0.095, y + reach_down + (0.06 if full_up else 0.05), cx + 0.095, y + fw - 0.06)
             else:
                 reach_up = fw if full else 0.6 * fw
                 box("Metal2", cx - 0.145, yb, cx + 0.145, y + fw)
@@ -417,8 +419,13 @@ class Row:
         mx2 = x + w + 0.25 + GCOL if "R" in cols else px2 + 0.1
         for ybar, bw in [(y + fw + 0.18, bu)] + ([(y - 0.18 - bd, bd)] if both else []):
             box("GatPoly", px1 - 0.1, ybar, px2 + 0.1, ybar + bw)
-            for (x1, _, x2, _) in polys:
-                c = x + (x1 + x2) / 2
+            if dense:                                  # contacts along the whole bar at their least pitch
+                n = int((px2 - px1 + 0.06 + 0.18) / 0.34 + 1e-6)
+                o = round(((px1 + px2) / 2 - (n * 0.16 + (n - 1) * 0.18) / 2) / 0.005) * 0.005
+                centres = [o + 0.08 + 0.34 * i for i in range(n)]
+            else:
+                centres = [x + (x1 + x2) / 2 for (x1, _, x2, _) in polys]
+            for c in centres:
                 for dy in [0.07 + 0.34 * i for i in range(int((bw + 0.04) / 0.34 + 1e-6))]:
                     box("Cont", c - 0.08, ybar + dy, c + 0.08, ybar + dy + 0.16)
             lo = ybar + 0.04 if ybar > y else ybar - 0.04
@@ -908,7 +915,8 @@ def build():
     mt = b.rf(take(r"Xbuf\.XMtail")[0], up="Xbuf.so", cols="L", both=True, gate="TopMetal1", top="TopMetal1", bottom="Metal5",
               bars=(0.98, 0.98))
     x_vss_buf = b.x - b.gap / 2 - 0.2
-    msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1")
+    msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1",
+               bars=(0.98, 0.98), dense=True, full=True, full_up=True)
     x_vdd_buf = msf.cols[1][2] + 0.8
     # vdd: the follower's drain bus (under it) is the RF feed, stacked to TopMetal1 and straight down to
     # the vdd pin at the edge (as s1 and s2); the bias's vdd leaves it on the trunk right of it
