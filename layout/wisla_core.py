@@ -874,6 +874,7 @@ def cascode(row, dev):
 Y_FRONT = 6.5 + BUS     # the front row's devices; its rails lie under the source busses, above y = 0.3
 VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and right edges (TM2.bR: not wider)
 VSS_PIN_X = 140.0       # the vss pin on the bottom plane under the bank (of 100, 118 and 140 um, the least worst ground)
+RSH_TOWER = (8.0, 3.0)  # Rsh's dl tower: how far it reaches left and right of the pad under the landing
 LAND_H = 6.0            # the bank's landing: three rows of TopVia2 under the tank's TopMetal2
 VSS_STRIP = 5.0         # the TopMetal2 ground strip along the bottom edge (not wider than 5 um: TM2.bR)
 TV_TOP = 3.7            # the rail towers' TopMetal1 and TopMetal2 end 1.64 um under the busses' TopMetal1
@@ -1013,23 +1014,24 @@ def build():
         box("Metal4", tf_x[k] - 0.35, 0.0, tf_x[k] + 0.35, 0.7)
         label("Metal4", f"tf{k}", tf_x[k], 0.35)
 
-    # ---- Rsh, lying over the pull-up row: its dl end on the landing's strap (TopMetal1 and TopMetal2),
-    # its vdd_rf end a TopMetal1 leg up into Cdrf's plate (band 2, over the bias rows at the right)
+    # ---- Rsh, upright under the bank's landing near its right end, under Cdrf: its dl end (the lower
+    # pad) on a Metal1 to Metal4 tower under the landing, whose Via4 go up into the bank's Metal5 plate
+    # (dl); its vdd_rf end (the upper pad) over the landing, on a tower to TopMetal1 from which a
+    # TopMetal1 leg as wide as the tower rises into Cdrf's plate (band 2, below). The units' MIMs keep
+    # no via under them (the dl tower starts 0.6 um over their tops).
     rsh = take(r"XRsh")[0]
     cell = pcell(rsh)
-    t = pya.Trans(3, False, 0, 0)                  # its first terminal (dl) on the left
-    pads = sorted((pya.Box(*[um(v) for v in pad]).transformed(t) for pad in cell_boxes(cell, "Metal1")), key=lambda p: p.left)
-    x_r = r.x0 + 6.0 - pads[0].left / 1000
-    y_r = r.y_top_edge + 2.6 - pads[0].bottom / 1000
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(3, False, um(x_r), um(y_r))))
-    (l1, b1, r1, t1), (l2, b2, r2, t2) = [(x_r + p.left / 1000, y_r + p.bottom / 1000, x_r + p.right / 1000, y_r + p.top / 1000) for p in pads]
-    rsh_dl = (l1 - 4.5, b1 - 2.0, r1, t1 + 2.0)
-    rsh_rf = (l2, b2 - 2.0, r2 + 4.5, t2 + 2.0)
-    tower(*rsh_dl, "Metal1", "TopMetal2")
-    tower(*rsh_rf, "Metal1", "TopMetal1")
-    for layer in ("TopMetal1", "TopMetal2"):
-        box(layer, land[2] - 1.0, land[1], rsh_dl[2], land[3])
-        box(layer, rsh_dl[0], land[1], rsh_dl[2], rsh_dl[1] + 0.5)
+    (pl1, pb1, pr1, pt1), (pl2, pb2, pr2, pt2) = sorted(cell_boxes(cell, "Metal1"), key=lambda p: p[1])
+    x_r = land[2] - 1.0 - RSH_TOWER[1] - pr1         # the dl tower ends 1 um inside the landing's right end
+    y_r = land[1] + 0.5 - pb1                        # the dl pad 0.5 um over the landing's bottom
+    insert(cell, x_r, y_r)
+    dl_pad = (x_r + pl1, y_r + pb1, x_r + pr1, y_r + pt1)
+    rf_pad = (x_r + pl2, y_r + pb2, x_r + pr2, y_r + pt2)
+    rsh_dl = (dl_pad[0] - RSH_TOWER[0], max(u.m5[3] for u in units), dl_pad[2] + RSH_TOWER[1], dl_pad[3] + 2.0)
+    rsh_rf = (rf_pad[0] - 2.0, max(rsh_dl[3] + 0.3, land[3] + 0.3), rf_pad[2] + 2.0, rf_pad[3] + 3.0)
+    tower(*rsh_dl, "Metal1", "Metal5")
+    tower(*rsh_rf, "Metal1", "Metal5")
+    tower(rsh_rf[0], land[3] + 1.64, rsh_rf[2], rsh_rf[3], "Metal5", "TopMetal1")
 
     # ---- ground: each front rail strapped Metal1 to Metal5 over its length, with towers to the
     # TopMetal2 strip along the bottom edge wherever no pin or Metal4 trunk crosses
@@ -1245,11 +1247,11 @@ def build():
     # clear of Cout's top plate, 5 um over the landing's and Rsh's TopMetal2 (TM2.bR)
     # (5 um under the upper ground, TM2.bR, with ties 10 um wide: no part of it wider than 30 um, Slt.c)
     box("TopMetal2", cout.m5[2] + 2.0, max(land[3], rsh_dl[3]) + 5.0, W, y_plane - 5.0)
-    for xt in (130.0, 165.0):
+    for xt in (130.0, 160.0):                      # the right one 5 um clear of the right column
         box("TopMetal2", xt - 5.0, y_plane - 5.0, xt + 5.0, y_plane)
     cdrf = Mim(big["Cdrf"], W - VSS_EDGE - 1.6 - big["Cdrf"].w, y_b2)
     covers(cdrf, rsh_rf[0], rsh_rf[2], "Rsh's vdd_rf end")
-    box("TopMetal1", rsh_rf[0], rsh_rf[3], rsh_rf[2], cdrf.tm1[1] + 1.0)          # vdd_rf end into Cdrf's plate
+    box("TopMetal1", rsh_rf[0], land[3] + 1.64, rsh_rf[2], cdrf.tm1[1] + 1.0)        # vdd_rf end into Cdrf's plate
     ym = (cdrf.tm1[1] + cdrf.tm1[3]) / 2
     tm_pin("vdd_rf", "TopMetal1", cdrf.tm1[2] - 1.0, ym - 5.0, W, ym + 5.0, (W - 1.0, ym))
     # row A: CB1 and Cdd under the top edge; a tower between them and one right of Cdd
@@ -1279,7 +1281,7 @@ def build():
     xm = (cc.m5[0] + mt.cols[0][0] - 2.0) / 2                 # two halves, 2 um apart: under 30 um wide (Slt.c)
     box("TopMetal2", cc.m5[0], m2.up_box[3] + 2.1, xm - 1.0, y_plane)
     box("TopMetal2", xm + 1.0, m2.up_box[3] + 2.1, mt.cols[0][0] - 2.0, y_plane)
-    box("TopMetal2", rsh_dl[2] + 2.0, land[1] - 5.0, W, y_plane)
+    box("TopMetal2", max(land[2] - 1.0 + 5.0, W - 29.5), land[1] - 5.0, W, y_plane)    # under 30 um wide (Slt.c)
     # Cdrf's vss plate grows left into a tower to the ground over it
     box("Metal5", cdrf.m5[0] - 4.0, cdrf.m5[1], cdrf.m5[0] + 0.1, cdrf.m5[3])
     tower(cdrf.m5[0] - 4.0, cdrf.m5[1], cdrf.tm1[0] - 1.64, cdrf.m5[3] - 1.0, "Metal5", "TopMetal2")
