@@ -981,7 +981,9 @@ def build():
     bank_m5 = (land[0], y_caps - 0.6, land[2], land[3])
     box("Metal5", *bank_m5)
     # the tank's strap (TopMetal2): from M2's drain bus over the buffer (the follower's gate columns) to a
-    # riser over the bank's first dummy, up to the landing; the dl pin drops from it between tail and follower.
+    # riser over the bank's first dummy, up to the landing; the dl pin drops from it between M2 and the tail
+    # (nearer M2's 150 fingers than the follower's gate; 0.239 ohm to M2's drains with it between tail
+    # and follower).
     # Over M2 it covers the lower half down to y_band too (TopMetal2 far over the device and the s2
     # bus's TopMetal1 edge: about 2 fF; the drain bus's own 5 um of TopMetal2 alone read 0.11 ohm of
     # route_tank_m2's 0.25)
@@ -994,7 +996,7 @@ def build():
     box("TopMetal2", riser[0], y_band, riser[1], land[3])
     box("TopMetal2", riser[0], land[1], land[2] - 1.0, land[3])
     tower(max(riser[1], cout_tm1) + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
-    dlx = (mt.x + mt.w + msf.cols[0][0]) / 2 - 2.0
+    dlx = (m2.cols[1][2] + mt.cols[0][0]) / 2 - 2.0
     pins["dl"] = ("TopMetal2", dlx, dlx + 4.0)
     layer, x1, x2 = pins["dl"]
     tm_pin("dl", layer, x1, 0.0, x2, y_band + 1.0, ((x1 + x2) / 2, 1.0))
