@@ -865,6 +865,13 @@ def cascode(row, dev):
     tower(sx1, vbar[1], sx2, ub[3], "Metal2", "Metal3")
     tower(sx2, low.down_box[1], low.down_box[0], low.down_box[3], "Metal2", "Metal5")
     tower(sx2, ub[1], ub[0], ub[3], "Metal2", "Metal3")
+    # dl: TopMetal1 under the tank's strap over the lower half too, down to 1.64 um over the s2 bus's
+    # TopMetal1, with TopVia2 over it all (about 1 fF more on dl, over the lower half's sources and gate
+    # bar; the strap's current comes down nearer the pin)
+    ext = (low.up_box[0] + 1.39, low.down_box[3] + 1.64, low.up_box[2] - 1.39, low.up_box[1])
+    box("TopMetal1", *ext)
+    box("TopMetal2", *ext)
+    via_array("TopVia2", ext[0] + 0.5, ext[1] + 0.5, ext[2] - 0.5, ext[3] - 0.56)     # 1.06 um from the bus's own
     # vcas: the columns' tops joined on TopMetal1
     vb = (low.cols[0][0], vbar[0], low.cols[1][2], vbar[1])
     box("TopMetal1", *vb)
@@ -996,8 +1003,8 @@ def build():
     box("TopMetal2", riser[0], y_band, riser[1], land[3])
     box("TopMetal2", riser[0], land[1], land[2] - 1.0, land[3])
     tower(max(riser[1], cout_tm1) + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
-    dlx = (m2.cols[1][2] + mt.cols[0][0]) / 2 - 2.0
-    pins["dl"] = ("TopMetal2", dlx, dlx + 4.0)
+    dlx = (m2.cols[1][2] + mt.cols[0][0]) / 2 - 3.0
+    pins["dl"] = ("TopMetal2", dlx, dlx + 6.0)
     layer, x1, x2 = pins["dl"]
     tm_pin("dl", layer, x1, 0.0, x2, y_band + 1.0, ((x1 + x2) / 2, 1.0))
 
@@ -1059,14 +1066,17 @@ def build():
                 tower(a1, 0.3, a2, y2, "Metal3", "Metal5")
     sx1, sx2 = straps[0][0], straps[-1][1]
     box("Metal5", sx1, 0.3, sx2, TV_TOP)                   # Metal5 over the gaps between the rails
+    tied = [(0.0, VSS_EDGE), (W - VSS_EDGE, W), (riser[1] + 2.0, W)]   # the edge straps and the plane under the bank
     for c1, c2 in cut_out(sx1, sx2, no_tm1):          # TopMetal1 on under the TopMetal2 pins too
         if c2 - c1 >= 2.0:
             tower(c1, 0.3, c2, TV_TOP, "Metal5", "TopMetal1")
             for t1, t2 in cut_out(c1, c2, no_tm2):
                 if t2 - t1 >= 2.0:
                     tower(t1, 0.3, t2, TV_TOP, "TopMetal1", "TopMetal2")
-    for c1, c2 in cut_out(0.0, W, no_tm2):
-        box("TopMetal2", c1, 0.0, c2, VSS_STRIP)
+                    tied.append((t1, t2))
+    for c1, c2 in cut_out(0.0, W, no_tm2):           # a piece that no tower or strap reaches would float: none
+        if any(a < c2 and b > c1 for a, b in tied):
+            box("TopMetal2", c1, 0.0, c2, VSS_STRIP)
     # right of the tank's riser, under the landing (5 um clear of it: TM2.bR), the strip widens into a
     # plane over the bank and its pull-ups, which a column at the right edge joins to the upper ground
     box("TopMetal2", riser[1] + 2.0, 0.0, W, land[1] - 5.0)
