@@ -811,6 +811,7 @@ def cut_out(lo, hi, holes):
     return parts
 
 
+SPLIT = 0.4             # M2's strips: sources' cuts on the lower 40% of the finger, drains' on the upper 60%
 S2_STRAP = 2.0          # the cascode's s2 strap at its left: the upper half's source bus down to the lower's
 
 
@@ -818,9 +819,10 @@ def cascode(row, dev):
     """The cascode M2 as two Row.rf halves of even finger counts (sources at both ends of each, every
     drain strip shared by two fingers), the upper half mirrored over the lower so that both put their
     drain strips into one bus between them: the tank's only Metal2 to Metal5 wiring (a bus of each
-    half's own would double its capacitance to the sources and the gates). Strips split at half the
-    finger: drains take Via1 to Metal3 on the upper half of their length, sources on the lower, so
-    that no dl Metal2 runs beside an s2 one over the channel.
+    half's own would double its capacitance to the sources and the gates). Strips split along the
+    finger: drains take Via1 to Metal3 on the upper part of their length, sources on the lower, so
+    that no dl Metal2 runs beside an s2 one over the channel (SPLIT: 0.4 of the finger, the drains' side
+    the longer: the tank's route).
     The lower half's gate columns (from its device's bottom, so that its source bus runs on under
     them) rise past the upper half's gate bar to a TopMetal1 bar that joins their tops 1.64 um over
     the drain bus's TopMetal1: vcas's leg into CC's plate leaves that bar (see build). The upper
@@ -844,11 +846,11 @@ def cascode(row, dev):
     yt = y + fw + 0.22 + bar + 0.25                 # the drain bus's bottom (Row.rf)
     yc = round((yt + BUS / 2) / 0.005) * 0.005      # the mirror line: the drain bus's middle
     vbar = (yt + BUS + 1.64, yt + BUS + 1.64 + 1.75)    # vcas's bar: TM1.b over the bus's TopMetal1, TM1.a wide
-    low = row.rf(halves[0], up="dl", short=True, gate="TopMetal1", top="TopMetal2", bottom="TopMetal1", split=0.5,
+    low = row.rf(halves[0], up="dl", short=True, gate="TopMetal1", top="TopMetal2", bottom="TopMetal1", split=SPLIT,
                  col_top=vbar[1])
     sub = ly.create_cell("wisla_m2_upper")
     up = drawn_into(sub, Row(x0, y).rf, halves[1], up="dl", short=True, gate="TopMetal1", draw_cols=False, up_bus=False,
-                    bottom="Metal3", split=0.5, down_h=3.0)
+                    bottom="Metal3", split=SPLIT, down_h=3.0)
     top.insert(pya.CellInstArray(sub.cell_index(), pya.Trans(0, True, 0, um(2 * yc))))
 
     def mirror(b):
@@ -1003,8 +1005,8 @@ def build():
     box("TopMetal2", riser[0], y_band, riser[1], land[3])
     box("TopMetal2", riser[0], land[1], land[2] - 1.0, land[3])
     tower(max(riser[1], cout_tm1) + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
-    dlx = (m2.cols[1][2] + mt.cols[0][0]) / 2 - 3.0
-    pins["dl"] = ("TopMetal2", dlx, dlx + 6.0)
+    dlx = (m2.cols[1][2] + mt.cols[0][0]) / 2 - 4.0
+    pins["dl"] = ("TopMetal2", dlx, dlx + 8.0)
     layer, x1, x2 = pins["dl"]
     tm_pin("dl", layer, x1, 0.0, x2, y_band + 1.0, ((x1 + x2) / 2, 1.0))
 
