@@ -928,6 +928,18 @@ def build():
     msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1",
                bars=(0.98, 0.98), dense=True, full=True, full_up=True)
     x_vdd_buf = msf.cols[1][2] + 0.8
+    # the follower's gate columns widened on Metal5, TopMetal1 and TopMetal2 into the free room beside
+    # them (the tail's busses left, the bank's first switch right; the vss and vdd trunks on Metal4 under
+    # them): one TopVia2 cut across a 2.1 um column read 0.31 ohm a column of route_tank_msf's 0.55
+    for (cx1, cy1, cx2, cy2), (ex1, ex2) in ((msf.cols[0], (mt.up_box[2] + 0.3, msf.cols[0][0])),
+                                            (msf.cols[1], (msf.cols[1][2], msf.cols[1][2] + 5.3))):
+        for m in ("Metal5", "TopMetal1", "TopMetal2"):
+            box(m, ex1, cy1, ex2, cy2)
+        left = ex1 < cx1                               # the arrays keep their own space from the column's
+        for cut, enc, gap in (("TopVia1", 0.42, 0.42), ("TopVia2", 0.5, 0.56)):
+            a1, a2 = ex1 + enc + (0 if left else gap), ex2 - enc - (gap if left else 0)
+            if a2 - a1 >= VIA_RULES[cut][0]:
+                via_array(cut, a1, cy1 + enc, a2, cy2 - enc)
     # vdd: the follower's drain bus (under it) is the RF feed, stacked to TopMetal1 and straight down to
     # the vdd pin at the edge (as s1 and s2); the bias's vdd leaves it on the trunk right of it
     x1, x2 = msf.down_box[0] + 1.39, msf.down_box[2] - 1.39
