@@ -508,7 +508,9 @@ class Row:
         the bus, Metal2 to Metal5 with every via level filled and TopVia1 under a TopMetal1 box TM1_W um
         wide centred on it (which the unit's plate comes down onto), lies over the device's upper part
         and its gate bar (no Via1 on the sources or the bar there) and reaches BUS_H um over the bar:
-        the drain strips' cuts go straight up into it. The sources take Via1 on their lower 1.2 um
+        the drain strips' cuts go straight up into it; their Metal1 runs on SW_DRAIN_EXT um under the
+        diffusion, 0.24 um clear of the rail's strap, for more Via1 (each drain strip's own diffusion
+        contacts and Via1 are most of the unit's route). The sources take Via1 on their lower 1.2 um
         only, to the rail as in `mos`; the gate its track (its Metal2 rises beside the bus); the bus
         joins the drain's track above it (the pull-up). Returns (bus box, TopMetal1 box)."""
         cell = pcell(dev)
@@ -525,11 +527,12 @@ class Row:
             if (s if k % 2 == 0 else d) != d:
                 self.ends.append((s, cx, y, y + fw, "strip"))
                 continue
-            box("Metal1", cx - 0.145, y, cx + 0.145, y + fw)
-            via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
-            box("Metal2", cx - 0.145, y, cx + 0.145, bus[1])
-            box("Metal3", cx - 0.145, y, cx + 0.145, bus[1])
-            via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, bus[1] - 0.25)     # clear of the bus's own Via2
+            yd = y - SW_DRAIN_EXT                        # the strip's Metal1 on below the diffusion: more Via1
+            box("Metal1", cx - 0.145, yd, cx + 0.145, y + fw)
+            via_array("Via1", cx - 0.095, yd + 0.05, cx + 0.095, y + fw - 0.06)
+            box("Metal2", cx - 0.145, yd, cx + 0.145, bus[1])
+            box("Metal3", cx - 0.145, yd, cx + 0.145, bus[1])
+            via_array("Via2", cx - 0.095, yd + 0.05, cx + 0.095, bus[1] - 0.25)     # clear of the bus's own Via2
         tower(*bus, "Metal2", "Metal5")
         cx = (bus[0] + bus[2]) / 2
         tm1 = (cx - tm1_w / 2, bus[1], cx + tm1_w / 2, bus[3])
@@ -884,6 +887,7 @@ Y_FRONT = 6.5 + BUS     # the front row's devices; its rails lie under the sourc
 VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and right edges (TM2.bR: not wider)
 VSS_PIN_X = 140.0       # the vss pin on the bottom plane under the bank (of 100, 118 and 140 um, the least worst ground)
 RSH_TOWER = (8.0, 3.0)  # Rsh's dl tower: how far it reaches left and right of the pad under the landing
+SW_DRAIN_EXT = 0.7      # a bank switch's drain strips' Metal1 under the diffusion (the rail's strap is 0.96 um under it)
 LAND_H = 6.0            # the bank's landing: three rows of TopVia2 under the tank's TopMetal2
 VSS_STRIP = 5.0         # the TopMetal2 ground strip along the bottom edge (not wider than 5 um: TM2.bR)
 TV_TOP = 3.7            # the rail towers' TopMetal1 and TopMetal2 end 1.64 um under the busses' TopMetal1
