@@ -927,7 +927,7 @@ def build():
     # (gate columns both sides on TopMetal2: the tank's strap). Their so busses above go up to Cout.
     b = Row(x_f + 2.0, y_front, ext=(0.2, 2.5), strapped=True)
     mt = b.rf(take(r"Xbuf\.XMtail")[0], up="Xbuf.so", cols="L", both=True, gate="TopMetal1", top="TopMetal1", bottom="Metal5",
-              bars=(0.98, 0.98))
+              bars=(0.98, 0.98), dense=True)
     x_vss_buf = b.x - b.gap / 2 - 0.2
     msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1",
                bars=(0.98, 0.98), dense=True, full=True, full_up=True)
@@ -1055,9 +1055,13 @@ def build():
     dl_pad = (x_r + pl1, y_r + pb1, x_r + pr1, y_r + pt1)
     rf_pad = (x_r + pl2, y_r + pb2, x_r + pr2, y_r + pt2)
     rsh_dl = (dl_pad[0] - RSH_TOWER[0], max(u.m5[3] for u in units), dl_pad[2] + RSH_TOWER[1], dl_pad[3] + 2.0)
-    rsh_rf = (rf_pad[0] - 2.0, max(rsh_dl[3] + 0.3, land[3] + 0.3), rf_pad[2] + 2.0, rf_pad[3] + 3.0)
+    # vdd_rf: Metal1 to Metal4 from over the dl tower, Metal5 and TopMetal1 (clear of the landing's) 3 um
+    # wider each side, as the leg into Cdrf (0.18 ohm of route_tank_vdd_rf at 8 um)
+    rsh_rf = (rf_pad[0] - 5.0, land[3] + 0.6, rf_pad[2] + 5.0, rf_pad[3] + 3.0)     # M5.f: 0.6 um from the landing
     tower(*rsh_dl, "Metal1", "Metal5")
-    tower(*rsh_rf, "Metal1", "Metal5")
+    tower(rf_pad[0] - 2.0, rsh_dl[3] + 0.3, rf_pad[2] + 2.0, rsh_rf[3], "Metal1", "Metal4")
+    tower(rf_pad[0] - 2.0, rsh_rf[1], rf_pad[2] + 2.0, rsh_rf[3], "Metal4", "Metal5")
+    box("Metal5", *rsh_rf)
     tower(rsh_rf[0], land[3] + 1.64, rsh_rf[2], rsh_rf[3], "Metal5", "TopMetal1")
 
     # ---- ground: each front rail strapped Metal1 to Metal5 over its length, with towers to the
