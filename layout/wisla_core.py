@@ -1256,7 +1256,7 @@ def build():
     covers(csf, mt.cols[0][0], mt.cols[0][2], "the vbsf leg")
     box("Metal5", csf.m5[0] - 4.0, csf.m5[1], csf.m5[0] + 0.1, csf.m5[3])     # its vss plate left into a tower
     tower(csf.m5[0] - 4.0, csf.m5[1] + 1.5, csf.tm1[0] - 1.64, csf.m5[3], "Metal5", "TopMetal2")
-    leg("TopMetal1", mt.cols[0][0], mt.cols[0][2], mt.cols[0][3], csf.tm1[1] + 1.0)
+    leg("TopMetal1", cc.tm1[2] + 1.64, mt.cols[0][2], mt.cols[0][3], csf.tm1[1] + 1.0)      # as wide as CC's plate leaves it
     # through band 1 the leg is TopMetal1 and TopMetal2 on a TopVia2 column (2 um clear of the tank's
     # strap below, of CC's ground to its left and of the upper ground above)
     tower(mt.cols[0][0], m2.up_box[3] + 2.1, mt.cols[0][2], cc.tm1[3] + 1.64 - 2.0, "TopMetal1", "TopMetal2")
@@ -1265,7 +1265,7 @@ def build():
     reach("vbsf", T["vbsf"], y_drop)
     bx1, bx2 = max(cc.m5[0], csf.m5[0]), min(cc.m5[2], csf.m5[2])
     box("Metal5", bx1, cc.m5[3] - 0.1, bx2, csf.m5[1] + 0.1)
-    tower(bx1, cc.tm1[3] + 1.64, min(bx2, mt.cols[0][0] - 1.64), csf.tm1[1] - 1.64, "Metal5", "TopMetal2")
+    tower(bx1, cc.tm1[3] + 1.64, min(bx2, cc.tm1[2]), csf.tm1[1] - 1.64, "Metal5", "TopMetal2")     # TM1.b from the vbsf leg
     y_plane = cc.tm1[3] + 1.64
     # the replica's return: XRLS's vss pad under a Metal2 to Metal4 plate (Via1 to Via3 over it all) up
     # to a tower into the TopMetal2 ground, as wide as the pad
