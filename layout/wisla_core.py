@@ -887,6 +887,7 @@ Y_FRONT = 6.5 + BUS     # the front row's devices; its rails lie under the sourc
 VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and right edges (TM2.bR: not wider)
 VSS_PIN_X = 140.0       # the vss pin on the bottom plane under the bank (of 100, 118 and 140 um, the least worst ground)
 RSH_TOWER = (8.0, 3.0)  # Rsh's dl tower: how far it reaches left and right of the pad under the landing
+MSF_COL_EXT = 2.0       # the follower's right gate column widened on Metal1 to Metal4 (its vdd trunk moved right as far)
 SW_DRAIN_EXT = 0.7      # a bank switch's drain strips' Metal1 under the diffusion (the rail's strap is 0.96 um under it)
 LAND_H = 6.0            # the bank's landing: three rows of TopVia2 under the tank's TopMetal2
 VSS_STRIP = 5.0         # the TopMetal2 ground strip along the bottom edge (not wider than 5 um: TM2.bR)
@@ -928,20 +929,27 @@ def build():
     b = Row(x_f + 2.0, y_front, ext=(0.2, 2.5), strapped=True)
     mt = b.rf(take(r"Xbuf\.XMtail")[0], up="Xbuf.so", cols="L", both=True, gate="TopMetal1", top="TopMetal1", bottom="Metal5",
               bars=(0.98, 0.98), dense=True)
-    x_vss_buf = b.x - b.gap / 2 - 0.2
+    x_vss_buf = mt.up_box[2] + 0.25 + 0.35              # the buffer's vss trunk (Metal4) close by the tail's busses
     msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1",
                bars=(0.98, 0.98), dense=True, full=True, full_up=True)
-    x_vdd_buf = msf.cols[1][2] + 0.8
+    x_vdd_buf = msf.cols[1][2] + 0.8 + MSF_COL_EXT
     # the follower's gate columns widened on Metal5, TopMetal1 and TopMetal2 into the free room beside
     # them (the tail's busses left, the bank's first switch right; the vss and vdd trunks on Metal4 under
     # them): one TopVia2 cut across a 2.1 um column read 0.31 ohm a column of route_tank_msf's 0.55
-    for (cx1, cy1, cx2, cy2), (ex1, ex2) in ((msf.cols[0], (mt.up_box[2] + 0.3, msf.cols[0][0])),
-                                            (msf.cols[1], (msf.cols[1][2], msf.cols[1][2] + 5.3))):
+    # and on Metal1 to Metal4 as far as the trunks beside them (the vss trunk close by the tail, the vdd
+    # trunk MSF_COL_EXT um further right)
+    for (cx1, cy1, cx2, cy2), (ex1, ex2), (lx1, lx2) in (
+            (msf.cols[0], (mt.up_box[2] + 0.3, msf.cols[0][0]), (x_vss_buf + 0.35 + 0.21, msf.cols[0][0])),
+            (msf.cols[1], (msf.cols[1][2], msf.cols[1][2] + 5.3), (msf.cols[1][2], x_vdd_buf - 0.35 - 0.21))):
+        left = ex1 < cx1                               # the arrays keep their own space from the column's
         for m in ("Metal5", "TopMetal1", "TopMetal2"):
             box(m, ex1, cy1, ex2, cy2)
-        left = ex1 < cx1                               # the arrays keep their own space from the column's
-        for cut, enc, gap in (("TopVia1", 0.42, 0.42), ("TopVia2", 0.5, 0.56)):
-            a1, a2 = ex1 + enc + (0 if left else gap), ex2 - enc - (gap if left else 0)
+        for m in ("Metal1", "Metal2", "Metal3", "Metal4"):
+            box(m, lx1, cy1, lx2, cy2)
+        for cut, enc, gap in (("Via1", 0.05, 0.29), ("Via2", 0.05, 0.29), ("Via3", 0.05, 0.29), ("Via4", 0.05, 0.29),
+                              ("TopVia1", 0.42, 0.42), ("TopVia2", 0.5, 0.56)):
+            e1, e2 = (lx1, lx2) if cut.startswith("Via") else (ex1, ex2)
+            a1, a2 = e1 + enc + (0 if left else gap), e2 - enc - (gap if left else 0)
             if a2 - a1 >= VIA_RULES[cut][0]:
                 via_array(cut, a1, cy1 + enc, a2, cy2 - enc)
     # vdd: the follower's drain bus (under it) is the RF feed, stacked to TopMetal1 and straight down to
@@ -969,7 +977,7 @@ def build():
     sw_w = pcell(sw_unit).bbox().width() / 1000
     # the row sits lower than the front row so that its rail lies with theirs, under the ground strip;
     # the units' Metal5 plate starts 0.6 um right of Cout's (placed over the tail, below)
-    gap = max(1.4, unit_w + 0.87 - sw_w)
+    gap = max(1.1, unit_w + 0.87 - sw_w)     # 1.1: a gate's Via1 pad 0.21 um clear of the neighbour's drain bus
     cout_w = next(d for d in DEVICES if d.name == "Xbuf.XCout").w
     cout_m5 = mt.cols[0][2] + 1.64 - 0.46 + cout_w + 0.6      # Cout's bottom plate's right edge (Mim)
     s = Row(max(x_vdd_buf + 1.8, cout_m5 + 1.2 - 1.5 * sw_w - gap + unit_w / 2), b.rail_box[3] + 0.08 + 0.88,
