@@ -20,11 +20,13 @@ RF devices (M1, M2, the follower and its tail; Row.rf) take no track: every stri
 Via2 arrays along its length, one terminal's strips run on Metal2/Metal3 into a bus above the
 device and the other's into a bus below, each bus Metal2 to Metal5 with every level filled with
 cuts (`tower`) and stacked up to TopMetal1/TopMetal2; the gate bars are fed from a tower column at
-each side. The RF nets are named lines of `build`, sized from the devices, so a resized device
-redraws its routes: s1, s2 and vdd (the follower's drain bus) straight down on TopMetal1; d1 and the
-tank (dl) on TopMetal2; g1, vcas, vbsf and so as TopMetal1 legs from the columns and busses into the
-MIMs above (Cin over M1, CC over M2, Cout over the buffer, CSF over CC; vbsf with TopMetal2 over
-its leg); rfout on TopMetal1 up to the top edge; Cdrf at the right over Rsh. Ground: the front
+each side. The cascode M2 is two such halves of even finger counts, the upper mirrored over the
+lower so that one drain bus between them takes every drain strip (`cascode`). The RF nets are named
+lines of `build`, sized from the devices, so a resized device redraws its routes: s1, s2 and vdd
+(the follower's drain bus) straight down on TopMetal1; d1 and the tank (dl) on TopMetal2; g1, vbsf
+and so as TopMetal1 legs from the columns and busses into the MIMs above (Cin over M1, Cout over
+the buffer, CSF over CC; vbsf with TopMetal2 over its leg), vcas as a TopMetal1 bar over M2's
+columns with a leg into CC over M2; rfout on TopMetal1 up to the top edge; Cdrf at the right over Rsh. Ground: the front
 rails strapped Metal1 to Metal5 with towers to TopMetal1 and a TopMetal2 strip along the bottom
 edge, which widens into a plane under the bank; a column at the right edge, a plane over the bias
 rows at the right, TopMetal2 over CC and three tied strips over the upper half, each part under
@@ -243,6 +245,17 @@ def insert(cell, x, y):
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
 
 
+def drawn_into(cell, fn, *args, **kwargs):
+    """FN's shapes and instances drawn into CELL instead of the top cell (a half that is then placed
+    mirrored)."""
+    global top
+    saved, top = top, cell
+    try:
+        return fn(*args, **kwargs)
+    finally:
+        top = saved
+
+
 # ---------------------------------------------------------------- rows and trunks
 W, H = 200.0, 150.0          # the core's budget
 CONN = {}       # net -> [(x, y)]: points on Metal4 that the net's vertical trunk at x joins
@@ -270,7 +283,7 @@ class Rf:
 def bus(x1, y1, x2, y2, hi):
     """A source/drain bus: Metal2 to Metal5 over the device's width with every via level filled,
     and the layers up to HI inset 1.64 um at both ends (clear of the gate columns' TopMetal1)."""
-    cuts = tower(x1, y1, x2, y2, "Metal2", "Metal5")
+    cuts = tower(x1, y1, x2, y2, "Metal2", hi if METALS.index(hi) < METALS.index("Metal5") else "Metal5")
     if METALS.index(hi) > METALS.index("Metal5"):
         cuts.update(tower(x1 + 1.39, y1, x2 - 1.39, y2, "Metal5", hi))
     return cuts
@@ -334,7 +347,8 @@ class Row:
         self.x = x + bb.right / 1000 + self.gap
         return x
 
-    def rf(self, dev, up, cols="LR", both=False, short=False, gate="TopMetal1", top="TopMetal1", bottom="TopMetal1", full=False, bars=(0.64, 0.64)):
+    def rf(self, dev, up, cols="LR", both=False, short=False, gate="TopMetal1", top="TopMetal1", bottom="TopMetal1", full=False, bars=(0.64, 0.64),
+           split=None, col_top=None, draw_cols=True, up_bus=True, down_h=BUS, dense=False, full_up=False):
         """An RF device: no track of the row. Every source/drain strip is carried up to Metal3 along
         its length (Via1 on the whole strip, Via2 on its half towards its bus); the strips of net UP
         run on Metal2 and Metal3 across the gate bar into a bus over the device's width above it,
@@ -342,8 +356,16 @@ class Row:
         end, under Metal1 as wide as the bar) are fed from a column at each side named in COLS, a tower from
         Metal1 to GATE over the height of both busses (SHORT: from the lower gate bar, so that the
         lower bus can leave sideways under the column). FULL: the lower bus's strips take Via2 and
-        Metal3 on their whole length too (M1's sources: s1's budget). BARS: the upper and lower gate
-        bars' widths, 0.64 um (two rows of contacts a finger end) or 0.98 um (three). Returns an Rf record."""
+        Metal3 on their whole length too (M1's sources: s1's budget), FULL_UP the upper bus's strips. BARS: the upper and lower gate
+        bars' widths, 0.64 um (two rows of contacts a finger end) or 0.98 um (three). SPLIT (a fraction
+        of the finger): the strips of net UP take Via1, Metal2 and Metal3 only over the part of their
+        length above it, the other terminal's only below it, so that the two nets' Metal2 never run
+        side by side over the channel (the tank's own capacitance; the current runs the rest of the
+        way on the strip's Metal1). COL_TOP: the columns' top (default the upper bus's); DRAW_COLS
+        False: the bars reach the columns' places but the columns are another device's (a mirrored
+        half); UP_BUS False: the upper bus is another device's; DOWN_H: the lower bus's height (a
+        BOTTOM under Metal5 leaves out the levels above it). DENSE: the bars' contacts at their least
+        pitch along the whole bar, not one a finger (the follower's gate: dl). Returns an Rf record."""
         cell = pcell(dev)
         bb = cell.bbox()
         xl = self.x + 0.5
@@ -360,16 +382,32 @@ class Row:
         r = Rf(dev, x, y, w, fw, up, down, g)
         r.bus_x = (x + strips[0][0] - 0.065, x + strips[-1][2] + 0.065)
         r.up_box = (r.bus_x[0], yt, r.bus_x[1], yt + BUS)
-        r.down_box = (r.bus_x[0], yb - BUS, r.bus_x[1], yb)
+        r.down_box = (r.bus_x[0], yb - down_h, r.bus_x[1], yb)
         for k, (x1, _, x2, _) in enumerate(strips):
             cx = x + (x1 + x2) / 2
             rising = (s if k % 2 == 0 else d) == up
+            if split is not None:
+                ys = y + round(split * fw / 0.005) * 0.005
+                if rising:
+                    box("Metal1", cx - 0.145, ys, cx + 0.145, y + fw)
+                    via_array("Via1", cx - 0.095, ys + 0.06, cx + 0.095, y + fw - 0.06)
+                    box("Metal2", cx - 0.145, ys, cx + 0.145, yt)
+                    box("Metal3", cx - 0.145, ys, cx + 0.145, yt)
+                    via_array("Via2", cx - 0.095, ys + 0.06, cx + 0.095, y + fw - 0.06)
+                else:
+                    box("Metal1", cx - 0.145, y, cx + 0.145, ys)
+                    via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, ys - 0.06)
+                    box("Metal2", cx - 0.145, yb, cx + 0.145, ys)
+                    box("Metal3", cx - 0.145, yb, cx + 0.145, ys)
+                    via_array("Via2", cx - 0.095, y + 0.06, cx + 0.095, ys - 0.06)
+                continue
             box("Metal1", cx - 0.145, y, cx + 0.145, y + fw)
             via_array("Via1", cx - 0.095, y + 0.06, cx + 0.095, y + fw - 0.06)
             if rising:
+                reach_down = 0.0 if full_up else 0.4 * fw
                 box("Metal2", cx - 0.145, y, cx + 0.145, yt)
-                box("Metal3", cx - 0.145, y + 0.4 * fw, cx + 0.145, yt)
-                via_array("Via2", cx - 0.095, y + 0.4 * fw + 0.05, cx + 0.095, y + fw - 0.06)
+                box("Metal3", cx - 0.145, y + reach_down, cx + 0.145, yt)
+                via_array("Via2", cx - 0.095, y + reach_down + (0.06 if full_up else 0.05), cx + 0.095, y + fw - 0.06)
             else:
                 reach_up = fw if full else 0.6 * fw
                 box("Metal2", cx - 0.145, yb, cx + 0.145, y + fw)
@@ -381,8 +419,13 @@ class Row:
         mx2 = x + w + 0.25 + GCOL if "R" in cols else px2 + 0.1
         for ybar, bw in [(y + fw + 0.18, bu)] + ([(y - 0.18 - bd, bd)] if both else []):
             box("GatPoly", px1 - 0.1, ybar, px2 + 0.1, ybar + bw)
-            for (x1, _, x2, _) in polys:
-                c = x + (x1 + x2) / 2
+            if dense:                                  # contacts along the whole bar at their least pitch
+                n = int((px2 - px1 + 0.06 + 0.18) / 0.34 + 1e-6)
+                o = round(((px1 + px2) / 2 - (n * 0.16 + (n - 1) * 0.18) / 2) / 0.005) * 0.005
+                centres = [o + 0.08 + 0.34 * i for i in range(n)]
+            else:
+                centres = [x + (x1 + x2) / 2 for (x1, _, x2, _) in polys]
+            for c in centres:
                 for dy in [0.07 + 0.34 * i for i in range(int((bw + 0.04) / 0.34 + 1e-6))]:
                     box("Cont", c - 0.08, ybar + dy, c + 0.08, ybar + dy + 0.16)
             lo = ybar + 0.04 if ybar > y else ybar - 0.04
@@ -391,10 +434,12 @@ class Row:
         for side in cols:
             cx1 = xl if side == "L" else x + w + 0.25
             low = max(r.down_box[1], y - 0.86 - 0.25 - BUS)   # a wider lower bar: clear of the rails' TopMetal1
-            col = (cx1, (y - 0.22 - bd if both else y) if short else low, cx1 + GCOL, r.up_box[3])
-            r.cuts.setdefault("gate", []).append(tower(*col, "Metal1", gate))
+            col = (cx1, (y - 0.22 - bd if both else y) if short else low, cx1 + GCOL, r.up_box[3] if col_top is None else col_top)
+            if draw_cols:
+                r.cuts.setdefault("gate", []).append(tower(*col, "Metal1", gate))
             r.cols.append(col)
-        r.cuts[up] = bus(*r.up_box, top)
+        if up_bus:
+            r.cuts[up] = bus(*r.up_box, top)
         r.cuts[down] = bus(*r.down_box, bottom)
         self.top_y = max(self.top_y, r.up_box[3])
         self.bot_y = min(self.bot_y, r.down_box[1])
@@ -456,6 +501,62 @@ class Row:
         self.items.append((dev, x, cell))
         self.x = max(x + bb.right / 1000, xg + 0.145 if gate == "R" else 0.0) + self.gap
         return busses
+
+    def switch(self, dev, bus_h, tm1_w):
+        """A bank switch whose drain (net d, the unit's switch-side plate) leaves on a bus, as the RF
+        devices do: every drain strip carries Via1 and Via2 along its length on Metal2 and Metal3, and
+        the bus, Metal2 to Metal5 with every via level filled and TopVia1 under a TopMetal1 box TM1_W um
+        wide centred on it (which the unit's plate comes down onto), lies over the device's upper part
+        and its gate bar (no Via1 on the sources or the bar there) and reaches BUS_H um over the bar:
+        the drain strips' cuts go straight up into it; their Metal1 runs on SW_DRAIN_EXT um under the
+        diffusion, 0.24 um clear of the rail's strap, for more Via1 (each drain strip's own diffusion
+        contacts and Via1 are most of the unit's route). The sources take Via1 on their lower 1.2 um
+        only, to the rail as in `mos`; the gate its track (its Metal2 rises beside the bus); the bus
+        joins the drain's track above it (the pull-up). Returns (bus box, TopMetal1 box)."""
+        cell = pcell(dev)
+        bb = cell.bbox()
+        x = self.x - bb.left / 1000
+        insert(cell, x, self.y)
+        d, g, s = dev.nets[:3]
+        strips, polys = terminals(cell)
+        fw, y = strips[0][3], self.y
+        yb = y + fw + 0.18                               # the gate bar
+        bus = (x + strips[0][0] - 0.065, y + 1.2 + 0.25, x + strips[-1][2] + 0.065, yb + 0.28 + 0.25 + bus_h)
+        for k, (x1, _, x2, _) in enumerate(strips):
+            cx = x + (x1 + x2) / 2
+            if (s if k % 2 == 0 else d) != d:
+                self.ends.append((s, cx, y, y + fw, "strip"))
+                continue
+            yd = y - SW_DRAIN_EXT                        # the strip's Metal1 on below the diffusion: more Via1
+            box("Metal1", cx - 0.145, yd, cx + 0.145, y + fw)
+            via_array("Via1", cx - 0.095, yd + 0.05, cx + 0.095, y + fw - 0.06)
+            box("Metal2", cx - 0.145, yd, cx + 0.145, bus[1])
+            box("Metal3", cx - 0.145, yd, cx + 0.145, bus[1])
+            via_array("Via2", cx - 0.095, yd + 0.05, cx + 0.095, bus[1] - 0.25)     # clear of the bus's own Via2
+        tower(*bus, "Metal2", "Metal5")
+        cx = (bus[0] + bus[2]) / 2
+        tm1 = (cx - tm1_w / 2, bus[1], cx + tm1_w / 2, bus[3])
+        box("TopMetal1", *tm1)
+        via_array("TopVia1", tm1[0] + 0.42, tm1[1] + 0.42, tm1[2] - 0.42, tm1[3] - 0.42)
+        self.ends.append((d, cx, bus[1], bus[3], "pad"))
+        # the gate: poly bar with contacts on every finger, Metal1 bar, Via1 at its left
+        px1, px2 = x + polys[0][0], x + polys[-1][2]
+        xg = x - 0.6
+        box("GatPoly", px1 - 0.1, yb, px2 + 0.1, yb + 0.3)
+        for (x1, _, x2, _) in polys:
+            c1, c2 = x + x1, x + x2
+            n = max(1, int((c2 - c1 - 0.14 + 0.18) // 0.34))
+            o = (c1 + c2 - n * 0.16 - (n - 1) * 0.18) / 2
+            for i in range(n):
+                box("Cont", o + i * 0.34, yb + 0.07, o + i * 0.34 + 0.16, yb + 0.23)
+        box("Metal1", xg - 0.145, yb + 0.02, px2 + 0.1, yb + 0.28)
+        via_array("Via1", xg - 0.095, yb + 0.055, xg + 0.095, yb + 0.245)
+        self.ends.append((g, xg, yb + 0.02, yb + 0.28, "pad"))
+        self.top_y = max(self.top_y, bus[3])
+        self.bot_y = min(self.bot_y, y + bb.bottom / 1000)
+        self.items.append((dev, x, cell))
+        self.x = x + bb.right / 1000 + self.gap
+        return bus, tm1
 
     def res(self, dev, rot=0, own=()):
         """A resistor, turned ROT quarter turns (0: first terminal at the bottom, 2: at the top,
@@ -713,9 +814,82 @@ def cut_out(lo, hi, holes):
     return parts
 
 
+SPLIT = 0.4             # M2's strips: sources' cuts on the lower 40% of the finger, drains' on the upper 60%
+S2_STRAP = 2.0          # the cascode's s2 strap at its left: the upper half's source bus down to the lower's
+
+
+def cascode(row, dev):
+    """The cascode M2 as two Row.rf halves of even finger counts (sources at both ends of each, every
+    drain strip shared by two fingers), the upper half mirrored over the lower so that both put their
+    drain strips into one bus between them: the tank's only Metal2 to Metal5 wiring (a bus of each
+    half's own would double its capacitance to the sources and the gates). Strips split along the
+    finger: drains take Via1 to Metal3 on the upper part of their length, sources on the lower, so
+    that no dl Metal2 runs beside an s2 one over the channel (SPLIT: 0.4 of the finger, the drains' side
+    the longer: the tank's route).
+    The lower half's gate columns (from its device's bottom, so that its source bus runs on under
+    them) rise past the upper half's gate bar to a TopMetal1 bar that joins their tops 1.64 um over
+    the drain bus's TopMetal1: vcas's leg into CC's plate leaves that bar (see build). The upper
+    half's source bus is Metal2 and Metal3 only (vcas's Metal4 trunk and CC's Metal5 pass over it)
+    and reaches the lower's bus on a strap at the left, Metal2 and Metal3 over its whole height and
+    Metal4 and Metal5 up to the columns' top. Returns (the lower half's Rf record, whose up_box is
+    the drain bus and down_box the s2 bus; the vcas bar's box)."""
+    if dev.ng % 2:
+        raise ValueError(f"{dev.name}: {dev.ng} fingers; the mirrored halves need an even count")
+    fw_unit = dev.w / dev.ng
+    n_low = 2 * ((dev.ng + 3) // 4)          # the larger half below, both even
+    halves = [Device(f"{dev.name}.{k}", dev.model, dev.nets, {"w": f"{round(fw_unit * n, 6)}u", "l": f"{dev.l}u", "ng": str(n)})
+              for k, n in (("a", n_low), ("b", dev.ng - n_low))]
+    if halves[1].ng < 2:
+        raise ValueError(f"{dev.name}: {dev.ng} fingers do not make two halves")
+    strap_x = row.x
+    row.x += S2_STRAP + 0.25 - 0.5                  # the left column 0.25 um right of the strap
+    x0, y = row.x, row.y
+    fw = terminals(pcell(halves[0]))[0][0][3]
+    bar = 0.64
+    yt = y + fw + 0.22 + bar + 0.25                 # the drain bus's bottom (Row.rf)
+    yc = round((yt + BUS / 2) / 0.005) * 0.005      # the mirror line: the drain bus's middle
+    vbar = (yt + BUS + 1.64, yt + BUS + 1.64 + 1.75)    # vcas's bar: TM1.b over the bus's TopMetal1, TM1.a wide
+    low = row.rf(halves[0], up="dl", short=True, gate="TopMetal1", top="TopMetal2", bottom="TopMetal1", split=SPLIT,
+                 col_top=vbar[1])
+    sub = ly.create_cell("wisla_m2_upper")
+    up = drawn_into(sub, Row(x0, y).rf, halves[1], up="dl", short=True, gate="TopMetal1", draw_cols=False, up_bus=False,
+                    bottom="Metal3", split=SPLIT, down_h=3.0)
+    top.insert(pya.CellInstArray(sub.cell_index(), pya.Trans(0, True, 0, um(2 * yc))))
+
+    def mirror(b):
+        return (b[0], 2 * yc - b[3], b[2], 2 * yc - b[1])
+    ub = mirror(up.down_box)                        # the upper half's s2 bus
+    # the upper half's gate bar (Metal1 over the bar, Row.rf's) on to the lower's right column
+    ybar = y + fw + 0.18 + 0.04
+    ux2 = up.x + up.w + 0.25
+    if ux2 < low.cols[1][0]:
+        box("Metal1", ux2 - 0.5, 2 * yc - ybar - bar, low.cols[1][2], 2 * yc - ybar)
+    # s2: the strap at the left, the lower bus on under the left column into it, the upper bus over it
+    sx1, sx2 = strap_x, strap_x + S2_STRAP
+    tower(sx1, low.down_box[1], sx2, vbar[1], "Metal2", "Metal5")       # each part's cuts its own (no two arrays overlap)
+    tower(sx1, vbar[1], sx2, ub[3], "Metal2", "Metal3")
+    tower(sx2, low.down_box[1], low.down_box[0], low.down_box[3], "Metal2", "Metal5")
+    tower(sx2, ub[1], ub[0], ub[3], "Metal2", "Metal3")
+    # dl: TopMetal1 under the tank's strap over the lower half too, down to 1.64 um over the s2 bus's
+    # TopMetal1, with TopVia2 over it all (about 1 fF more on dl, over the lower half's sources and gate
+    # bar; the strap's current comes down nearer the pin)
+    ext = (low.up_box[0] + 1.39, low.down_box[3] + 1.64, low.up_box[2] - 1.39, low.up_box[1])
+    box("TopMetal1", *ext)
+    box("TopMetal2", *ext)
+    via_array("TopVia2", ext[0] + 0.5, ext[1] + 0.5, ext[2] - 0.5, ext[3] - 0.56)     # 1.06 um from the bus's own
+    # vcas: the columns' tops joined on TopMetal1
+    vb = (low.cols[0][0], vbar[0], low.cols[1][2], vbar[1])
+    box("TopMetal1", *vb)
+    return low, vb
+
+
 Y_FRONT = 6.5 + BUS     # the front row's devices; its rails lie under the source busses, above y = 0.3
 VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and right edges (TM2.bR: not wider)
 VSS_PIN_X = 140.0       # the vss pin on the bottom plane under the bank (of 100, 118 and 140 um, the least worst ground)
+RSH_TOWER = (8.0, 3.0)  # Rsh's dl tower: how far it reaches left and right of the pad under the landing
+MSF_COL_EXT = 2.0       # the follower's right gate column widened on Metal1 to Metal4 (its vdd trunk moved right as far)
+SW_DRAIN_EXT = 0.7      # a bank switch's drain strips' Metal1 under the diffusion (the rail's strap is 0.96 um under it)
+LAND_H = 6.0            # the bank's landing: three rows of TopVia2 under the tank's TopMetal2
 VSS_STRIP = 5.0         # the TopMetal2 ground strip along the bottom edge (not wider than 5 um: TM2.bR)
 TV_TOP = 3.7            # the rail towers' TopMetal1 and TopMetal2 end 1.64 um under the busses' TopMetal1
 
@@ -723,22 +897,17 @@ TV_TOP = 3.7            # the rail towers' TopMetal1 and TopMetal2 end 1.64 um u
 def build():
     y_front = Y_FRONT
     T = {"vb1": 2.4, "vcas": 3.6}   # trunks at the left edge
-    # ---- front: M1 with its replica copies (gate on both ends of every finger), M2 with its copies.
-    # M1 and M2 are drawn by Row.rf: sources into a bus below (s1, s2: pins straight down on
-    # TopMetal1), drains into a bus above (d1 on TopMetal2 to its pin; dl into the tank's strap).
-    # The replica's copies stand in the bias row beside their resistors (XRLI, XRLS), so that the
-    # copies' own routes stay short against what they copy; here dummies of their size keep M1's
-    # and M2's surroundings.
+    # ---- front: M1 (gate on both ends of every finger) and the cascode M2, both drawn by Row.rf:
+    # sources into a bus below (s1, s2: pins straight down on TopMetal1), drains into a bus above
+    # (d1 on TopMetal2 to its pin; dl into the tank's strap). M2 is two halves of even finger counts
+    # (`cascode`), the upper one mirrored over the lower, so that one drain bus between them takes
+    # every drain strip. The replica's copies stand in the bias row beside their resistors (XRLI,
+    # XRLS), so that the copies' own routes stay short against what they copy; M1's and M2's gate
+    # columns stand between them and their neighbours.
     f = Row(8.0, y_front, ext=(2.5, 1.3), strapped=True)
     m1r, m2r = take(r"Xbias\.XM1R\d+"), take(r"Xbias\.XM2R\d+")
-    for d in m1r[:2]:
-        f.mos(dummy(d))
     m1 = f.rf(take(r"Xstage\.XM1")[0], up="d1", both=True, gate="TopMetal1", top="TopMetal2", full=True, bars=(0.98, 0.64))
-    for d in m1r[2:]:
-        f.mos(dummy(d))
-    m2 = f.rf(take(r"Xstage\.XM2")[0], up="dl", gate="TopMetal1", top="TopMetal2")
-    for d in m2r:
-        f.mos(dummy(d))
+    m2, m2_vcas = cascode(f, take(r"Xstage\.XM2")[0])
     x_f = f.x_end()
     vcas_x = (m2.cols[1][0] + m2.cols[1][2]) / 2       # M2's gate rises on a Metal4 trunk here to the
     reach("vcas", vcas_x, m2.cols[1][3] - 0.4)         # bias row's vcas track (its copies' gates)
@@ -759,10 +928,30 @@ def build():
     # (gate columns both sides on TopMetal2: the tank's strap). Their so busses above go up to Cout.
     b = Row(x_f + 2.0, y_front, ext=(0.2, 2.5), strapped=True)
     mt = b.rf(take(r"Xbuf\.XMtail")[0], up="Xbuf.so", cols="L", both=True, gate="TopMetal1", top="TopMetal1", bottom="Metal5",
-              bars=(0.98, 0.98))
-    x_vss_buf = b.x - b.gap / 2 - 0.2
-    msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1")
-    x_vdd_buf = msf.cols[1][2] + 0.8
+              bars=(0.98, 0.98), dense=True)
+    x_vss_buf = mt.up_box[2] + 0.25 + 0.35              # the buffer's vss trunk (Metal4) close by the tail's busses
+    msf = b.rf(take(r"Xbuf\.XMsf")[0], up="Xbuf.so", both=True, short=True, gate="TopMetal2", top="TopMetal1", bottom="TopMetal1",
+               bars=(0.98, 0.98), dense=True, full=True, full_up=True)
+    x_vdd_buf = msf.cols[1][2] + 0.8 + MSF_COL_EXT
+    # the follower's gate columns widened on Metal5, TopMetal1 and TopMetal2 into the free room beside
+    # them (the tail's busses left, the bank's first switch right; the vss and vdd trunks on Metal4 under
+    # them): one TopVia2 cut across a 2.1 um column read 0.31 ohm a column of route_tank_msf's 0.55
+    # and on Metal1 to Metal4 as far as the trunks beside them (the vss trunk close by the tail, the vdd
+    # trunk MSF_COL_EXT um further right)
+    for (cx1, cy1, cx2, cy2), (ex1, ex2), (lx1, lx2) in (
+            (msf.cols[0], (mt.up_box[2] + 0.3, msf.cols[0][0]), (x_vss_buf + 0.35 + 0.21, msf.cols[0][0])),
+            (msf.cols[1], (msf.cols[1][2], msf.cols[1][2] + 5.3), (msf.cols[1][2], x_vdd_buf - 0.35 - 0.21))):
+        left = ex1 < cx1                               # the arrays keep their own space from the column's
+        for m in ("Metal5", "TopMetal1", "TopMetal2"):
+            box(m, ex1, cy1, ex2, cy2)
+        for m in ("Metal1", "Metal2", "Metal3", "Metal4"):
+            box(m, lx1, cy1, lx2, cy2)
+        for cut, enc, gap in (("Via1", 0.05, 0.29), ("Via2", 0.05, 0.29), ("Via3", 0.05, 0.29), ("Via4", 0.05, 0.29),
+                              ("TopVia1", 0.42, 0.42), ("TopVia2", 0.5, 0.56)):
+            e1, e2 = (lx1, lx2) if cut.startswith("Via") else (ex1, ex2)
+            a1, a2 = e1 + enc + (0 if left else gap), e2 - enc - (gap if left else 0)
+            if a2 - a1 >= VIA_RULES[cut][0]:
+                via_array(cut, a1, cy1 + enc, a2, cy2 - enc)
     # vdd: the follower's drain bus (under it) is the RF feed, stacked to TopMetal1 and straight down to
     # the vdd pin at the edge (as s1 and s2); the bias's vdd leaves it on the trunk right of it
     x1, x2 = msf.down_box[0] + 1.39, msf.down_box[2] - 1.39
@@ -786,42 +975,62 @@ def build():
     slots = [2, 1, 2, 0, 2, 1, 2]                 # bit of each slot: symmetric about bit 0's unit
     unit_w, sw_unit = uc[0][0].w, sw[0][0]
     sw_w = pcell(sw_unit).bbox().width() / 1000
-    # the row sits lower than the front row so that its rail lies with theirs, under the ground strip
-    s = Row(x_vdd_buf + 1.8, b.rail_box[3] + 0.08 + 0.88, gap=max(1.4, unit_w + 0.87 - sw_w), ext=(0.3, 0.5), strapped=True)
+    # the row sits lower than the front row so that its rail lies with theirs, under the ground strip;
+    # the units' Metal5 plate starts 0.6 um right of Cout's (placed over the tail, below)
+    gap = max(1.1, unit_w + 0.87 - sw_w)     # 1.1: a gate's Via1 pad 0.21 um clear of the neighbour's drain bus
+    cout_w = next(d for d in DEVICES if d.name == "Xbuf.XCout").w
+    cout_m5 = mt.cols[0][2] + 1.64 - 0.46 + cout_w + 0.6      # Cout's bottom plate's right edge (Mim)
+    s = Row(max(x_vdd_buf + 1.8, cout_m5 + 1.2 - 1.5 * sw_w - gap + unit_w / 2), b.rail_box[3] + 0.08 + 0.88,
+            gap=gap, ext=(0.3, 0.5), strapped=True)
+    # each switch's drain bus (`switch`) is its unit's landing: the unit's plate comes straight down on
+    # TopMetal1 as wide as the plate onto the bus's TopVia1 array (TM1.b between neighbours)
     s.mos(dummy(sw_unit))
-    cap_x, caps = [], []
+    cap_x, caps, sw_tm1 = [], [], []
+    unit_tm1 = unit_w - 2 * 0.46                  # the unit's top plate (cmim PCell: 0.46 um inside the MIM)
     for k in slots:
-        x = s.mos(sw[k].pop(0))
-        cap_x.append(x + sw_w / 2)                # each unit cap over its switch
+        sbus, stm1 = s.switch(sw[k].pop(0), 3.0, min(sw_w + 0.13, sw_w + gap - 1.64 - 0.02))
+        cap_x.append((sbus[0] + sbus[2]) / 2)     # each unit cap over its switch
         caps.append(uc[k].pop(0))
+        sw_tm1.append(stm1)
     s.mos(dummy(sw_unit))
     x_s = s.x_end()
     gx = {k: x_s + 3.0 + 12.0 * k for k in range(3)}   # gate feed trunks, over the resistor row
     dx = {k: x_s + 3.0 + 12.0 * k + 1.2 for k in range(3)}
     s.finish(order=["Xbank.d2", "Xbank.d1", "Xbank.d0"],
-             to={**{f"Xbank.d{k}": [cx for cx, c in zip(cap_x, caps) if c.nets[0] == f"Xbank.d{k}"] + [dx[k]] for k in range(3)},
+             to={**{f"Xbank.d{k}": [dx[k]] for k in range(3)},
                  **{f"Xbank.g{k}": [gx[k]] for k in range(3)}, "vss": [x_s + 1.0]})
     T["vss_bank"] = x_s + 1.0
-    y_caps = s.y_top_edge + 3.2
+    y_caps = s.y_top_edge + 1.2                   # the bank's Metal5 plate (dl) 0.6 um over the tracks
     units = [Mim(c, cx - unit_w / 2, y_caps) for cx, c in zip(cap_x, caps)]
-    for u in units:
-        u.top("B", unit_w / 2)
+    for u, stm1 in zip(units, sw_tm1):
+        x1, x2 = max(u.tm1[0], stm1[0]), min(u.tm1[2], stm1[2])
+        if x2 - x1 < LEAST_W["TopMetal1"]:
+            raise ValueError(f"{u.dev.name}: its plate meets its switch's bus over {x2 - x1:.2f} um only")
+        leg("TopMetal1", x1, x2, stm1[1], u.tm1[1] + 1.0)
     # the units' bottom plates (dl) on one Metal5 plate, which grows upwards into the tank's landing:
-    # TopVia1 over its width under TopMetal1 (Cfix's top plate brought down), 1.64 um over the units' plates
+    # TopVia1 over its width under TopMetal1, 1.64 um over the units' plates
     unit_tm1_top = max(u.tm1[3] for u in units)
-    land = (cap_x[0] - unit_w / 2 - 0.6, unit_tm1_top + 1.64, cap_x[-1] + unit_w / 2 + 0.6, unit_tm1_top + 1.64 + 3.0)
+    land = (cap_x[0] - unit_w / 2 - 0.6, unit_tm1_top + 1.64, cap_x[-1] + unit_w / 2 + 0.6, unit_tm1_top + 1.64 + LAND_H)
     bank_m5 = (land[0], y_caps - 0.6, land[2], land[3])
     box("Metal5", *bank_m5)
     # the tank's strap (TopMetal2): from M2's drain bus over the buffer (the follower's gate columns) to a
-    # riser over the bank's first dummy, up to the landing; the dl pin drops from it between tail and follower
+    # riser over the bank's first dummy, up to the landing; the dl pin drops from it between M2 and the tail
+    # (nearer M2's 150 fingers than the follower's gate; 0.239 ohm to M2's drains with it between tail
+    # and follower).
+    # Over M2 it covers the lower half down to y_band too (TopMetal2 far over the device and the s2
+    # bus's TopMetal1 edge: about 2 fF; the drain bus's own 5 um of TopMetal2 alone read 0.11 ohm of
+    # route_tank_m2's 0.25)
     y_band = VSS_STRIP + 5.0          # 5 um over the ground strip (TM2.bR: the strap is wider than 5 um)
-    riser = (s.x0 + 0.2, s.x0 + 0.2 + min(4.0, cap_x[0] - unit_w / 2 - 1.0 - s.x0))
+    # The riser spans from the follower's right gate column (dl's own TopMetal2) to the bank's first
+    # unit; the landing's TopMetal1 stays 1.64 um clear of Cout's top plate (placed over the tail, below)
+    riser = (msf.cols[1][0], s.x0 + 0.2 + min(4.0, cap_x[0] - unit_w / 2 - 1.0 - s.x0))
+    cout_tm1 = cout_m5 - 0.6 - 0.46               # Cout's top plate's right edge (cmim: 0.46 um inside)
     box("TopMetal2", m2.up_box[0] + 1.39, y_band, riser[1], m2.up_box[3])
     box("TopMetal2", riser[0], y_band, riser[1], land[3])
     box("TopMetal2", riser[0], land[1], land[2] - 1.0, land[3])
-    tower(riser[1] + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
-    dlx = (mt.x + mt.w + msf.cols[0][0]) / 2 - 2.0
-    pins["dl"] = ("TopMetal2", dlx, dlx + 4.0)
+    tower(max(riser[1], cout_tm1) + 1.64, land[1], land[2] - 1.0, land[3], "Metal5", "TopMetal2")
+    dlx = (m2.cols[1][2] + mt.cols[0][0]) / 2 - 4.0
+    pins["dl"] = ("TopMetal2", dlx, dlx + 8.0)
     layer, x1, x2 = pins["dl"]
     tm_pin("dl", layer, x1, 0.0, x2, y_band + 1.0, ((x1 + x2) / 2, 1.0))
 
@@ -840,23 +1049,28 @@ def build():
         box("Metal4", tf_x[k] - 0.35, 0.0, tf_x[k] + 0.35, 0.7)
         label("Metal4", f"tf{k}", tf_x[k], 0.35)
 
-    # ---- Rsh, lying over the pull-up row: its dl end on the landing's strap (TopMetal1 and TopMetal2),
-    # its vdd_rf end a TopMetal1 leg up into Cdrf's plate (band 2, over the bias rows at the right)
+    # ---- Rsh, upright under the bank's landing near its right end, under Cdrf: its dl end (the lower
+    # pad) on a Metal1 to Metal4 tower under the landing, whose Via4 go up into the bank's Metal5 plate
+    # (dl); its vdd_rf end (the upper pad) over the landing, on a tower to TopMetal1 from which a
+    # TopMetal1 leg as wide as the tower rises into Cdrf's plate (band 2, below). The units' MIMs keep
+    # no via under them (the dl tower starts 0.6 um over their tops).
     rsh = take(r"XRsh")[0]
     cell = pcell(rsh)
-    t = pya.Trans(3, False, 0, 0)                  # its first terminal (dl) on the left
-    pads = sorted((pya.Box(*[um(v) for v in pad]).transformed(t) for pad in cell_boxes(cell, "Metal1")), key=lambda p: p.left)
-    x_r = r.x0 + 6.0 - pads[0].left / 1000
-    y_r = r.y_top_edge + 2.6 - pads[0].bottom / 1000
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(3, False, um(x_r), um(y_r))))
-    (l1, b1, r1, t1), (l2, b2, r2, t2) = [(x_r + p.left / 1000, y_r + p.bottom / 1000, x_r + p.right / 1000, y_r + p.top / 1000) for p in pads]
-    rsh_dl = (l1 - 4.5, b1 - 2.0, r1, t1 + 2.0)
-    rsh_rf = (l2, b2 - 2.0, r2 + 4.5, t2 + 2.0)
-    tower(*rsh_dl, "Metal1", "TopMetal2")
-    tower(*rsh_rf, "Metal1", "TopMetal1")
-    for layer in ("TopMetal1", "TopMetal2"):
-        box(layer, land[2] - 1.0, land[1], rsh_dl[2], land[3])
-        box(layer, rsh_dl[0], land[1], rsh_dl[2], rsh_dl[1] + 0.5)
+    (pl1, pb1, pr1, pt1), (pl2, pb2, pr2, pt2) = sorted(cell_boxes(cell, "Metal1"), key=lambda p: p[1])
+    x_r = land[2] - 1.0 - RSH_TOWER[1] - pr1         # the dl tower ends 1 um inside the landing's right end
+    y_r = land[1] + 0.5 - pb1                        # the dl pad 0.5 um over the landing's bottom
+    insert(cell, x_r, y_r)
+    dl_pad = (x_r + pl1, y_r + pb1, x_r + pr1, y_r + pt1)
+    rf_pad = (x_r + pl2, y_r + pb2, x_r + pr2, y_r + pt2)
+    rsh_dl = (dl_pad[0] - RSH_TOWER[0], max(u.m5[3] for u in units), dl_pad[2] + RSH_TOWER[1], dl_pad[3] + 2.0)
+    # vdd_rf: Metal1 to Metal4 from over the dl tower, Metal5 and TopMetal1 (clear of the landing's) 3 um
+    # wider each side, as the leg into Cdrf (0.18 ohm of route_tank_vdd_rf at 8 um)
+    rsh_rf = (rf_pad[0] - 5.0, land[3] + 0.6, rf_pad[2] + 5.0, rf_pad[3] + 3.0)     # M5.f: 0.6 um from the landing
+    tower(*rsh_dl, "Metal1", "Metal5")
+    tower(rf_pad[0] - 2.0, rsh_dl[3] + 0.3, rf_pad[2] + 2.0, rsh_rf[3], "Metal1", "Metal4")
+    tower(rf_pad[0] - 2.0, rsh_rf[1], rf_pad[2] + 2.0, rsh_rf[3], "Metal4", "Metal5")
+    box("Metal5", *rsh_rf)
+    tower(rsh_rf[0], land[3] + 1.64, rsh_rf[2], rsh_rf[3], "Metal5", "TopMetal1")
 
     # ---- ground: each front rail strapped Metal1 to Metal5 over its length, with towers to the
     # TopMetal2 strip along the bottom edge wherever no pin or Metal4 trunk crosses
@@ -882,14 +1096,17 @@ def build():
                 tower(a1, 0.3, a2, y2, "Metal3", "Metal5")
     sx1, sx2 = straps[0][0], straps[-1][1]
     box("Metal5", sx1, 0.3, sx2, TV_TOP)                   # Metal5 over the gaps between the rails
+    tied = [(0.0, VSS_EDGE), (W - VSS_EDGE, W), (riser[1] + 2.0, W)]   # the edge straps and the plane under the bank
     for c1, c2 in cut_out(sx1, sx2, no_tm1):          # TopMetal1 on under the TopMetal2 pins too
         if c2 - c1 >= 2.0:
             tower(c1, 0.3, c2, TV_TOP, "Metal5", "TopMetal1")
             for t1, t2 in cut_out(c1, c2, no_tm2):
                 if t2 - t1 >= 2.0:
                     tower(t1, 0.3, t2, TV_TOP, "TopMetal1", "TopMetal2")
-    for c1, c2 in cut_out(0.0, W, no_tm2):
-        box("TopMetal2", c1, 0.0, c2, VSS_STRIP)
+                    tied.append((t1, t2))
+    for c1, c2 in cut_out(0.0, W, no_tm2):           # a piece that no tower or strap reaches would float: none
+        if any(a < c2 and b > c1 for a, b in tied):
+            box("TopMetal2", c1, 0.0, c2, VSS_STRIP)
     # right of the tank's riser, under the landing (5 um clear of it: TM2.bR), the strip widens into a
     # plane over the bank and its pull-ups, which a column at the right edge joins to the upper ground
     box("TopMetal2", riser[1] + 2.0, 0.0, W, land[1] - 5.0)
@@ -1001,11 +1218,10 @@ def build():
     # ---- MIMs. Band 1, over the bias rows, each RF capacitor over its device: Cin over M1 (g1 rises
     # from M1's gate columns into its top plate), CC over M2 (vcas likewise), Cout over the buffer (so
     # from both so busses); vbsf rises between CC and Cout into CSF (band 2, over CC). Over the bank:
-    # its units, the landing, Cfix (top plate brought down to the landing), Rsh, Cdrf. Row A under the
+    # its units, the landing, Rsh, Cdrf. Row A under the
     # top edge: CB1 and Cdd. Every vss plate reaches the TopMetal2 ground over band 2 and row A.
     big = {n: take(p)[0] for n, p in [("Cin", r"XCin"), ("Cdd", r"XCdd"), ("Cdrf", r"XCdrf"), ("CB1", r"Xbias\.XCB1"),
-                                      ("CSF", r"Xbias\.XCSF"), ("CC", r"Xbias\.XCC"), ("Cout", r"Xbuf\.XCout"),
-                                      ("Cfix", r"Xbank\.XCfix")]}
+                                      ("CSF", r"Xbias\.XCSF"), ("CC", r"Xbias\.XCC"), ("Cout", r"Xbuf\.XCout")]}
 
     def covers(cap, x1, x2, what):
         if not (cap.tm1[0] <= x1 and x2 <= cap.tm1[2]):
@@ -1021,10 +1237,14 @@ def build():
     cout = Mim(big["Cout"], mt.cols[0][2] + 1.64 - (cin.tm1[0] - cin.x), y_b1)
     clear(cc.tm1[2], mt.cols[0][0], "CC's top plate to the vbsf column")
     clear(cout.m5[2], land[0], "Cout's to the bank's Metal5", 0.6)
-    for cap, dev in ((cin, m1), (cc, m2)):         # g1 and vcas: a leg from each gate column into the plate
-        for col in dev.cols:
-            covers(cap, col[0], col[2], dev.dev.name + "'s gate column")
-            leg("TopMetal1", col[0], col[2], col[3], cap.tm1[1] + 1.0)
+    for col in m1.cols:                             # g1: a leg from each gate column into the plate
+        covers(cin, col[0], col[2], m1.dev.name + "'s gate column")
+        leg("TopMetal1", col[0], col[2], col[3], cin.tm1[1] + 1.0)
+    # vcas: from the bar over M2's columns into CC's plate, as wide as the two overlap
+    vx1, vx2 = max(cc.tm1[0], m2_vcas[0]), min(cc.tm1[2], m2_vcas[2])
+    if vx2 - vx1 < 10.0:
+        raise ValueError(f"{cc.dev.name}'s top plate meets M2's vcas bar over {vx2 - vx1:.2f} um only")
+    leg("TopMetal1", vx1, vx2, m2_vcas[1], cc.tm1[1] + 1.0)
     for dev in (mt, msf):                           # so: a leg from each so bus into Cout's plate
         x1, x2 = dev.up_box[0] + 1.39, dev.up_box[2] - 1.39
         covers(cout, x1, x2, dev.dev.name + "'s so bus")
@@ -1044,7 +1264,7 @@ def build():
     covers(csf, mt.cols[0][0], mt.cols[0][2], "the vbsf leg")
     box("Metal5", csf.m5[0] - 4.0, csf.m5[1], csf.m5[0] + 0.1, csf.m5[3])     # its vss plate left into a tower
     tower(csf.m5[0] - 4.0, csf.m5[1] + 1.5, csf.tm1[0] - 1.64, csf.m5[3], "Metal5", "TopMetal2")
-    leg("TopMetal1", mt.cols[0][0], mt.cols[0][2], mt.cols[0][3], csf.tm1[1] + 1.0)
+    leg("TopMetal1", cc.tm1[2] + 1.64, mt.cols[0][2], mt.cols[0][3], csf.tm1[1] + 1.0)      # as wide as CC's plate leaves it
     # through band 1 the leg is TopMetal1 and TopMetal2 on a TopVia2 column (2 um clear of the tank's
     # strap below, of CC's ground to its left and of the upper ground above)
     tower(mt.cols[0][0], m2.up_box[3] + 2.1, mt.cols[0][2], cc.tm1[3] + 1.64 - 2.0, "TopMetal1", "TopMetal2")
@@ -1053,7 +1273,7 @@ def build():
     reach("vbsf", T["vbsf"], y_drop)
     bx1, bx2 = max(cc.m5[0], csf.m5[0]), min(cc.m5[2], csf.m5[2])
     box("Metal5", bx1, cc.m5[3] - 0.1, bx2, csf.m5[1] + 0.1)
-    tower(bx1, cc.tm1[3] + 1.64, min(bx2, mt.cols[0][0] - 1.64), csf.tm1[1] - 1.64, "Metal5", "TopMetal2")
+    tower(bx1, cc.tm1[3] + 1.64, min(bx2, cc.tm1[2]), csf.tm1[1] - 1.64, "Metal5", "TopMetal2")     # TM1.b from the vbsf leg
     y_plane = cc.tm1[3] + 1.64
     # the replica's return: XRLS's vss pad under a Metal2 to Metal4 plate (Via1 to Via3 over it all) up
     # to a tower into the TopMetal2 ground, as wide as the pad
@@ -1064,24 +1284,16 @@ def build():
     via_array("Via2", px1 + 0.05, py1 + 0.05, px2 - 0.05, q.top_y - 0.05)
     via_array("Via3", px1 + 0.05, py1 + 0.05, px2 - 0.05, q.top_y - 0.05)
     tower(px1, y_plane, px2, y_plane + 2.6, "Metal4", "TopMetal2")
-    # over the bank: Cfix on the landing (its top plate down onto it); Cdrf in band 2 at the right edge,
-    # over Rsh's vdd_rf leg, its plate out to the vdd_rf pin on the right edge
-    cf = big["Cfix"]
-    cfix = Mim(cf, (land[0] + land[2]) / 2 - cf.w / 2, land[3] + 1.2)
-    box("TopMetal1", cfix.tm1[0], land[1], cfix.tm1[2], cfix.tm1[1] + 1.0)
-    box("Metal5", cfix.m5[2] - 0.1, cfix.m5[1], cfix.m5[2] + 8.0, cfix.m5[3])       # its vss plate to the ground
-    y_cv = land[3] + 2.0                            # clear of the landing's TopMetal2
-    tower(cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 8.0, cfix.m5[3], "Metal5", "TopMetal2")
-    box("TopMetal2", cfix.tm1[2] + 1.64, y_cv, cfix.m5[2] + 8.0, y_plane + 1.0)
-    # the ground over the bias rows at the right: Cfix's tower, the right column and the upper ground
-    # in one plane, clear of Cout's and Cfix's top plates
+    # Cdrf in band 2 at the right edge, over Rsh's vdd_rf leg, its plate out to the vdd_rf pin on the right edge.
+    # The ground over the bias rows at the right: the right column and the upper ground in one plane,
+    # clear of Cout's top plate, 5 um over the landing's and Rsh's TopMetal2 (TM2.bR)
     # (5 um under the upper ground, TM2.bR, with ties 10 um wide: no part of it wider than 30 um, Slt.c)
-    box("TopMetal2", cout.m5[2] + 2.0, cfix.m5[3] + 1.0, W, y_plane - 5.0)
-    for xt in (130.0, 165.0):
+    box("TopMetal2", cout.m5[2] + 2.0, max(land[3], rsh_dl[3]) + 5.0, W, y_plane - 5.0)
+    for xt in (130.0, 160.0):                      # the right one 5 um clear of the right column
         box("TopMetal2", xt - 5.0, y_plane - 5.0, xt + 5.0, y_plane)
     cdrf = Mim(big["Cdrf"], W - VSS_EDGE - 1.6 - big["Cdrf"].w, y_b2)
     covers(cdrf, rsh_rf[0], rsh_rf[2], "Rsh's vdd_rf end")
-    box("TopMetal1", rsh_rf[0], rsh_rf[3], rsh_rf[2], cdrf.tm1[1] + 1.0)          # vdd_rf end into Cdrf's plate
+    box("TopMetal1", rsh_rf[0], land[3] + 1.64, rsh_rf[2], cdrf.tm1[1] + 1.0)        # vdd_rf end into Cdrf's plate
     ym = (cdrf.tm1[1] + cdrf.tm1[3]) / 2
     tm_pin("vdd_rf", "TopMetal1", cdrf.tm1[2] - 1.0, ym - 5.0, W, ym + 5.0, (W - 1.0, ym))
     # row A: CB1 and Cdd under the top edge; a tower between them and one right of Cdd
@@ -1111,7 +1323,7 @@ def build():
     xm = (cc.m5[0] + mt.cols[0][0] - 2.0) / 2                 # two halves, 2 um apart: under 30 um wide (Slt.c)
     box("TopMetal2", cc.m5[0], m2.up_box[3] + 2.1, xm - 1.0, y_plane)
     box("TopMetal2", xm + 1.0, m2.up_box[3] + 2.1, mt.cols[0][0] - 2.0, y_plane)
-    box("TopMetal2", rsh_dl[2] + 2.0, land[1] - 5.0, W, y_plane)
+    box("TopMetal2", max(land[2] - 1.0 + 5.0, W - 29.5), land[1] - 5.0, W, y_plane)    # under 30 um wide (Slt.c)
     # Cdrf's vss plate grows left into a tower to the ground over it
     box("Metal5", cdrf.m5[0] - 4.0, cdrf.m5[1], cdrf.m5[0] + 0.1, cdrf.m5[3])
     tower(cdrf.m5[0] - 4.0, cdrf.m5[1], cdrf.tm1[0] - 1.64, cdrf.m5[3] - 1.0, "Metal5", "TopMetal2")
