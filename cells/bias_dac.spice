@@ -7,17 +7,18 @@
 * Mid-scale is 33.5 units (between codes 7 and 8); code 0 is 0.776x and code 15 is 1.224x of
 * it, steps of 1/33.5 = 3.0 %. The span is wider than +-20 % because the core current follows
 * the DAC a little less than 1:1, least at slow MOS, 85 C and 1.08 V: with 27 fixed units the
-* core current reached only +19.96 % there (design notes, failure 28). A PMOS mirror copies I_dac 23/3 x into a cascoded replica of the
-* LNA input pair (M1 under M2) at 1:5 in size and 5/3 x into the diode that sets vbsf.
+* core current reached only +19.96 % there (design notes, failure 28). A PMOS mirror copies I_dac
+* 23/3 x into a cascoded replica of the LNA input pair (M1 under M2) at 1:5 in size and 5/3 x into
+* the diode that sets vbsf.
 *   vb1  : gate voltage of M1 (through the core's Rb), from the replica; about 575 uA in the
 *          replica, so 3.0 mA in M1.
 *   vbsf : gate of the source follower's tail (80u/0.26u ng=16); 5.0 mA nominal.
 *   vcas : gate of the cascode M2, from a level-shifted shunt on a resistor feed (see below).
-* Supply current at typical, mid-scale: about 0.9 mA with iref included.
+* Supply current at typical, mid-scale: about 0.9 mA with iref included (see the block bench).
 * Trim pins are static CMOS levels, 0 or vdd; a pin at vdd turns its bit on.
 *
 * Replica ratio, against the core sizes M1 = sg13_lv_nmos w=100u l=0.13u ng=25 and
-* M2 = w=120u ng=30 (fingers of 4 um): the replica is 5 fingers of 4 um for M1 and 6 for M2,
+* M2 = w=600u ng=150 (fingers of 4 um): the replica is 5 fingers of 4 um for M1 and 30 for M2,
 * i.e. 1:5 for both. If M1 or M2 is resized, keep the same finger width, length and ratio here.
 *
 * Matching: the DAC and reference are repeated unit instances (one mismatch draw each);
@@ -116,37 +117,39 @@ XCD2 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 *
 * ---- PMOS mirror: diode 3 units, replica 23 units (23/3 x), vbsf 5 units (5/3 x) ----
-* 40u/4u in 5 um fingers: weak-to-moderate inversion, so the replica branch (Vsd = vdd - vb1,
-* 0.36 V at slow_cold) stays saturated. L = 4 um for output resistance: the replica branch's
-* Vsd moves from 0.51 V at the trim condition (27 C, 1.2 V) to 0.36 V at -40 C and 1.08 V
-* against the diode's fixed 0.56 V; at L = 2 um that cost -1.3% of Icore after trim (the
-* slow_cold core_current row missed at -4.2%), at 4 um -0.8%.
-XPD1 pd pd vdd vdd sg13_lv_pmos w=37.2u l=4u ng=8  ; diode units 37.2 um against the outputs' 40: 33.5 DAC units then give the mirror's outputs what 34.5 gave at 38.4 um, 3.0 mA near mid-scale
-XPD2 pd pd vdd vdd sg13_lv_pmos w=37.2u l=4u ng=8
-XPD3 pd pd vdd vdd sg13_lv_pmos w=37.2u l=4u ng=8
-XPR1 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed: 23 units of 25 uA, 575 uA at mid-scale (see the replica below)
-XPR2 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR3 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR4 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR5 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR6 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR7 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR8 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR9 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR10 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR11 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR12 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR13 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR14 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR15 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR16 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR17 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR18 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR19 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR20 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR21 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR22 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XPR23 vb1 pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+* 40u/4u in 5 um fingers: weak-to-moderate inversion, so the replica branch (Vsd = vdd - d2r,
+* the M2 copy's drain, 0.36 V at slow_cold) stays saturated. L = 4 um for output resistance: the
+* replica branch's Vsd moves with the supply against the diode's fixed 0.56 V; at L = 2 um that
+* cost -1.3% of Icore after trim (the slow_cold core_current row missed at -4.2%), at 4 um -0.8%.
+* Since the replica's level shift (below) takes its current from a share of the vcas shunt's,
+* which falls with the supply, the core current's drift from 1.2 to 1.08 V at slow MOS and 27 C is
+* -0.37% (-1.40% with the copy's drain at vb1; schematic, dc bench's operating points at tb = 8).
+XPD1 pd pd vdd vdd sg13_lv_pmos w=36u l=4u ng=8  ; diode units 36 um against the outputs' 40: 3.3% more in the outputs than at 37.2 um, which returns what the level shift's sink (XMLV) takes from the replica at typical; untrimmed core current -1.9 to -5.5% at the five corners (schematic)
+XPD2 pd pd vdd vdd sg13_lv_pmos w=36u l=4u ng=8
+XPD3 pd pd vdd vdd sg13_lv_pmos w=36u l=4u ng=8
+XPR1 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed into the M2 copy's drain d2r: 23 units of 25 uA, 575 uA at mid-scale (see the replica below)
+XPR2 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR3 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR4 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR5 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR6 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR7 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR8 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR9 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR10 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR11 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR12 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR13 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR14 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR15 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR16 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR17 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR18 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR19 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR20 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR21 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR22 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+XPR23 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS1 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; vbsf feed: 5 units of 25 uA, 125 uA at mid-scale
 XPS2 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPS3 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
@@ -164,47 +167,64 @@ XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 * ohm and XRLI the rest of 5 x (Li's 3.46 + d1's 0.58 + s2's 0.35) = 21.9 ohm. The copies' wiring
 * scales with the corner's wire figures (0.64 to 2.71 x) as M1's routes do; its 1 ohm over the copy
 * of s1 moves the core current by under 1.5% between wire corners.
-* vb1's feed comes down its own trunk onto the M2 copy's drains: no feed current runs on the track
-* between the taps that sense vb1 (the M1 copy's gates, Rb), which earlier set the core current 9%
-* high (design notes, failure 27).
-* The feed is 23 units (575 uA): the untrimmed core current on the extraction with resistance at
-* each corner's wire scale (core_dc; dc at ss_bcs_hot) is -1.5% typical, -0.1% slow_hot, -2.5%
-* slow_cold, -1.4% fast_cold, -3.6% ss_bcs_hot (trimmed there at tb = 9); 24 units would add
-* about +4.3% to each. The DAC spans -21.3% to +20.8% at ss_bcs_hot (codes bench).
-* Diode connection from the top of the replica cascode: vb1 = Vgs(M1 copy). The copy of M2
-* has its gate at vcas; its drain sits at vb1, so it runs at a lower Vds than M2, and it stays
-* saturated only because vcas is held below vb1 + Vt (see vcas below): then M1's copy sees
-* vcas - Vgs(M2 copy) - the Li and Ls drops, as M1 does, at every supply.
-XM2R1 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u  ; M2 copy: 30 fingers of 4 um against M2's 150 (1:5)
-XM2R2 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R3 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R4 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R5 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R6 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R7 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R8 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R9 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R10 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R11 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R12 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R13 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R14 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R15 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R16 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R17 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R18 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R19 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R20 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R21 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R22 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R23 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R24 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R25 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R26 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R27 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R28 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R29 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R30 vb1 vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+* The feed comes down its own trunk onto the M2 copy's drains (d2r): no feed current runs on the
+* track between the taps that sense vb1 (the M1 copy's gates, Rb), which earlier set the core
+* current 9% high (design notes, failure 27).
+* The feed is 23 units (575 uA). With the 120 um cascode and the copy's drain at vb1, the untrimmed
+* core current on the extraction with resistance at each corner's wire scale (core_dc; dc at
+* ss_bcs_hot) was -1.5% typical, -0.1% slow_hot, -2.5% slow_cold, -1.4% fast_cold, -3.6%
+* ss_bcs_hot; 24 units would add about +4.3% to each. With the 600 um cascode and the level shift,
+* on the schematic (dc bench, tb = 8): -2.9% typical, -1.9% slow_hot, -2.7% slow_cold, -5.5%
+* fast_cold, -2.6% ss_bcs_hot, trimmed at tb 9 to 10; the DAC spans -21.2 to -22.3% and +20.6 to
+* +22.0% at the five corners (codes bench, schematic).
+* Diode connection from the top of the replica cascode through a level shift: the M2 copy's drain
+* d2r sits S = I_s x XRLV above vb1 = Vgs(M1 copy), where I_s is the current that XMLV sinks from
+* vb1. The copy of M2 has its gate at vcas, so its Vds is vb1 + S - (vcas - Vgs(M2 copy)): with
+* its drain at vb1 itself (S = 0), the 600 um M2 (Vgs about 0.12 V lower than at 120 um) left it
+* at 0.05 to 0.12 V against a Vdsat of 0.14 to 0.18 V wherever vcas sits at the shunt's level
+* (fast MOS, typical, 1.32 V; design notes, the cascode copy's headroom). With the shift, M1's copy
+* sees vcas - Vgs(M2 copy) - the Li and Ls drops, as M1 does, at every supply, while the copy
+* stays saturated.
+* The shift's current is a share of the vcas shunt's: XMLV is one finger of XMSH's two, on XMSH's
+* gate, so I_s is about 0.37 of what the shunt sinks (XMLV's drain sits at vb1, under XMSH's at vcr).
+* The shunt conducts where vcas is held at its level, below vb1 + Vgs(M2 copy) by less than the
+* copy needs (fast MOS, hot, high supply), and not where the supply holds vcas (1.08 V with slow
+* MOS when cold), where the copy has headroom and the feed has none to give. Schematic, dc bench
+* at tb = 8: S = 6 mV at slow_cold (I_s 0.4 uA), 34 mV slow_hot, 150 mV typical, 306 mV fast_cold
+* (I_s 25 uA), 30 mV ss_bcs_hot, 166 to 365 mV at the fast crossings; the copy's Vds - Vdsat is
+* 0.08 to 0.32 V after trim at every corner and crossing run, and the feed's Vsd 0.35 to 0.42 V.
+* I_s leaves the replica (at most 4% of its current, at fast MOS and 1.32 V) and falls with the
+* supply, so it also offsets part of the feed's drift with the supply (see the PMOS mirror).
+XM2R1 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u  ; M2 copy: 30 fingers of 4 um against M2's 150 (1:5); drain at d2r, S above vb1
+XM2R2 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R3 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R4 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R5 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R6 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R7 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R8 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R9 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R10 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R11 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R12 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R13 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R14 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R15 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R16 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R17 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R18 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R19 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R20 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R21 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R22 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R23 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R24 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R25 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R26 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R27 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R28 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R29 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R30 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
 XRLI s2r d1r vss rppd w=10.8u l=0.5u  ; 17.7 ohm (18.5 unextracted): with its 4.25 ohm of wiring, 5 x (Li's 3.46 ohm DC at 1 nH, Q 10, + d1's and s2's 0.93 ohm of route)
 XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
@@ -212,7 +232,10 @@ XM1R3 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R4 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R5 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XRLS s1r vss vss rppd w=17.2u l=0.5u  ; 11.1 ohm (11.6 unextracted): with its 2.97 ohm of wiring, 5 x (Ls's 2.42 ohm DC at 0.7 nH, Q 10, + s1's 0.40 ohm of route)
-XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 2 pF: with the replica's 1/gm (about 100 ohm) a pole near 800 MHz; Rb (46 kohm) and g1 filter further
+XRLV d2r vb1 vss rppd w=0.5u l=27u  ; level shift: 13.9 kohm (rppd 0.5 um as XRSF and XRC), S = I_s x 13.9 kohm: 0.3 V at the 25 uA of fast MOS and 1.32 V leaves the feed 0.2 V over its Vdsat
+XCLV d2r vb1 cap_cmim w=18u l=18u  ; 0.5 pF across XRLV: vb1 follows d2r at the loop's crossover; without it XRLV and CB1 (2 pF) put a pole at 6 MHz in the diode loop: vb1 overshot 31% on a current step into d2r and |Z(d2r)| peaked 20x at 90 MHz (block bench); with it a doublet at 5 and 23 MHz, no overshoot
+XMLV vb1 gsh vss vss sg13_lv_nmos w=4u l=0.13u  ; the shift's sink: one 4 um finger on the shunt's gate (XMSH is two), I_s about 0.37 x the shunt's current
+XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 2 pF: vb1's decoupling; with XCLV to d2r, whose impedance is the replica's 1/gm (about 200 ohm), a pole near 300 MHz; Rb (46 kohm) and g1 filter further
 *
 * ---- vbsf: diode of the tail's length, RC-filtered ----
 XNSF nsf nsf vss vss sg13_lv_nmos w=2.15u l=0.26u  ; tail 80u/0.26u ng=16 is 37x this diode by width, 39-41x simulated (narrow-width effect): 5.0 mA at 125 uA
@@ -225,16 +248,16 @@ XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz
 * to ground through XMSH; below it (1.08 V supply with slow MOS when cold) XMSH turns off and vcr
 * is vdd less the 4 uA of the level shift in the feed, 20 mV. Both parts of the level are NMOS
 * gate voltages, so vcas follows the devices' threshold over process and temperature, as vb1 and
-* M2's Vgs do: M1's Vds stays between 0.33 and 0.48 V at the corners and crossings run, and at high
-* supply vcas stays low enough that the replica's M2 copy (drain at vb1) stays saturated and its
-* M1 copy sees M1's Vds. A level shift drawn as an rhigh resistor instead (attempt 2 of design
+* M2's Vgs do: with the 600 um M2, M1's Vds is 0.43 to 0.51 V after trim at the corners and
+* crossings run (schematic). The shunt's current also sets the replica's level shift (XMLV, above).
+* A level shift drawn as an rhigh resistor instead (attempt 2 of design
 * note 9) moved with that resistor's +-25% spread: M1's Vds fell to 0.23 V with slow MOS and
 * best-case resistors at 85 C. The shunt's local loop has a gain of gm*Rp, about 1.7 to 3.4.
 * Runs: a diagnostic deck of the whole circuit at tb = 8 and the dc and startup benches (design
 * notes, failure 9).
 XRP vdd vcr vss rppd w=1u l=19u  ; 5.0 kohm feed from vdd
 XMSH vcr gsh vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; shunt: sinks what the feed brings above the set level
-XD1 vcr vcr gsh vss sg13_lv_nmos w=0.5u l=3u  ; level shift: Vgs at 4 uA, W/L 1/6 puts it near 0.65 V at typical
+XD1 vcr vcr gsh vss sg13_lv_nmos w=0.8u l=3u  ; level shift: Vgs at 4 uA; W/L 0.27 (0.17 before) puts the level about 55 mV lower (vcas 1.03 V at typical), so that the shunt, and with it the replica's shift, conducts at slow MOS and 85 C too: the M2 copy's margin 0.09 V at slow_hot, 0.08 V at ss_bcs_hot
 XNS1 gsh ng vss vss sg13_lv_nmos w=2u l=2u  ; level-shift current: two units of the DAC's reference gate, 4 uA whatever the code
 XNS2 gsh ng vss vss sg13_lv_nmos w=2u l=2u
 XRC vcr vcas vss rppd w=0.5u l=38u  ; 19 kohm, no DC load: filters the shunt's noise off M2's gate
