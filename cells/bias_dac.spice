@@ -14,7 +14,8 @@
 *          replica, so 3.0 mA in M1.
 *   vbsf : gate of the source follower's tail (80u/0.26u ng=16); 5.0 mA nominal.
 *   vcas : gate of the cascode M2, from a level-shifted shunt on a resistor feed (see below).
-* Supply current at typical, mid-scale: about 0.9 mA with iref included (see the block bench).
+* Supply current at typical, mid-scale: 0.86 mA with iref included (block bench, between codes 7
+* and 8; 0.83 mA with the copy's drain at vb1: the vcas shunt now sinks about 30 uA, 20 before).
 * Trim pins are static CMOS levels, 0 or vdd; a pin at vdd turns its bit on.
 *
 * Replica ratio, against the core sizes M1 = sg13_lv_nmos w=100u l=0.13u ng=25 and
@@ -233,12 +234,12 @@ XM1R4 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R5 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XRLS s1r vss vss rppd w=17.2u l=0.5u  ; 11.1 ohm (11.6 unextracted): with its 2.97 ohm of wiring, 5 x (Ls's 2.42 ohm DC at 0.7 nH, Q 10, + s1's 0.40 ohm of route)
 XRLV d2r vb1 vss rppd w=0.5u l=27u  ; level shift: 13.9 kohm (rppd 0.5 um as XRSF and XRC), S = I_s x 13.9 kohm: 0.3 V at the 25 uA of fast MOS and 1.32 V leaves the feed 0.2 V over its Vdsat
-XCLV d2r vb1 cap_cmim w=18u l=18u  ; 0.5 pF across XRLV: vb1 follows d2r at the loop's crossover; without it XRLV and CB1 (2 pF) put a pole at 6 MHz in the diode loop: vb1 overshot 31% on a current step into d2r and |Z(d2r)| peaked 20x at 90 MHz (block bench); with it a doublet at 5 and 23 MHz, no overshoot
+XCLV d2r vb1 cap_cmim w=18u l=18u  ; 0.5 pF across XRLV: vb1 follows d2r at the loop's crossover; without it XRLV and CB1 (2 pF) put a pole at 6 MHz in the diode loop: vb1 overshot 31% on the block bench's 5 uA step into d2r (a copy of the bench with XCLV left out); with it a doublet at 5 and 23 MHz, and no overshoot at the four corners of the block bench
 XMLV vb1 gsh vss vss sg13_lv_nmos w=4u l=0.13u  ; the shift's sink: one 4 um finger on the shunt's gate (XMSH is two), I_s about 0.37 x the shunt's current
 XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 2 pF: vb1's decoupling; with XCLV to d2r, whose impedance is the replica's 1/gm (about 200 ohm), a pole near 300 MHz; Rb (46 kohm) and g1 filter further
 *
 * ---- vbsf: diode of the tail's length, RC-filtered ----
-XNSF nsf nsf vss vss sg13_lv_nmos w=2.15u l=0.26u  ; tail 80u/0.26u ng=16 is 37x this diode by width, 39-41x simulated (narrow-width effect): 5.0 mA at 125 uA
+XNSF nsf nsf vss vss sg13_lv_nmos w=2.21u l=0.26u  ; tail 80u/0.26u ng=16 is 36x this diode by width, 38-40x simulated (narrow-width effect): 5.0 mA at 129 uA (2.15 um before the PMOS diode went to 36 um, which gives the vbsf feed 3.3% more)
 XRSF nsf vbsf vss rppd w=0.5u l=38u  ; 19 kohm, no DC current (tail gate): keeps the diode's noise off the tail
 XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz
 *

@@ -3,7 +3,9 @@
 * ind_q10), the core's load at vdd_rf (a separate source at vdd, so its current is Icore)
 * and the source follower's tail at vbsf with its drain held at 0.55 V.
 * For each trim code 0..15 it prints Icore, the tail current, the block's own supply
-* current (iref included), M1's Vds and the bias voltages.
+* current (iref included), M1's Vds and the bias voltages; then, at code 8, the replica's diode
+* loop's response to a 5 uA current step into the M2 copy's drain (d2r): vb1's overshoot over its
+* step and its settling to 1% (the loop holds vb1 through the level shift XRLV, bypassed by XCLV).
 * Corner: change the first .include to another header in build/hdr (`make headers` writes
 * them from the limits' corners: typical, slow_hot,
 * slow_cold, fast_cold). For mismatch, a copy of a header with mos_xx_mismatch,
@@ -36,6 +38,8 @@ Vl vdd_rf dl 0
 * source-follower tail, drain held at 0.55 V
 XMT td vbsf 0 0 sg13_lv_nmos w=80u l=0.26u ng=16
 Vtd td 0 0.55
+* the loop's kick: 5 uA into the M2 copy's drain, at 100 ns of the transient (0 in the operating points)
+Iinj 0 xb.d2r dc 0 pulse(0 5u 100n 1n 1n 10u 20u)
 .control
 set num_threads=1
 op
@@ -43,8 +47,9 @@ let vv = v(vdd)
 set vvs = "$&vv"
 destroy all
 * columns: code, Icore (mA), tail (mA), block supply (uA), M1 Vds, vb1, vbsf, vcas,
-* Vsd of the replica feed, Vsd of the vbsf feed, PMOS diode gate
-echo "code icore_mA itail_mA iblock_uA vds1 vb1 vbsf vcas vsd_rep vsd_sf vpd"
+* Vsd of the replica feed (vdd - d2r), Vsd of the vbsf feed, PMOS diode gate, the M2 copy's Vds
+* (d2r - s2r) and the level shift (d2r - vb1)
+echo "code icore_mA itail_mA iblock_uA vds1 vb1 vbsf vcas vsd_rep vsd_sf vpd vds_m2c shift"
 alter Vt0 dc = 0
 alter Vt1 dc = 0
 alter Vt2 dc = 0
@@ -54,9 +59,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "0 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "0 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = $vvs
 alter Vt1 dc = 0
@@ -67,9 +74,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "1 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "1 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = 0
 alter Vt1 dc = $vvs
@@ -80,9 +89,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "2 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "2 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = $vvs
 alter Vt1 dc = $vvs
@@ -93,9 +104,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "3 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "3 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = 0
 alter Vt1 dc = 0
@@ -106,9 +119,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "4 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "4 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = $vvs
 alter Vt1 dc = 0
@@ -119,9 +134,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "5 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "5 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = 0
 alter Vt1 dc = $vvs
@@ -132,9 +149,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "6 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "6 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = $vvs
 alter Vt1 dc = $vvs
@@ -145,9 +164,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "7 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "7 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = 0
 alter Vt1 dc = 0
@@ -158,9 +179,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "8 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "8 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = $vvs
 alter Vt1 dc = 0
@@ -171,9 +194,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "9 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "9 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = 0
 alter Vt1 dc = $vvs
@@ -184,9 +209,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "10 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "10 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = $vvs
 alter Vt1 dc = $vvs
@@ -197,9 +224,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "11 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "11 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = 0
 alter Vt1 dc = 0
@@ -210,9 +239,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "12 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "12 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = $vvs
 alter Vt1 dc = 0
@@ -223,9 +254,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "13 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "13 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = 0
 alter Vt1 dc = $vvs
@@ -236,9 +269,11 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "14 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "14 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
 alter Vt0 dc = $vvs
 alter Vt1 dc = $vvs
@@ -249,9 +284,30 @@ let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
 let ib = -i(Vdd)*1e6
 let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(vb1)
+let vsr = v(vdd)-v(xb.d2r)
+let vdc = v(xb.d2r)-v(xb.s2r)
+let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "15 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd)"
+echo "15 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
+* the diode loop at code 8
+alter Vt0 dc = 0
+alter Vt1 dc = 0
+alter Vt2 dc = 0
+alter Vt3 dc = $vvs
+tran 0.2n 1u
+meas tran vb1_before find v(vb1) at=99n
+meas tran vb1_end find v(vb1) at=1u
+meas tran vb1_max max v(vb1) from=100n to=1u
+meas tran d2r_before find v(xb.d2r) at=99n
+meas tran d2r_end find v(xb.d2r) at=1u
+meas tran d2r_max max v(xb.d2r) from=100n to=1u
+let vb1_step_mv = (vb1_end - vb1_before)*1e3
+let vb1_overshoot = (vb1_max - vb1_end)/(vb1_end - vb1_before)
+let d2r_overshoot = (d2r_max - d2r_end)/(d2r_end - d2r_before)
+let band = 0.01*abs(vb1_end - vb1_before)
+meas tran vb1_settle when v(vb1)=vb1_end-band rise=last from=100n
+let vb1_settle_ns = (vb1_settle - 100n)*1e9
+echo "loop: vb1 step $&vb1_step_mv mV, overshoot $&vb1_overshoot, within 1% from $&vb1_settle_ns ns; d2r overshoot $&d2r_overshoot"
 .endc
 .end
