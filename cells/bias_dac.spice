@@ -19,8 +19,9 @@
 * Trim pins are static CMOS levels, 0 or vdd; a pin at vdd turns its bit on.
 *
 * Replica ratio, against the core sizes M1 = sg13_lv_nmos w=100u l=0.13u ng=25 and
-* M2 = w=600u ng=150 (fingers of 4 um): the replica is 5 fingers of 4 um for M1 and 30 for M2,
-* i.e. 1:5 for both. If M1 or M2 is resized, keep the same finger width, length and ratio here.
+* M2 = w=480u l=0.25u ng=120 (fingers of 4 um): the replica is 5 fingers of 4 um for M1 and 24 of
+* 4 x 0.25 um for M2, i.e. 1:5 for both. If M1 or M2 is resized, keep the same finger width, length
+* and ratio here.
 *
 * Matching: the DAC and reference are repeated unit instances (one mismatch draw each);
 * the PMOS mirror and the replica are repeated kit instances. Finger widths are kept at or
@@ -196,36 +197,30 @@ XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 * 0.08 to 0.32 V after trim at every corner and crossing run, and the feed's Vsd 0.35 to 0.42 V.
 * I_s leaves the replica (at most 4% of its current, at fast MOS and 1.32 V) and falls with the
 * supply, so it also offsets part of the feed's drift with the supply (see the PMOS mirror).
-XM2R1 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u  ; M2 copy: 30 fingers of 4 um against M2's 150 (1:5); drain at d2r, S above vb1
-XM2R2 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R3 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R4 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R5 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R6 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R7 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R8 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R9 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R10 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R11 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R12 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R13 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R14 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R15 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R16 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R17 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R18 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R19 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R20 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R21 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R22 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R23 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R24 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R25 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R26 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R27 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R28 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R29 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
-XM2R30 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.13u
+XM2R1 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u  ; M2 copy: 24 fingers of 4 x 0.25 um against M2's 120 (1:5); drain at d2r, S above vb1
+XM2R2 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R3 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R4 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R5 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R6 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R7 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R8 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R9 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R10 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R11 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R12 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R13 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R14 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R15 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R16 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R17 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R18 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R19 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R20 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R21 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R22 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R23 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
+XM2R24 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XRLI s2r d1r vss rppd w=10.8u l=0.5u  ; 17.7 ohm (18.5 unextracted): with its 4.25 ohm of wiring, 5 x (Li's 3.46 ohm DC at 1 nH, Q 10, + d1's and s2's 0.93 ohm of route)
 XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
