@@ -14,8 +14,9 @@
 *          replica, so 3.0 mA in M1.
 *   vbsf : gate of the source follower's tail (80u/0.26u ng=16); 5.0 mA nominal.
 *   vcas : gate of the cascode M2, from a level-shifted shunt on a resistor feed (see below).
-* Supply current at typical, mid-scale: 0.86 mA with iref included (block bench, between codes 7
-* and 8; 0.83 mA with the copy's drain at vb1: the vcas shunt now sinks about 30 uA, 20 before).
+* Supply current at typical, mid-scale: 0.89 mA with iref included (block bench, between codes 7
+* and 8; 0.83 mA with the copy's drain at vb1: the vcas shunt now sinks 42 uA at typical, 20 before,
+* and the mirror's outputs carry 6% more).
 * Trim pins are static CMOS levels, 0 or vdd; a pin at vdd turns its bit on.
 *
 * Replica ratio, against the core sizes M1 = sg13_lv_nmos w=100u l=0.13u ng=25 and
@@ -123,12 +124,13 @@ XCD3 pd iref y vss sg13_lv_nmos w=10u l=0.5u ng=2
 * the M2 copy's drain, 0.36 V at slow_cold) stays saturated. L = 4 um for output resistance: the
 * replica branch's Vsd moves with the supply against the diode's fixed 0.56 V; at L = 2 um that
 * cost -1.3% of Icore after trim (the slow_cold core_current row missed at -4.2%), at 4 um -0.8%.
-* Since the replica's level shift (below) takes its current from a share of the vcas shunt's,
-* which falls with the supply, the core current's drift from 1.2 to 1.08 V at slow MOS and 27 C is
-* -0.37% (-1.40% with the copy's drain at vb1; schematic, dc bench's operating points at tb = 8).
-XPD1 pd pd vdd vdd sg13_lv_pmos w=36u l=4u ng=8  ; diode units 36 um against the outputs' 40: 3.3% more in the outputs than at 37.2 um, which returns what the level shift's sink (XMLV) takes from the replica at typical; untrimmed core current -1.9 to -5.5% at the five corners (schematic)
-XPD2 pd pd vdd vdd sg13_lv_pmos w=36u l=4u ng=8
-XPD3 pd pd vdd vdd sg13_lv_pmos w=36u l=4u ng=8
+* The replica's level shift (below) lowers the branch's Vsd at slow_cold from 0.365 to 0.340 V
+* (0.14 V over its Vdsat), but takes its current from a share of the vcas shunt's, which falls with
+* the supply: the core current's drift from 1.2 to 1.08 V with slow MOS is -0.16% at 27 C and -0.23%
+* at -40 C, against -1.56% and -1.41% with the copy's drain at vb1 (schematic, tb = 8).
+XPD1 pd pd vdd vdd sg13_lv_pmos w=35u l=4u ng=8  ; diode units 35 um against the outputs' 40: 6.3% more in the outputs than at 37.2 um, which returns what the level shift's sink (XMLV) takes from the replica; untrimmed core current -0.5 to -3.9% at the five corners (schematic)
+XPD2 pd pd vdd vdd sg13_lv_pmos w=35u l=4u ng=8
+XPD3 pd pd vdd vdd sg13_lv_pmos w=35u l=4u ng=8
 XPR1 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8  ; replica feed into the M2 copy's drain d2r: 23 units of 25 uA, 575 uA at mid-scale (see the replica below)
 XPR2 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 XPR3 d2r pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
@@ -175,28 +177,29 @@ XPS5 nsf pd vdd vdd sg13_lv_pmos w=40u l=4u ng=8
 * The feed is 23 units (575 uA). With the 120 um cascode and the copy's drain at vb1, the untrimmed
 * core current on the extraction with resistance at each corner's wire scale (core_dc; dc at
 * ss_bcs_hot) was -1.5% typical, -0.1% slow_hot, -2.5% slow_cold, -1.4% fast_cold, -3.6%
-* ss_bcs_hot; 24 units would add about +4.3% to each. With the 600 um cascode and the level shift,
-* on the schematic (dc bench, tb = 8): -2.9% typical, -1.9% slow_hot, -2.7% slow_cold, -5.5%
-* fast_cold, -2.6% ss_bcs_hot, trimmed at tb 9 to 10; the DAC spans -21.2 to -22.3% and +20.6 to
-* +22.0% at the five corners (codes bench, schematic).
+* ss_bcs_hot; 24 units would add about +4.3% to each. With the 480 um cascode and the level shift,
+* on the schematic (dc bench, tb = 8): -1.6% typical, -0.5% slow_hot, -0.6% slow_cold, -3.9%
+* fast_cold, -1.3% ss_bcs_hot, trimmed at tb 8 to 9; the DAC spans -21.2 to -22.5% and +20.5 to
+* +22.2% at the five corners (codes bench, schematic).
 * Diode connection from the top of the replica cascode through a level shift: the M2 copy's drain
 * d2r sits S = I_s x XRLV above vb1 = Vgs(M1 copy), where I_s is the current that XMLV sinks from
 * vb1. The copy of M2 has its gate at vcas, so its Vds is vb1 + S - (vcas - Vgs(M2 copy)): with
-* its drain at vb1 itself (S = 0), the 600 um M2 (Vgs about 0.12 V lower than at 120 um) left it
-* at 0.05 to 0.12 V against a Vdsat of 0.14 to 0.18 V wherever vcas sits at the shunt's level
-* (fast MOS, typical, 1.32 V; design notes, the cascode copy's headroom). With the shift, M1's copy
+* its drain at vb1 itself (S = 0), the wide cascode's low Vgs left it at 0.04 to 0.14 V against a
+* Vdsat of 0.15 to 0.22 V (480 um at 0.25 um; schematic, dc bench) everywhere but with slow MOS
+* when cold (design notes, the cascode copy's headroom). With the shift, M1's copy
 * sees vcas - Vgs(M2 copy) - the Li and Ls drops, as M1 does, at every supply, while the copy
 * stays saturated.
 * The shift's current is a share of the vcas shunt's: XMLV is one finger of XMSH's two, on XMSH's
-* gate, so I_s is about 0.37 of what the shunt sinks (XMLV's drain sits at vb1, under XMSH's at vcr).
-* The shunt conducts where vcas is held at its level, below vb1 + Vgs(M2 copy) by less than the
-* copy needs (fast MOS, hot, high supply), and not where the supply holds vcas (1.08 V with slow
-* MOS when cold), where the copy has headroom and the feed has none to give. Schematic, dc bench
-* at tb = 8: S = 6 mV at slow_cold (I_s 0.4 uA), 34 mV slow_hot, 150 mV typical, 306 mV fast_cold
-* (I_s 25 uA), 30 mV ss_bcs_hot, 166 to 365 mV at the fast crossings; the copy's Vds - Vdsat is
-* 0.08 to 0.32 V after trim at every corner and crossing run, and the feed's Vsd 0.35 to 0.42 V.
-* I_s leaves the replica (at most 4% of its current, at fast MOS and 1.32 V) and falls with the
-* supply, so it also offsets part of the feed's drift with the supply (see the PMOS mirror).
+* gate, so I_s is 0.37 to 0.40 of what the shunt sinks (XMLV's drain sits at vb1, under XMSH's at
+* vcr). The shunt sinks most where vcas is held at its level far below vb1 + Vgs(M2 copy) + the
+* copy's Vdsat (fast MOS, hot, high supply), and least where the supply holds vcas (1.08 V with
+* slow MOS when cold), where the copy has headroom and the feed has least. Schematic, diagnostic
+* operating points at tb = 8: S = 21 mV at slow_cold (I_s 1.9 uA), 65 mV slow_hot, 163 mV typical,
+* 279 mV fast_cold (I_s 30 uA), 60 mV ss_bcs_hot, 20 mV at the slow cold crossings and 181 to 344
+* mV at the fast ones; dc bench after trim: the copy's Vds - Vdsat 0.087 to 0.281 V at every corner
+* and crossing run (0.071 V least over 30 mismatch seeds at slow_hot), the feed's Vsd 0.34 to 0.43 V.
+* I_s leaves the replica (at most 5% of its current, at fast MOS and 1.32 V) and falls with the
+* supply, so it also offsets the feed's drift with the supply (see the PMOS mirror).
 XM2R1 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u  ; M2 copy: 24 fingers of 4 x 0.25 um against M2's 120 (1:5); drain at d2r, S above vb1
 XM2R2 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XM2R3 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
@@ -221,20 +224,20 @@ XM2R21 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XM2R22 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XM2R23 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XM2R24 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
-XRLI s2r d1r vss rppd w=10.8u l=0.5u  ; 17.7 ohm (18.5 unextracted): with its 4.25 ohm of wiring, 5 x (Li's 3.46 ohm DC at 1 nH, Q 10, + d1's and s2's 0.93 ohm of route)
+XRLI s2r d1r vss rppd w=7.1u l=0.5u  ; 28.1 ohm unextracted (10.8 um, 18.5 ohm, copied Li at 1 nH): with the 4.25 ohm of wiring drawn for the 120 um cascode, 5 x (Li's 5.36 ohm DC at 1.55 nH, Q 10, + d1's and s2's 0.93 ohm of route) = 31.4 ohm; the wider cascode's drawn routes set it again
 XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R3 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R4 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R5 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XRLS s1r vss vss rppd w=17.2u l=0.5u  ; 11.1 ohm (11.6 unextracted): with its 2.97 ohm of wiring, 5 x (Ls's 2.42 ohm DC at 0.7 nH, Q 10, + s1's 0.40 ohm of route)
-XRLV d2r vb1 vss rppd w=0.5u l=27u  ; level shift: 13.9 kohm (rppd 0.5 um as XRSF and XRC), S = I_s x 13.9 kohm: 0.3 V at the 25 uA of fast MOS and 1.32 V leaves the feed 0.2 V over its Vdsat
-XCLV d2r vb1 cap_cmim w=18u l=18u  ; 0.5 pF across XRLV: vb1 follows d2r at the loop's crossover; without it XRLV and CB1 (2 pF) put a pole at 6 MHz in the diode loop: vb1 overshot 31% on the block bench's 5 uA step into d2r (a copy of the bench with XCLV left out); with it a doublet at 5 and 23 MHz, and no overshoot at the four corners of the block bench
-XMLV vb1 gsh vss vss sg13_lv_nmos w=4u l=0.13u  ; the shift's sink: one 4 um finger on the shunt's gate (XMSH is two), I_s about 0.37 x the shunt's current
+XRLV d2r vb1 vss rppd w=0.5u l=20u  ; level shift: 10.3 kohm (rppd 0.5 um as XRSF and XRC), S = I_s x 10.3 kohm: 0.28 V at the 30 uA of fast MOS, -40 C and 1.32 V leaves the feed 0.23 V over its Vdsat; 13.9 kohm with XD1 at 1.2 um left it 0.045 V over at fast MOS, 85 C, 1.08 V
+XCLV d2r vb1 cap_cmim w=18u l=18u  ; 0.5 pF across XRLV: vb1 follows d2r at the loop's crossover; without it XRLV and CB1 (2 pF) put a pole at 8 MHz in the diode loop: vb1 overshot 32% on the block bench's 5 uA step into d2r (a copy of the bench with XCLV left out); with it a doublet at 6 and 31 MHz, and no overshoot at the four corners of the block bench
+XMLV vb1 gsh vss vss sg13_lv_nmos w=4u l=0.13u  ; the shift's sink: one 4 um finger on the shunt's gate (XMSH is two), I_s 0.37 to 0.40 x the shunt's current
 XCB1 vb1 vss cap_cmim w=36.3u l=36.3u  ; 2 pF: vb1's decoupling; with XCLV to d2r, whose impedance is the replica's 1/gm (about 200 ohm), a pole near 300 MHz; Rb (46 kohm) and g1 filter further
 *
 * ---- vbsf: diode of the tail's length, RC-filtered ----
-XNSF nsf nsf vss vss sg13_lv_nmos w=2.21u l=0.26u  ; tail 80u/0.26u ng=16 is 36x this diode by width, 38-40x simulated (narrow-width effect): 5.0 mA at 129 uA (2.15 um before the PMOS diode went to 36 um, which gives the vbsf feed 3.3% more)
+XNSF nsf nsf vss vss sg13_lv_nmos w=2.27u l=0.26u  ; tail 80u/0.26u ng=16 is 36x this diode by width, 38-40x simulated (narrow-width effect): 5.0 mA at 129 uA (2.15 um before the PMOS diode went to 36 um, which gives the vbsf feed 3.3% more)
 XRSF nsf vbsf vss rppd w=0.5u l=38u  ; 19 kohm, no DC current (tail gate): keeps the diode's noise off the tail
 XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz
 *
@@ -244,8 +247,8 @@ XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz
 * to ground through XMSH; below it (1.08 V supply with slow MOS when cold) XMSH turns off and vcr
 * is vdd less the 4 uA of the level shift in the feed, 20 mV. Both parts of the level are NMOS
 * gate voltages, so vcas follows the devices' threshold over process and temperature, as vb1 and
-* M2's Vgs do: with the 600 um M2, M1's Vds is 0.43 to 0.51 V after trim at the corners and
-* crossings run (schematic). The shunt's current also sets the replica's level shift (XMLV, above).
+* M2's Vgs do: with the 480 um M2 at 0.25 um, M1's Vds is 0.44 to 0.50 V after trim at the
+* corners and crossings run (schematic). The shunt's current also sets the replica's level shift (XMLV, above).
 * A level shift drawn as an rhigh resistor instead (attempt 2 of design
 * note 9) moved with that resistor's +-25% spread: M1's Vds fell to 0.23 V with slow MOS and
 * best-case resistors at 85 C. The shunt's local loop has a gain of gm*Rp, about 1.7 to 3.4.
@@ -253,7 +256,7 @@ XCSF vbsf vss cap_cmim w=36.3u l=36.3u  ; 2 pF: 19 kohm x 2 pF, pole at 4 MHz
 * notes, failure 9).
 XRP vdd vcr vss rppd w=1u l=19u  ; 5.0 kohm feed from vdd
 XMSH vcr gsh vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; shunt: sinks what the feed brings above the set level
-XD1 vcr vcr gsh vss sg13_lv_nmos w=0.8u l=3u  ; level shift: Vgs at 4 uA; W/L 0.27 (0.17 before) puts the level about 55 mV lower (vcas 1.03 V at typical), so that the shunt, and with it the replica's shift, conducts at slow MOS and 85 C too: the M2 copy's margin 0.09 V at slow_hot, 0.08 V at ss_bcs_hot
+XD1 vcr vcr gsh vss sg13_lv_nmos w=1.4u l=3u  ; level shift: Vgs at 4 uA; W/L 0.47 (0.17 with the copy's drain at vb1) puts the level about 0.11 V lower (vcas 0.97 V at typical, 1.08 before), so that the shunt, and with it the replica's shift, conducts at slow MOS and 85 C too: the M2 copy's margin 0.097 V at slow_hot, 0.087 V at ss_bcs_hot (0.059 and 0.045 V at 1.0 um)
 XNS1 gsh ng vss vss sg13_lv_nmos w=2u l=2u  ; level-shift current: two units of the DAC's reference gate, 4 uA whatever the code
 XNS2 gsh ng vss vss sg13_lv_nmos w=2u l=2u
 XRC vcr vcas vss rppd w=0.5u l=38u  ; 19 kohm, no DC load: filters the shunt's noise off M2's gate

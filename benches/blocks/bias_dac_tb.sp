@@ -32,8 +32,8 @@ XB iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd 0 bias_dac
 * LNA core: M1 fed from vb1 through Rb, cascode M2 at vcas, load at vdd_rf
 Rb vb1 g1 46k
 XST g1 s1 d1 s2 dl vcas 0 lna_stage
-XLs s1 0 ind_q10 l=0.5n
-XLi d1 s2 ind_q10 l=1.0n
+XLs s1 0 ind_q10 l=0.7n
+XLi d1 s2 ind_q10 l=1.55n
 Vl vdd_rf dl 0
 * source-follower tail, drain held at 0.55 V
 XMT td vbsf 0 0 sg13_lv_nmos w=80u l=0.26u ng=16
