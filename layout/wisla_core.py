@@ -939,26 +939,41 @@ def build():
     # M1's copy's drains over it to XRLI's upper pad (d1r) and its sources under it to XRLS's lower
     # pad (s1r). XRLS's upper pad (vss) rises on a Metal2 to Metal4 plate to a tower into the
     # TopMetal2 ground over it (below, after the MIMs), right of the vdd trunk of the buffer.
+    # The copy's level shift follows XRLS at the row's end: XRLV (d2r to vb1) and its sink XMLV (vb1,
+    # on the shunt's gate gsh) side by side, so that the sink's current I_s runs on vb1's track only
+    # between their two terminals and not past the taps that sense vb1 (M1's copy's gates, Rb). XCLV
+    # (d2r to vb1, 0.5 pF) stands over the row at the left edge: its bottom plate (vb1) on vb1's trunk
+    # at the plate's left edge, as CB1's is, its top plate (d2r) down a TopMetal1 stub to a trunk of
+    # its own onto d2r's track; no current but XCLV's runs on that stretch of d2r's track.
     q = Row(8.5, y, gap=1.6)
     q.res(take(r"XRb")[0], rot=1)
     q.res(take(r"Xbias\.XRR")[0], rot=1)
     q.res(take(r"Xbias\.XRSF")[0], rot=1)
     m2c = q.copy(merged(m2r), down="Xbias.s2r", gate="L")
-    # vb1 is a diode node: the feed (575 uA from the PMOS mirror) comes down its own trunk onto the
-    # track over the M2 copy's drains, so that no feed current runs along the track between them and
-    # the taps that sense vb1 (M1's copy's gates and Rb, M1's gate): a shared stretch of track carrying
-    # the feed offset M1's gate from its copy's (about 20 ohm of 0.3 um track, 11 mV: +9% core current)
+    # The feed (575 uA from the PMOS mirror) comes down its own trunk (still named vb1_feed) onto the
+    # track over the M2 copy's drains (d2r); vb1, the diode connection, is XRLV's other end, so no feed
+    # current runs along the track between the taps that sense vb1 (M1's copy's gates and Rb, M1's
+    # gate): a shared stretch of track carrying the feed offset M1's gate from its copy's (about 20 ohm
+    # of 0.3 um track, 11 mV: +9% core current)
     T["vb1_feed"] = round((m2c["Xbias.s2r"][0] + m2c["Xbias.s2r"][2]) / 2, 2)
     q.res(take(r"Xbias\.XRLI")[0], rot=0, own=("Xbias.s2r", "Xbias.d1r"))
     m1c = q.copy(merged(m1r), down="Xbias.s1r", up="Xbias.d1r", gate="R")
     q.skip(max(0.0, T["vdd_buf"] + 0.35 + 0.6 - q.x))      # XRLS's return plate clear of that trunk
     q.res(take(r"Xbias\.XRLS")[0], rot=0, own=("Xbias.s1r", "vss"))
+    q.res(take(r"Xbias\.XRLV")[0], rot=1)
+    q.mos(take(r"Xbias\.XMLV")[0])
     join(m2c["Xbias.s2r"], q.pads["Xbias.s2r"])
     join(m1c["Xbias.d1r"], q.pads["Xbias.d1r"])
     join(m1c["Xbias.s1r"], q.pads["Xbias.s1r"])
-    q.finish(to={"g1": [T["g1"]], "vb1": [T["vb1_feed"]], "vcas": [T["vcas"], T["vcas_m2"]],
-                                       "iref": [TA["iref"]], "Xbias.ng": [tx["Xbias.ng"]],
-                                       "Xbias.nsf": [TA["Xbias.nsf"]], "vbsf": [T["vbsf"]], "vss": [VSS_X[0]]})
+    T["d2r_clv"] = T["vb1"] + 12.6                                   # XCLV's top-plate trunk (d2r)
+    q.finish(to={"g1": [T["g1"]], "vb1": [T["vb1"]], "Xbias.d2r": [T["vb1_feed"], T["d2r_clv"]],
+                 "vcas": [T["vcas"], T["vcas_m2"]], "iref": [TA["iref"]], "Xbias.ng": [tx["Xbias.ng"]],
+                 "Xbias.gsh": [tx["Xbias.gsh"]], "Xbias.nsf": [TA["Xbias.nsf"]], "vbsf": [T["vbsf"]],
+                 "vss": [VSS_X[0]]})
+    clv = Mim(take(r"Xbias\.XCLV")[0], T["vb1"], q.y_top_edge + 3.0)
+    clv.top("B", T["d2r_clv"] - T["vb1"])                           # down to its trunk, over the tracks
+    stack(T["vb1"], clv.y + 9.0, "Metal4", "Metal5")                # its bottom plate on vb1's trunk
+    reach("vb1", T["vb1"], clv.y + 9.0)
     q2 = Row(8.5, q.y_top_edge + 2.6, gap=1.4)
     q2.res(take(r"Xbias\.XRC")[0], rot=1)
     q2.mos(take(r"Xbias\.XD1")[0])
