@@ -76,7 +76,8 @@ clean:
 # each crossing corner of benches/crossings/crossings.toml (ss_bcs_hot is the one kept in
 # signoff/wisla.toml), on the core extracted with resistance at the crossing's wire scale, JOBS runs at a
 # time, each in its own folder. Every bench's figures,
-# failures included, are collected in build/crossings/results.txt.
+# failures included, are collected in build/crossings/results.txt, with a line a crossing of the dc
+# bench's replica figures (the M2 copy's margin over its Vdsat, M1's Vds, the core current after trim).
 CROSSINGS := x_ss_cold_typ x_ff_hot_lowv ss_bcs_hot x_ss_bcs_cold x_ff_wcs_hot x_ff_wcs_cold
 CROSSING_BENCHES := dc codes rf
 crossings: build
@@ -85,6 +86,9 @@ crossings: build
 	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0_$$1 \
 	    > build/crossings/$$0_$$1.txt 2>&1 || echo "exit $$?" >> build/crossings/$$0_$$1.txt'
 	@cat build/crossings/*.txt | grep -v '^row ' | tee build/crossings/results.txt
+	@echo "== the replica's M2 copy (Vds - Vdsat, least finger), M1's Vds and the core current after trim"
+	@for c in $(CROSSINGS); do printf '%s: ' $$c; grep -h "^dc $$c:" build/crossings/dc_$$c.txt | \
+	  grep -o 'm2copy_margin_v=[^,]*\|m1_vds_v=[^,]*\|icore_error_pct=[^,]*' | tr '\n' ' '; echo; done | tee -a build/crossings/results.txt
 
 # What each route over its budget costs (outside CI): the rf bench at ss_bcs_hot, where S21 is
 # lowest, on scratch copies of the extraction with each such route's own resistors at 0.1%
