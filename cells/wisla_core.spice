@@ -15,7 +15,7 @@ Xbias iref tb0 tb1 tb2 tb3 vb1 vbsf vcas vdd vss bias_dac
 Xbank dl tf0 tf1 tf2 vdd vss cap_bank
 Xbuf dl rfout vbsf vdd vss sf_buffer
 * Rsh: rppd, 4 x 14 um, about 0.9 kohm, across the load inductor: it sets the tank's Q with Ld's
-* loss (about 440 ohm in parallel at 1.27 nH) and M2's output. With the resonant Li the tank needs
+* loss (about 370 ohm in parallel at 1.08 nH) and M2's output. With the resonant Li the tank needs
 * its resistance for gain: 4 x 10 um gave S21 13.4 dB and NF 2.98 dB at slow_hot, 4 x 14 um 14.0 and
 * 2.94 dB, 4 x 18 um 14.3 and 2.92 dB with |Z_d1| 74.5 ohm against 72.9 (bound 80; scratch copies
 * of the extraction with the wider M2's fingers; design notes, the tank with the resonant Li).

@@ -55,8 +55,8 @@ the design notes (the routes); the routes over budget are in signoff/pending.
 |---|---|
 | `cells/` | SPICE written by hand, one block a file (bias_dac's repeated unit lines were first typed out by a throwaway script): `lna_stage`, `bias_dac`, `cap_bank`, `sf_buffer`, the core `wisla_core`, `ind_q10` and the top `wisla` (pins: rfin rfout vdd_rf vdd vss iref tb0..tb3 tf0..tf2) |
 | `layout/` | `wisla_core.py`, the KLayout script that draws the core from the kit's PCells (`make layout` writes build/gds/wisla_core.gds; the GDS is never committed), and `plot.py`, which draws doc/layout.png from it |
-| `benches/` | the command benches that signoff runs (rf, dc, iip3, function, kick, codes, noise_shares, startup and model on the whole circuit; core_dc, routes and rules on the core), their shared board (`fixture.py`), the crossings' configuration (`crossings/`, `make crossings`), the route costs (`route_costs.py` and `route_costs/`, `make route-costs`), the model's trim maps (`model_maps.py` and `maps/`, `make model-maps`), the datasheet's plots and table (`datasheet_plots.py`, `datasheet_table.py`), the interstage inductor study (`li_study.py`, `make li-study`) and the block benches of bias_dac and cap_bank (`blocks/`, `make blocks`); all but the first run outside CI |
-| `python/wisla/` | measurement and trim code: ngspice raw files, S-parameters from two .ac runs, Touchstone, NF at 290 K, noise shares, Rollett K and delta, the S21 peak fit, the production trim, IIP3, step responses, the two layout rules measured on the GDS, the route resistances read from the extraction with resistance and the resistors that carry each (`routes.py`), the wire and via resistance scaled to each corner (`wires.py`); the noise and gain model (`model.py`) and the blocks it cuts from the extracted core (`blocks.py`) |
+| `benches/` | the command benches that signoff runs (rf, dc, iip3, function, kick, codes, noise_shares, startup and model on the whole circuit; core_dc, routes and rules on the core), their shared board (`fixture.py`), the crossings' configuration (`crossings/`, `make crossings`), the route costs (`route_costs.py` and `route_costs/`, `make route-costs`), the model's trim maps (`model_maps.py` and `maps/`, `make model-maps`), the datasheet's plots and table (`datasheet_plots.py`, `datasheet_table.py`), the interstage inductor study (`li_study.py` and `li_study/`, `make li-study`), the tank's budget by device (`tank.py` and `tank/`, `make tank-budget`) and the block benches of bias_dac and cap_bank (`blocks/`, `make blocks`); all but the first run outside CI |
+| `python/wisla/` | measurement and trim code: ngspice raw files, S-parameters from two .ac runs, Touchstone, NF at 290 K, noise shares, Rollett K and delta, the S21 peak fit, the production trim, IIP3, step responses, the two layout rules measured on the GDS, the route resistances read from the extraction with resistance and the resistors that carry each (`routes.py`), the wire and via resistance scaled to each corner (`wires.py`), a node's capacitance and the inductance that resonates it (`node.py`), the input match's least worst S11 over Lg and Ls (`match.py`); the noise and gain model (`model.py`) and the blocks it cuts from the extracted core (`blocks.py`) |
 | `tests/` | the measurement code's tests (pytest), their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `wisla.toml` (the whole LNA, kind models, on the core extracted with resistance, each bench at its corner's wire scale: the locked rows, the project's own rows, the transients, the mismatch runs, the model and the planted circuit faults), `wisla_core.toml` (the drawn core, kind analog, extracted with resistance: DRC, LVS, the untrimmed core current, the route budgets, two of the kit's rules), the locked limits `wisla.limits.toml`, and `pending` |
 | `doc/` | `datasheet.md`; `design-notes.md` (each design failure with cause and fix; the crossings; schematic against extracted; the Li study; the model against the transistors; noise shares), `design_review.rst` (the review table: every finding, its failing case, severity, fix and the run that covers it); the plots `sparams.png`, `nf.png`, `trim_maps.png`, `layout.png`, `li_study.png`; `records/` (the trim maps and noise parameters from `make model-maps`) |
@@ -66,7 +66,7 @@ core extracted with resistance is build/extracted/wisla_core.spice after `signof
 signoff/wisla_core.toml wisla_core`; the rf bench writes Touchstone data (`wisla_CORNER.s2p`, trimmed codes) into its run
 folder. Trim codes are pins, static CMOS levels from the SoC's register file; iref is 50 uA from
 vdd into the pin, brought up after the supply (the start-up bench's order). The default
-(untrimmed) codes are tb = 8 and tf = 4; production trims at 27 C and 1.2 V (bias code nearest
+(untrimmed) codes are tb = 8 and tf = 3; production trims at 27 C and 1.2 V (bias code nearest
 3.0 mA at vdd_rf, then the bank code whose S21 peak lies nearest 5.5 GHz) and the codes are held.
 
 ## Results

@@ -101,7 +101,7 @@ The model's column beside the extracted one, at 5.5 GHz after trim:
 
 All NF and S figures use the MOS form rfmode=0 (no gate resistance or non-quasi-static effect in
 the device), with M1's gate resistance computed from the drawn gate as an explicit element. The
-untrimmed codes are tb = 8, tf = 4. K and |delta| are the worst over the trimmed and four extreme
+untrimmed codes are tb = 8, tf = 3. K and |delta| are the worst over the trimmed and four extreme
 code pairs ((0, 0), (0, 7), (15, 0), (15, 7)); |delta| stays below 1 by about 0.005 at worst, and K
 is far above 1 (its least at each corner is in the table). S22 has no row in the specification; it
 lies between about -6 and -8 dB in the band, since the source follower's output is not matched to
@@ -121,7 +121,7 @@ codes from 0.1 to 20.1 GHz in 50 MHz steps, are written by `make touchstone` int
 
 At the production test condition (the part's own process and passives, 27 C, 1.2 V):
 
-1. Bias: for tb = 0 to 15 (tf = 4), read the vdd_rf current; keep the code nearest 3.0 mA (ties
+1. Bias: for tb = 0 to 15 (tf = 3), read the vdd_rf current; keep the code nearest 3.0 mA (ties
    to the lower code).
 2. Frequency: at that tb, sweep S21 from 4.5 to 6.5 GHz for tf = 0 to 7; keep the code whose S21
    peak (the vertex of a parabola through the points within 1 dB of the maximum) lies nearest
