@@ -1225,7 +1225,7 @@ def build():
             if (i, j) in grid:
                 d = grid[(i, j)]
                 row.mos(d if d else dummy(pmos_unit, "vdd"))
-        row.finish(order=["Xbias.pd"], to=present(row, {"Xbias.pd": [TA["Xbias.pd"]], "vb1": [T["vb1"], T["vb1_feed"]], "Xbias.nsf": [TA["Xbias.nsf"]],
+        row.finish(order=["Xbias.pd"], to=present(row, {"Xbias.pd": [TA["Xbias.pd"]], "Xbias.d2r": [T["vb1_feed"]], "Xbias.nsf": [TA["Xbias.nsf"]],
                                                         "vdd": [VDD_X[1], T["vdd_cdd"], T["vdd_buf"]]}))
         y = row.y_top_edge + 2.7       # the rail stacks clear the tracks below
     box("NWell", 8.5 - 3.2, y0 - 3.2, row.x_end() + 3.0, row.y_top_edge - 0.3)
@@ -1233,10 +1233,11 @@ def build():
     # ---- MIMs. Band 1, over the bias rows, each RF capacitor over its device: Cin over M1 (g1 rises
     # from M1's gate columns into its top plate), CC over M2 (vcas likewise), Cout over the buffer (so
     # from both so busses); vbsf rises between CC and Cout into CSF (band 2, over CC). Over the bank:
-    # its units, the landing, Rsh, Cdrf. Row A under the
+    # its units, the landing, Cfix (its top plate down onto the landing), Rsh, Cdrf. Row A under the
     # top edge: CB1 and Cdd. Every vss plate reaches the TopMetal2 ground over band 2 and row A.
     big = {n: take(p)[0] for n, p in [("Cin", r"XCin"), ("Cdd", r"XCdd"), ("Cdrf", r"XCdrf"), ("CB1", r"Xbias\.XCB1"),
-                                      ("CSF", r"Xbias\.XCSF"), ("CC", r"Xbias\.XCC"), ("Cout", r"Xbuf\.XCout")]}
+                                      ("CSF", r"Xbias\.XCSF"), ("CC", r"Xbias\.XCC"), ("Cout", r"Xbuf\.XCout"),
+                                      ("Cfix", r"Xbank\.XCfix")]}
 
     def covers(cap, x1, x2, what):
         if not (cap.tm1[0] <= x1 and x2 <= cap.tm1[2]):
@@ -1306,6 +1307,24 @@ def build():
     box("TopMetal2", cout.m5[2] + 2.0, max(land[3], rsh_dl[3]) + 5.0, W, y_plane - 5.0)
     for xt in (130.0, 160.0):                      # the right one 5 um clear of the right column
         box("TopMetal2", xt - 5.0, y_plane - 5.0, xt + 5.0, y_plane)
+    # Cfix over the landing's left end, left of Rsh's vdd_rf tower: its top plate (dl) down a TopMetal1
+    # leg as wide as the plate onto the landing's TopMetal1; its vss plate (Metal5) grows right to 1.64 um
+    # short of Rsh's vdd_rf tower and up over its top edge, each into a tower to the TopMetal2 ground
+    # over it (which starts 5 um over the landing's TopMetal2, TM2.bR)
+    y_gnd = max(land[3], rsh_dl[3]) + 5.0
+    cfix = Mim(big["Cfix"], land[0] + 2.0, land[3] + 1.2)
+    clear(cout.tm1[2], cfix.tm1[0], "Cout's top plate to Cfix's")
+    cf_r = rsh_rf[0] - 1.64                         # TM1.b from Rsh's vdd_rf tower
+    clear(cfix.tm1[2], cf_r, "Cfix's top plate to Rsh's vdd_rf tower", 1.64 + 2.0)
+    box("TopMetal1", cfix.tm1[0], land[1], cfix.tm1[2], cfix.tm1[1] + 1.0)
+    box("Metal5", cfix.m5[2] - 0.1, cfix.m5[1], cf_r, cfix.m5[3])
+    cf_t = max(cfix.m5[3] + 3.0, cfix.tm1[3] + 1.64 + 2.6)
+    tower(cfix.tm1[2] + 1.64, y_gnd, cf_r, cf_t, "Metal5", "TopMetal2")      # up to the top (no notch)
+    box("Metal5", cfix.m5[0], cfix.m5[3] - 0.1, cf_r, cf_t)
+    x_a = cfix.tm1[2] + 1.64                        # the tower over the ground; the one over the plate
+    tower(cfix.m5[0], cfix.tm1[3] + 1.64, x_a - 1.2, cf_t, "Metal5", "TopMetal2")   # stops its cuts short of it
+    for m in ("Metal5", "TopMetal1", "TopMetal2"):  # (TV1.b, TV2.b) and its metals join it
+        box(m, x_a - 1.3, cfix.tm1[3] + 1.64, x_a + 0.1, cf_t)
     cdrf = Mim(big["Cdrf"], W - VSS_EDGE - 1.6 - big["Cdrf"].w, y_b2)
     covers(cdrf, rsh_rf[0], rsh_rf[2], "Rsh's vdd_rf end")
     box("TopMetal1", rsh_rf[0], land[3] + 1.64, rsh_rf[2], cdrf.tm1[1] + 1.0)        # vdd_rf end into Cdrf's plate
