@@ -24,15 +24,18 @@ RgM1 rgm1 rfg {rg_m1}
 * Ls: source degeneration; wT*Ls with the Miller share sets the real part of the input to 50 ohm.
 XLs s1 vss ind_q10 l=0.7n
 * Li: the interstage inductor from M1's drain to the cascode's source (the design's technique). It
-* resonates the cascode node s2 (about 530 fF with M2's drain at AC ground, M2 480 um) at the band:
-* 1.55 nH puts the resonance at 5.5 to 5.7 GHz over the corners (rf bench, s2_resonance_ghz; row
-* interstage_at_band, 5.2 to 5.8 GHz), |Z_d1| under 75 ohm (bound 80) and Re(Zin) positive to 20 GHz.
-* A Li that resonated d1's capacitance instead would leave M1's drain near 500 ohm and the stage
-* unstable through Cgd1 (design notes, the Li study).
+* resonates the cascode node s2 (567 fF at typical with M2's drain at AC ground, M2 480 um; core
+* extracted with R and C) at the band: 1.55 nH puts the resonance at 5.34 to 5.48 GHz over the five
+* corners and 5.26 to 5.40 GHz at the crossings run (rf bench, s2_resonance_ghz; row
+* interstage_at_band, 5.2 to 5.8 GHz), |Z_d1| at most 75 ohm (bound 80), Re(Zin) positive to 20 GHz.
+* A Li that resonated d1's capacitance instead would put M1's drain impedance far over the bound
+* (design notes, the Li study: its res_d1 case).
 XLi d1 s2 ind_q10 l=1.55n
-* Ld: the drain load, resonated by the tank at dl (M2's drain, Msf's gate, the bank, dl's wiring;
-* Cfix; tank bench) so that the trim picks the bank's default code tf = 3 at typical. 1.08 nH; its
-* loss (about 370 ohm in parallel) is the tank's largest.
+* Ld: the drain load, resonated by the tank at dl (M2's drain 268, the bank with Cfix at tf = 3 228,
+* dl's wiring 211, Msf's gate 77 fF at typical: 792 fF; tank bench). 1.08 nH sets the tank at the
+* default code to 5.42 GHz at typical (codes bench), so that typical trims to tf = 2 and the slow
+* corners to tf = 1: 1.04 nH centred typical at tf = 3 but read NF 3.02 dB at slow_hot (rf bench,
+* design notes, failure 39). Its loss (377 ohm in parallel) is the tank's largest.
 XLd dl vdd_rf ind_q10 l=1.08n
 Xcore rfg s1 d1 s2 dl rfout vdd_rf vdd vss iref tb0 tb1 tb2 tb3 tf0 tf1 tf2 wisla_core
 .ends wisla
