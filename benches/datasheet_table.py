@@ -110,6 +110,10 @@ def table(lna, core, run_name):
     row("least Rollett K, 0.1 to 20 GHz, five code pairs (above 1)", RC, each(lambda c: fmt(lna.get("rf", c, "k_min"), 1)))
     row("greatest \\|delta\\| (below 1)", RC, each(lambda c: fmt(lna.get("rf", c, "delta_max"), 4)))
     row("worst \\|Z_d1\\|, 5.15 to 5.85 GHz (at most 80 ohm)", RC, each(lambda c: fmt(lna.get("rf", c, "zd1_max_ohm"), 0) + " ohm"))
+    row("where Li resonates the cascode node s2 (interstage_at_band, 5.2 to 5.8 GHz); s2's capacitance", RC,
+        each(lambda c: f"{fmt(lna.get('rf', c, 's2_resonance_ghz'), 2)} GHz; {fmt(lna.get('rf', c, 's2_c_ff'), 0)} fF"))
+    row("the bank's reach from tf = 3 to tf = 0; to tf = 7 (at least +5 and -5%, guards 6.5%)", RC,
+        each(lambda c: f"{fmt(lna.get('codes', c, 'tf_high_pct'), 2, True)}; {fmt(lna.get('codes', c, 'tf_low_pct'), 2, True)} %"))
     row("trimmed codes tb, tf", RC, each(lambda c: f"{lna.get('rf', c, 'tb_code'):.0f}, {lna.get('rf', c, 'tf_code'):.0f}"))
     row("whole circuit's gain, -40 dBm tone, transient (at least 11 dB)", RC,
         each(lambda c: fmt(lna.get("function", c, "gain_db"), 1) + " dB"))
@@ -130,14 +134,19 @@ def table(lna, core, run_name):
     row("core current untrimmed, the core alone (within the DAC's 20%)", RC,
         [fmt(core.get("core_dc", c, "icore_untrimmed_error_pct"), 1, True) + " %" if c != "ss_bcs_hot" else "-" for c in CORNERS])
     row("M1's Vds after trim (at least 0.3 V)", RC, each(lambda c: fmt(lna.get("dc", c, "m1_vds_v"), 2) + " V"))
+    row("the replica's cascode copy, Vds - Vdsat after trim (at least 50 mV)", RC,
+        each(lambda c: fmt(1e3 * lna.get("dc", c, "m2copy_margin_v"), 0) + " mV"))
     row("Rb's share of F - 1 (at most 0.03)", RC, each(lambda c: fmt(lna.get("noise_shares", c, "share_rb"), 3)))
-    row("input Q of the match", "model", each(lambda c: fmt(lna.get("model", c, "input_q"), 2)))
+    row("NF; S21 at 5.5 GHz, the design's closed forms (python/wisla/model.py's header)", "model",
+        each(lambda c: f"{fmt(lna.get('model', c, 'nf_closed_db'), 2)}; {fmt(lna.get('model', c, 's21_closed_db'), 1)} dB"))
+    row("input slope Q at 5.5 GHz, w (dX/dw) / (2 (Rs + R)); the closed form's series-loop Q", "model",
+        each(lambda c: f"{fmt(lna.get('model', c, 'input_q'), 2)}; {fmt(lna.get('model', c, 'q_in_closed'), 2)}"))
     row("Fmin at 5.5 GHz", "model", each(lambda c: fmt(lna.get("model", c, "fmin_db"), 2) + " dB"))
     row("Rn", "model", each(lambda c: fmt(lna.get("model", c, "rn_ohm"), 1) + " ohm"))
     row("optimum source reflection (50 ohm)", "model",
         each(lambda c: f"{fmt(lna.get('model', c, 'gamma_opt_mag'), 2)} at {fmt(lna.get('model', c, 'gamma_opt_deg'), 0)} deg"))
     side = ["| corner | wire scale | NF, extracted, R and C | NF, model | model minus transistors | "
-            "S21, extracted, R and C | S21, model | input Q, model |",
+            "S21, extracted, R and C | S21, model | input slope Q, model |",
             "|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         side.append(f"| {c} | x{fmt(lna.get('rf', c, 'wire_scale'), 2)} | {fmt(lna.get('rf', c, 'nf_db'), 2)} dB | "

@@ -12,8 +12,8 @@ less Li's current, over the node's voltage, with M2's drain at AC ground (10 nF 
 on the cells' own Lg, Ls, Li at their production codes; the rest of the circuit in place, so d1's
 holds Cgd1's loop through the input as well as M1's drain and wiring capacitance. Each case, at the corner:
   1. match (wisla.match): the network's Z at (rfg, s1) from test currents into both, the core's Y
-     from it, the Lg and Ls with the least worst S11 from 5.25 to 5.75 GHz; repeated with that Lg
-     and Ls in place (Ls's DC drop moves the bias) until the pair in place reads within 0.1 dB of
+     from it, the Lg and Ls (Ls up to 4 nH, LS_SEARCH) with the least worst S11 from 5.25 to
+     5.75 GHz; repeated with that Lg and Ls in place (Ls's DC drop moves the bias) until the pair in place reads within 0.1 dB of
      the best that its own run predicts (the minimax is flat there), at most 6 runs;
   2. trim as production does (27 C, 1.2 V): bias code nearest 3 mA at tf 4, then the bank code whose
      S21 peak lies nearest 5.5 GHz; the match is redone at the new codes until they hold (3 rounds).
@@ -34,6 +34,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -51,6 +52,12 @@ ZD1 = "ac lin 15 5.15e9 5.85e9"               # the |Z_d1| band, 50 MHz steps
 NOISE = "noise v(rfout) vs1 lin 3 5.45e9 5.55e9"
 CASES = (("short", 1e-12), ("li1n", 1e-9), ("res_s2", "s2"), ("res_d1", "d1"))
 MATCH_RUNS, ROUNDS, NEAR_DB, PREDICT_DB = 6, 3, 0.1, 0.2
+# Ls searched up to 4 nH, not match.LS_RANGE's 10 nH: on the core extracted with resistance the
+# short and 1 nH cases' Y, measured at Ls near 0.4 to 0.8 nH, predicts a second minimum at Ls 6 to 7
+# nH and Lg near 6 nH, which the runs in place never confirm (Ls's Q-10 resistance, about 22 ohm
+# there, drops some 65 mV of M1's bias), so the match swung between the two until it gave up (make
+# li-study at 9e0256e, typical). Every case's own match lies under 2.5 nH.
+LS_SEARCH = (match.LS_RANGE[0], 4e-9)
 WORKERS = 2
 PROBES = ("rfg", "s1", "d1", "s2")
 
@@ -145,7 +152,7 @@ class Case:
         for k in range(MATCH_RUNS):
             f, y = self.two_port(lg, ls, tb, tf, runs + k)
             here = match.worst_s11_db(match.input_impedance(f, y, lg, ls, self.rg)[match.in_band(f)])
-            new_lg, new_ls, best, at_edge = match.best_match(f, y, self.rg)
+            new_lg, new_ls, best, at_edge = match.best_match(f, y, self.rg, ls_range=LS_SEARCH)
             if here - best < NEAR_DB:
                 return lg, ls, f, y, at_edge, runs + k + 1
             lg, ls = new_lg, new_ls
@@ -300,7 +307,8 @@ def plot(png, paths, note):
         ax.tick_params(labelsize=7)
         ax.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
-    fig.suptitle(f"Wisla Li study, each case re-matched and re-trimmed (red: the row). {note}", fontsize=7)
+    title = f"Wisla Li study, each case re-matched and re-trimmed (red: the row). {note}"
+    fig.suptitle(textwrap.fill(title, 130), fontsize=7)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
     plt.close(fig)

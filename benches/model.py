@@ -53,7 +53,8 @@ QUAD_C = 1e-12   # F, the quadrature node's capacitor (the buffer's correlation)
 
 NOISE = "noise v(rfout) vs1 lin 3 5.45e9 5.55e9"
 # the DC levels the blocks' ports are held at, read from the whole circuit's operating point
-PORT_NETS = ("g1", "s1", "d1", "s2", "dl", "rfg", "vcas", "vb1", "vbsf", "xbias_vcr", "xbias_s2r", "xbuf_so")
+PORT_NETS = ("g1", "s1", "d1", "s2", "dl", "rfg", "vcas", "vb1", "vbsf", "xbias_vcr", "xbias_s2r", "xbias_d2r",
+             "xbuf_so")
 CORE_PINS = ("rfg", "s1", "d1", "s2", "dl", "rfout", "vdd_rf", "vdd", "vss", "iref")
 
 

@@ -224,7 +224,7 @@ XM2R21 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XM2R22 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XM2R23 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
 XM2R24 d2r vcas s2r vss sg13_lv_nmos w=4u l=0.25u
-XRLI s2r d1r vss rppd w=7.1u l=0.5u  ; 28.1 ohm unextracted (10.8 um, 18.5 ohm, copied Li at 1 nH): with the 4.25 ohm of wiring drawn for the 120 um cascode, 5 x (Li's 5.36 ohm DC at 1.55 nH, Q 10, + d1's and s2's 0.93 ohm of route) = 31.4 ohm; the wider cascode's drawn routes set it again
+XRLI s2r d1r vss rppd w=7.1u l=0.5u  ; 28.1 ohm unextracted (10.8 um, 18.5 ohm, copied Li at 1 nH): with the Li copy's wiring (4.25 ohm as measured on the 120 um cascode's layout, not re-measured since), about 5 x (Li's 5.36 ohm DC at 1.55 nH, Q 10, + d1's 0.59 and s2's 0.30 ohm of route, routes bench) = 31.2 ohm; the core current after trim lies within -1.5 to +2.4% of its trim condition at the six crossings (make crossings at 9e0256e)
 XM1R1 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u  ; M1 copy: 5 fingers of 4 um against M1's 25 (1:5)
 XM1R2 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u
 XM1R3 d1r vb1 s1r vss sg13_lv_nmos w=4u l=0.13u

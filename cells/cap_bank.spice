@@ -37,9 +37,11 @@
 * - Gate feed 20 kohm (rhigh 0.5 x 6.8 um) a bit: far above the gate's reactance at
 *   5.5 GHz, so the gate floats at RF; charging time about 3 ns, irrelevant for static trim.
 * - Cfix = 8 x 8 um, 97 fF at typical: fixed MIM from dl to vss. It is not for centring (Ld is) but
-*   for the reach's spread: about 30% of the tank is then MIM (units and Cfix), and the reach from
-*   code 3 reads +5.01 to +6.47% and -5.01 to -6.25% at the corners and crossings run (codes bench,
-*   scratch copies of the extraction with the wider cascode's fingers; design notes, the bank).
+*   for the reach's spread: about 30% of the tank is then MIM (units and Cfix). On scratch copies of
+*   the extraction with the wider cascode's fingers the reach from code 3 read +5.01 to +6.47% and
+*   -5.01 to -6.25%; on the drawn core, whose dl wiring is 211 fF, it reads +4.26 to +5.50% and
+*   -4.08 to -5.18% over the corners and crossings (codes bench), short of 5% (design notes,
+*   failure 40: the spread follows the MIM's corner; rows bank_high and bank_low unmet).
 * MIM orientation: the bottom plate (MINUS) of each unit is at dl, where its parasitic to
 * substrate is a fixed capacitance, not at the switch drain, where it would add to the off
 * residue; the fixed cap has its bottom plate at vss.

@@ -26,10 +26,13 @@ XLs s1 vss ind_q10 l=0.7n
 * Li: the interstage inductor from M1's drain to the cascode's source (the design's technique). It
 * resonates the cascode node s2 (567 fF at typical with M2's drain at AC ground, M2 480 um; core
 * extracted with R and C) at the band: 1.55 nH puts the resonance at 5.34 to 5.48 GHz over the five
-* corners and 5.26 to 5.40 GHz at the crossings run (rf bench, s2_resonance_ghz; row
+* corners and 5.26 to 5.56 GHz at the crossings run (rf bench, s2_resonance_ghz; row
 * interstage_at_band, 5.2 to 5.8 GHz), |Z_d1| at most 75 ohm (bound 80), Re(Zin) positive to 20 GHz.
-* A Li that resonated d1's capacitance instead would put M1's drain impedance far over the bound
-* (design notes, the Li study: its res_d1 case).
+* M2's source conductance (about 39 mS) loads the node to a Q near 0.5, so the resonance is broad:
+* it passes 0.92 of M1's drain current into M2 at 5.5 GHz against 0.69 with Li shorted (design
+* review, Y2).
+* A Li that resonated d1's capacitance instead (2.73 nH) would put |Z_d1| over the bound (104
+* against 80 ohm at typical) and cost 0.66 dB of NF there (design notes, the Li study: res_d1).
 XLi d1 s2 ind_q10 l=1.55n
 * Ld: the drain load, resonated by the tank at dl (M2's drain 268, the bank with Cfix at tf = 3 228,
 * dl's wiring 211, Msf's gate 77 fF at typical: 792 fF; tank bench). 1.08 nH sets the tank at the

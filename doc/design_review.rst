@@ -7,7 +7,8 @@ two readings of the bias change by a fresh reader who had only the specification
 (B1 to B10 on the first version of the new vcas, K1 to K9 on the second), the review of the drawn
 core (U1 to U6), a fresh reader's review of the change that judges the RF rows on the extraction
 with resistance (V1 to V8), the review of that landing (W1 to W5), and a fresh reader's review of
-the change to one extraction at each corner's wire scale (X1 to X9). Each row gives the
+the change to one extraction at each corner's wire scale (X1 to X9), and a fresh reader's review
+of the resonant Li with its tank, bank and replica (Y1 to Y5). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its figure. "Extracted" figures in rows R to U are from the sign-off benches on the drawn
 core's capacitance extraction, as signoff/wisla.toml then had it; from W1 on, every sign-off figure
@@ -150,10 +151,12 @@ Review of the first cut
    * - T4 Li does not resonate the cascode node at the band
      - 1.0 nH resonates the node near 16 GHz; resonant values cost gain, NF and the \|Z_d1\| bound.
      - serious
-     - The Li study decides: no Li that resonates the node at the band meets the rows; three
-       attempts (wider cascode, another current, another M1) recorded; Li = 1.0 nH kept; the
-       unmet part stands in signoff/pending (interstage_at_band) with its best figure.
-     - make li-study, doc/li_study.png; design notes "The interstage inductor".
+     - First, the Li study on the 120 um cascode found no resonant Li that met the rows (three
+       attempts recorded). Fixed with the wider cascode (U4, W5): M2 480 um at 0.25 um puts 567
+       fF on s2 at typical (extracted, R and C) and Li 1.55 nH resonates it at 5.34 to 5.48 GHz at
+       the five corners; row interstage_at_band (5.2 to 5.8 GHz) met at every corner.
+     - rf bench, s2_resonance_ghz at every corner (the README's results table); make li-study,
+       doc/li_study.png; design notes "The interstage inductor".
    * - T5 Cin's bottom plate at g1
      - Its substrate capacitance and loss load the gate (+0.04 in F - 1).
      - lesser
@@ -363,16 +366,23 @@ with resistance as well. Figures marked "R and C" are from the core extracted wi
        2.33 / 2.70 dB, S21 13.9 / 13.5 dB, \|Z_d1\| 75 ohm (schematic with the extraction's
        capacitances, typical / slow_hot).
      - serious
-     - Open: this round keeps M2 at 120 um and Li at 1 nH; the layout draws M2 from its size so
-       that a wider M2 redraws with its routes. The next step widens M2 and re-centres.
-     - signoff/pending, interstage_at_band.
+     - Fixed: M2 480 um in 120 fingers at 0.25 um (600 um at 0.13 um put \|Z_d1\| at 82 ohm, 720
+       um at 0.13 um left S21 12.4 dB at slow_hot: design notes, failures 36 and 37), Li 1.55 nH,
+       Lg 3.24 and Ls 0.7 nH re-centred, the tank and replica following (W5); the core redrawn, DRC
+       and LVS clean.
+     - rf bench at every corner, rows interstage_at_band, zd1, nf, s21 (the README's results
+       table); signoff run signoff/wisla_core.toml (drc, lvs).
    * - U5 The bank reaches -3.7 to -4.2%, not -5%
      - bank_low accepts -3.5%; 1:2:4 steps with the default code 4 cannot fit +-5% inside the
        6.5% guard.
      - lesser
-     - Open: the next step re-sizes the bank with the new tank (default code 3, steps near 3.1%
-       of the tank's capacitance) and tightens the rows to 5% each way.
-     - codes bench (rows bank_high, bank_low).
+     - The codes bench measures from the default code tf = 3 and the rows ask 5% each way inside
+       the 6.5% guards; units 4.75 um and Cfix 97 fF. On the drawn core the reach reads +4.26 to
+       +5.50% and -4.08 to -5.18% over the corners and crossings: it spreads 1.29 times with the
+       MIM's corner, and the window holds both ways only within 1.23 times. Not met after three
+       recorded attempts and three drawn ones (design notes, failures 38 and 40); rows bank_high
+       and bank_low stand in signoff/pending with their figures. The trim ends at no rail.
+     - codes bench at every corner and make crossings (rows bank_high, bank_low, trim_tf).
    * - U6 Stale comments in cap_bank
      - The header gave a 4.8 um unit of 35 fF, Cfix 14.1 um and 300 fF, and an old MIM area,
        against a netlist of 4.2 and 15 um.
@@ -434,9 +444,11 @@ and ran one script against the route measure; no simulation.
    * - V5 Routes missing from the budgets
      - Msf's drains to the vdd pin and the bank's switches to their units were not measured.
      - lesser
-     - Routes buf_vdd and bank_sw0 to bank_sw2 added: 24 ohm and 5 to 20 ohm, over their 1 ohm
-       budgets, listed in signoff/pending.
-     - The routes bench's rows.
+     - Routes buf_vdd and bank_sw0 to bank_sw2 added: 24 ohm and 5 to 20 ohm at first. Redrawn:
+       buf_vdd 0.44 ohm; each unit's switch-side plate on its own via array to its switch,
+       bank_sw0 1.34, sw1 0.67, sw2 0.34 ohm (extracted, R and C, typical wire figures); bank_sw0
+       over its 1 ohm budget stands in signoff/pending.
+     - The routes bench's rows (signoff run signoff/wisla_core.toml).
    * - V6 The replica copies a drop M1 does not have
      - The replica returns through the core's ground (about 6 ohm to the vss pin), where M1's
        source current leaves by s1 and Ls; XRLS copied Ls alone.
@@ -528,10 +540,15 @@ are W1 to W5 here, since V1 to V8 above are an earlier review's.
        about 0.12 V (the replica's cascode copy near triode at fast MOS, 85 C, 1.32 V) and leaves
        the bank's reach varying 1.19 times over the corners.
      - serious
-     - Open: the fix goes with the wider cascode (the tank's budget first, then M2, Ld, Rsh, the
-       bank, the replica's cascode copy with its own headroom); the tank's and the bank's routes
-       are redrawn with it.
-     - signoff/pending, interstage_at_band and bank_high; the tank's and bank's route rows.
+     - Fixed in that order: the tank's budget (design notes, the tank with the resonant Li: 792
+       fF and 181 ohm at typical), M2 480 um, Ld 1.08 nH (failure 39), Rsh 4 x 14 um, Cfix 97 fF
+       and units 4.75 um (failure 38); the replica's M2 copy drains at a level shift above vb1
+       (the copy's Vds - Vdsat at least 0.085 V at the corners and crossings, row
+       replica_headroom). The bank's reach stays short of 5% (U5). The tank's routes redrawn: dl to
+       the bank 0.156 and to Cfix 0.138 ohm, within 0.2; dl to M2 0.206, Msf 0.351, Rsh 1.77 and
+       vdd_rf 1.55 ohm stand over their budgets in signoff/pending.
+     - tank bench (make tank-budget); dc bench, row replica_headroom; make crossings; the routes
+       bench.
 
 Review of the change to one extraction at each corner's wire scale (X1 to X9)
 -----------------------------------------------------------------------------
@@ -615,3 +632,80 @@ time, on one extraction of the core before the replica's redraw; no signoff run.
      - None: the lumped inductors are the specification's (Q of 10); the replica copies them at
        typical.
      - core_dc and dc at every corner.
+
+Review of the change: the resonant Li (Y1 to Y5)
+------------------------------------------------
+
+One fresh reader, given only the specification and the change (M2 480 um at 0.25 um, Li 1.55 nH
+resonating the cascode node, Ld 1.08 nH, Cfix and 4.75 um units, the replica's M2 copy on a level
+shift, the rows interstage_at_band, replica_headroom and the bank's reach from the default code),
+ran on a copy of the checkout at 9e0256e, on the core extracted with resistance at each corner's
+wire scale: rf at the five corners and three crossings, dc at the five corners and five crossings,
+codes at the five corners, startup at slow_cold and fast_cold, and a deck of its own for the
+current transfer from d1 into M2 at typical. It did not run the mismatch samples, iip3, function,
+kick, noise_shares, model, DRC or LVS. Binding figures it read: NF at most 2.99 dB, S21 at least
+13.58 dB, S11 at most -11.2 dB, K at least 4.77, \|Z_d1\| at most 74.9 ohm, Re(Zin) at least 7.4 ohm,
+tb 7 to 9 and tf 1 to 3, M1's Vds 0.43 to 0.50 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - Y1 The bank misses its 5% reach, and the rows were not in signoff/pending
+     - codes bench: bank_high +4.89 (typical), +4.49 (fast_cold), +4.26% (ss_bcs_hot); bank_low
+       -4.64, -4.98 (slow_hot), -4.26, -4.08%; the cap_bank comment still gave +5.01 to +6.47%.
+       The reader's hand argument: over the five corners the reach spreads 1.24 times, inside the
+       window's 1.30, so units about 1.2 times larger with Ld re-centred would fit.
+     - serious
+     - The rows stand in signoff/pending with their figures, and the cap_bank comment gives the
+       drawn core's reach. Not re-sized: units of 1.23 times the capacitance meet both rows at the
+       five corners (+5.22 to +6.47%, -5.00 to -6.15%), but put the two fast, worst-case crossings
+       at +6.69 and +6.74%, over the 6.5% guard, and every larger unit drawn made the core taller
+       than its 150 um or crossed the bank row's trunks (design notes, failure 40, with failure
+       38's three attempts).
+     - codes bench at every corner (rows bank_high, bank_low); make crossings at 9e0256e.
+   * - Y2 interstage_at_band computes a formula, not the network's resonance
+     - s2's admittance at 5.5 GHz (typical): G 39 mS against B 19.6 mS, a Q of 0.5; looking from d1
+       into Li, 25.8 + j43.3 ohm. The reader's deck (1 A into d1, dl at AC ground): the current
+       into M2 peaks at 4.0 to 4.4 GHz whatever Li is; at 5.5 GHz it is 0.919 with Li 1.55 nH,
+       0.855 with 1 nH, 0.689 with a short.
+     - serious
+     - Partly agreed, not changed: the row holds the technique as the specification words it
+       (Li resonating the cascode node's capacitance, measured as the Li study measures it), and
+       the node's conductance (M2's source, 39 mS) makes that resonance broad, so the transfer has
+       no peak at the band. What the technique buys at the band is the reader's 0.92 against 0.69
+       of M1's drain current reaching M2, and in NF 0.20 to 0.27 dB against a short (the Li study).
+       The comments and the design notes say the node's Q; no transfer row is added.
+     - rf bench s2_resonance_ghz at every corner; make li-study at 9e0256e (design notes, the Li
+       study); the reader's deck (not in the project).
+   * - Y3 No replica_headroom row; the feed's headroom is thin
+     - No row held m2copy_margin_v. The M2 copy's Vds - Vdsat reads 0.085 V at ss_bcs_hot and
+       0.099 V at slow_hot; the PMOS feed into d2r 0.044 V at slow_hot (Vsd 0.305, Vdsat 0.261 V),
+       0.067 V at the fast, best-case, 85 C crossing, 0.075 V at ss_bcs_hot.
+     - lesser
+     - Row replica_headroom added (dc.m2copy_margin_v at least 50 mV at every corner). The feed
+       has no row: it stays saturated in every run (0.035 V least over the 30 seeds at slow_hot),
+       and the core current after trim holds -2.6 to +1.3% over the 90 samples (dc bench at the
+       three mismatch corners, 9e0256e's core).
+     - dc bench at every corner, row replica_headroom; the dc bench's feed_margin_v.
+   * - Y4 The core current drifts at the fast, best-case, 85 C crossing; a stale pending row
+     - +2.44% after trim with no mismatch at that crossing (3.0732 against 3.0368 mA); pending
+       still quoted +3.80% for the fast, worst-case, 85 C crossing, which now reads +1.55%.
+     - lesser
+     - The stale row is removed (design notes, the crossings). The 30 seeds at the fast,
+       best-case, 85 C crossing were run: see the design notes, the cascode copy's headroom.
+     - make crossings at 9e0256e; dc bench with 30 seeds at that crossing.
+   * - Y5 Stale or contradicting records
+     - The level shift given as 13.9 kohm (XRLV is 10.3); s2 about 530 fF in lna_stage (567 fF
+       extracted); the pending row interstage_at_band said Li stays 1.0 nH; XRLI sized with the
+       120 um cascode's wiring.
+     - lesser
+     - Corrected: lna_stage gives both figures, the design notes give XRLV's 10.3 kohm, the row
+       interstage_at_band left signoff/pending (met), XRLI's comment says its wiring figure is the
+       120 um layout's, not re-measured.
+     - Read against the cells and signoff/pending.

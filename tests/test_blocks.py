@@ -134,9 +134,45 @@ def test_garbled_lines_fail(old, new, match):
         blocks.Extraction(RC.replace(old, new))
 
 
-def test_gates_on_two_sub_nodes_fail():
-    with pytest.raises(ModelError, match="M1"):
-        lna(RC.replace("X1 s1__a_t1 g1 d1__a_t0", "X1 s1__a_t1 g1__b_n0 d1__a_t0"))
+def test_gates_on_two_sub_nodes_with_no_wire_between_fail():
+    with pytest.raises(ModelError, match="M1: the gates' sub-nodes are not joined"):
+        lna(RC.replace("X1 s1__a_t1 g1 d1__a_t0", "X1 s1__a_t1 g1__b_zz d1__a_t0"))
+
+
+def test_gates_on_two_joined_sub_nodes_take_cins_plate_as_hub():
+    """M1's fingers on g1 and on g1__b_n0 (0.5 ohm apart): Cin's plate g1__b_t1, 0.01 ohm from n0, is
+    the sub-node off the gates of least route."""
+    _, _, _, hubs = lna(RC.replace("X1 s1__a_t1 g1 d1__a_t0", "X1 s1__a_t1 g1__b_n0 d1__a_t0"))
+    assert hubs["g1"] == "g1__b_t1"
+
+
+def gates(t2, t3):
+    """t2 and t3 fingers of one MOS group on two gate sub-nodes, each 1 ohm from a star node s, and a
+    node q 0.1 ohm from t2 alone."""
+    devices = [f"X{i} d g{'2' if i < t2 else '3'} src vss sg13_lv_nmos w=4u l=0.13u" for i in range(t2 + t3)]
+    text = "\n".join(devices).replace(" g2 ", " vcas__x_t2 ").replace(" g3 ", " vcas__x_t3 ")
+    return blocks.Extraction(".subckt core d src vss\n" + text + "\nRw1 vcas__x_t2 vcas__x_s 1\n"
+                             "Rw2 vcas__x_t3 vcas__x_s 1\nRw3 vcas__x_t2 vcas__x_q 0.1\n.ends core\n")
+
+
+def test_gates_on_two_sub_nodes_take_the_hub_of_least_route_in_both_orders():
+    everyone = lambda name, nets, model: True  # noqa: E731
+    # the gates' mean voltage for 1 A: 3 at t2, 1 at t3: from q 0.75 x 0.1 + 0.25 x (0.1 + 0.25 x 2)
+    # = 0.225 ohm, from s 0.75 x 0.75 + 0.25 x 0.25 = 0.625 ohm
+    assert gates(3, 1).gate_node(everyone, "M2") == "vcas__x_q"
+    # 1 at t2, 3 at t3: from q 0.25 x 0.1 + 0.75 x (0.1 + 0.75 x 2) = 1.225 ohm, from s 0.625 ohm
+    assert gates(1, 3).gate_node(everyone, "M2") == "vcas__x_s"
+    assert blocks._route_resistance(gates(3, 1).wires, "vcas__x_q", {"vcas__x_t2": 3, "vcas__x_t3": 1}) == \
+        pytest.approx(0.225, rel=1e-9, abs=0)
+    assert blocks._route_resistance(gates(1, 3).wires, "vcas__x_q", {"vcas__x_t2": 1, "vcas__x_t3": 3}) == \
+        pytest.approx(1.225, rel=1e-9, abs=0)
+
+
+def test_gates_on_two_nets_fail():
+    ex = blocks.Extraction(".subckt core d s vss\nX0 d vcas__x_t2 s vss sg13_lv_nmos w=4u l=0.13u\n"
+                           "X1 d g1 s vss sg13_lv_nmos w=4u l=0.13u\n.ends core\n")
+    with pytest.raises(ModelError, match="M2: the gates sit on 2 nets"):
+        ex.gate_node(lambda name, nets, model: True, "M2")
 
 
 def test_a_hierarchical_netlist_fails():

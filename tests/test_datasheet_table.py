@@ -10,9 +10,10 @@ import datasheet_table as dt  # noqa: E402
 
 RF = ["nf_db", "nf_untrimmed_db", "s21_db", "s11_db", "s11_wide_db", "s22_db", "peak_offset_mhz",
       "peak_offset_untrimmed_mhz", "k_min", "delta_max", "zd1_max_ohm", "tb_code", "tf_code", "rg_m1_ohm",
-      "wire_scale", "wire_resistors"]
-MODEL = ["nf_db", "s21_db", "nf_error_db", "input_q", "fmin_db", "rn_ohm", "gamma_opt_mag", "gamma_opt_deg"]
-DC = ["icore_error_pct", "icore_error_untrimmed_pct", "p_mw", "m1_vds_v"]
+      "wire_scale", "wire_resistors", "s2_resonance_ghz", "s2_c_ff"]
+MODEL = ["nf_db", "s21_db", "nf_error_db", "input_q", "fmin_db", "rn_ohm", "gamma_opt_mag", "gamma_opt_deg",
+         "nf_closed_db", "s21_closed_db", "q_in_closed"]
+DC = ["icore_error_pct", "icore_error_untrimmed_pct", "p_mw", "m1_vds_v", "m2copy_margin_v"]
 
 
 def write(folder, bench, corner, values):
@@ -29,6 +30,7 @@ def fake_runs(tmp_path):
         write(lna, "model", c, {k: 1.0 + i for k in MODEL} | {"nf_db": 2.05 + 0.1 * i, "nf_error_db": 0.05})
         write(lna, "dc", c, {k: 0.5 for k in DC})
         write(lna, "function", c, {"gain_db": 14.0})
+        write(lna, "codes", c, {"tf_high_pct": 5.2 + 0.1 * i, "tf_low_pct": -4.9 - 0.1 * i})
         write(lna, "noise_shares", c, {"share_rb": 0.009})
         if c != "ss_bcs_hot":
             write(core, "core_dc", c, {"icore_untrimmed_error_pct": -1.5})
@@ -116,3 +118,25 @@ def test_the_core_run_is_read_for_the_core_alone(tmp_path):
     dt.main(["x", str(lna), str(core), "run", str(doc)])
     line = next(x for x in doc.read_text().splitlines() if x.startswith("| core current untrimmed, the core alone"))
     assert line.split("|")[3:5] == [" -1.5 % ", " +4.2 % "]
+
+
+def test_the_bank_reach_keeps_its_signs_and_the_copy_margin_is_in_millivolts(tmp_path):
+    lna, core = fake_runs(tmp_path)
+    write(lna, "dc", "slow_hot", {k: 0.5 for k in DC} | {"m2copy_margin_v": 0.085})
+    write(lna, "rf", "typical", {k: 1.0 for k in RF} | {"s2_resonance_ghz": 5.367, "s2_c_ff": 567.3})
+    doc = page(tmp_path)
+    dt.main(["x", str(lna), str(core), "run", str(doc)])
+    lines = doc.read_text().splitlines()
+    bank = next(x for x in lines if x.startswith("| the bank's reach"))
+    assert bank.split("|")[3:5] == [" +5.20; -4.90 % ", " +5.30; -5.00 % "]
+    copy = next(x for x in lines if x.startswith("| the replica's cascode copy"))
+    assert copy.split("|")[3:5] == [" 500 mV ", " 85 mV "]
+    res = next(x for x in lines if x.startswith("| where Li resonates"))
+    assert res.split("|")[3] == " 5.37 GHz; 567 fF "
+
+
+def test_a_missing_codes_bench_fails(tmp_path):
+    lna, core = fake_runs(tmp_path)
+    (lna / "spec" / "codes" / "fast_cold" / "command.log").unlink()
+    with pytest.raises(SystemExit, match="no figures at .*codes/fast_cold"):
+        dt.main(["x", str(lna), str(core), "run", str(page(tmp_path))])

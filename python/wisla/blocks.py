@@ -131,13 +131,33 @@ class Extraction:
             {n for w in self.wires for n in w[1:3]} | {n for c in self.caps for n in c[1:3]}
 
     def gate_node(self, pick, what):
-        """The one sub-node at which every gate of the chosen MOS devices sits (M1's or M2's
-        gate, the hub of g1 or vcas); gates spread over several sub-nodes fail."""
-        gates = {nets[1] for name, nets, model, _ in self.devices if model in MOS and pick(name, nets, model)}
-        if len(gates) != 1:
-            raise ModelError(f"{what}: the gates sit on {len(gates)} sub-nodes ({', '.join(sorted(gates)[:4])}), "
-                             f"not one")
-        return gates.pop()
+        """The sub-node that stands for the chosen MOS devices' gate (M1's or M2's, the hub of g1
+        or vcas). Gates on one sub-node: that sub-node. Gates spread over several sub-nodes of one
+        net (Magic's reduction of M2's gate columns gives two, each with half the fingers, joined
+        to each other and to a star node that leads on to CC's plate): the sub-node off the gates
+        from which their route, 1 A drawn as the gates are counted, is least, so that each gate
+        group keeps its own wire to the hub in the block. No gate, gates on several nets, or no
+        sub-node off the gates joined to them fails."""
+        counts = {}
+        for name, nets, model, _ in self.devices:
+            if model in MOS and pick(name, nets, model):
+                counts[nets[1]] = counts.get(nets[1], 0) + 1
+        if len(counts) == 1:
+            return next(iter(counts))
+        if not counts:
+            raise ModelError(f"{what}: no gate found")
+        nets = {base(n) for n in counts}
+        if len(nets) != 1:
+            raise ModelError(f"{what}: the gates sit on {len(nets)} nets ({', '.join(sorted(nets))}), not one")
+        wires = self.wires_on.get(nets.pop(), [])
+        start = min(counts)
+        reach = _reached(sorted({start} | {n for w in wires for n in w[1:3]}), wires, start)
+        if not set(counts) <= reach:
+            raise ModelError(f"{what}: the gates' sub-nodes are not joined by wires")
+        candidates = sorted(reach - set(counts))
+        if not candidates:
+            raise ModelError(f"{what}: the gates sit on {len(counts)} sub-nodes and their net has no other")
+        return min(candidates, key=lambda n: (_route_resistance(wires, n, counts), n))
 
     def dc_node(self, net):
         """A sub-node of net at which to read its DC level: the net's own name where the
@@ -541,7 +561,7 @@ ROUTED = SIGNAL + SUPPLIES
 def lna_blocks(groups):
     """The model's blocks of the extracted core, from noise.extracted_groups' device groups:
     M1, M2, the buffer (Msf, its tail, Cout, and Cdd with vdd's wiring), Cin, Rb, Rsh, vcas's decoupling (XCC, the RC's
-    resistor from the shunt, and the gates of the replica's M2 copy, drains at vb1) and the bank
+    resistor from the shunt, and the gates of the replica's M2 copy, drains at its level shift d2r) and the bank
     (its switched units and the fixed centring capacitor from dl to vss). Ports in the model's
     order first."""
     g = lambda group: (lambda name, nets, mdl: groups.get(name) == group)  # noqa: E731
@@ -557,7 +577,7 @@ def lna_blocks(groups):
         Block("rb", g("rb"), ["g1", "vb1"]),
         Block("rsh", g("rsh"), ["dl", "vdd_rf"]),
         Block("vcas", lambda name, nets, mdl: "vcas" in nets and groups.get(name) != "m2",
-              ["vcas", "xbias_vcr", "vb1", "xbias_s2r"]),
+              ["vcas", "xbias_vcr", "xbias_d2r", "xbias_s2r"]),
         Block("bank", lambda name, nets, mdl: groups.get(name) == "bank" or (mdl == "cap_cmim" and
                                                                               set(nets) == {"dl", "vss"}),
               ["dl", "tf0", "tf1", "tf2", "vdd"], own=lambda n: n.startswith("xbank_"), dc=("vdd",)),
@@ -572,7 +592,8 @@ def msf_block(groups):
 
 def lna_hubs(ex, groups):
     """Each routed net's hub: the core's pin for its ports, M1's gate sub-node for g1 and M2's for
-    vcas (each must be one sub-node)."""
+    vcas (Extraction.gate_node: where the gates spread over several sub-nodes, the one off them
+    from which their route is least)."""
     hubs = {net: net for net in ROUTED}
     hubs["g1"] = ex.gate_node(lambda name, nets, mdl: groups.get(name) == "m1", "M1")
     hubs["vcas"] = ex.gate_node(lambda name, nets, mdl: groups.get(name) == "m2", "M2")

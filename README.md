@@ -4,27 +4,29 @@ Wisla is a trimmed 5.5 GHz low-noise amplifier hard IP for the receive path of a
 SoC: single-ended, 50 ohm in and out, on IHP SG13G2 with sg13_lv MOS only, for a 1.08 to 1.32 V
 supply from -40 to 85 C. Its input stage is an inductively degenerated common-source cascode with
 a series inductor (Li) between the input device's drain and the cascode's source. A current-mirror
-bias with a 4-bit trim DAC (+-20%) and a 3-bit MIM bank on the drain tank (+-5% in frequency) are
+bias with a 4-bit trim DAC (+-20%) and a 3-bit MIM bank on the drain tank (+4.3 to +5.5% and -4.1 to -5.2% in frequency from its
+default code, short of the +-5% asked: signoff/pending) are
 set by production trim; a source follower drives 50 ohm.
 
 ```
                           vdd_rf                                  vdd
                             |                                      |
-                            Ld 1.26 nH                             |
+                            Ld 1.08 nH                             |
                             |                             +------ Msf 96 um (source follower)
                     dl  ----+------+-----------+----------|        |
                             |      |           |          |        +-- Cout 2 pF --> rfout
-                          Rsh   cap_bank    M2 120 um     |        |
-                       350 ohm  tf[2:0]     gate = vcas   |     Mtail 80 um <-- vbsf
-                                               | s2
-                                               Li 1.0 nH  (interstage)
+                          Rsh   cap_bank    M2 480 um     |        |
+                       0.9 kohm tf[2:0]     (L 0.25 um)   |     Mtail 80 um <-- vbsf
+                                +Cfix 97 fF gate = vcas
+                                               | s2 (567 fF: Li resonates it at the band)
+                                               Li 1.55 nH  (interstage)
                                                | d1
- rfin --Lg 3.3n--Rg--> rfg --Cin 2 pF-- g1 -- M1 100 um
+ rfin --Lg 3.24n--Rg--> rfg --Cin 2 pF-- g1 -- M1 100 um
                                         |           | s1
                                     Rb 46 kohm      Ls 0.7 nH --> vss
                                         |
-       vb1, vcas <-- bias_dac (iref 50 uA, tb[3:0]): cascoded 1:5 replica of M1 and M2;
-                     vcas from a shunt level-shifted by two NMOS gate voltages
+       vb1, vcas <-- bias_dac (iref 50 uA, tb[3:0]): 1:5 replica of M1, Li and M2, the M2 copy's
+                     drain on a level shift above vb1; vcas from a level-shifted shunt
 ```
 
 Lg, Ls, Li and Ld are lumped inductors with a Q of 10 at 5.5 GHz (`cells/ind_q10.spice`), outside
@@ -37,7 +39,7 @@ drawn core `wisla_core`.
 ![layout of wisla_core](doc/layout.png)
 
 The drawn core (`layout/wisla_core.py`, the kit's PCells joined by metal): 200 x 150 um,
-30 000 um^2; 173 devices of the netlist. The RF devices (M1, M2, the buffer) have a via column on
+30 000 um^2; 194 devices of the netlist. The RF devices (M1, M2, the buffer) have a via column on
 every source and drain strip into 5 um busses stacked to TopMetal1 and TopMetal2; Cin stands over
 M1, vcas's decoupling over M2, Cout over the buffer, the bank and Cfix over the bank's switches;
 the RF pins are on TopMetal1 and TopMetal2 at their routes' width (the vdd pin under the

@@ -19,19 +19,19 @@ same corner), and the run that made it.
 
 | pin | direction | level | what |
 |---|---|---|---|
-| rfin | in | DC 0 V from the source; AC-coupled inside (2 pF after Lg) | RF input, 50 ohm, through Lg (3.3 nH) and M1's gate resistance to the core's rfg |
+| rfin | in | DC 0 V from the source; AC-coupled inside (2 pF after Lg) | RF input, 50 ohm, through Lg (3.24 nH) and M1's gate resistance to the core's rfg |
 | rfout | out | DC 0 V (2 pF coupling capacitor inside) | RF output into 50 ohm |
 | vdd_rf | supply | 1.08 to 1.32 V | the drain load's supply: the core current (3.0 mA after trim) and nothing else, so production reads the bias there |
 | vdd | supply | 1.08 to 1.32 V, the same rail as vdd_rf or tied to it | bias DAC, replica, source follower (about 5.7 mA at typical) |
 | vss | ground | 0 V | |
 | iref | in | 50 uA from vdd into the pin (sits near 0.58 V at typical) | the SoC's reference current, 1 Mohm output resistance or more; brought up after the supply |
 | tb0..tb3 | in | static CMOS, 0 or vdd | bias code: core current from -20% (0) to +20% (15) about its middle, 16 steps; default 8 |
-| tf0..tf2 | in | static CMOS, 0 or vdd | bank code: drain tank from +5.4 to +6.5% (0) down to -3.9 to -4.7% (7) in frequency about its middle (codes bench at the six crossings, make crossings at 266dab7, extracted, R and C; the specification's +-5% is open, signoff/pending); default 4 |
+| tf0..tf2 | in | static CMOS, 0 or vdd | bank code: drain tank from +4.3 to +5.5% (0) down to -4.1 to -5.2% (7) in frequency from the default code 3 (codes bench at the five corners and, by make crossings at 9e0256e, the six crossings; extracted, R and C; the specification's +-5% is open, signoff/pending); default 3 |
 
-External parts (the integrator's): Lg 3.3 nH from rfin to the core's rfg (with M1's gate
+External parts (the integrator's): Lg 3.24 nH from rfin to the core's rfg (with M1's gate
 resistance in the top level: 0.31 ohm, the fingers' poly, with the core extracted with resistance,
 which carries the rest of the gate's path; 0.83 ohm, the whole drawn gate, on the schematic), Ls 0.7 nH from s1 to ground,
-Li 1.0 nH from d1 to s2, Ld 1.26 nH from dl to vdd_rf, each Q 10 at 5.5 GHz (cells/wisla.spice,
+Li 1.55 nH from d1 to s2, Ld 1.08 nH from dl to vdd_rf, each Q 10 at 5.5 GHz (cells/wisla.spice,
 cells/ind_q10.spice). The netlist for the SoC's simulations is cells/wisla.spice with the cells it
 instantiates; the drawn core extracted with resistance comes from `signoff extract
 signoff/wisla_core.toml wisla_core`. The pins s1, d1, s2, dl and vdd_rf are the RF routes' ends:
@@ -178,34 +178,71 @@ operating point, runs the model, and runs the transistors' .noise in the same be
 model_nf holds the difference within 0.5 dB. Shares of F - 1 at typical, model against the transistors' noise
 summary (noise_shares bench), in the results' run: see the design notes (the model).
 
+## The drain tank
+
+The load at dl is Ld (1.08 nH, outside the core) resonating the tank's capacitance; its budget, part
+by part (the tank bench, `make tank-budget` at 9e0256e, extracted, R and C; the bias code from the
+production trim, the bank at its default code tf = 3; C and the parallel R at 5.5 GHz):
+
+| part | C, typical | R, typical | C, ss_bcs_hot | R, ss_bcs_hot |
+|---|---|---|---|---|
+| M2's drain | 268 fF | - | 273 fF | - |
+| the buffer's gate (Msf into 50 ohm) | 77 fF | -6.5 kohm | 77 fF | -6.2 kohm |
+| the bank at tf = 3, with Cfix (97 fF) | 228 fF | 7.1 kohm | 209 fF | 6.1 kohm |
+| dl's wiring | 211 fF | - | 211 fF | - |
+| Rsh (rppd 4 x 14 um) | 3 fF | 925 ohm | 3 fF | 842 ohm |
+| Ld's loss (Q 10) | - | 377 ohm | - | 377 ohm |
+| the rest (M2's output through its source network, pull-ups) | 5 fF | 560 ohm | 9 fF | 515 ohm |
+| the whole tank | 792 fF | 182 ohm | 781 fF | 173 ohm |
+
+At the default code the tank sits at 5.42 GHz at typical (codes bench), so production trims to tf =
+2 there and to tf = 1 at the slow corners. The bank moves the tank +4.3 to +5.5% (tf = 0) and -4.1 to
+-5.2% (tf = 7) from the default code over the corners and crossings, short of the +-5% that the
+specification asks at most of them (open; the design notes give why).
+
 ## The interstage inductor
 
-Li (1.0 nH) sits between M1's drain and the cascode's source. In this design it does not resonate
-the cascode node at the band: the node (M2's source, its drain at AC ground) holds about 170 fF on
-the core extracted with resistance, which 1 nH resonates near 12 GHz and about 4.9 nH would at
-5.5 GHz,
-and every attempt at a resonant Li (a cascode twice as wide, more current, a wider M1) misses S21
-and the bound on M1's drain impedance that keeps Cgd1's Miller share small (best: S21 10.9 dB
-against 11, |Z_d1| 163 against 80 ohm, schematic, typical). At 1.0 nH Li keeps M1's drain load
-near 65 ohm in band (the results table) and costs about 0.05 dB of NF and 0.7 dB of S21 against a short (the Li study,
-`make li-study`, schematic). This stands as an open item of the specification (interstage_at_band).
+Li (1.55 nH) sits between M1's drain (d1) and the cascode's source (s2), and resonates the cascode
+node at the band: s2 holds 567 fF at typical (M2's drain at AC ground; M2 480 um at 0.25 um), and
+the resonance lies at 5.34 to 5.48 GHz at the five corners (the results table) and 5.26 to 5.56 GHz
+at the six crossings (make crossings at 9e0256e), inside the 5.2 to 5.8 GHz of its row. Worst
+|Z_d1| stays at 75 ohm or less against the 80 ohm bound that keeps Cgd1's Miller share small.
+
+What it gives and costs (the Li study, `make li-study` at 9e0256e, extracted, R and C; each case
+re-matched for the least worst S11 and re-trimmed, so its figures are the study's, not the
+product's):
+
+| case | NF typical | NF slow_hot | S21 typical | S21 slow_hot | worst \|Z_d1\| |
+|---|---|---|---|---|---|
+| Li short | 2.83 dB | 3.59 dB | 15.0 dB | 13.2 dB | 63 ohm |
+| Li 1 nH | 2.65 dB | 3.31 dB | 14.7 dB | 12.9 dB | 64 ohm |
+| Li resonating s2 (the design) | 2.63 dB | 3.32 dB | 14.4 dB | 12.6 dB | 71 ohm |
+| Li resonating d1 | 3.29 dB | 4.19 dB | 12.2 dB | 10.3 dB | 104 ohm |
+
+Against a short the resonant Li takes 0.20 to 0.27 dB off NF and costs 0.6 dB of S21; against 1 nH
+it gives the same NF for 0.3 dB of S21. Resonating M1's drain node instead puts |Z_d1| over its
+bound and costs 0.7 to 0.9 dB of NF. The product's own match (Lg 3.24, Ls 0.7 nH) is lighter than
+the study's and reads 2.35 dB and 15.6 dB at typical (the results table).
+
+![Li study](li_study.png)
 
 ## The drawn core
 
-200 x 150 um (30 000 um^2), the inductors outside; 173 devices of the netlist. The RF devices have
+200 x 150 um (30 000 um^2), the inductors outside; 194 devices of the netlist. The RF devices have
 a via column on every source and drain strip into 5 um busses stacked to TopMetal1 and TopMetal2;
-Cin stands over M1, vcas's decoupling over M2, Cout over the buffer; the ground is TopMetal2
-planes, each under 30 um wide, along the bottom (the vss pin on it under the bank), up the right
-edge and over the bias rows; the vdd pin lies under the follower's drain bus. The bias replica's
-copies of M1 and M2 stand beside their resistors and return into the TopMetal2 ground, so that its
-wiring copies the core's at every wire corner. The routes' resistances on the extraction with
-resistance (typical wire figures), each against its budget and with what it costs at ss_bcs_hot,
-are in the design notes (the routes): the tank's routes read 0.02 to 1.9 ohm (budget 0.2), the
-ground's 0.11 to 0.61 ohm (0.1), s1 0.40 ohm (0.3), M1's gate 0.47 ohm (0.5), d1, s2, vcas, Msf's
-drain supply and the buffer's RF routes 0.27 to 0.77 ohm (1), vbsf 1.12 ohm (1) and the bank's
-switch-side plates 5 to 20 ohm (1); those over budget stand open, each giving back at most 0.09 dB
-of S21 and 0.025 dB of NF at ss_bcs_hot when taken to 0.1% of its value (make route-costs). DRC
-clean and LVS matched in the core configuration's run (the README names it).
+Cin stands over M1, vcas's decoupling over M2, Cout over the buffer, the bank's units and Cfix on
+the tank's Metal5 landing over the bank's switches; the ground is TopMetal2 planes, each under 30
+um wide, along the bottom (the vss pin on it under the bank), up the right edge and over the bias
+rows; the vdd pin lies under the follower's drain bus. The bias replica's copies of M1, Li and M2
+stand beside their resistors and return into the TopMetal2 ground, so that its wiring copies the
+core's at every wire corner. The routes' resistances on the extraction with resistance (the routes
+bench at 9e0256e, typical wire figures), each against its budget, are in the design notes (the
+routes): the tank's routes read 0.02 to 0.21 ohm (budget 0.2) but for Msf's gates (0.35 ohm) and
+Rsh's two ends (1.8 and 1.6 ohm); the ground's 0.10 to 0.53 ohm (0.1); s1 0.40 ohm (0.3); M1's
+gate 0.47 ohm (0.5); d1, s2, vcas, Msf's drain supply and the buffer's RF routes 0.27 to 0.59 ohm
+(1); vbsf 1.02 ohm (1); the bank's switch-side plates 1.34, 0.67 and 0.33 ohm (1). Those over
+budget stand open in signoff/pending. DRC clean and LVS matched in the core configuration's run
+(the README names it).
 
 ![Layout of the drawn core](layout.png)
 

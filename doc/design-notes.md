@@ -477,7 +477,133 @@ MIM's corner (+-10%) while the MOS share moves the other way. Fix: a fixed MIM b
 (Cfix 8 um, 97 fF), so that about 30% of it is MIM: 1.28 times with 8 um (1.26 with 10 um, which
 costs Ld more), and units of 4.75 um centre the reach: +5.01 to +6.47% and -5.01 to -6.25% over
 the corners and crossings run, inside the window with little to spare (the drawn core's figures
-are in the bank section below).
+are in failure 40).
+
+**39. Ld centred for the default code at typical put NF over 3.0 dB at slow_hot.**
+Run: the rf bench at the five corners (`signoff sim signoff/wisla.toml rf --corner C -j 1 --samples
+0`, the core extracted with resistance at each corner's wire scale, the layout of 5b6656e) on a
+scratch copy of the cells with Ld 1.04 nH, against the same bench on the cells with Ld 1.08 nH. With
+1.08 nH the tank at the default code tf = 3 sits at 5.42 GHz at typical (codes bench,
+tank_default_ghz), so the trim picks tf = 2 at typical and tf = 1 at the slow corners; 1.04 nH
+centres it (tf = 3 at typical). Figures after trim, NF and S21:
+
+| corner | Ld 1.04 nH | Ld 1.08 nH (kept) |
+|---|---|---|
+| typical | 2.361 dB, 15.31 dB (tf 3) | 2.351 dB, 15.55 dB (tf 2) |
+| slow_hot | **3.017 dB**, 13.42 dB | 2.991 dB, 13.79 dB (tf 1) |
+| slow_cold | 1.848 dB, 15.76 dB | 1.835 dB, 16.08 dB (tf 1) |
+| fast_cold | 1.829 dB, 16.08 dB, S11 -11.04 dB (tf 5) | 1.817 dB, 16.32 dB, S11 -12.46 dB (tf 3) |
+| ss_bcs_hot | 2.948 dB, 13.35 dB (tf 4) | 2.934 dB, 13.56 dB (tf 3) |
+
+Cause: the tank's parallel resistance is mostly Ld's own loss (Q 10, about wL Q), which falls with
+Ld, so the gain falls (0.2 to 0.4 dB) and the noise of Rsh, the buffer and the bank, referred to the
+input through it, rises; at slow_hot NF has 0.01 dB of room. Fix: Ld stays 1.08 nH; the trim leaves
+one to two codes below the trimmed code at the slow corners (tf never at a rail over the corners and
+crossings run) and the bank's reach is judged from the default code (failure 40).
+
+**40. On the drawn core the bank's reach from the default code fell under the 5% window.**
+Run: the codes bench (reach from tf = 3 to tf = 0 and tf = 7, rows bank_high and bank_low, +5 to
++6.5% and -5 to -6.5%) at the five corners of signoff/wisla.toml and, by `make crossings`, the
+crossings of benches/crossings/crossings.toml, on the core extracted with resistance at each one's
+wire scale (layout of 5b6656e; units 4.75 um, Cfix 97 fF):
+
+| corner | tf = 0 | tf = 7 | | corner | tf = 0 | tf = 7 |
+|---|---|---|---|---|---|---|
+| typical | +4.89% | -4.64% | | x_ff_hot_lowv | +4.35% | -4.16% |
+| slow_hot | +5.22% | -4.98% | | x_ff_wcs_hot | +5.45% | -5.14% |
+| fast_cold | +4.49% | -4.26% | | x_ff_wcs_cold | +5.50% | -5.18% |
+| ss_bcs_hot | +4.26% | -4.08% | | x_ss_bcs_cold | +4.30% | -4.11% |
+| | | | | x_ss_cold_typ | +4.81% | -4.58% |
+
+Every figure is inside the 6.5% guard; the 5% reach is missed up at all but slow_hot and the two
+fast, worst-case crossings, and down at all but those two crossings. Cause: the drawn core puts 211
+fF of wiring and 268 fF of M2's drain on dl (tank bench at typical: 792 fF at tf = 3, of which the
+bank and Cfix are 228 fF), against 166 and the scratch sizes of failure 38, so the units are a
+smaller share of the tank than the size chosen there. The reach also spreads 1.29 times from the
+least to the most (+4.26 to +5.50%), since the units follow the MIM's corner (+-10%) and the MOS
+share moves the other way, and the upward reach is about 1.06 times the downward one at every
+corner: a window of +-5 to +-6.5% holds both only if the spread is at most 6.5 / (5 x 1.06) =
+1.23. Larger units alone move the whole spread up: 1.17 times the unit capacitance meets bank_high
+everywhere and still misses bank_low by up to 0.2 points. Attempts, after failure 38's three
+(4.9 and 4.3 um units with no Cfix; Cfix 8 um with 4.75 um units), on the drawn core: units 5.15 um
+square widen the bank's row until the tf2 and vdd trunks cross (not drawable in the row as placed);
+units 4.75 x 5.55 um and 4.75 x 5.35 um make the core 150.185 and 150.085 um tall, over its 150 um
+budget. Holding the spread to 1.23 needs the MIM about half the tank, an Ld near 0.8 nH, whose loss
+(failure 39) takes S21 down by about 2.5 dB, under the 13 dB margin target at ss_bcs_hot. Not met:
+rows bank_high and bank_low stand in signoff/pending with these figures; units stay 4.75 um. The
+trim's range is not short of the band: the trimmed code lies at tf = 1 to 3 at the corners and at the crossings, never at a
+rail.
+
+**41. The model and the noise grouping failed on the redrawn core.** Run: the model and
+noise_shares benches at typical (`signoff sim signoff/wisla.toml model noise_shares --corner typical`,
+core extracted with resistance, layout of 5b6656e). Both stopped: "M2: the gates sit on 2 sub-nodes";
+then, past that, "block vcas: device x25 reaches net xbias_d2r, neither a port nor its own". Cause:
+Magic's reduction of M2's 480 um gate network gives two sub-nodes, each with 60 fingers, joined to
+each other (2.25 ohm) and to a star node (1.12 and 1.14 ohm) that leads on to CC's plate (0.0095 ohm),
+where the model's blocks wanted all of M2's gates on one sub-node as the hub of vcas; and the
+replica's M2 copy now drains at its level shift d2r, not vb1, which the vcas block did not have as a
+port. Fix (python/wisla/blocks.py, benches/model.py, with tests): where the gates spread over several
+sub-nodes of one net, the hub is the sub-node off them from which their route is least (here the star
+node, 0.563 ohm, beside CC's plate at 0.572, the routes bench's vcas figure), and each gate group
+keeps its own wire in M2's block; the vcas block's ports hold d2r for vb1. The model then read NF
+2.401 dB against the transistors' 2.352 dB at typical (model_nf +0.050 dB) and S21 15.57 against
+15.53 dB.
+
+## The tank with the resonant Li
+
+The tank's budget, part by part. Run: the tank bench (`make tank-budget`'s two runs, `signoff sim
+benches/tank/tank.toml tank --corner C -j 1 --samples 0`, at 9e0256e), the core extracted with
+resistance at the corner's wire scale, the bias code from the production trim, the bank at its
+default code tf = 3 (Cfix is part of the bank's cell, so its 97 fF is in the bank's row). C and the
+parallel R at dl, 5.5 GHz; the buffer's negative R is Msf's gate conductance through Cgs with its
+source loaded by Cout and 50 ohm.
+
+| part | typical C | typical R | ss_bcs_hot C | ss_bcs_hot R |
+|---|---|---|---|---|
+| M2's drain (480 um at 0.25 um, source at AC ground) | 268.4 fF | - | 273.5 fF | - |
+| Msf's gate (the buffer into 50 ohm) | 76.9 fF | -6462 ohm | 77.0 fF | -6177 ohm |
+| the bank at tf = 3 with Cfix | 228.1 fF | 7067 ohm | 208.7 fF | 6130 ohm |
+| dl's wiring (the extraction's capacitors) | 210.6 fF | - | 210.6 fF | - |
+| Rsh (rppd 4 x 14 um) | 3.1 fF | 925 ohm | 3.1 fF | 842 ohm |
+| Ld's loss (1.08 nH, Q 10, parallel form) | - | 377 ohm | - | 377 ohm |
+| the rest: M2's output with its source network, pull-ups, bodies | 4.9 fF | 560 ohm | 8.5 fF | 515 ohm |
+| the whole tank | 792.1 fF | 182 ohm | 781.4 fF | 173 ohm |
+| f = 1/(2 pi sqrt(Ld C)) | 5.44 GHz | | 5.48 GHz | |
+
+M2's drain and the wiring are 60% of the capacitance and the MIM (the bank's units and Cfix) under
+30%, which sets the bank's reach and its spread (failures 38 and 40). Ld's own loss is the largest
+conductance, then M2's output through its source network (the rest, 515 to 560 ohm), then Rsh.
+With the resonant Li (1.55 nH at s2) this tank gives S21 15.55 dB at typical and 13.56 dB at
+ss_bcs_hot after trim (rf bench, same extraction; the README's results table has the clean-clone
+CI run's). The sizes came in this order, each recorded as a failure where it missed: M2 at 600 and
+720 um (failures 36, 37), then 480 um at 0.25 um; Rsh 4 x 10, 14 and 18 um (failure 37; 14 kept
+for |Z_d1|); Cfix and the unit (failure 38); Ld (failure 39); the bank's reach on the drawn core
+(failure 40).
+
+## The cascode copy's headroom
+
+With the 480 um cascode M2's Vgs at 3 mA is about 0.12 V lower than the 120 um one's, so the
+replica's M2 copy, whose drain sat at vb1, fell to Vds 0.04 to 0.14 V against a Vdsat of 0.15 to
+0.22 V (schematic, dc bench) everywhere but at slow MOS when cold: triode, and the replica's
+current no longer copied the core's. Fix (cells/bias_dac.spice): the copy drains at d2r, a level
+shift S = I_s x 10.3 kohm (XRLV) above vb1, I_s a share of the vcas shunt's current, which is largest
+where the headroom is least (fast MOS, hot, high supply). Row replica_headroom holds the copy's
+least-margin finger's Vds - Vdsat at 50 mV or more at the trimmed code (dc bench). Run: `make
+crossings` at 9e0256e (nominal, the core extracted with resistance at each crossing's wire scale):
+
+| crossing | copy's Vds - Vdsat | M1's Vds | core current after trim |
+|---|---|---|---|
+| slow MOS, typical passives, -40 C, 1.08 V | 0.152 V | 0.452 V | +0.17% |
+| fast MOS, best-case passives, 85 C, 1.08 V | 0.122 V | 0.434 V | +2.44% |
+| slow MOS, best-case passives, 85 C, 1.08 V (ss_bcs_hot) | 0.085 V | 0.467 V | +0.11% |
+| slow MOS, best-case passives, -40 C, 1.08 V | 0.147 V | 0.456 V | -0.54% |
+| fast MOS, worst-case passives, 85 C, 1.32 V | 0.228 V | 0.474 V | +1.55% |
+| fast MOS, worst-case passives, -40 C, 1.32 V | 0.270 V | 0.481 V | -1.51% |
+
+The five corners' figures, and the least over the 30 mismatch seeds at the slow and fast corners,
+are in the README's results table (rows replica_headroom, m1_headroom, core_current). The fast,
+worst-case, 85 C crossing, which drifted +3.80% after trim with the copy's drain at vb1 (`make
+crossings` at 266dab7), now reads +1.55%.
 
 ## The routes
 
@@ -535,43 +661,39 @@ stand in signoff/pending with these figures.
 
 ## The crossings
 
-Run: `make crossings` at commit 266dab7 (each block's shortest bench, nominal without mismatch
-samples, at each crossing; the core extracted with resistance, every wire and via resistor at the
-crossing's wire scale; the replica redrawn to copy the core, failure 30). Trim at 27 C and 1.2 V
-with the crossing's process and passives (and their wires at 27 C), codes held. All 18 runs ended;
-the codes bench's run at fast MOS, worst-case passives, -40 C exits 1 on the row bank_high alone
-(+6.52%). Every figure is from the extraction with resistance.
+Run: `make crossings` at 9e0256e (each block's shortest bench, nominal without mismatch samples, at
+each crossing; the core extracted with resistance, every wire and via resistor at the crossing's wire
+scale; M2 480 um with Li 1.55 nH, the replica's copy on its level shift). Trim at 27 C and 1.2 V with
+the crossing's process and passives (and their wires at 27 C), codes held. All 18 runs ended; the
+codes bench exits 1 at four crossings on rows bank_high and bank_low alone (failure 40). Every
+figure is from the extraction with resistance; S11 is the worst from 5.25 to 5.75 GHz, then from
+5.15 to 5.85 GHz.
 
-| crossing | wire scale | NF | S21 | worst S11 | trimmed tb, tf | core current after trim; untrimmed | M1's Vds |
-|---|---|---|---|---|---|---|---|
-| slow MOS, typical passives, -40 C, 1.08 V | x0.77 | 1.82 dB | 14.9 dB | -11.8 dB | 9, 3 | -2.1%; -4.8% | 0.319 V |
-| fast MOS, best-case passives, 85 C, 1.08 V | x1.02 | 2.86 dB | 12.8 dB | -12.1 dB | 8, 5 | -0.6%; -0.6% | 0.378 V |
-| slow MOS, best-case passives, 85 C, 1.08 V (ss_bcs_hot) | x1.02 | 2.88 dB | 12.6 dB | -12.0 dB | 9, 5 | -1.0%; -3.6% | 0.362 V |
-| slow MOS, best-case passives, -40 C, 1.08 V | x0.64 | 1.85 dB | 14.3 dB | -11.7 dB | 9, 5 | -2.8%; -5.5% | 0.323 V |
-| fast MOS, worst-case passives, 85 C, 1.32 V | x2.71 | 2.86 dB | 13.9 dB | -12.2 dB | 7, 2 | **+3.80%**; +6.8% | 0.431 V |
-| fast MOS, worst-case passives, -40 C, 1.32 V | x1.72 | 1.84 dB | 15.5 dB | -11.3 dB | 7, 2 | -0.9%; +2.0% | 0.412 V |
+| crossing | wire scale | NF | S21 | worst S11 | s2's resonance | trimmed tb, tf | core current after trim; untrimmed | M1's Vds |
+|---|---|---|---|---|---|---|---|---|
+| slow MOS, typical passives, -40 C, 1.08 V | x0.77 | 1.80 dB | 16.04 dB | -14.5, -12.6 dB | 5.26 GHz | 8, 2 | +0.17%; +0.17% | 0.452 V |
+| fast MOS, best-case passives, 85 C, 1.08 V | x1.02 | 2.88 dB | 14.06 dB | -15.6, -13.4 dB | 5.40 GHz | 9, 3 | +2.44%; -0.36% | 0.434 V |
+| slow MOS, best-case passives, 85 C, 1.08 V (ss_bcs_hot) | x1.02 | 2.93 dB | 13.56 dB | -17.0, -14.1 dB | 5.37 GHz | 8, 3 | +0.11%; +0.11% | 0.467 V |
+| slow MOS, best-case passives, -40 C, 1.08 V | x0.64 | 1.82 dB | 15.61 dB | -14.9, -12.8 dB | 5.27 GHz | 8, 3 | -0.54%; -0.54% | 0.456 V |
+| fast MOS, worst-case passives, 85 C, 1.32 V | x2.71 | 2.95 dB | 14.85 dB | -13.1, -11.8 dB | 5.56 GHz | 7, 1 | +1.55%; +4.64% | 0.474 V |
+| fast MOS, worst-case passives, -40 C, 1.32 V | x1.72 | 1.85 dB | 16.68 dB | -11.2, -10.4 dB | 5.42 GHz | 7, 1 | -1.51%; +1.51% | 0.481 V |
 
-The DAC spans -21.2 to -21.9% and +20.8 to +21.8% at every crossing (codes bench; rows dac_low and
-dac_high met); the bank +5.45 to +6.52% and -3.90 to -4.65%. Least Rollett K 11.1 (fast, worst-case,
--40 C); the S21 peak within 48 MHz of 5.5 GHz after trim. Findings:
-- Slow MOS with best-case passives at 85 C and 1.08 V still has the lowest S21 (12.6 dB) and the
-  highest NF (2.88 dB): it stays the kept corner ss_bcs_hot of signoff/wisla.toml. Fast MOS with
-  best-case passives at 85 C and 1.08 V is next (12.8 dB, 2.86 dB). Both meet the rows (S21 at
-  least 11 dB) and miss the 13 dB margin target.
-- M1's Vds is at least 0.319 V at every crossing (0.282 and 0.284 V at the two slow, -40 C crossings
-  before the replica was redrawn, design review W3): no crossing stands under the 0.3 V row.
-- Fast MOS with worst-case passives at 85 C and 1.32 V drifts +3.80% after trim with no mismatch
-  (+3.83% before the replica was redrawn): the trim's half step and mismatch can take it past 4%.
-  It stays in signoff/pending (core_current_crossing) with this figure. Its untrimmed error fell from
-  +13.9% to +6.8% with the replica's copy of the core's wiring; the drift from the trim condition
-  is the replica feed's with temperature and supply, which the redraw does not touch.
-- The bank reaches +6.52% at fast MOS, worst-case passives, -40 C, over the 6.5% guard of
-  bank_high (signoff/pending, bank_high); both fast, worst-case crossings trim to tf = 2. The bank
-  is re-sized with the tank of the wider cascode (review W5).
-- The untrimmed core current lies within 5% of 3.0 mA at four crossings; at slow MOS with best-case
-  passives at -40 C it reads -5.5%, and at the fast, worst-case, 85 C crossing +6.8% (the margin
-  target is 5%); the trim takes both.
-- The trim ends at no rail: tb 7 to 9, tf 2 to 5.
+The DAC spans -21.4 to -22.8% and +20.5 to +22.6% at every crossing (rows dac_low and dac_high
+met); the bank +4.26 to +5.50% and -4.08 to -5.18% (failure 40). Least Rollett K 5.03 (fast,
+worst-case, -40 C); |Z_d1| at most 74.7 ohm; least Re(Zin) of the core 7.4 ohm; the S21 peak
+within 54 MHz of 5.5 GHz after trim. Findings:
+- Slow MOS with best-case passives at 85 C and 1.08 V still has the lowest S21 (13.56 dB): it stays
+  the kept corner ss_bcs_hot of signoff/wisla.toml. The highest NF is at fast MOS with worst-case
+  passives at 85 C and 1.32 V (2.95 dB, its wires at x2.71), under the 3.0 dB target; ss_bcs_hot
+  reads 2.93 dB. Every crossing meets the 13 dB margin target for S21.
+- Li resonates s2 within 5.26 to 5.56 GHz at every crossing (row interstage_at_band, 5.2 to 5.8).
+- M1's Vds is at least 0.434 V at every crossing (0.319 V before the wider cascode).
+- The core current after trim with no mismatch lies within +2.44% of its trim condition at every
+  crossing (the fast, worst-case, 85 C crossing +3.80% before, now +1.55%): the replica's copy on
+  its level shift (the cascode copy's headroom, above).
+- The fast, worst-case, -40 C crossing has the least S11 margin: -11.2 dB in the row's band and
+  -10.4 dB from 5.15 to 5.85 GHz (the 10 dB target holds).
+- The trim ends at no rail: tb 7 to 9, tf 1 to 3.
 
 ## One extraction: capacitance only against resistance, at typical
 
@@ -603,50 +725,60 @@ share of F - 1 rises from 0.127 to 0.181) and its tank sits high, so the schemat
 worse in NF than the circuit as drawn. Every binding figure in the README is from the extracted
 core.
 
-## The interstage inductor (the technique): the Li study and its attempts
+## The interstage inductor (the technique): the Li study
 
-Run: `make li-study` (benches/li_study.py, outside CI, 384 s), on the schematic of the cells as
-committed with this note (the study snapshots them and prints their md5 sums), at typical and
-slow_hot; ten Li values from a short to past the value that resonates the cascode node at
-5.5 GHz, each point with Lg and Ls re-matched for the least worst S11 from 5.25 to 5.75 GHz and the
-bank re-trimmed. The schematic has none of the drawn core's capacitance, so its match and codes
-differ from the extracted core's (see "Schematic against extracted"); the study compares Li values
-with each other. Plot: doc/li_study.png. |Z_d1| is the rf bench's: v(d1) over Li's current, which
-leaves out d1's own capacitance; the study also prints the whole node's impedance (a test current
-into d1), which is larger.
+Run: `make li-study` at 9e0256e (benches/li_study.py, outside CI; its match searches Ls up to 4 nH,
+since on this core the short and 1 nH cases' first measured Y predicted a second minimum at Ls 6 to
+7 nH that the runs in place never confirmed, and the first run of the study swung between the two
+until it failed), on the core extracted with resistance at each corner's wire scale, at typical and
+slow_hot. Four cases, each on a copy of the cells with Li set, re-matched (the Lg and Ls with the
+least worst S11 from 5.25 to 5.75 GHz, simulated in place until the prediction holds) and
+re-trimmed as production does: a short, 1 nH, the Li that resonates the cascode node s2 (C_s2 with
+M2's drain at AC ground, the rf bench's measure: 566.8 fF typical, 544.3 fF slow_hot) and the Li
+that resonates M1's drain node d1 instead (C_d1 306.3 and 300.0 fF). Plot: doc/li_study.png.
 
-The cascode node (s2) holds 98 fF at 5.5 GHz with M2's drain at AC ground, so the Li that
-resonates it at the band is 8.5 nH (1 nH resonates it near 16 GHz). Typical:
+| case | corner | Li | Lg, Ls | tb, tf | NF | S21 | worst S11 | \|Z_d1\| | least Re(Zin) | least K |
+|---|---|---|---|---|---|---|---|---|---|---|
+| short | typical | 1 pH | 3.19, 0.45 nH | 7, 1 | 2.83 dB | 15.0 dB | -18.0 dB | 63 ohm | 12.9 ohm | 8.2 |
+| 1 nH | typical | 1.00 nH | 3.32, 0.85 nH | 8, 1 | 2.65 dB | 14.7 dB | -20.2 dB | 64 ohm | 6.1 ohm | 7.1 |
+| resonant at s2 | typical | 1.48 nH | 3.37, 1.04 nH | 9, 2 | 2.63 dB | 14.4 dB | -24.5 dB | 71 ohm | 8.8 ohm | 7.2 |
+| resonant at d1 | typical | 2.73 nH | 3.63, 2.38 nH | 14, 2 | 3.29 dB | 12.2 dB | -26.2 dB | **104 ohm** | 2.1 ohm | 6.9 |
+| short | slow_hot | 1 pH | 3.26, 0.44 nH | 6, **0** | 3.59 dB | 13.2 dB | -19.1 dB | 62 ohm | 13.9 ohm | 10.1 |
+| 1 nH | slow_hot | 1.00 nH | 3.38, 0.78 nH | 7, 1 | 3.31 dB | 12.9 dB | -24.7 dB | 61 ohm | 7.8 ohm | 9.4 |
+| resonant at s2 | slow_hot | 1.54 nH | 3.43, 1.06 nH | 8, 1 | 3.32 dB | 12.6 dB | -26.9 dB | 71 ohm | 10.3 ohm | 8.9 |
+| resonant at d1 | slow_hot | 2.79 nH | 3.68, 2.53 nH | 13, 1 | 4.19 dB | 10.3 dB | -25.1 dB | **103 ohm** | 2.1 ohm | 8.8 |
 
-| Li | Lg, Ls (re-matched) | NF | S21 | worst S11 | \|Z_d1\| | least Re(Zin) |
-|---|---|---|---|---|---|---|
-| short (1 pH) | 5.26, 0.16 nH | 2.38 dB | 17.0 dB | -15.4 dB | 41 ohm | 25.9 ohm |
-| 1.0 nH (the design) | 5.20, 0.48 nH | 2.43 dB | 16.3 dB | -15.8 dB | 55 ohm | 18.2 ohm |
-| 2.55 nH | 4.99, 1.06 nH | 2.63 dB | 14.1 dB | -15.9 dB | 99 ohm | 20.1 ohm |
-| 5.10 nH | 4.35, 2.14 nH | 3.13 dB | 10.9 dB | -15.5 dB | 187 ohm | 26.4 ohm |
-| 8.51 nH (resonant) | 3.05, 3.45 nH | 3.81 dB | 8.3 dB | -14.6 dB | 311 ohm | 15.6 ohm |
+What the technique gives and costs, on this cascode: against a short, the resonant Li takes 0.20
+dB (typical) and 0.27 dB (slow_hot) off NF, the share of M1's drain current and noise that s2's
+567 fF no longer leaks to ground (the model's closed forms print that leak with and without Li), and costs 0.6 dB of S21 (the larger Ls that the match then wants). Against
+1 nH it gives no more NF (-0.02 and +0.01 dB) and costs 0.3 dB of S21: most of the leak is already
+tuned out at 1 nH. The design keeps Li 1.55 nH, where the resonance lies in the band at every corner
+(row interstage_at_band) and |Z_d1| stays at 71 ohm, under its 80 ohm bound.
 
-At slow_hot the resonant point reads NF 4.29 dB and S21 7.9 dB. |Z_d1| is the binding row: it
-limits Li to about 1.9 nH at both corners; S21 of 11 dB holds to about 5 nH (typical) and 4.4 nH
-(slow_hot). Against a short, Li = 1 nH costs 0.05 dB of NF and 0.7 dB of S21.
+Why d1's resonance is not used (the res_d1 case, run above): it needs 2.73 to 2.79 nH, puts |Z_d1| at
+103 to 104 ohm, over the bound that keeps Cgd1's Miller share small, and with it the input wants Ls
+2.4 to 2.5 nH and the bias trim tb 13 to 14 (near the DAC's top); NF is 0.66 dB (typical) and 0.87 dB
+(slow_hot) over the s2 case and S21 2.2 to 2.3 dB under it, 10.3 dB at slow_hot, under the 11 dB
+row. Its least Re(Zin) falls to 2.1 ohm, still positive: stable here, K 6.9 or more.
 
-**No Li that resonates the cascode node at the band meets the binding rows here.** Three
-attempts, each the whole study at typical on a copy of the cells (schematic, the cells of the
-earlier bias version, Lg 4.7 and Ld 1.0 nH before the match is searched), at the resonant Li:
+How sharp the resonance is: M2's source conductance (about 39 mS at typical against the node's
+19.6 mS of susceptance) loads s2 to a Q near 0.5, so the resonance is broad. The fresh reading of the
+change (design review, Y2; its own deck, 1 A into d1 with dl at AC ground, typical) found the current
+into M2's channel peaking at 4.0 to 4.4 GHz whatever Li is, and at 5.5 GHz 0.919 of the injected
+current with Li 1.55 nH, 0.855 with 1 nH and 0.689 with a short: the resonant Li passes a third more
+of M1's drain current into M2 at the band than a short does, which is the technique's NF above.
 
-| attempt | node C | resonant Li | NF | S21 | \|Z_d1\| |
-|---|---|---|---|---|---|
-| 1: cascode M2 twice as wide (240 um, replica copy 12 fingers) | 183 fF | 4.59 nH | 3.00 dB | 10.9 dB | 163 ohm |
-| 2: core current 4.5 mA (36 replica feed units) | 100 fF | 8.37 nH | 4.02 dB | 7.2 dB | 306 ohm |
-| 3: M1 160 um (40 fingers, replica copy 8) | 98 fF | 8.51 nH | 4.59 dB | 5.6 dB | 310 ohm |
+The study's match is not the design's: for the least worst S11 it puts Ls at 1.04 nH in the
+resonant case (S11 -24.5 dB), where the design's Lg 3.24 and Ls 0.7 nH (cells/wisla.spice) read NF
+2.35 dB, S21 15.55 dB and S11 -14.5 dB at typical (rf bench, the same extraction): a lighter
+degeneration that buys 0.28 dB of NF and 1.2 dB of S21 with S11 still 4.5 dB inside its -10 dB
+target. The study compares the cases under one rule; its figures are not the product's.
 
-The best, attempt 1, misses S21 (row 11 dB) and the |Z_d1| bound of 80 ohm that the design review
-set against Cgd1's Miller share (R1). The reason is the one the review foresaw: the drain of M1
-sees Li's reactance, so Cgd1 is multiplied and the input needs a larger Ls, which costs gain,
-while at 3 mA the node leaks only a few percent of the signal (gm2 near 24 mS against 98 fF).
-So in this design Li = 1.0 nH is a small series inductance that keeps M1's drain load near
-55 ohm; it does not resonate the cascode node, and that part of the technique stands in
-signoff/pending (interstage_at_band) with the best figure above.
+Earlier record: on the 120 um cascode (schematic; s2 98 fF, so the resonant Li was 8.5 nH) no Li that
+resonated the node met the rows. Three attempts, each one knob (M2 twice as wide, 240 um; the core
+current at 4.5 mA; M1 160 um), read at best S21 10.9 dB, |Z_d1| 163 ohm and NF 3.00 dB. The fix was
+the cascode wide enough that s2 holds about 550 fF (failures 36 and 37), so that the resonant Li is
+small enough to keep M1's drain impedance under its bound.
 
 ## The model against the transistors
 
