@@ -603,7 +603,10 @@ crossings` at 9e0256e (nominal, the core extracted with resistance at each cross
 The five corners' figures, and the least over the 30 mismatch seeds at the slow and fast corners,
 are in the README's results table (rows replica_headroom, m1_headroom, core_current). The fast,
 worst-case, 85 C crossing, which drifted +3.80% after trim with the copy's drain at vb1 (`make
-crossings` at 266dab7), now reads +1.55%.
+crossings` at 266dab7), now reads +1.55%. The fast, best-case, 85 C, 1.08 V crossing, the largest
+drift here (+2.44%), with the 30 fixed seeds (`signoff sim benches/crossings/crossings.toml dc
+--corner x_ff_hot_lowv --samples 30`, 9e0256e's core): -0.11 to +2.49% after trim, tb 6 to 10, M1's
+Vds 0.430 V or more.
 
 ## The routes
 
@@ -783,44 +786,49 @@ small enough to keep M1's drain impedance under its bound.
 ## The model against the transistors
 
 The model's blocks are cut from the core extracted with resistance at the corner's wire scale, each
-with the wires that carry its own current (failure 33). Run: the model and noise_shares benches at
-typical at 10ddf5e (`signoff sim signoff/wisla.toml model noise_shares --corner typical`): the
-model 2.308 dB against the transistors' 2.307 dB (model_nf +0.001 dB), S21 14.68 against 14.56 dB,
-input Q 1.40. Shares of F - 1, model (total 0.701) and the transistors' .noise (noise_shares,
-each device's density at 5.5 GHz, 0.701): Lg 0.236 and 0.236, M1 0.138 and 0.142, M2 0.107 and
-0.104, Rsh 0.068 and 0.068, Ld 0.053 and 0.053, buffer 0.041 and 0.041, Ls 0.018 and 0.018, Li
-0.011 and 0.011, Cin's route 0.008 and 0.005, Rb 0.006 and 0.006, M1's gate element 0.006 and
-0.006, bank 0.006 and 0.005, vcas 0.002 and 0.003; the wire resistors together 0.020 of the
-transistors' F - 1, counted in the groups that hold them. At the five corners the model bench's
-figures are in the README's results table (model_nf in every corner's column). Left out of the
-model on purpose: coupling between blocks through shared route trunks (the ground, the dl strap near
-the pin), capacitors at trunk nodes (summed at the pins), and M1's induced gate noise. On the
-capacitance-only extraction (the clean-clone CI run of d92a998) the model read 2.26 dB against those
-transistors' 2.29 dB and 0.8 dB over the R-and-C transistors in S21: the routes, which its blocks
-then did not carry. The figures below are of the core before its RF routes were redrawn.
+with the wires that carry its own current (failures 33 and 41). Run: the model bench at each corner
+alone (`signoff sim signoff/wisla.toml model --corner C -j 1 --samples 0`, the layout of 5b6656e with
+the block fixes of failure 41) and noise_shares at typical. NF and S21 at 5.5 GHz after trim:
 
-Run: the model bench (signoff sim signoff/wisla.toml model, each corner alone) on the extracted
-core at fbfc61f, and `make model-maps` at the same commit. NF at 5.5 GHz after trim, model minus
-transistors: typical -0.041 dB, slow_hot -0.045, slow_cold -0.032, fast_cold -0.035, ss_bcs_hot
--0.051 (row model_nf, within 0.5 dB); over all 16 bias codes at the trimmed bank code the worst is
--0.057 dB (ss_bcs_hot). S21: model 14.59 dB against 14.50 at typical. Shares of F - 1 at typical,
-model (total 0.689) and the transistors' .noise summary (noise_shares bench, 0.705): Lg 0.275 and
-0.275, M1 0.118 and 0.127, M2 0.073 and 0.071, Rsh 0.067 and 0.067, M1's gate resistance 0.052 and
-0.052, Ld 0.039 and 0.039, buffer 0.030 and 0.039, Ls 0.017 and 0.017, Rb 0.009 and 0.009, Li 0.007
-and 0.007, bank 0.002 and 0.002. Most of the model's shortfall is in the buffer's and M1's terms.
-Not traced by a run; the model's own simplifications that bear on them are that it takes the
-buffer's short-circuit output noise with dl at AC ground, where the transistors have the tank at
-Msf's gate, and M1's drain noise with its source at AC ground. Both are well inside the row. The model
-parameters at each corner: the bench's run folder, model_parameters.json.
+| corner | NF, model | NF, transistors | model_nf | S21, model | S21, transistors | NF; S21, closed forms |
+|---|---|---|---|---|---|---|
+| typical | 2.401 dB | 2.352 dB | +0.050 dB | 15.57 dB | 15.53 dB | 2.03 dB; 17.8 dB |
+| slow_hot | 3.075 dB | 2.991 dB | +0.085 dB | 13.81 dB | 13.79 dB | 2.61 dB; 15.2 dB |
+| slow_cold | 1.884 dB | 1.834 dB | +0.050 dB | 16.17 dB | 16.11 dB | 1.54 dB; 18.4 dB |
+| fast_cold | 1.853 dB | 1.817 dB | +0.036 dB | 16.53 dB | 16.32 dB | 1.52 dB; 19.8 dB |
+| ss_bcs_hot | 2.995 dB | 2.933 dB | +0.062 dB | 13.60 dB | 13.58 dB | 2.58 dB; 15.4 dB |
+
+Shares of F - 1 at typical, model (total 0.738) and the transistors' .noise (noise_shares, 0.719):
+Lg 0.232 and 0.232, M2 0.192 and 0.169, M1 0.141 and 0.145, Ld 0.056 and 0.055, buffer 0.035 and
+0.035, Rsh 0.023 and 0.023, Ls 0.018 and 0.018, Li 0.016 and 0.016, Cin's route 0.008 and 0.005,
+Rg 0.006 and 0.006, Rb 0.006 and 0.006, the bank 0.003 and 0.004, vcas 0.002 and 0.001; the wire
+resistors 0.018 of the transistors' F - 1, counted in the groups that hold them. The model's excess
+is in M2's term (+0.023), which the 480 um cascode made the second share; not traced by a run. The
+model takes M2's short-circuit drain noise from its block with its source at AC ground and carries it
+through the network; what of the transistors' M2 noise returns through the s2 node's own loss is one
+candidate, not checked. Within the row (0.5 dB) at every corner.
+
+The closed forms (python/wisla/model.py's header, printed beside the solved figures) are the
+textbook stage's and read 0.35 to 0.46 dB under the network's NF and 1.4 to 3.3 dB over its S21:
+their Re(Zin) = wT Ls + losses is 103 ohm at typical, where the network's is 44 ohm, since Cgd1's
+share through the resonant Li at M1's drain is not in them; the network's input reactance is also
+flat over the band (the model at typical: -9.1, +2.5, +4.0, +3.1, +10.5 ohm at 5.0, 5.25, 5.5, 5.75
+and 6.0 GHz), so the slope Q that the bench prints (input_q, -0.24 to -0.43) is not a series loop's
+(the closed form's 1.36). The closed forms' cascode transfer T (the share of M1's drain current
+that reaches M2's channel) reads 1.07 with Li 1.55 nH and 0.83 with Li = 0 at typical: Li raises it,
+as the fresh reading's deck found (0.92 against 0.69 at the band, design review Y2). Model parameters at each corner: the
+bench's run folder, model_parameters.json.
 
 ## Noise shares (R4, R10)
 
-Run: the noise_shares bench at typical at 10ddf5e (a one-point .noise at 5.5 GHz, each device's
-output density referred to the input by the run's gain, at the trimmed codes), on the core
-extracted with resistance: F - 1 0.701 (NF 2.307 dB): Lg 0.236, M1 0.142, M2 0.104, Rsh 0.068,
-Ld 0.053, buffer 0.041, Ls 0.018, Li 0.011, Rb 0.006 (its kit resistor alone 0.0064), M1's gate
-element 0.006, the bank 0.005, Cin's route 0.005, vcas's route 0.003, the rest of the core (dummies,
-decoupling) 0.001, bias (vb1, vbsf, vcas) 0.0009; the wire resistors, each counted with the block
-that holds it, 0.020 in all. Rb's share at every corner is in the README's results table (row
-rb_noise, at most 0.03). The kit's rhigh (Rb) and rppd (Rsh) make thermal noise in .noise: the bench
-fails if either resistor itself shows none (its group's wires are not counted for that).
+Run: the noise_shares bench at typical (`signoff sim signoff/wisla.toml noise_shares --corner typical
+-j 1 --samples 0`, the layout of 5b6656e with the block fixes of failure 41; a one-point .noise at
+5.5 GHz, each device's output density referred to the input by the run's gain, at the trimmed codes),
+on the core extracted with resistance: F - 1 0.719 (NF 2.352 dB): Lg 0.232, M2 0.169, M1 0.145, Ld
+0.055, the buffer 0.035, Rsh 0.023, Ls 0.018, Li 0.016, M1's gate element 0.006, Rb 0.006 (its kit
+resistor alone 0.0062), Cin's route 0.005, the bank 0.004, the bias (vb1, vbsf, vcas) 0.002, vcas's
+route 0.001, the rest of the core 0.001; the wire resistors, each counted with the block that holds
+it, 0.018 in all. The 480 um cascode's drain noise is now the second share (0.104 at 120 um). Rb's
+share at every corner is in the README's results table (row rb_noise, at most 0.03). The kit's rhigh
+(Rb) and rppd (Rsh) make thermal noise in .noise: the bench fails if either resistor itself shows
+none (its group's wires are not counted for that).
