@@ -132,35 +132,38 @@ The codes that each corner takes are in the results table (the rf bench's trim, 
 the core extracted with resistance at the corner's wire scale (and at 27 C wires for the trim
 itself). The dc bench repeats the bias step for every mismatch sample: over the 90 samples of the
 clean-clone CI run of 17ecefc it picks tb 6 (9 samples), 7 (21), 8 (32), 9 (25) or 10 (3). The
-bank's codes span 2 to 5 at the five corners and 2 to 5 at the six crossings: no code is at a rail.
+bank's codes span 1 to 3 at the five corners and 1 to 3 at the six crossings (make crossings at 9e0256e):
+no code is at a rail.
 
 ![Trim maps](trim_maps.png)
 
-The trim maps (`make model-maps`, recorded in doc/records/ as summary_CORNER.csv, made at commit
-2b44fe2, on the core extracted with resistance at each corner's wire scale): left, the core current against tb at each corner's own temperature and supply, from the
-extracted core's operating point; right, the model's S21 peak against tf at the trimmed tb. The
-same records hold, for all 128 code pairs, the model's NF and S21 at 5.5 GHz, and for each tb at
-the trimmed tf the transistors' NF beside the model's: the model is within 0.007 dB of the
-transistors at every tb and corner there.
+The trim maps (`make model-maps`, its runs on the code of 6e69b1a, recorded in doc/records/ as
+summary_CORNER.csv, on the core extracted with resistance at each corner's wire scale): left, the
+core current against tb at each corner's own temperature and supply, from the extracted core's
+operating point; right, the model's S21 peak against tf at the trimmed tb (at the slow corners the
+trimmed tf = 1 puts the peak near 5.40 GHz at the corner's own 85 or -40 C and 1.08 V, since the
+trim is made at 27 C and 1.2 V). The same records hold, for all 128 code pairs, the model's NF and
+S21 at 5.5 GHz, and for each tb at the trimmed tf the transistors' NF beside the model's: the model
+is within 0.094 dB of the transistors at every tb and corner there (slow_hot the most).
 
 ## Noise parameters, for the package match
 
 From the model at the trimmed codes, 5.5 GHz, referred to the rfin pin with Lg inside
-(`make model-maps` at 2b44fe2, doc/records/noise_parameters_CORNER.csv: the model's blocks cut
+(`make model-maps`, the runs above, doc/records/noise_parameters_CORNER.csv: the model's blocks cut
 from the core extracted with resistance at each corner's wire scale; the model bench prints the
 same figures in every CI run, in the results table above):
 
 | corner | Fmin | Rn | optimum source reflection (50 ohm) |
 |---|---|---|---|
-| typical | 2.18 dB | 18.8 ohm | 0.22 at 14 deg |
-| slow_hot | 2.80 dB | 24.4 ohm | 0.20 at 16 deg |
-| slow_cold | 1.74 dB | 14.5 ohm | 0.23 at 11 deg |
-| fast_cold | 1.73 dB | 14.3 ohm | 0.23 at 11 deg |
-| ss_bcs_hot | 2.76 dB | 23.8 ohm | 0.20 at 20 deg |
+| typical | 2.29 dB | 18.1 ohm | 0.21 at 39 deg |
+| slow_hot | 2.95 dB | 23.7 ohm | 0.20 at 46 deg |
+| slow_cold | 1.79 dB | 13.7 ohm | 0.21 at 35 deg |
+| fast_cold | 1.76 dB | 13.5 ohm | 0.21 at 34 deg |
+| ss_bcs_hot | 2.85 dB | 23.3 ohm | 0.21 at 47 deg |
 
-A 50 ohm source is 0.11 to 0.13 dB from Fmin (the model's NF at 50 ohm against its Fmin): the
-match is set for S11 (the model's input Q about 1.4 at typical) rather than for the noise optimum,
-which lies near 77 ohm (the reflection 0.22 at 14 deg is about 77 + j9 ohm).
+A 50 ohm source is 0.10 to 0.14 dB from Fmin (the model's NF at 50 ohm against its Fmin): the
+match is set for S11 and gain rather than for the noise optimum, which lies near 63 to 69 + j17 to
+j21 ohm (the reflection 0.21 at 39 deg is about 66 + j18 ohm at typical).
 
 ## The noise and gain model
 
@@ -248,14 +251,11 @@ budget stand open in signoff/pending. DRC clean and LVS matched in the core conf
 
 ## Open items
 
-What signoff/pending lists stands open, each with its best figure: a resonant interstage inductor
-(above); the core current after trim at slow_cold under mismatch (-4.53% at worst, 3 of 90 samples
-past the 4% row: the bias's supply drift, design notes, failure 35); the core current at the
-crossing of fast MOS with worst-case passives at 85 C and 1.32 V
-(+3.80% after trim with no mismatch, against 4%: make crossings at 266dab7, extracted, R and C at
-that crossing's wire scale); the bank's reach at code 0 over its 6.5% guard at the fast,
-worst-case, -40 C crossing and the low end short of -5%; the routes over their budgets (the drawn
-core, above); the extraction's wire resistance, which is typical at every corner and which the
-benches scale to each corner themselves (a limit of the sign-off's extraction); and the
-specification's later work, the mixer behind the buffer and the switchable low-gain mode, not
-built.
+What signoff/pending lists stands open, each with its best figure: the bank's reach from its default
+code, +4.26 to +5.28% up and -4.08 to -5.02% down at the five corners against +-5% (the design
+notes, failure 40, give why a larger unit does not serve: the spread over corners and crossings is
+wider than the window, and no larger unit fits the core as placed); the routes over their budgets
+(the drawn core, above); the extraction's wire resistance, which is typical at every corner and which
+the benches scale to each corner themselves (a limit of the sign-off's extraction); the main job's
+time (bound by iip3's transients); and the specification's later work, the mixer behind the buffer
+and the switchable low-gain mode, not built.

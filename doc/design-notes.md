@@ -610,57 +610,55 @@ Vds 0.430 V or more.
 
 ## The routes
 
-Run: wisla.routes on the core extracted with resistance (`signoff extract
-signoff/wisla_core.toml wisla_core`, the layout at 266dab7 with the second redraw; about 7,000
-resistors; Magic's resistance extraction of one layout varies by a few percent in resistor count
-between runs), the routes bench's measure: from each pin or capacitor plate to all the fingers of a
-device, each finger drawing an equal share of the current, at the extraction's typical wire figures
-(the budgets' own). The kit's figures: 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 1.1 ohm a
-TopVia2 cut, 15 ohm a poly contact, 17 ohm a diffusion contact, 110 mohm/sq Metal1, 88 mohm/sq
-Metal2 to Metal5, 18 mohm/sq TopMetal1, 11 mohm/sq TopMetal2. Every source and drain strip of M1,
-M2, Msf and the tail has Via1 along its whole length into a 5 um bus (Metal2 to Metal5, every via
-level filled), stacked to TopMetal1 and TopMetal2; gates on Metal1 bars fed from tower columns.
+Run: the routes bench on the core extracted with resistance (`signoff sim signoff/wisla_core.toml
+routes --corner typical`, the layout of 5b6656e with the 480 um cascode; about 7,600 resistors;
+Magic's resistance extraction of one layout varies by a few percent in resistor count between runs),
+its measure: from each pin or capacitor plate to all the fingers of a device, each finger drawing an
+equal share of the current, at the extraction's typical wire figures (the budgets' own). The kit's
+figures: 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 1.1 ohm a TopVia2 cut, 15 ohm a poly
+contact, 17 ohm a diffusion contact, 110 mohm/sq Metal1, 88 mohm/sq Metal2 to Metal5, 18 mohm/sq
+TopMetal1, 11 mohm/sq TopMetal2. Every source and drain strip of M1, M2, Msf and the tail has Via1
+along its whole length into a 5 um bus (Metal2 to Metal5, every via level filled), stacked to
+TopMetal1 and TopMetal2; gates on Metal1 bars fed from tower columns.
 
-What each route over its budget costs: `make route-costs` at 4440340, the rf bench at ss_bcs_hot
-(the lowest S21 of the crossings; wires x1.02) on a scratch copy of the extraction with that
-route's own resistors (the fewest that dissipate 99% of its power in its measure) at 0.1%, against
-the same bench on the extraction as it is (S21 12.62 dB, NF 2.883 dB, trim tb 9, tf 5; every copy
-trimmed to the same codes). "Back" is what the route's resistance costs: S21 with it at 0.1% less
-the base, and the base NF less NF with it at 0.1%.
+What each route over its budget costs: `make route-costs`'s run at 5e3b90e (`signoff sim
+benches/route_costs/route_costs.toml route_costs --corner ss_bcs_hot`), the rf bench at ss_bcs_hot
+(the lowest S21 of the crossings; wires x1.02) on a scratch copy of the extraction with that route's
+own resistors (the fewest that dissipate 99% of its power in its measure) at 0.1%, against the same
+bench on the extraction as it is (S21 13.58 dB, NF 2.933 dB, trim tb 8, tf 3; every copy trimmed to
+the same codes). "Back" is what the route's resistance costs: S21 with it at 0.1% less the base, and
+the base NF less NF with it at 0.1%. "Before" is the layout of 266dab7 (the 120 um cascode).
 
-| route | drawn as (second redraw where named) | before the second redraw | extracted, R and C | budget | S21 back | NF back |
+| route | drawn as | before | extracted, R and C | budget | S21 back | NF back |
 |---|---|---|---|---|---|---|
-| tank: dl to M2's drains | 15 drain strips, each a Via1 and Via2 column, into the drain bus; TopVia2 2 x 5; TopMetal2 strap | 0.51 | 0.508 | 0.2 (over) | +0.03 dB | +0.003 dB |
-| tank: dl to Msf's gates | one TopVia2 cut across each gate column, 96 poly contacts | 0.68 | 0.680 | 0.2 (over) | +0.07 dB | +0.008 dB |
-| tank: dl to the bank's plates | the bank's Metal5 landing and its riser | 0.24 | 0.235 | 0.2 (over) | +0.05 dB | +0.004 dB |
-| tank: dl to Cfix | Cfix's plate brought down onto the landing | 0.19 | 0.186 | 0.2 | - | - |
-| tank: dl to Rsh | a 4 um pad tower, then 25 um of TopMetal1 and TopMetal2 | 1.95 | 1.944 | 0.2 (over) | +0.04 dB | +0.003 dB |
-| tank: vdd_rf to Rsh | the same pad tower at Rsh's vdd_rf end | 1.82 | 1.815 | 0.2 (over) | -0.03 dB | -0.002 dB |
-| tank: vdd_rf to Cdrf | Cdrf's plate on TopMetal1 to the edge | 0.02 | 0.021 | 0.2 | - | - |
-| vss to the tail | TopMetal2 planes under 30 um wide (the bottom plane under the bank, a right column, a plane over the right bias rows, CC's in two halves), the rail towers up to TopMetal1 under the pins, the vss pin at x 140 on the bottom plane; the tail's fingers reach their strips through 12 to 24 ohm each in the extraction | 0.70 | 0.610 | 0.1 (over) | +0.03 dB | +0.000 dB |
-| vss to the bank's switches | the same ground; the switches' fingers' own contact resistance | 0.42 | 0.354 | 0.1 (over) | +0.03 dB | +0.001 dB |
-| vss to Cfix | the same ground; Cfix's tower 7.7 um wide (98 TopVia1, 18 TopVia2) | 0.78 | 0.233 | 0.1 (over) | +0.02 dB | -0.002 dB |
-| vss to Cdrf | the same; Cdrf's plate grown into a tower (177 TopVia1, 25 TopVia2) | 0.47 | 0.105 | 0.1 (over) | +0.02 dB | -0.000 dB |
-| vss to CC, CSF, CB1, Cdd | the same; CSF's plate grown into a tower (126 TopVia1, 18 TopVia2) | 1.03, 1.03, 0.93, 0.90 | 0.198, 0.155, 0.194, 0.152 | 0.1 (over) | +0.02 dB each | +0.000 dB each |
-| s1 | Via2 and Metal3 along the whole of each of M1's 13 source strips (10 Via2 a strip), a bus of 270 cuts a level, 55 TopVia1, a 10.3 um TopMetal1 leg to the pin; about 0.24 ohm is the extraction's resistance from each finger to its strip | 0.41 | 0.396 | 0.3 (over) | +0.05 dB | +0.025 dB |
-| g1 | Cin over M1, two gate columns, M1's upper gate bar 0.98 um with three contact rows (75 contacts) | 0.52 | 0.467 | 0.5 | - | - |
-| d1, s2 | drain bus on TopMetal2 to the pin; source bus, TopMetal1 to the pin | 0.58, 0.35 | 0.586, 0.348 | 1 | - | - |
-| vcas | CC over M2, gate columns into its plate | 0.77 | 0.772 | 1 | - | - |
-| buffer: so to Msf, so to the tail, rfout | Cout over the buffer; rfout on TopMetal1 from Cout's plate tower to the top edge | 0.45, 0.57, 0.41 | 0.448, 0.579, 0.269 | 1 | - | - |
-| buffer: vbsf | both tail gate bars 0.98 um with three contact rows (96 contacts), TopMetal2 over the 38 um TopMetal1 leg on a TopVia2 column (19 cuts); Magic reduces vbsf to two resistors | 1.36 | 1.121 | 1 (over) | +0.00 dB | +0.001 dB |
-| buffer: vdd to Msf's drains | Msf's drain bus (Metal2 to Metal5, 260 cuts a level) up to TopMetal1 (55 TopVia1), a 9.8 um TopMetal1 leg straight down to the vdd pin at the bottom edge (was the general vdd routing: trunks and single-cut stacks) | 23.5 | 0.437 | 1 | - | - |
-| bank: switch-side plates to the switches (bits 0, 1, 2) | one small stack a unit | 20.0, 10.0, 5.0 | 19.97, 10.00, 5.01 | 1 (over) | +0.02, +0.01, +0.09 dB | +0.002, +0.000, +0.008 dB |
-| rfg to Cin | Metal5 at the left edge | 0.05 | 0.053 | 1 | - | - |
+| tank: dl to M2's drains | 120 fingers, the drain strips split at 0.4 of the finger with their cuts on the longer part, each a Via1 and Via2 column into the drain bus under a TopMetal2 strap; the dl pin 8 um wide | 0.508 | 0.206 | 0.2 (over) | +0.06 dB | +0.006 dB |
+| tank: dl to Msf's gates | the follower's gate columns widened on Metal1 to TopMetal2 with their own TopVia1 and TopVia2 arrays | 0.680 | 0.351 | 0.2 (over) | +0.05 dB | +0.005 dB |
+| tank: dl to the bank's plates | the bank's Metal5 landing and its riser | 0.235 | 0.156 | 0.2 | - | - |
+| tank: dl to Cfix | Cfix over the landing's left end, its top plate down onto the landing | 0.186 | 0.138 | 0.2 | - | - |
+| tank: dl to Rsh | Rsh upright under the landing, its dl end on a Metal1 to Metal4 tower into the landing's Metal5 | 1.944 | 1.770 | 0.2 (over) | +0.04 dB | +0.002 dB |
+| tank: vdd_rf to Rsh | Rsh's vdd_rf end on Metal5 and TopMetal1 14 um wide into Cdrf's plate | 1.815 | 1.552 | 0.2 (over) | -0.00 dB | -0.000 dB |
+| tank: vdd_rf to Cdrf | Cdrf's plate on TopMetal1 to the edge | 0.021 | 0.020 | 0.2 | - | - |
+| vss to the tail | TopMetal2 planes under 30 um wide (the bottom plane under the bank, a right column, a plane over the right bias rows, CC's in two halves), the rail towers up to TopMetal1 under the pins, the vss pin on the bottom plane; the tail's fingers reach their strips through 12 to 24 ohm each in the extraction | 0.610 | 0.530 | 0.1 (over) | +0.05 dB | +0.002 dB |
+| vss to the bank's switches | the same ground; the switches' fingers' own contact resistance | 0.354 | 0.324 | 0.1 (over) | +0.06 dB | +0.003 dB |
+| vss to Cfix | the same ground; Cfix's vss plate up two towers | 0.233 | 0.123 | 0.1 (over) | +0.04 dB | +0.003 dB |
+| vss to Cdrf | the same; Cdrf's plate grown into a tower (177 TopVia1, 25 TopVia2) | 0.105 | 0.095 | 0.1 | - | - |
+| vss to CC, CSF, CB1, Cdd | the same; CSF's plate grown into a tower (126 TopVia1, 18 TopVia2) | 0.198, 0.155, 0.194, 0.152 | 0.188, 0.145, 0.183, 0.141 | 0.1 (over) | +0.05 dB each | +0.003 dB each |
+| s1 | Via2 and Metal3 along the whole of each of M1's 13 source strips (10 Via2 a strip), a bus of 270 cuts a level, 55 TopVia1, a 10.3 um TopMetal1 leg to the pin; about 0.24 ohm is the extraction's resistance from each finger to its strip | 0.396 | 0.396 | 0.3 (over) | +0.06 dB | +0.028 dB |
+| g1 | Cin over M1, two gate columns, M1's upper gate bar 0.98 um with three contact rows (75 contacts) | 0.467 | 0.467 | 0.5 | - | - |
+| d1, s2 | drain bus on TopMetal2 to the pin; source bus, TopMetal1 to the pin | 0.586, 0.348 | 0.586, 0.300 | 1 | - | - |
+| vcas | CC over M2, gate columns into its plate | 0.772 | 0.572 | 1 | - | - |
+| buffer: so to Msf, so to the tail, rfout | Cout over the buffer; rfout on TopMetal1 from Cout's plate tower to the top edge | 0.448, 0.579, 0.269 | 0.435, 0.579, 0.269 | 1 | - | - |
+| buffer: vbsf | both tail gate bars 0.98 um with contacts at their least pitch along the whole bar, TopMetal2 over the TopMetal1 leg, the leg into CSF as wide as CC's plate leaves it; Magic reduces vbsf to two resistors | 1.121 | 1.023 | 1 (over) | +0.00 dB | +0.001 dB |
+| buffer: vdd to Msf's drains | Msf's drain bus (Metal2 to Metal5, 260 cuts a level) up to TopMetal1 (55 TopVia1), a 9.8 um TopMetal1 leg straight down to the vdd pin at the bottom edge | 0.437 | 0.424 | 1 | - | - |
+| bank: switch-side plates to the switches (bits 0, 1, 2) | each unit's plate on its own via array down to its switch's drain strips, which run 0.7 um on under the diffusion on Metal1 to Metal3 | 19.97, 10.00, 5.01 | 1.338, 0.669, 0.335 | 1 (bit 0 over) | +0.00 dB (bit 0) | +0.000 dB |
+| rfg to Cin | Metal5 at the left edge | 0.053 | 0.053 | 1 | - | - |
 
-Each over-budget route alone gives back at most 0.09 dB of S21 and 0.025 dB of NF at the kept
-crossing. All the routes together cost more: the landing's review reported 0.84 dB of S21 and 0.15
-dB of NF at ss_bcs_hot with every extracted resistor at 0.1%, on the layout before the second
-redraw (not re-run here). The ground, s1 and vbsf stay over their budgets
-after two redraws: much of what is left is the extraction's resistance from each finger to its
-strip (the kit's contact figures) and Magic's reduction of a net to few nodes (vss reads 0.086 ohm at
-the pin's node alone, whatever the label's place), not drawn metal. The tank's and the bank's
-routes are redrawn with the tank of the wider cascode (review W5). The routes over their budgets
-stand in signoff/pending with these figures.
+Each over-budget route alone gives back at most 0.06 dB of S21 and 0.028 dB of NF (s1) at the kept
+crossing; together they are not run. The ground, s1 and vbsf stay over their budgets after two to four
+redraws: much of what is left is the extraction's resistance from each finger to its strip (the
+kit's contact figures) and Magic's reduction of a net to few nodes (vss reads 0.086 ohm at the pin's
+node alone, whatever the label's place), not drawn metal. The routes over their budgets stand in
+signoff/pending with these figures.
 
 ## The crossings
 
