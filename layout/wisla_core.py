@@ -888,6 +888,8 @@ VSS_EDGE = 5.0          # the TopMetal2 ground straps along the core's left and 
 VSS_PIN_X = 140.0       # the vss pin on the bottom plane under the bank (of 100, 118 and 140 um, the least worst ground)
 RSH_TOWER = (8.0, 3.0)  # Rsh's dl tower: how far it reaches left and right of the pad under the landing
 MSF_COL_EXT = 2.0       # the follower's right gate column widened on Metal1 to Metal4 (its vdd trunk moved right as far)
+MSF_COL_SPACE = 0.24    # the widened columns (wider than 0.39 um) to the trunks beside them: Mn.e's 0.24 um, not
+                        # the plain 0.21 (the rules bench read -0.03 um of margin on Metal4 at 0.21)
 SW_DRAIN_EXT = 0.7      # a bank switch's drain strips' Metal1 under the diffusion (the rail's strap is 0.96 um under it)
 LAND_H = 6.0            # the bank's landing: three rows of TopVia2 under the tank's TopMetal2
 VSS_STRIP = 5.0         # the TopMetal2 ground strip along the bottom edge (not wider than 5 um: TM2.bR)
@@ -939,8 +941,8 @@ def build():
     # and on Metal1 to Metal4 as far as the trunks beside them (the vss trunk close by the tail, the vdd
     # trunk MSF_COL_EXT um further right)
     for (cx1, cy1, cx2, cy2), (ex1, ex2), (lx1, lx2) in (
-            (msf.cols[0], (mt.up_box[2] + 0.3, msf.cols[0][0]), (x_vss_buf + 0.35 + 0.21, msf.cols[0][0])),
-            (msf.cols[1], (msf.cols[1][2], msf.cols[1][2] + 5.3), (msf.cols[1][2], x_vdd_buf - 0.35 - 0.21))):
+            (msf.cols[0], (mt.up_box[2] + 0.3, msf.cols[0][0]), (x_vss_buf + 0.35 + MSF_COL_SPACE, msf.cols[0][0])),
+            (msf.cols[1], (msf.cols[1][2], msf.cols[1][2] + 5.3), (msf.cols[1][2], x_vdd_buf - 0.35 - MSF_COL_SPACE))):
         left = ex1 < cx1                               # the arrays keep their own space from the column's
         for m in ("Metal5", "TopMetal1", "TopMetal2"):
             box(m, ex1, cy1, ex2, cy2)

@@ -549,6 +549,17 @@ keeps its own wire in M2's block; the vcas block's ports hold d2r for vb1. The m
 2.401 dB against the transistors' 2.352 dB at typical (model_nf +0.050 dB) and S21 15.57 against
 15.53 dB.
 
+**42. The follower's widened gate columns stood 0.21 um from wide-metal neighbours.** Run: the
+clean-clone CI run of 7083ae2, `signoff run signoff/wisla_core.toml`: the rules bench read
+m2to5_wide_space -0.03 um (Metal4, 0.21 um over an 11.65 um run at x 91.0 and 112.5 um, y 10.3 to
+22.0 um), where the kit's DRC deck had passed (its shielded check does not see it; the rules bench's
+is unshielded). Cause: the follower's gate columns, widened on Metal1 to Metal4 to 3.8 um (layout
+of 740f18f), were drawn 0.21 um from the vss and vdd trunks beside them, the plain space, where a
+line wider than 0.39 um needs 0.24 um (Mn.e). Fix: the columns keep 0.24 um (MSF_COL_SPACE in
+layout/wisla_core.py): m2to5_wide_space margin 0.0 um, route_tank_msf 0.3506 ohm (0.3506 before, to
+four figures), DRC and LVS clean (`signoff run signoff/wisla_core.toml`, SIGNOFF OPEN on the routes
+over budget and nothing else).
+
 ## The tank with the resonant Li
 
 The tank's budget, part by part. Run: the tank bench (`make tank-budget`'s two runs, `signoff sim
