@@ -50,10 +50,16 @@ destroy all
 * Vsd of the replica feed (vdd - d2r), Vsd of the vbsf feed, PMOS diode gate, the M2 copy's Vds
 * (d2r - s2r) and the level shift (d2r - vb1)
 echo "code icore_mA itail_mA iblock_uA vds1 vb1 vbsf vcas vsd_rep vsd_sf vpd vds_m2c shift"
-alter Vt0 dc = 0
-alter Vt1 dc = 0
-alter Vt2 dc = 0
-alter Vt3 dc = 0
+* each code: its bits (tb0 the LSB) on the trim pins, at vdd for a 1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+let b0 = $vvs*($code - 2*floor($code/2))
+let b1 = $vvs*(floor($code/2) - 2*floor($code/4))
+let b2 = $vvs*(floor($code/4) - 2*floor($code/8))
+let b3 = $vvs*(floor($code/8) - 2*floor($code/16))
+alter Vt0 dc = $&b0
+alter Vt1 dc = $&b1
+alter Vt2 dc = $&b2
+alter Vt3 dc = $&b3
 op
 let ic = -i(Vrf)*1e3
 let it = -i(Vtd)*1e3
@@ -63,233 +69,9 @@ let vsr = v(vdd)-v(xb.d2r)
 let vdc = v(xb.d2r)-v(xb.s2r)
 let sh = v(xb.d2r)-v(vb1)
 let vsf = v(vdd)-v(xb.nsf)
-echo "0 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
+echo "$code $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
 destroy all
-alter Vt0 dc = $vvs
-alter Vt1 dc = 0
-alter Vt2 dc = 0
-alter Vt3 dc = 0
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "1 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = 0
-alter Vt1 dc = $vvs
-alter Vt2 dc = 0
-alter Vt3 dc = 0
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "2 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = $vvs
-alter Vt1 dc = $vvs
-alter Vt2 dc = 0
-alter Vt3 dc = 0
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "3 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = 0
-alter Vt1 dc = 0
-alter Vt2 dc = $vvs
-alter Vt3 dc = 0
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "4 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = $vvs
-alter Vt1 dc = 0
-alter Vt2 dc = $vvs
-alter Vt3 dc = 0
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "5 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = 0
-alter Vt1 dc = $vvs
-alter Vt2 dc = $vvs
-alter Vt3 dc = 0
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "6 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = $vvs
-alter Vt1 dc = $vvs
-alter Vt2 dc = $vvs
-alter Vt3 dc = 0
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "7 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = 0
-alter Vt1 dc = 0
-alter Vt2 dc = 0
-alter Vt3 dc = $vvs
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "8 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = $vvs
-alter Vt1 dc = 0
-alter Vt2 dc = 0
-alter Vt3 dc = $vvs
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "9 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = 0
-alter Vt1 dc = $vvs
-alter Vt2 dc = 0
-alter Vt3 dc = $vvs
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "10 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = $vvs
-alter Vt1 dc = $vvs
-alter Vt2 dc = 0
-alter Vt3 dc = $vvs
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "11 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = 0
-alter Vt1 dc = 0
-alter Vt2 dc = $vvs
-alter Vt3 dc = $vvs
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "12 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = $vvs
-alter Vt1 dc = 0
-alter Vt2 dc = $vvs
-alter Vt3 dc = $vvs
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "13 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = 0
-alter Vt1 dc = $vvs
-alter Vt2 dc = $vvs
-alter Vt3 dc = $vvs
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "14 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
-alter Vt0 dc = $vvs
-alter Vt1 dc = $vvs
-alter Vt2 dc = $vvs
-alter Vt3 dc = $vvs
-op
-let ic = -i(Vrf)*1e3
-let it = -i(Vtd)*1e3
-let ib = -i(Vdd)*1e6
-let vds = v(d1)-v(s1)
-let vsr = v(vdd)-v(xb.d2r)
-let vdc = v(xb.d2r)-v(xb.s2r)
-let sh = v(xb.d2r)-v(vb1)
-let vsf = v(vdd)-v(xb.nsf)
-echo "15 $&ic $&it $&ib $&vds $&v(vb1) $&v(vbsf) $&v(vcas) $&vsr $&vsf $&v(xb.pd) $&vdc $&sh"
-destroy all
+end
 * the diode loop at code 8
 alter Vt0 dc = 0
 alter Vt1 dc = 0
