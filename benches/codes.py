@@ -15,7 +15,7 @@ operating point straight from gmin stepping (fixture.SOLVERS).
 """
 import numpy as np
 
-from fixture import (DEFAULT_TB, DEFAULT_TF, SESSIONS, BenchError, board, deck, icore_at, ind_q10_r, main, op_values,
+from fixture import (DEFAULT_TB, DEFAULT_TF, SESSIONS, BenchError, board, deck, icore_at, ind_q10_z, main, op_values,
                      run_sessions, setting, top_value)
 from wisla import peak, rawfile, sparams
 
@@ -38,7 +38,7 @@ def body(corner):
     for code in range(8):
         plots = rawfile.read_raw(corner.dir / f"tank{code}.raw")
         f = rawfile.vector(plots, "frequency").real
-        i_li = (rawfile.vector(plots, "v(xdut.d1)") - rawfile.vector(plots, "v(xdut.s2)")) / (2j * np.pi * f * li + ind_q10_r(li))
+        i_li = (rawfile.vector(plots, "v(xdut.d1)") - rawfile.vector(plots, "v(xdut.s2)")) / ind_q10_z(f, li)
         z = np.abs(rawfile.vector(plots, "v(xdut.dl)") / i_li)
         resonance[code] = peak.s21_peak(f, 20 * np.log10(z))
     i = np.array([icore[k] for k in range(16)])

@@ -110,6 +110,12 @@ def ind_q10_r(l):
     return model.ind_r(l)
 
 
+def ind_q10_z(f, l):
+    """The impedance of an ind_q10 of inductance l over frequencies f: j 2 pi f l plus its fixed
+    series resistance (ind_q10_r)."""
+    return 2j * np.pi * f * l + ind_q10_r(l)
+
+
 # The linear solver of a session, and how its operating points start.
 #   klu:    KLU; for op and .ac runs (on the core extracted with resistance: 0.85 s an operating point
 #           and 11 ms an .ac point, against 2.9 s and 20 ms with Sparse). Not for .noise: ngspice-45

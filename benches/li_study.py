@@ -31,7 +31,6 @@ ngspice runs at once (two cases side by side), each single-threaded.
 `python3 benches/li_study.py --plot PNG CSV...` draws NF and S21 against Li from the CSV files.
 """
 import csv
-import math
 import re
 import sys
 import textwrap
@@ -39,7 +38,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from fixture import (DEFAULT_TF, F0, ICORE_TARGET, ROOT, BenchError, board, deck, gate_resistance, icore_at, ind_q10_r,
+from fixture import (DEFAULT_TF, F0, ICORE_TARGET, ROOT, BenchError, board, deck, gate_resistance, icore_at, ind_q10_z,
                      main, op_values, run, s21_of, setting, top_value)
 from wisla import MeasureError, match, noise, peak, rawfile, sparams, trim
 from wisla import node as wisla_node
@@ -175,7 +174,7 @@ class Case:
         sparams.check_direction(f, s, F0)
         k, _ = sparams.rollett(s)
         i_core = (v(fwd, "v(xdut.rgm1)") - v(fwd, "v(xdut.rfg)")) / self.rg
-        i_li = (v(fwd, "v(xdut.d1)") - v(fwd, "v(xdut.s2)")) / (2j * np.pi * f * self.li + ind_q10_r(self.li))
+        i_li = (v(fwd, "v(xdut.d1)") - v(fwd, "v(xdut.s2)")) / ind_q10_z(f, self.li)
         nz = rawfile.read_raw(self.dir / "noise.raw")
         fn = v(nz, "frequency").real
         nf = noise.nf_db(fn, v(nz, "inoise_spectrum", plot_name="Noise Spectral Density Curves").real)
@@ -227,7 +226,7 @@ def node_caps(corner, lg, ls, li, codes):
         plots = rawfile.read_raw(case.dir / f"node_{node}.raw")
         f = rawfile.vector(plots, "frequency").real
         caps[node] = node_capacitance(f, 1.0, rawfile.vector(plots, f"v(xdut.{node})"),
-                                      rawfile.vector(plots, f"v(xdut.{far})"), 2j * np.pi * f * li + ind_q10_r(li))
+                                      rawfile.vector(plots, f"v(xdut.{far})"), ind_q10_z(f, li))
     return caps
 
 

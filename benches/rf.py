@@ -38,7 +38,7 @@ import pathlib
 
 import numpy as np
 
-from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, SESSIONS, board, check_same_op, deck, ind_q10_r, main,
+from fixture import (DEFAULT_TB, DEFAULT_TF, EXTREME_PAIRS, F0, SESSIONS, board, check_same_op, deck, ind_q10_z, main,
                      gate_resistance, run_sessions, s21_of, setting, top_value, trim_codes)
 from wisla import node as wisla_node
 from wisla import noise, peak, rawfile, sparams, trim
@@ -136,14 +136,13 @@ def body(corner):
         k, delta = sparams.rollett(s)
         k_all.append(sparams.worst(k, "min"))
         delta_all.append(sparams.worst(delta, "max"))
-        w = 2j * np.pi * f
         i_core = (v(fwd, "v(xdut.rgm1)") - v(fwd, "v(xdut.rfg)")) / rg
         rez_all.append(sparams.worst((v(fwd, "v(xdut.rfg)") / i_core).real, "min"))
         if i > 1:
             continue
         name = "" if i == 0 else "_untrimmed"
         s11 = 20 * np.log10(np.abs(s[:, 0, 0]))
-        i_li = (v(fwd, "v(xdut.d1)") - v(fwd, "v(xdut.s2)")) / (w * li + ind_q10_r(li))
+        i_li = (v(fwd, "v(xdut.d1)") - v(fwd, "v(xdut.s2)")) / ind_q10_z(f, li)
         zd1 = np.abs(v(fwd, "v(xdut.d1)") / i_li)
         fb, s21b = s21_of(corner.dir / f"band{i}.raw")
         nz = rawfile.read_raw(corner.dir / f"noise{i}.raw")
@@ -168,7 +167,7 @@ def body(corner):
     node = rawfile.read_raw(corner.dir / "s2_node.raw")
     f = rawfile.vector(node, "frequency").real
     c_s2 = wisla_node.capacitance(f, 1.0, rawfile.vector(node, "v(xdut.s2)"), rawfile.vector(node, "v(xdut.d1)"),
-                                  2j * np.pi * f * li + ind_q10_r(li), F0)
+                                  ind_q10_z(f, li), F0)
     trimmed, untrimmed = result[0], result[1]
     figures = {
         "nf_db": trimmed["nf_db"],

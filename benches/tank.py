@@ -25,7 +25,7 @@ import re
 
 import numpy as np
 
-from fixture import (DEFAULT_TF, F0, ROOT, BenchError, board, deck, ind_q10_r, main, run, run_sessions, setting,
+from fixture import (DEFAULT_TF, F0, ROOT, BenchError, board, deck, ind_q10_r, ind_q10_z, main, run, run_sessions, setting,
                      top_value, trim_bias)
 from wisla import MeasureError, ngspice, node, rawfile, sparams
 
@@ -110,7 +110,7 @@ def body(corner):
     whole = rawfile.read_raw(corner.dir / "tank_whole.raw")
     f = rawfile.vector(whole, "frequency").real
     v_dl = rawfile.vector(whole, "v(xdut.dl)")
-    z_ld = 2j * np.pi * f * ld + ind_q10_r(ld)
+    z_ld = ind_q10_z(f, ld)
     y = (1.0 - v_dl / z_ld) / v_dl
     y_total = complex(sparams.value_at(f, y, F0))
     c_total = node.capacitance(f, 1.0, v_dl, np.zeros_like(v_dl), z_ld, F0)
