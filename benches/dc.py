@@ -26,6 +26,7 @@ import re
 from fixture import (DEFAULT_TB, DEFAULT_TF, ICORE_TARGET, BenchError, at_kept_code, board, deck, exact_values,
                      keep_nearest, main, nearest_start, op_values, record, record_exact, record_kept, run, setting)
 from wisla import trim
+from wisla.blocks import base, device_nets
 
 TRIMMED, UNTRIMMED = 0, 1   # the keys of the corner's two operating points in the values file
 CORE_PATH = "xdut.xcore"    # the core's instance path under the board (fixture.board, cells/wisla.spice)
@@ -63,10 +64,9 @@ def _kit_devices(subckts, name, path, nets, prefix="", depth=0):
     ports, elements = subckts[name]
     devices = []
     for words in elements:
-        at = next((i for i, w in enumerate(words[1:], 1) if "=" in w), len(words))
-        model, inst = words[at - 1].lower(), words[0].lower()
-        local = [w.lower().split("__")[0] for w in words[1:at - 1]]
-        mapped = [nets.get(n, n) for n in local]
+        local, model = device_nets(words)
+        inst = words[0].lower()
+        mapped = [nets.get(base(n), base(n)) for n in local]
         if model in KIT_MOS:
             if len(mapped) != 4:
                 raise BenchError(f"MOS line {' '.join(words)!r} has {len(mapped)} nets, not 4")
@@ -88,8 +88,7 @@ def _inner_nets(subckts, name):
     ports, elements = subckts[name]
     nets = set()
     for words in elements:
-        at = next((i for i, w in enumerate(words[1:], 1) if "=" in w), len(words))
-        nets.update(w.lower().split("__")[0] for w in words[1:at - 1])
+        nets.update(base(n) for n in device_nets(words)[0])
     return nets - set(ports)
 
 
