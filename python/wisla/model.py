@@ -86,7 +86,7 @@ import math
 
 import numpy as np
 
-from . import node
+from . import node as wisla_node
 from .errors import ModelError
 
 BOLTZMANN = 1.380649e-23   # J/K
@@ -547,7 +547,7 @@ def closed_forms(p, tf, f=F0):
     y_s2, y_d1 = net.self_admittance("s2", f), net.self_admittance("d1", f)
     z_li = lambda li: 1j * w * li + ind_r(li)  # noqa: E731
     t_li = cascode_transfer(gs2, y_s2, y_d1, z_li(p.l["li"]))
-    li_res = node.resonant_inductance(y_s2.imag / w, f)
+    li_res = wisla_node.resonant_inductance(y_s2.imag / w, f)
     y_dl = net.self_admittance("dl", f) + 1 / (1j * w * p.l["ld"] + r["ld"])
     rp = 1 / y_dl.real
     ybuf = buf["g"] + 1j * w * buf["c"]
