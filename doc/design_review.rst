@@ -8,7 +8,8 @@ two readings of the bias change by a fresh reader who had only the specification
 core (U1 to U6), a fresh reader's review of the change that judges the RF rows on the extraction
 with resistance (V1 to V8), the review of that landing (W1 to W5), and a fresh reader's review of
 the change to one extraction at each corner's wire scale (X1 to X9), and a fresh reader's review
-of the resonant Li with its tank, bank and replica (Y1 to Y5). Each row gives the
+of the resonant Li with its tank, bank and replica (Y1 to Y5), and a reading of the conditions
+behind the datasheet's figures (Z1). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its figure. "Extracted" figures in rows R to U are from the sign-off benches on the drawn
 core's capacitance extraction, as signoff/wisla.toml then had it; from W1 on, every sign-off figure
@@ -709,3 +710,22 @@ tb 7 to 9 and tf 1 to 3, M1's Vds 0.43 to 0.50 V.
        interstage_at_band left signoff/pending (met), XRLI's comment says its wiring figure is the
        120 um layout's, not re-measured.
      - Read against the cells and signoff/pending.
+
+The conditions behind the figures
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 25 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, figure
+   * - Z1 The figures' conditions unstated
+     - No supply, ground or input-level conditions stated; feed or ground inductance, or large
+       inputs, fail binding rows.
+     - serious
+     - Stated in the datasheet's pins and operating conditions; the README points there.
+     - No run in the project.

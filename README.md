@@ -70,6 +70,8 @@ folder. Trim codes are pins, static CMOS levels from the SoC's register file; ir
 vdd into the pin, brought up after the supply (the start-up bench's order). The default
 (untrimmed) codes are tb = 8 and tf = 3; production trims at 27 C and 1.2 V (bias code nearest
 3.0 mA at vdd_rf, then the bank code whose S21 peak lies nearest 5.5 GHz) and the codes are held.
+Every figure is taken under the datasheet's operating conditions, among them the supplies and
+ground at RF and the input level, which set how the SoC must feed vdd_rf and return the RF ports.
 
 ## Results
 

@@ -21,7 +21,7 @@ same corner), and the run that made it.
 |---|---|---|---|
 | rfin | in | DC 0 V from the source; AC-coupled inside (2 pF after Lg) | RF input, 50 ohm, through Lg (3.24 nH) and M1's gate resistance to the core's rfg |
 | rfout | out | DC 0 V (2 pF coupling capacitor inside) | RF output into 50 ohm |
-| vdd_rf | supply | 1.08 to 1.32 V | the drain load's supply: the core current (3.0 mA after trim) and nothing else, so production reads the bias there |
+| vdd_rf | supply | 1.08 to 1.32 V | the drain load's supply: the core current (3.0 mA after trim) and nothing else, so production reads the bias there; the drain tank's AC return, which must be an AC ground at 5.5 GHz |
 | vdd | supply | 1.08 to 1.32 V, the same rail as vdd_rf or tied to it | bias DAC, replica, source follower (about 5.7 mA at typical) |
 | vss | ground | 0 V | |
 | iref | in | 50 uA from vdd into the pin (sits near 0.58 V at typical) | the SoC's reference current, 1 Mohm output resistance or more; brought up after the supply |
@@ -46,6 +46,14 @@ the inductors' own wiring from there is the integrator's.
 | process | the kit's tt, ss and ff MOS corners with typical, worst-case and best-case resistors and capacitors |
 | source and load | 50 ohm |
 | trim | at 27 C and 1.2 V, once (below); the codes are held over temperature and supply |
+| supplies and ground at RF | every figure is taken with vdd_rf, vdd and vss ideal, and with the RF source's and load's returns on the vss pin |
+| input level | small signal. Inputs well above the IIP3 tones overstress the devices, the bank's off switches first. No maximum input level is specified |
+
+vdd_rf is the drain tank's AC return (Cdrf, 3.8 pF, on the core). Inductance in its feed detunes
+the tank and costs gain; with inductance on vdd as well, it can leave the amplifier only
+conditionally stable. Inductance between vss and the RF source's ground is common to the input
+and the output, and spoils the input match and the stability. The integrator must therefore feed
+vdd_rf as an AC ground at 5.5 GHz, and return the RF ports to the vss pin.
 
 The corners judged: typical (tt, 27 C, 1.2 V), slow_hot (ss, worst-case passives, 85 C, 1.08 V),
 slow_cold (ss, worst-case, -40 C, 1.08 V), fast_cold (ff, best-case, -40 C, 1.32 V), and the kept
